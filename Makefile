@@ -1,0 +1,62 @@
+# Humvert build and test. `make test` is what CI runs.
+
+BUILD := build
+SIGNOFF := signoff
+CONFIG := signoff/humvert.toml
+GENERATED := circuits/puf_core.sp circuits/puf_core_wires.sp circuits/puf_macro.sp \
+	benches/macro_harness.inc benches/sequence.sp benches/response.sp benches/reset_hold.sp \
+	benches/powerup.sp benches/tempdrift.sp benches/read.sp benches/standby.sp
+
+.PHONY: all rtl generated check-generated test test-ctrl test-measure signoff typical reset-hold pending clean
+
+all: rtl generated
+
+# CONTROLLER
+rtl: $(BUILD)/rtl/puf_ctrl.vvp
+
+$(BUILD)/rtl/puf_ctrl.vvp: rtl/puf_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+$(BUILD)/rtl/puf_ctrl_tb.vvp: rtl/puf_ctrl.sv tests/puf_ctrl_tb.sv tests/puf_array_stub.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s puf_ctrl_tb $^
+
+# GENERATED NETLISTS AND DECKS
+generated:
+	tclsh tools/gen_netlists.tcl
+	tclsh tools/gen_harness.tcl
+	tclsh tools/gen_benches.tcl
+
+# The committed copies must be what the generators write.
+check-generated: generated
+	git diff --exit-code -- $(GENERATED)
+
+# TESTS
+test-ctrl: $(BUILD)/rtl/puf_ctrl_tb.vvp
+	vvp -n $< | tee $(BUILD)/rtl/puf_ctrl_tb.log
+	tclsh tools/check_testbench.tcl $(BUILD)/rtl/puf_ctrl_tb.log tests/known_misses.txt
+
+test-measure: all
+	tclsh tests/measure/run.tcl
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
+
+test: check-generated test-ctrl test-measure signoff pending
+
+# RECORDED RUNS
+# The main job at typical: the serial response of both mismatch samples on transistors.
+typical: all
+	$(SIGNOFF) sim $(CONFIG) response --corner tt --samples 2
+
+# A reset in the hold followed by a power-up, on transistors at typical.
+reset-hold: all
+	$(SIGNOFF) sim $(CONFIG) reset_hold --corner tt --samples 1
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,49 @@
+Header ramp, drop and discharge
+.include ../../circuits/puf_header.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* HDR_ON DRIVER
+von on_src 0 pwl 0 0 100n 0 100.1n {vdd} 1800n {vdd} 1800.1n 0
+ron on_src on_res 200
+xdrive hdr_on on_res vdd vss sg13g2_buf_2
+
+xdut vdd vdda hdr_on vss puf_header
+
+* ARRAY LOAD
+* A plain 0.5 pF capacitor stands for the 256 cells, their n-well and the VDDA wiring.
+carray vdda vss 0.5p
+iload vdda vss pwl 0 0 1200n 0 1210n 100u 1600n 100u 1610n 0
+
+.control
+set num_threads=1
+save v(vdd) v(vdda) v(hdr_on) v(xdut.gate) v(xdut.clamp)
+tran 0.1n 2100n
+
+meas tran supply find v(vdd) at=50n
+let level98 = 0.98*supply
+let level10 = 0.1*supply
+let level90 = 0.9*supply
+let level50 = 0.5*supply
+meas tran t_on trig at=0 targ v(hdr_on) val=$&level50 rise=1
+meas tran t_start trig at=0 targ v(vdda) val=$&level10 rise=1
+meas tran t_top trig at=0 targ v(vdda) val=$&level90 rise=1
+meas tran t_98 trig at=0 targ v(vdda) val=$&level98 rise=1
+meas tran rail_loaded find v(vdda) at=1500n
+meas tran t_off trig at=0 targ v(hdr_on) val=$&level50 fall=1
+meas tran rail_after_off find v(vdda) at=2000n
+meas tran t_gate_high when v(xdut.gate)=$&level90 rise=last
+meas tran t_clamp_on when v(xdut.clamp)=$&level50 rise=last
+
+let ramp98_ns = (t_98 - t_on)*1e9
+let dead_ns = (t_start - t_on)*1e9
+let ramp_10_90_ns = (t_top - t_start)*1e9
+let drop_mv = (supply - rail_loaded)*1e3
+let rail_200ns_mv = rail_after_off*1e3
+let clamp_after_gate_ns = (t_clamp_on - t_gate_high)*1e9
+let clamp_after_off_ns = (t_clamp_on - t_off)*1e9
+print ramp98_ns dead_ns ramp_10_90_ns drop_mv rail_200ns_mv clamp_after_gate_ns clamp_after_off_ns
+.endc
+.end

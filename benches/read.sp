@@ -1,0 +1,123 @@
+Humvert read access of the core with decoder and timer
+.include ../circuits/puf_macro.sp
+.include ../circuits/puf_core.sp
+* PINS
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.2
+vaclk aclk_source 0 pwl(0 {1*vdd} 1.1300e-06 {1*vdd} 1.1301e-06 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd} 1.1500e-06 {1*vdd} 1.1501e-06 {0*vdd} 1.1600e-06 {0*vdd} 1.1601e-06 {1*vdd} 1.1700e-06 {1*vdd} 1.1701e-06 {0*vdd} 1.1800e-06 {0*vdd} 1.1801e-06 {1*vdd} 1.1900e-06 {1*vdd} 1.1901e-06 {0*vdd} 1.2000e-06 {0*vdd} 1.2001e-06 {1*vdd} 1.2100e-06 {1*vdd} 1.2101e-06 {0*vdd} 1.2200e-06 {0*vdd} 1.2201e-06 {1*vdd})
+raclk aclk_source aclk 200
+vrd rd_source 0 pwl(0 {0*vdd} 1.1600e-06 {0*vdd} 1.1601e-06 {1*vdd} 1.1800e-06 {1*vdd} 1.1801e-06 {0*vdd} 1.1800e-06 {0*vdd} 1.1801e-06 {1*vdd} 1.2000e-06 {1*vdd} 1.2001e-06 {0*vdd} 1.2000e-06 {0*vdd} 1.2001e-06 {1*vdd} 1.2200e-06 {1*vdd} 1.2201e-06 {0*vdd})
+rrd rd_source rd 200
+vwr wr_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd} 1.1600e-06 {1*vdd} 1.1601e-06 {0*vdd})
+rwr wr_source wr 200
+vdis dis_source 0 pwl(0 {1*vdd} 1.0000e-07 {1*vdd} 1.0010e-07 {0*vdd})
+rdis dis_source dis 200
+vhdr_on hdr_on_source 0 pwl(0 {0*vdd} 1.2000e-07 {0*vdd} 1.2010e-07 {1*vdd})
+rhdr_on hdr_on_source hdr_on 200
+vrow0 row0_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd} 1.1600e-06 {1*vdd} 1.1601e-06 {0*vdd} 1.1800e-06 {0*vdd} 1.1801e-06 {1*vdd} 1.2000e-06 {1*vdd} 1.2001e-06 {0*vdd})
+rrow0 row0_source row0 200
+vrow1 row1_source 0 pwl(0 {0*vdd})
+rrow1 row1_source row1 200
+vrow2 row2_source 0 pwl(0 {0*vdd})
+rrow2 row2_source row2 200
+vrow3 row3_source 0 pwl(0 {0*vdd})
+rrow3 row3_source row3 200
+vd0 d0_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd})
+rd0 d0_source d0 200
+vd1 d1_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd})
+rd1 d1_source d1 200
+vd2 d2_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd})
+rd2 d2_source d2 200
+vd3 d3_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd})
+rd3 d3_source d3 200
+vd4 d4_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd})
+rd4 d4_source d4 200
+vd5 d5_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd})
+rd5 d5_source d5 200
+vd6 d6_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd})
+rd6 d6_source d6 200
+vd7 d7_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd})
+rd7 d7_source d7 200
+vd8 d8_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd})
+rd8 d8_source d8 200
+vd9 d9_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd})
+rd9 d9_source d9 200
+vd10 d10_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd})
+rd10 d10_source d10 200
+vd11 d11_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd})
+rd11 d11_source d11 200
+vd12 d12_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd})
+rd12 d12_source d12 200
+vd13 d13_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd})
+rd13 d13_source d13 200
+vd14 d14_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd})
+rd14 d14_source d14 200
+vd15 d15_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd})
+rd15 d15_source d15 200
+cq0 q0 0 5f
+cq1 q1 0 5f
+cq2 q2 0 5f
+cq3 q3 0 5f
+cq4 q4 0 5f
+cq5 q5 0 5f
+cq6 q6 0 5f
+cq7 q7 0 5f
+cq8 q8 0 5f
+cq9 q9 0 5f
+cq10 q10 0 5f
+cq11 q11 0 5f
+cq12 q12 0 5f
+cq13 q13 0 5f
+cq14 q14 0 5f
+cq15 q15 0 5f
+xdut aclk rd wr dis hdr_on row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_macro
+.control
+set num_threads=1
+set numdgt=10
+save v(vdd) i(vsupply) aclk dis hdr_on xdut.vdda xdut.wl0 xdut.wl1 xdut.sae xdut.sense0 xdut.xcore.bl0 xdut.xcore.blb0 xdut.sense1 xdut.xcore.bl1 xdut.xcore.blb1 xdut.sense2
+save xdut.xcore.bl2 xdut.xcore.blb2 xdut.sense3 xdut.xcore.bl3 xdut.xcore.blb3 xdut.sense4 xdut.xcore.bl4 xdut.xcore.blb4 xdut.sense5 xdut.xcore.bl5 xdut.xcore.blb5 xdut.sense6 xdut.xcore.bl6 xdut.xcore.blb6 xdut.sense7 xdut.xcore.bl7
+save xdut.xcore.blb7 xdut.sense8 xdut.xcore.bl8 xdut.xcore.blb8 xdut.sense9 xdut.xcore.bl9 xdut.xcore.blb9 xdut.sense10 xdut.xcore.bl10 xdut.xcore.blb10 xdut.sense11 xdut.xcore.bl11 xdut.xcore.blb11 xdut.sense12 xdut.xcore.bl12 xdut.xcore.blb12
+save xdut.sense13 xdut.xcore.bl13 xdut.xcore.blb13 xdut.sense14 xdut.xcore.bl14 xdut.xcore.blb14 xdut.sense15 xdut.xcore.bl15 xdut.xcore.blb15
+tran 1n 1.2400e-06
+meas tran vdd_level find v(vdd) at=5n
+let half = vdd_level / 2
+let access_worst = 0
+let read_errors = 0
+let split_sum = 0
+meas tran t_wordline when v(xdut.wl1)=$&half rise=1 td=1.1800e-06
+meas tran t_sense when v(xdut.sae)=$&half rise=1 td=1.1800e-06
+let c = 0
+while c < 16
+  set cc = "$&c"
+  meas tran t_out when v(xdut.sense{$cc})=$&half cross=1 td=$&t_wordline
+  let access_worst = max(access_worst, t_out - t_wordline)
+  meas tran split find v(xdut.xcore.bl{$cc},xdut.xcore.blb{$cc}) at=$&t_sense
+  let split_sum = split_sum + abs(split)
+  meas tran level find v(xdut.sense{$cc}) at=1.1995e-06
+  let expected = (1 + c) - 2 * floor((1 + c) / 2)
+  let read_errors = read_errors + ((level gt half) ne expected)
+  let c = c + 1
+end
+meas tran t_wordline when v(xdut.wl0)=$&half rise=1 td=1.2000e-06
+meas tran t_sense when v(xdut.sae)=$&half rise=1 td=1.2000e-06
+let c = 0
+while c < 16
+  set cc = "$&c"
+  meas tran t_out when v(xdut.sense{$cc})=$&half cross=1 td=$&t_wordline
+  let access_worst = max(access_worst, t_out - t_wordline)
+  meas tran split find v(xdut.xcore.bl{$cc},xdut.xcore.blb{$cc}) at=$&t_sense
+  let split_sum = split_sum + abs(split)
+  meas tran level find v(xdut.sense{$cc}) at=1.2195e-06
+  let expected = (0 + c) - 2 * floor((0 + c) / 2)
+  let read_errors = read_errors + ((level gt half) ne expected)
+  let c = c + 1
+end
+let access_ns = access_worst * 1e9
+let split_mv = split_sum / 32 * 1000
+
+* FIGURES
+echo "access_ns = $&access_ns"
+echo "split_mv = $&split_mv"
+echo "read_errors = $&read_errors"
+.endc
+.end

@@ -1,0 +1,223 @@
+`timescale 1ns/1ps
+
+module puf_array_stub #(
+  parameter string PATTERN_FILE = ""
+) (
+  input  logic        HDR_ON,
+  input  logic        DIS,
+  input  logic        ACLK,
+  input  logic        RD,
+  input  logic        WR,
+  input  logic [3:0]  ROW,
+  input  logic [15:0] D,
+  output logic [15:0] Q
+);
+
+  localparam real VDD          = 1.2;
+  localparam real VTP          = 0.4;
+  localparam real GATE_FALL_NS = 300.0;
+  localparam real GATE_RISE_NS = 50.0;
+  localparam real RAIL_TAU_NS  = 60.0;
+  localparam real CLAMP_TAU_NS = 20.0;
+  localparam real DRAIN_NS     = 400.0;   // cell nodes drained after this much full discharge
+
+  // ARRAY STATE
+  logic [15:0] powerup_pattern [16];
+  logic [15:0] cells [16];
+  logic        discharged = 1'b1;
+  logic        stuck_enable = 1'b0;
+  int          stuck_row = 0;
+  int          stuck_col = 0;
+
+  // CHECK COUNTERS
+  int overlap_errors = 0;
+  int clamp_errors = 0;
+  int rail_errors = 0;
+  int decoder_errors = 0;
+  int header_errors = 0;
+  int wordline_pulses = 0;
+  int write_pulses = 0;
+  int precharge_cuts = 0;
+  int clamp_turn_ons = 0;
+  bit gate_low_seen = 1'b0;
+  int powerups = 0;
+
+  // PATTERNS
+  task automatic load_seed(input int seed);
+    int state;
+    state = seed;
+    for (int r = 0; r < 16; r++)
+      powerup_pattern[r] = 16'($random(state));
+  endtask
+
+  initial begin
+    for (int r = 0; r < 16; r++)
+      cells[r] = '0;
+    load_seed(1);
+    if (PATTERN_FILE != "")
+      $readmemh(PATTERN_FILE, powerup_pattern);
+    Q = '0;
+  end
+
+  // TIMER
+  logic a, a_delayed, dis_delayed, pch_n, wle, wle_delayed, wen, sae, le;
+  logic [15:0] d_latched, dt, dc;
+  logic [3:0]  row_latched;
+  logic [15:0] wl;
+
+  assign #1   a           = !ACLK & (RD | WR);
+  assign #2   a_delayed   = a;
+  assign #1   wle         = a & a_delayed;
+  assign #2   wle_delayed = wle;
+  assign #1   wen         = (wle & WR) | DIS;
+  assign #0.5 sae         = wle & wle_delayed & RD;
+  assign #0.5 le          = !(a | a_delayed);
+
+  // DIS also gets a non-overlap delay into PCH_N, so that precharge stays off
+  // until every word line and WEN has fallen at the end of a discharge.
+  assign #3   dis_delayed = DIS;
+  assign #0.5 pch_n       = a | a_delayed | DIS | dis_delayed;
+
+  always_latch
+    if (le) begin
+      d_latched   <= D;
+      row_latched <= ROW;
+    end
+
+  assign dt = d_latched | {16{DIS}};
+  assign dc = ~d_latched | {16{DIS}};
+
+  // ROW DECODER
+  assign #1 wl = DIS ? 16'hffff : (wle ? (16'h0001 << row_latched) : 16'h0000);
+
+  // HEADER AND RAIL
+  real  gate = VDD;
+  real  vdda = 0.0;
+  logic gate_high = 1'b1;
+  logic clamp;
+  logic switch_on = 1'b0;
+  logic rail_up = 1'b0;
+  real  drain_ns = 0.0;
+
+  assign #2 clamp = !HDR_ON & gate_high;
+
+  function automatic bit settled();
+    if (HDR_ON ? (gate > 0.0) : (gate < VDD))
+      return 1'b0;
+    if (switch_on && vdda < VDD)
+      return 1'b0;
+    if (clamp && vdda > 0.0)
+      return 1'b0;
+    if (DIS && !discharged)
+      return 1'b0;
+    return 1'b1;
+  endfunction
+
+  always begin
+    if (settled())
+      @(HDR_ON or DIS or clamp);
+    #1;
+
+    if (HDR_ON) gate = (gate > VDD / GATE_FALL_NS) ? gate - VDD / GATE_FALL_NS : 0.0;
+    else        gate = (gate < VDD - VDD / GATE_RISE_NS) ? gate + VDD / GATE_RISE_NS : VDD;
+    gate_high = gate > 0.9 * VDD;
+    switch_on = gate < VDD - VTP;
+    if (switch_on)
+      gate_low_seen = 1'b1;
+
+    if (switch_on)
+      vdda = (VDD - vdda < 1e-3) ? VDD : vdda + (VDD - vdda) / RAIL_TAU_NS;
+    if (clamp)
+      vdda = (vdda < 1e-3) ? 0.0 : vdda - vdda / CLAMP_TAU_NS;
+
+    // the clamp must never conduct while the switch is on
+    if (clamp && switch_on)
+      clamp_errors++;
+
+    // drain of the cell nodes in discharge
+    if (DIS && wl == 16'hffff && wen && dt == 16'hffff && dc == 16'hffff && vdda < 0.05)
+      drain_ns += 1.0;
+    else
+      drain_ns = 0.0;
+    if (drain_ns >= DRAIN_NS)
+      discharged = 1'b1;
+
+    // power-up state, or the old contents after a cut-short discharge
+    if (!rail_up && vdda > 0.5 * VDD) begin
+      rail_up = 1'b1;
+      powerups++;
+      if (discharged)
+        for (int r = 0; r < 16; r++)
+          cells[r] = powerup_pattern[r];
+      discharged = 1'b0;
+      apply_stuck();
+    end else if (rail_up && vdda < 0.5 * VDD) begin
+      rail_up = 1'b0;
+    end
+  end
+
+  always @(posedge clamp)
+    clamp_turn_ons++;
+
+  // ACCESS
+  task automatic apply_stuck();
+    if (stuck_enable)
+      cells[stuck_row][stuck_col] = powerup_pattern[stuck_row][stuck_col];
+  endtask
+
+  function automatic bit one_hot(input logic [15:0] lines);
+    return lines != 16'h0000 && (lines & (lines - 16'h0001)) == 16'h0000;
+  endfunction
+
+  always @(posedge wle) begin
+    wordline_pulses++;
+    if (vdda < 0.98 * VDD)
+      rail_errors++;
+  end
+
+  always @(posedge pch_n)
+    precharge_cuts++;
+
+  always @(posedge sae) begin
+    if (!one_hot(wl)) begin
+      decoder_errors++;
+    end else begin
+      for (int r = 0; r < 16; r++)
+        if (wl[r])
+          Q <= #0.5 cells[r];
+    end
+  end
+
+  always @(posedge wen) begin
+    if (!DIS) begin
+      write_pulses++;
+      if (!one_hot(wl))
+        decoder_errors++;
+      for (int r = 0; r < 16; r++)
+        if (wl[r])
+          cells[r] = dt & ~dc;
+      apply_stuck();
+    end
+  end
+
+  // CONTINUOUS CHECKS
+  logic overlap;
+  assign overlap = !pch_n && (wl != 16'h0000 || wen);
+
+  // Zero-time races between the delayed assigns are not overlaps, so a hit must last 50 ps.
+  always @(posedge overlap) begin
+    #0.05;
+    if (overlap)
+      overlap_errors++;
+  end
+
+  logic header_clash;
+  assign header_clash = HDR_ON & DIS;
+
+  always @(posedge header_clash) begin
+    #0.05;
+    if (header_clash)
+      header_errors++;
+  end
+
+endmodule

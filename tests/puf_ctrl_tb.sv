@@ -1,0 +1,729 @@
+`timescale 1ns/1ps
+
+module puf_ctrl_tb;
+
+  localparam int  WAIT_RAMP  = 96;
+  localparam int  DIS_CYCLES = 64;
+  localparam int  STATES     = 11;
+  localparam real PERIOD     = 20.0;
+
+  // DUT AND ARRAY
+  logic        CLK = 1'b0;
+  logic        RST_N = 1'b0;
+  logic        PWRUP = 1'b0;
+  logic        TM = 1'b0;
+  logic        scan_drive = 1'b0;
+  logic        loopback = 1'b0;
+  wire         SCAN_IN;
+  wire  [15:0] Q;
+  wire         SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, ACLK, RD, WR;
+  wire  [3:0]  ROW;
+  wire  [15:0] D;
+
+  assign #2 SCAN_IN = loopback ? SCAN_OUT : scan_drive;
+
+  puf_ctrl #(.WAIT_RAMP(WAIT_RAMP), .DIS_CYCLES(DIS_CYCLES)) dut (
+    .CLK(CLK), .RST_N(RST_N), .PWRUP(PWRUP), .TM(TM), .SCAN_IN(SCAN_IN), .Q(Q),
+    .SCAN_OUT(SCAN_OUT), .SCAN_VALID(SCAN_VALID), .DONE(DONE), .FAIL(FAIL),
+    .HDR_ON(HDR_ON), .DIS(DIS), .ACLK(ACLK), .RD(RD), .WR(WR), .ROW(ROW), .D(D)
+  );
+
+  puf_array_stub array (
+    .HDR_ON(HDR_ON), .DIS(DIS), .ACLK(ACLK), .RD(RD), .WR(WR), .ROW(ROW), .D(D), .Q(Q)
+  );
+
+  // CLOCK
+  bit clock_run = 1'b1;
+  int cycle = 0;
+
+  always begin
+    #(PERIOD / 2);
+    if (clock_run)
+      CLK = ~CLK;
+  end
+
+  always @(posedge CLK)
+    cycle++;
+
+  // SCAN CAPTURE AND TESTER DATA
+  bit captured [0:2047];
+  bit scan_source [0:255];
+  int capture_count = 0;
+  int reads = 0;
+  int writes = 0;
+  int done_pulses = 0;
+  int done_run = 0;
+  int longest_done = 0;
+
+  always @(negedge CLK) begin
+    if (SCAN_VALID === 1'b1) begin
+      scan_drive = scan_source[capture_count % 256];
+      if (capture_count < 2048)
+        captured[capture_count] = SCAN_OUT;
+      capture_count++;
+    end
+    if (RD === 1'b1) reads++;
+    if (WR === 1'b1) writes++;
+    if (DONE === 1'b1) begin
+      if (done_run == 0) done_pulses++;
+      done_run++;
+      if (done_run > longest_done) longest_done = done_run;
+    end else begin
+      done_run = 0;
+    end
+  end
+
+  task automatic clear_counts();
+    capture_count = 0;
+    reads = 0;
+    writes = 0;
+    done_pulses = 0;
+    done_run = 0;
+    longest_done = 0;
+  endtask
+
+  // DISCHARGE WINDOW AND HEADER ORDER
+  realtime dis_rise_time = 0.0;
+  realtime dis_fall_time = 0.0;
+  int      order_errors = 0;
+  int      aclk_falls = 0;
+
+  always @(posedge DIS) dis_rise_time = $realtime;
+  always @(negedge DIS) dis_fall_time = $realtime;
+  always @(negedge ACLK) aclk_falls++;
+
+  // The header may only turn on a full cycle after DIS fell, and must turn off with DIS rising.
+  always @(posedge HDR_ON) begin
+    #0.01;
+    if (DIS !== 1'b0 || $realtime - dis_fall_time < PERIOD - 0.1)
+      order_errors++;
+  end
+
+  always @(negedge HDR_ON) begin
+    #0.01;
+    if (DIS !== 1'b1)
+      order_errors++;
+  end
+
+  // UNKNOWN OUTPUTS
+  bit    x_armed = 1'b0;
+  int    x_errors = 0;
+  string x_first = "";
+
+  initial begin
+    wait (RST_N === 1'b0);
+    #0.1;
+    x_armed = 1'b1;
+  end
+
+  // A reduction XOR is used because $isunknown on this concatenation misreports in Icarus 13.
+  always @(CLK or RST_N) begin
+    #0.5;
+    if (x_armed && (^{SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, ACLK, RD, WR, ROW, D}) === 1'bx) begin
+      if (x_errors == 0)
+        x_first = $sformatf("unknown output at %0.1f ns: %b", $realtime,
+                            {SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, ACLK, RD, WR, ROW, D});
+      x_errors++;
+    end
+  end
+
+  // OUTPUT TRACE
+  bit          trace_on = 1'b0;
+  int          trace_slot = 0;
+  int          trace_count [2];
+  logic [27:0] trace [2][0:4095];
+
+  // D is masked in write cycles, the only cycles in which it may carry data.
+  always @(CLK) begin
+    #1;
+    if (trace_on) begin
+      if (trace_count[trace_slot] < 4096)
+        trace[trace_slot][trace_count[trace_slot]] =
+          {SCAN_VALID, DONE, FAIL, HDR_ON, DIS, ACLK, RD, WR, ROW, (WR === 1'b1) ? 16'h0000 : D};
+      trace_count[trace_slot]++;
+    end
+  end
+
+  // CASE BOOKKEEPING
+  int    passed = 0;
+  int    failed = 0;
+  bit    case_ok;
+  string reason;
+  int    waited;
+
+  task automatic start_case();
+    case_ok = 1'b1;
+    reason = "";
+  endtask
+
+  task automatic check(input bit condition, input string why);
+    if (!condition && case_ok) begin
+      case_ok = 1'b0;
+      reason = why;
+    end
+  endtask
+
+  task automatic end_case(input string name);
+    if (case_ok) begin
+      passed++;
+      $display("PASS %s", name);
+    end else begin
+      failed++;
+      $display("FAIL %s: %s", name, reason);
+    end
+  endtask
+
+  // Polls a condition once a cycle, 1 ns after the falling edge, for at most limit cycles.
+  `define WAIT_UNTIL(condition, limit, why) \
+    begin \
+      waited = 0; \
+      while (!((condition) === 1'b1) && waited < (limit)) begin \
+        @(negedge CLK); \
+        #1; \
+        waited++; \
+      end \
+      check((condition) === 1'b1, why); \
+    end
+
+  task automatic clocks(input int count);
+    repeat (count) @(negedge CLK);
+    #1;
+  endtask
+
+  // STREAM CHECKS
+  function automatic int stream_errors(input int first, input bit invert);
+    int errors;
+    errors = 0;
+    for (int k = 0; k < 256; k++)
+      if (captured[first + k] !== (array.powerup_pattern[k / 16][k % 16] ^ invert))
+        errors++;
+    return errors;
+  endfunction
+
+  function automatic int source_errors(input int first);
+    int errors;
+    errors = 0;
+    for (int k = 0; k < 256; k++)
+      if (captured[first + k] !== scan_source[k])
+        errors++;
+    return errors;
+  endfunction
+
+  function automatic int array_errors(input bit invert);
+    int errors;
+    errors = 0;
+    for (int r = 0; r < 16; r++)
+      for (int c = 0; c < 16; c++)
+        if (array.cells[r][c] !== (array.powerup_pattern[r][c] ^ invert))
+          errors++;
+    return errors;
+  endfunction
+
+  function automatic bit outputs_in_reset();
+    return DIS === 1'b1 && HDR_ON === 1'b0 && ACLK === 1'b1 && RD === 1'b0 && WR === 1'b0 &&
+           DONE === 1'b0 && FAIL === 1'b0 && SCAN_VALID === 1'b0 && SCAN_OUT === 1'b0;
+  endfunction
+
+  task automatic set_source_inverse();
+    for (int k = 0; k < 256; k++)
+      scan_source[k] = ~array.powerup_pattern[k / 16][k % 16];
+  endtask
+
+  task automatic set_source_checkerboard();
+    for (int k = 0; k < 256; k++)
+      scan_source[k] = ((k / 16) + (k % 16)) % 2;
+  endtask
+
+  // SEQUENCES
+  // Reset, wait out the discharge window and leave the controller idle with PWRUP low.
+  task automatic fresh_start(input int seed);
+    PWRUP = 1'b0;
+    TM = 1'b0;
+    loopback = 1'b0;
+    array.stuck_enable = 1'b0;
+    @(negedge CLK);
+    #3 RST_N = 1'b0;
+    clocks(3);
+    #2 RST_N = 1'b1;
+    `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 10, "discharge after reset did not end")
+    array.load_seed(seed);
+    clocks(4);
+  endtask
+
+  // Power up in normal mode from idle and wait for DONE.
+  task automatic normal_use(input string label);
+    clear_counts();
+    @(posedge CLK);
+    #3;
+    TM = 1'b0;
+    PWRUP = 1'b1;
+    `WAIT_UNTIL(DONE === 1'b1, 3 + WAIT_RAMP + 48 + 272 + 10, {label, ": DONE did not rise"})
+    check(capture_count == 256, $sformatf("%s: %0d bits shifted out", label, capture_count));
+    check(stream_errors(0, 1'b0) == 0,
+          $sformatf("%s: %0d bits differ from the power-up pattern", label, stream_errors(0, 1'b0)));
+    check(FAIL === 1'b0, {label, ": FAIL set"});
+  endtask
+
+  // PWRUP low from a use, with the discharge window checked.
+  task automatic power_down(input string label);
+    PWRUP = 1'b0;
+    `WAIT_UNTIL(DIS === 1'b1, 4, {label, ": DIS did not rise within 4 cycles of PWRUP low"})
+    check(HDR_ON === 1'b0 && RD === 1'b0 && WR === 1'b0 && DONE === 1'b0 && FAIL === 1'b0 &&
+          SCAN_VALID === 1'b0, {label, ": outputs not cleared with DIS"});
+    `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 2, {label, ": discharge did not end"})
+    check(dis_fall_time - dis_rise_time > (DIS_CYCLES - 0.5) * PERIOD &&
+          dis_fall_time - dis_rise_time < (DIS_CYCLES + 0.5) * PERIOD,
+          $sformatf("%s: discharge lasted %0.1f cycles", label, (dis_fall_time - dis_rise_time) / PERIOD));
+    check(array.discharged === 1'b1, {label, ": array not drained"});
+    clocks(3);
+    check(HDR_ON === 1'b0 && DIS === 1'b0, {label, ": not idle after the discharge"});
+  endtask
+
+  // STATE TRIGGERS
+  string state_names [13] = '{"discharge", "idle", "ramp", "wb_read", "wb_write", "wb_verify",
+                             "out_read", "out_shift", "hold", "test_read", "test_shift",
+                             "test_write", "pass_end"};
+
+  // From a fresh start, drive the controller into one state with PWRUP high, 1 ns after a
+  // falling edge, which is inside the access window of an access cycle.
+  task automatic go_to_state(input int index, input int seed);
+    fresh_start(seed);
+    clear_counts();
+    set_source_inverse();
+    if (index == 1)
+      return;
+    @(posedge CLK);
+    #3;
+    TM = (index >= 9);
+    PWRUP = 1'b1;
+    case (index)
+      0: begin
+        `WAIT_UNTIL(DONE === 1'b1, 500, "no DONE before the discharge trigger")
+        PWRUP = 1'b0;
+        `WAIT_UNTIL(DIS === 1'b1, 4, "DIS did not rise")
+        PWRUP = 1'b1;
+        clocks(20);
+      end
+      2: begin
+        `WAIT_UNTIL(HDR_ON === 1'b1, 10, "HDR_ON did not rise")
+        clocks(30);
+      end
+      3: `WAIT_UNTIL(reads == 7, 200, "no wb_read trigger")
+      4: `WAIT_UNTIL(writes == 4, 200, "no wb_write trigger")
+      5: `WAIT_UNTIL(reads == 8, 200, "no wb_verify trigger")
+      6: `WAIT_UNTIL(reads == 36, 300, "no out_read trigger")
+      7, 10: `WAIT_UNTIL(capture_count == 50, 400, "no out_shift trigger")
+      8: begin
+        `WAIT_UNTIL(DONE === 1'b1, 500, "no DONE")
+        clocks(10);
+      end
+      9: `WAIT_UNTIL(reads == 4, 300, "no test_read trigger")
+      11: `WAIT_UNTIL(writes == 4, 300, "no test_write trigger")
+      12: `WAIT_UNTIL(DONE === 1'b1, 500, "no DONE pulse")
+      default: ;
+    endcase
+  endtask
+
+  // CASES
+  task automatic case_normal_use();
+    int hdr_cycle;
+    int falls;
+    start_case();
+    fresh_start(11);
+    clear_counts();
+    @(posedge CLK);
+    #3;
+    PWRUP = 1'b1;
+    `WAIT_UNTIL(HDR_ON === 1'b1, 4, "HDR_ON did not rise")
+    hdr_cycle = cycle;
+    `WAIT_UNTIL(RD === 1'b1, WAIT_RAMP + 2, "no first read")
+    check(cycle - hdr_cycle == WAIT_RAMP,
+          $sformatf("first access %0d cycles after HDR_ON", cycle - hdr_cycle));
+    `WAIT_UNTIL(DONE === 1'b1, 48 + 272 + 4, "DONE did not rise")
+    check(capture_count == 256, $sformatf("%0d bits shifted out", capture_count));
+    check(stream_errors(0, 1'b0) == 0,
+          $sformatf("%0d bits differ from the power-up pattern", stream_errors(0, 1'b0)));
+    check(FAIL === 1'b0, "FAIL set");
+    check(reads == 48 && writes == 16, $sformatf("%0d reads and %0d writes", reads, writes));
+    check(array_errors(1'b1) == 0, "array does not hold the inverse");
+    check(dut.row_data == 16'h0000 && dut.shift_data == 16'h0000, "row or shift register not cleared at DONE");
+
+    // hold, with CLK stopped for a while
+    falls = aclk_falls;
+    clocks(20);
+    @(negedge CLK);
+    #1 clock_run = 1'b0;
+    #2000;
+    check(DONE === 1'b1 && HDR_ON === 1'b1 && DIS === 1'b0 && ACLK === 1'b1 && FAIL === 1'b0,
+          "outputs changed in the hold");
+    clock_run = 1'b1;
+    clocks(20);
+    check(aclk_falls == falls, "ACLK toggled in the hold");
+    check(capture_count == 256, "SCAN_VALID after DONE");
+    check(array_errors(1'b1) == 0 && array.rail_up, "array lost the inverse in the hold");
+
+    power_down("power-down");
+    end_case("normal_use_returns_pattern");
+  endtask
+
+  task automatic case_verify_error();
+    int fail_writes;
+    start_case();
+    fresh_start(12);
+    array.stuck_enable = 1'b1;
+    array.stuck_row = 5;
+    array.stuck_col = 9;
+    clear_counts();
+    @(posedge CLK);
+    #3;
+    PWRUP = 1'b1;
+    `WAIT_UNTIL(FAIL === 1'b1, WAIT_RAMP + 48 + 10, "FAIL did not rise in the write-back")
+    fail_writes = writes;
+    check(fail_writes == 6, $sformatf("FAIL rose after %0d writes, not after row 5", fail_writes));
+    `WAIT_UNTIL(DONE === 1'b1, 48 + 272, "DONE did not rise")
+    check(stream_errors(0, 1'b0) == 1,
+          $sformatf("%0d stream errors, stuck cell should give one", stream_errors(0, 1'b0)));
+    clocks(20);
+    check(FAIL === 1'b1 && DONE === 1'b1, "FAIL not sticky in the hold");
+    PWRUP = 1'b0;
+    `WAIT_UNTIL(DIS === 1'b1, 4, "DIS did not rise")
+    check(FAIL === 1'b0, "FAIL not cleared when PWRUP fell");
+    `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 2, "discharge did not end")
+    array.stuck_enable = 1'b0;
+    end_case("verify_error_sets_fail");
+  endtask
+
+  task automatic case_test_loopback();
+    start_case();
+    fresh_start(13);
+    clear_counts();
+    loopback = 1'b1;
+    @(posedge CLK);
+    #3;
+    TM = 1'b1;
+    PWRUP = 1'b1;
+    `WAIT_UNTIL(done_pulses == 2 && DONE === 1'b0, 3 + WAIT_RAMP + 2 * 289 + 10, "two passes did not end")
+    check(capture_count == 512, $sformatf("%0d bits in two passes", capture_count));
+    check(stream_errors(0, 1'b0) == 0, "first pass is not the raw power-up state");
+    check(stream_errors(256, 1'b0) == 0, "second pass is not the raw power-up state");
+    // the third pass has begun with its first read
+    check(writes == 32 && reads == 33, $sformatf("%0d reads and %0d writes", reads, writes));
+    check(longest_done == 1, $sformatf("DONE high for %0d cycles", longest_done));
+    check(array_errors(1'b0) == 0, "array changed by loop-back");
+    check(FAIL === 1'b0, "FAIL set in test mode");
+    loopback = 1'b0;
+    TM = 1'b0;
+    power_down("power-down");
+    end_case("test_mode_loopback_keeps_array");
+  endtask
+
+  task automatic case_test_write();
+    start_case();
+    fresh_start(14);
+    clear_counts();
+    set_source_checkerboard();
+    @(posedge CLK);
+    #3;
+    TM = 1'b1;
+    PWRUP = 1'b1;
+    `WAIT_UNTIL(done_pulses == 2 && DONE === 1'b0, 3 + WAIT_RAMP + 2 * 289 + 10, "two passes did not end")
+    check(stream_errors(0, 1'b0) == 0, "first pass is not the raw power-up state");
+    check(source_errors(256) == 0,
+          $sformatf("second pass differs from the written pattern in %0d bits", source_errors(256)));
+    TM = 1'b0;
+    power_down("power-down");
+    end_case("test_mode_writes_pattern");
+  endtask
+
+  task automatic case_tm_change();
+    start_case();
+
+    // normal use with TM toggling
+    fresh_start(15);
+    clear_counts();
+    @(posedge CLK);
+    #3;
+    PWRUP = 1'b1;
+    `WAIT_UNTIL(HDR_ON === 1'b1, 4, "HDR_ON did not rise")
+    clocks(40);
+    TM = 1'b1;
+    `WAIT_UNTIL(writes == 8, 200, "write-back stalled")
+    TM = 1'b0;
+    `WAIT_UNTIL(capture_count == 100, 300, "shift-out stalled")
+    TM = 1'b1;
+    `WAIT_UNTIL(DONE === 1'b1, 300, "DONE did not rise")
+    clocks(20);
+    check(DONE === 1'b1 && done_pulses == 1, "DONE did not stay high in normal mode");
+    check(writes == 16 && capture_count == 256, "normal sequence changed by TM");
+    check(stream_errors(0, 1'b0) == 0, "stream differs after TM changed");
+    power_down("normal power-down");
+    TM = 1'b0;
+
+    // test mode with TM falling in the first pass
+    fresh_start(16);
+    clear_counts();
+    loopback = 1'b1;
+    @(posedge CLK);
+    #3;
+    TM = 1'b1;
+    PWRUP = 1'b1;
+    `WAIT_UNTIL(capture_count == 40, 300, "first pass stalled")
+    TM = 1'b0;
+    `WAIT_UNTIL(done_pulses == 2 && DONE === 1'b0, 2 * 289 + 10, "passes stopped after TM fell")
+    check(longest_done == 1 && writes == 32, "test mode changed by TM");
+    check(stream_errors(0, 1'b0) == 0 && stream_errors(256, 1'b0) == 0, "test stream differs after TM fell");
+    loopback = 1'b0;
+    power_down("test power-down");
+    end_case("tm_change_during_use");
+  endtask
+
+  task automatic case_reset_every_state();
+    bit    covered [STATES];
+    string missed;
+    realtime release_time;
+    for (int s = 0; s < STATES; s++)
+      covered[s] = 1'b0;
+    start_case();
+    for (int index = 0; index < 13; index++) begin
+      go_to_state(index, 20 + index);
+      covered[int'(dut.state)] = 1'b1;
+
+      RST_N = 1'b0;
+      PWRUP = 1'b1;
+      TM = 1'b0;
+      #0.5;
+      check(outputs_in_reset(), {state_names[index], ": outputs not in discharge at reset"});
+      clocks(3);
+      check(outputs_in_reset(), {state_names[index], ": outputs left discharge during reset"});
+      #2 RST_N = 1'b1;
+      release_time = $realtime;
+      clear_counts();
+      `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 5, {state_names[index], ": discharge did not end"})
+      check(HDR_ON === 1'b0 && reads == 0 && writes == 0,
+            {state_names[index], ": header or access in the discharge window"});
+      // the reset synchroniser adds one to two cycles
+      check(dis_fall_time - release_time > (DIS_CYCLES + 1) * PERIOD &&
+            dis_fall_time - release_time < (DIS_CYCLES + 2) * PERIOD,
+            $sformatf("%s: DIS fell %0.1f cycles after release", state_names[index],
+                      (dis_fall_time - release_time) / PERIOD));
+      check(array.discharged === 1'b1, {state_names[index], ": array not drained"});
+      `WAIT_UNTIL(DONE === 1'b1, 3 + WAIT_RAMP + 48 + 272 + 10, {state_names[index], ": no use after reset"})
+      check(stream_errors(0, 1'b0) == 0 && capture_count == 256 && FAIL === 1'b0,
+            $sformatf("%s: use after reset gave %0d stream errors", state_names[index], stream_errors(0, 1'b0)));
+    end
+    missed = "";
+    for (int s = 0; s < STATES; s++)
+      if (!covered[s])
+        missed = {missed, $sformatf(" %0d", s)};
+    check(missed == "", {"controller states never reset:", missed});
+    end_case("reset_in_every_state");
+  endtask
+
+  task automatic case_pwrup_fall_every_state();
+    bit    covered [STATES];
+    string missed;
+    realtime window_start;
+    for (int s = 0; s < STATES; s++)
+      covered[s] = 1'b0;
+    start_case();
+    for (int index = 0; index < 13; index++) begin
+      if (index == 1)
+        continue;
+      go_to_state(index, 40 + index);
+      covered[int'(dut.state)] = 1'b1;
+      window_start = dis_rise_time;
+      PWRUP = 1'b0;
+      `WAIT_UNTIL(DIS === 1'b1, 4, {state_names[index], ": DIS did not rise within 4 cycles"})
+      check(HDR_ON === 1'b0 && RD === 1'b0 && WR === 1'b0 && DONE === 1'b0 && FAIL === 1'b0 &&
+            SCAN_VALID === 1'b0 && SCAN_OUT === 1'b0, {state_names[index], ": outputs not cleared"});
+      if (index == 0)
+        check(dis_rise_time == window_start, "discharge: window restarted by PWRUP low");
+      clear_counts();
+      `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 2, {state_names[index], ": discharge did not end"})
+      check(dis_fall_time - dis_rise_time > (DIS_CYCLES - 0.5) * PERIOD &&
+            dis_fall_time - dis_rise_time < (DIS_CYCLES + 0.5) * PERIOD,
+            $sformatf("%s: discharge lasted %0.1f cycles", state_names[index],
+                      (dis_fall_time - dis_rise_time) / PERIOD));
+      check(reads == 0 && writes == 0 && HDR_ON === 1'b0,
+            {state_names[index], ": access or header in the discharge window"});
+      check(array.discharged === 1'b1, {state_names[index], ": array not drained"});
+      clocks(20);
+      check(HDR_ON === 1'b0 && DIS === 1'b0 && DONE === 1'b0, {state_names[index], ": not idle after discharge"});
+      TM = 1'b0;
+      normal_use(state_names[index]);
+    end
+    missed = "";
+    for (int s = 0; s < STATES; s++)
+      if (!covered[s] && s != 1)
+        missed = {missed, $sformatf(" %0d", s)};
+    check(missed == "", {"controller states never left by PWRUP low:", missed});
+    end_case("pwrup_fall_in_every_state (idle has PWRUP low by definition)");
+  endtask
+
+  task automatic case_pwrup_rise_in_discharge();
+    start_case();
+    fresh_start(60);
+    normal_use("first use");
+    PWRUP = 1'b0;
+    `WAIT_UNTIL(DIS === 1'b1, 4, "DIS did not rise")
+    clocks(10);
+    #7 PWRUP = 1'b1;
+    clear_counts();
+    `WAIT_UNTIL(HDR_ON === 1'b1 || DIS === 1'b0, DIS_CYCLES, "discharge did not end")
+    check(DIS === 1'b0 && HDR_ON === 1'b0, "header turned on inside the discharge window");
+    check(dis_fall_time - dis_rise_time > (DIS_CYCLES - 0.5) * PERIOD &&
+          dis_fall_time - dis_rise_time < (DIS_CYCLES + 0.5) * PERIOD, "discharge window cut short");
+    clocks(1);
+    check(HDR_ON === 1'b1, "HDR_ON not high one cycle after DIS fell");
+    `WAIT_UNTIL(DONE === 1'b1, WAIT_RAMP + 48 + 272 + 4, "DONE did not rise")
+    check(stream_errors(0, 1'b0) == 0 && FAIL === 1'b0, "use after the window gave a wrong stream");
+    power_down("power-down");
+    end_case("pwrup_rise_during_discharge");
+  endtask
+
+  task automatic case_shortest_low();
+    real phases [5] = '{0.5, 7.0, 13.0, 19.5, 10.0};
+    start_case();
+    fresh_start(70);
+    normal_use("first use");
+    for (int p = 0; p < 5; p++) begin
+      // the last low cuts the write-back instead of the hold
+      if (p == 4) begin
+        power_down("before last");
+        array.load_seed(71);
+        clear_counts();
+        PWRUP = 1'b1;
+        `WAIT_UNTIL(writes == 9, WAIT_RAMP + 40, "write-back not reached")
+      end
+      @(posedge CLK);
+      #(phases[p]);
+      PWRUP = 1'b0;
+      #(4 * PERIOD);
+      PWRUP = 1'b1;
+      clear_counts();
+      `WAIT_UNTIL(DIS === 1'b1, 4, $sformatf("phase %0.1f ns: 4-cycle low missed", phases[p]))
+      `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 2, $sformatf("phase %0.1f ns: discharge did not end", phases[p]))
+      check(dis_fall_time - dis_rise_time > (DIS_CYCLES - 0.5) * PERIOD,
+            $sformatf("phase %0.1f ns: discharge window cut short", phases[p]));
+      check(array.discharged === 1'b1, $sformatf("phase %0.1f ns: array not drained", phases[p]));
+      `WAIT_UNTIL(DONE === 1'b1, 2 + WAIT_RAMP + 48 + 272 + 4, $sformatf("phase %0.1f ns: no DONE", phases[p]))
+      check(stream_errors(0, 1'b0) == 0 && FAIL === 1'b0 && capture_count == 256,
+            $sformatf("phase %0.1f ns: wrong stream after the short low", phases[p]));
+    end
+    power_down("power-down");
+    end_case("shortest_pwrup_low");
+  endtask
+
+  task automatic case_no_leak();
+    int          mismatches;
+    int          first_mismatch;
+    logic [15:0] first_pattern [16];
+    int          pattern_differences;
+    start_case();
+    for (int mode = 0; mode < 2; mode++) begin
+      for (int slot = 0; slot < 2; slot++) begin
+        fresh_start(80 + slot);
+        clear_counts();
+        loopback = (mode == 1);
+        trace_slot = slot;
+        trace_count[slot] = 0;
+        @(posedge CLK);
+        #3;
+        trace_on = 1'b1;
+        TM = (mode == 1);
+        PWRUP = 1'b1;
+        if (mode == 0)
+          `WAIT_UNTIL(DONE === 1'b1, 3 + WAIT_RAMP + 48 + 272 + 10, "DONE did not rise")
+        else
+          `WAIT_UNTIL(done_pulses == 2 && DONE === 1'b0, 3 + WAIT_RAMP + 2 * 289 + 10, "two passes did not end")
+        clocks(20);
+        PWRUP = 1'b0;
+        clocks(DIS_CYCLES + 10);
+        trace_on = 1'b0;
+        check(stream_errors(0, 1'b0) == 0, "stream differs from the pattern");
+        if (slot == 0) begin
+          for (int r = 0; r < 16; r++) first_pattern[r] = array.powerup_pattern[r];
+        end else begin
+          pattern_differences = 0;
+          for (int r = 0; r < 16; r++) pattern_differences += $countones(first_pattern[r] ^ array.powerup_pattern[r]);
+          check(pattern_differences > 50, $sformatf("patterns differ in only %0d bits", pattern_differences));
+        end
+        loopback = 1'b0;
+        TM = 1'b0;
+      end
+      mismatches = 0;
+      first_mismatch = -1;
+      for (int k = 0; k < trace_count[0] && k < 4096; k++)
+        if (trace[0][k] !== trace[1][k]) begin
+          if (first_mismatch < 0) first_mismatch = k;
+          mismatches++;
+        end
+      check(trace_count[0] == trace_count[1] && trace_count[0] > 1000,
+            $sformatf("traces of %0d and %0d samples", trace_count[0], trace_count[1]));
+      check(mismatches == 0,
+            $sformatf("%s mode: %0d samples differ between patterns, first at half cycle %0d",
+                      mode ? "test" : "normal", mismatches, first_mismatch));
+    end
+    end_case("no_response_bit_on_other_pins");
+  endtask
+
+  task automatic case_continuous_checks();
+    start_case();
+    check(array.overlap_errors == 0, $sformatf("%0d overlaps", array.overlap_errors));
+    check(array.wordline_pulses > 1000 && array.write_pulses > 100 && array.precharge_cuts > 1000,
+          "too little activity for the check to mean anything");
+    end_case("precharge_never_overlaps_wordline_or_driver");
+
+    start_case();
+    check(array.clamp_errors == 0, $sformatf("%0d ns with the clamp on and the switch on", array.clamp_errors));
+    check(array.clamp_turn_ons > 10 && array.gate_low_seen, "clamp or header never exercised");
+    end_case("clamp_never_on_with_gate_low");
+
+    start_case();
+    check(array.rail_errors == 0, $sformatf("%0d word lines on a rail below 98%%", array.rail_errors));
+    end_case("rail_up_before_first_access");
+
+    start_case();
+    check(array.decoder_errors == 0, $sformatf("%0d accesses without exactly one word line", array.decoder_errors));
+    end_case("one_word_line_per_access");
+
+    start_case();
+    check(array.header_errors == 0 && order_errors == 0,
+          $sformatf("%0d overlaps of DIS and HDR_ON, %0d order errors", array.header_errors, order_errors));
+    end_case("discharge_and_header_exclusive");
+
+    start_case();
+    check(x_errors == 0, x_first);
+    end_case("no_x_after_reset");
+  endtask
+
+  // WATCHDOG
+  initial begin
+    #(5ms);
+    $display("FAIL watchdog: simulation still running at 5 ms");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $finish(0);
+  end
+
+  // MAIN
+  initial begin
+    clocks(5);
+    RST_N = 1'b1;
+
+    case_normal_use();
+    case_verify_error();
+    case_test_loopback();
+    case_test_write();
+    case_tm_change();
+    case_reset_every_state();
+    case_pwrup_fall_every_state();
+    case_pwrup_rise_in_discharge();
+    case_shortest_low();
+    case_no_leak();
+    case_continuous_checks();
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish(0);
+  end
+
+endmodule
