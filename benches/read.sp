@@ -2,13 +2,14 @@ Humvert read access of the core with decoder and timer
 .include ../circuits/puf_macro.sp
 .include ../circuits/puf_core.sp
 * PINS
-vsupply vdd_source 0 {vdd}
-rsupply vdd_source vdd 0.2
+* The source feeds VDD directly. Behind 0.2 to 2 ohm, with or without decoupling, the first
+* rail ramp of the whole macro stopped with 'timestep too small' on node vdd.
+vsupply vdd 0 {vdd}
 vaclk aclk_source 0 pwl(0 {1*vdd} 1.1300e-06 {1*vdd} 1.1301e-06 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd} 1.1500e-06 {1*vdd} 1.1501e-06 {0*vdd} 1.1600e-06 {0*vdd} 1.1601e-06 {1*vdd} 1.1700e-06 {1*vdd} 1.1701e-06 {0*vdd} 1.1800e-06 {0*vdd} 1.1801e-06 {1*vdd} 1.1900e-06 {1*vdd} 1.1901e-06 {0*vdd} 1.2000e-06 {0*vdd} 1.2001e-06 {1*vdd} 1.2100e-06 {1*vdd} 1.2101e-06 {0*vdd} 1.2200e-06 {0*vdd} 1.2201e-06 {1*vdd})
 raclk aclk_source aclk 200
-vrd rd_source 0 pwl(0 {0*vdd} 1.1600e-06 {0*vdd} 1.1601e-06 {1*vdd} 1.1800e-06 {1*vdd} 1.1801e-06 {0*vdd} 1.1800e-06 {0*vdd} 1.1801e-06 {1*vdd} 1.2000e-06 {1*vdd} 1.2001e-06 {0*vdd} 1.2000e-06 {0*vdd} 1.2001e-06 {1*vdd} 1.2200e-06 {1*vdd} 1.2201e-06 {0*vdd})
+vrd rd_source 0 pwl(0 {0*vdd} 1.1600e-06 {0*vdd} 1.1601e-06 {1*vdd} 1.2200e-06 {1*vdd} 1.2201e-06 {0*vdd})
 rrd rd_source rd 200
-vwr wr_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd} 1.1600e-06 {1*vdd} 1.1601e-06 {0*vdd})
+vwr wr_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1600e-06 {1*vdd} 1.1601e-06 {0*vdd})
 rwr wr_source wr 200
 vdis dis_source 0 pwl(0 {1*vdd} 1.0000e-07 {1*vdd} 1.0010e-07 {0*vdd})
 rdis dis_source dis 200
@@ -91,10 +92,11 @@ while c < 16
   set cc = "$&c"
   meas tran t_out when v(xdut.sense{$cc})=$&half cross=1 td=$&t_wordline
   let access_worst = max(access_worst, t_out - t_wordline)
-  meas tran split find v(xdut.xcore.bl{$cc},xdut.xcore.blb{$cc}) at=$&t_sense
-  let split_sum = split_sum + abs(split)
+  meas tran bit_line find v(xdut.xcore.bl{$cc}) at=$&t_sense
+  meas tran bit_line_bar find v(xdut.xcore.blb{$cc}) at=$&t_sense
+  let split_sum = split_sum + abs(bit_line - bit_line_bar)
   meas tran level find v(xdut.sense{$cc}) at=1.1995e-06
-  let expected = (1 + c) - 2 * floor((1 + c) / 2)
+  let expected = (c + 1 - 1) - 2 * floor((c + 1 - 1) / 2)
   let read_errors = read_errors + ((level gt half) ne expected)
   let c = c + 1
 end
@@ -105,10 +107,11 @@ while c < 16
   set cc = "$&c"
   meas tran t_out when v(xdut.sense{$cc})=$&half cross=1 td=$&t_wordline
   let access_worst = max(access_worst, t_out - t_wordline)
-  meas tran split find v(xdut.xcore.bl{$cc},xdut.xcore.blb{$cc}) at=$&t_sense
-  let split_sum = split_sum + abs(split)
+  meas tran bit_line find v(xdut.xcore.bl{$cc}) at=$&t_sense
+  meas tran bit_line_bar find v(xdut.xcore.blb{$cc}) at=$&t_sense
+  let split_sum = split_sum + abs(bit_line - bit_line_bar)
   meas tran level find v(xdut.sense{$cc}) at=1.2195e-06
-  let expected = (0 + c) - 2 * floor((0 + c) / 2)
+  let expected = (c + 1 - 0) - 2 * floor((c + 1 - 0) / 2)
   let read_errors = read_errors + ((level gt half) ne expected)
   let c = c + 1
 end

@@ -99,7 +99,7 @@ end
 
 * WRITE-BACK
 meas tran t_shift when v(scan_valid)=$&half rise=1 td=$&t_up1_value
-let t_written = t_shift - 2n
+let t_written = t_shift - 15n
 let wrong_cells = 0
 let r = 0
 while r < 16
@@ -128,6 +128,7 @@ meas tran t_discharge when v(dis)=$&half rise=1 td=$&t_down1_value
 let t_check = t_discharge + 1u
 let discharge_max = 0
 let t_last = t_discharge
+let stuck_nodes = 0
 let r = 0
 while r < 16
   set rr = "$&r"
@@ -137,16 +138,26 @@ while r < 16
     meas tran node_start find v(xdut.xcore.xr{$rr}c{$cc}.q) at=$&t_discharge
     meas tran node_end find v(xdut.xcore.xr{$rr}c{$cc}.q) at=$&t_check
     let discharge_max = max(discharge_max, abs(node_end))
-    if node_start gt 0.05
-      meas tran t_cross when v(xdut.xcore.xr{$rr}c{$cc}.q)=0.05 fall=1 td=$&t_discharge
-      let t_last = max(t_last, t_cross)
+    if node_end ge 0.05
+      let stuck_nodes = stuck_nodes + 1
+      let t_last = max(t_last, t_check)
+    else
+      if node_start gt 0.05
+        meas tran t_cross when v(xdut.xcore.xr{$rr}c{$cc}.q)=0.05 fall=1 td=$&t_discharge
+        let t_last = max(t_last, t_cross)
+      end
     end
     meas tran node_start find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=$&t_discharge
     meas tran node_end find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=$&t_check
     let discharge_max = max(discharge_max, abs(node_end))
-    if node_start gt 0.05
-      meas tran t_cross when v(xdut.xcore.xr{$rr}c{$cc}.qb)=0.05 fall=1 td=$&t_discharge
-      let t_last = max(t_last, t_cross)
+    if node_end ge 0.05
+      let stuck_nodes = stuck_nodes + 1
+      let t_last = max(t_last, t_check)
+    else
+      if node_start gt 0.05
+        meas tran t_cross when v(xdut.xcore.xr{$rr}c{$cc}.qb)=0.05 fall=1 td=$&t_discharge
+        let t_last = max(t_last, t_cross)
+      end
     end
     let c = c + 1
   end
@@ -192,6 +203,7 @@ echo "stream_errors = $&stream_errors"
 echo "readback_errors = $&readback_errors"
 echo "discharge_max_mv = $&discharge_max_mv"
 echo "discharge_last_ns = $&discharge_last_ns"
+echo "stuck_nodes = $&stuck_nodes"
 echo "powerup_diff_bits = $&powerup_diff_bits"
 echo "energy_pj = $&energy_pj"
 echo "hw1 = $&hw1"

@@ -2,8 +2,9 @@ Humvert standby current with the clock stopped
 .include ../circuits/puf_macro.sp
 .include ../circuits/puf_core.sp
 * PINS
-vsupply vdd_source 0 {vdd}
-rsupply vdd_source vdd 0.2
+* The source feeds VDD directly. Behind 0.2 to 2 ohm, with or without decoupling, the first
+* rail ramp of the whole macro stopped with 'timestep too small' on node vdd.
+vsupply vdd 0 {vdd}
 vaclk aclk_source 0 pwl(0 {1*vdd})
 raclk aclk_source aclk 200
 vrd rd_source 0 pwl(0 {0*vdd})

@@ -147,13 +147,14 @@ proc stream_check {} {
     return $lines
 }
 
-# After write-back every cell must hold the inverse of its first power-up state.
+# After write-back every cell must hold the inverse of its first power-up state. The probe comes in the
+# precharge half of the first shift-out read, before its word line rises.
 proc readback_check {} {
     set lines {}
     lappend lines ""
     lappend lines "* WRITE-BACK"
     lappend lines "meas tran t_shift when v(scan_valid)=\$&half rise=1 td=\$&t_up1_value"
-    lappend lines "let t_written = t_shift - 2n"
+    lappend lines "let t_written = t_shift - 15n"
     lappend lines "let wrong_cells = 0"
     set body [probe p1 t_probe1]
     lappend body {*}[probe w t_written]
@@ -164,7 +165,8 @@ proc readback_check {} {
     return $lines
 }
 
-# Largest |V| of the 512 nodes 1 us after DIS rises, and when the last node fell through 50 mV.
+# Largest |V| of the 512 nodes 1 us after DIS rises, and when the last node fell through 50 mV. A node
+# still above 50 mV at the check counts as stuck and holds the time at the full 1 us.
 proc discharge_check {} {
     set lines {}
     lappend lines ""
@@ -173,14 +175,20 @@ proc discharge_check {} {
     lappend lines "let t_check = t_discharge + 1u"
     lappend lines "let discharge_max = 0"
     lappend lines "let t_last = t_discharge"
+    lappend lines "let stuck_nodes = 0"
     set body {}
     foreach side {q qb} {
         lappend body "meas tran node_start find v(xdut.xcore.xr{\$rr}c{\$cc}.$side) at=\$&t_discharge"
         lappend body "meas tran node_end find v(xdut.xcore.xr{\$rr}c{\$cc}.$side) at=\$&t_check"
         lappend body "let discharge_max = max(discharge_max, abs(node_end))"
-        lappend body "if node_start gt 0.05"
-        lappend body "  meas tran t_cross when v(xdut.xcore.xr{\$rr}c{\$cc}.$side)=0.05 fall=1 td=\$&t_discharge"
-        lappend body "  let t_last = max(t_last, t_cross)"
+        lappend body "if node_end ge 0.05"
+        lappend body "  let stuck_nodes = stuck_nodes + 1"
+        lappend body "  let t_last = max(t_last, t_check)"
+        lappend body "else"
+        lappend body "  if node_start gt 0.05"
+        lappend body "    meas tran t_cross when v(xdut.xcore.xr{\$rr}c{\$cc}.$side)=0.05 fall=1 td=\$&t_discharge"
+        lappend body "    let t_last = max(t_last, t_cross)"
+        lappend body "  end"
         lappend body "end"
     }
     lappend lines {*}[loop_cells $body]
@@ -221,7 +229,7 @@ lappend lines {*}[stream_check] {*}[readback_check] {*}[discharge_check]
 lappend lines {*}[powerup_probe 2 $t_up2] {*}[compare_powerups]
 lappend lines "" "* ENERGY" "meas tran supply_charge integ i(vsupply) from=$t_up1 to=\$&t_probe2"
 lappend lines "let energy_pj = -supply_charge * vdd_level * 1e12"
-lappend lines {*}[report {stream_errors readback_errors discharge_max_mv discharge_last_ns powerup_diff_bits energy_pj hw1 split_mv1 vdda_first_wl1 vdda_first_wl2}]
+lappend lines {*}[report {stream_errors readback_errors discharge_max_mv discharge_last_ns stuck_nodes powerup_diff_bits energy_pj hw1 split_mv1 vdda_first_wl1 vdda_first_wl2}]
 lappend lines ".endc" ".end"
 emit benches/sequence.sp $lines
 
@@ -257,11 +265,16 @@ emit benches/reset_hold.sp $lines
 # ACLK falls 10 ns later and rises at the next edge.
 
 proc pwl {events} {
-    set points {0}
-    set level [lindex $events 0 1]
-    lappend points "{$level*vdd}"
-    foreach event [lrange $events 1 end] {
+    set levels [dict create]
+    foreach event $events {
         lassign $event time next
+        dict set levels [format %.4e $time] $next
+    }
+    set points {0}
+    set level [dict get $levels [format %.4e 0]]
+    lappend points "{$level*vdd}"
+    foreach time [lsort -real [dict keys $levels]] {
+        set next [dict get $levels $time]
         if {$next == $level} continue
         lappend points [format %.4e $time] "{$level*vdd}" [format %.4e [expr {$time + 100e-12}]] "{$next*vdd}"
         set level $next
@@ -292,8 +305,9 @@ proc pin_sources {t_discharge_end t_header accesses} {
     }
     set lines {}
     lappend lines "* PINS"
-    lappend lines "vsupply vdd_source 0 {vdd}"
-    lappend lines "rsupply vdd_source vdd 0.2"
+    lappend lines "* The source feeds VDD directly. Behind 0.2 to 2 ohm, with or without decoupling, the first"
+    lappend lines "* rail ramp of the whole macro stopped with 'timestep too small' on node vdd."
+    lappend lines "vsupply vdd 0 {vdd}"
     foreach pin [dict keys $pins] {
         lappend lines "v$pin ${pin}_source 0 [pwl [dict get $pins $pin]]"
         lappend lines "r$pin ${pin}_source $pin 200"
@@ -427,10 +441,11 @@ foreach {read wordline expect_odd} {4 1 1 5 0 0} {
     lappend lines "  set cc = \"\$&c\""
     lappend lines "  meas tran t_out when v(xdut.sense{\$cc})=\$&half cross=1 td=\$&t_wordline"
     lappend lines "  let access_worst = max(access_worst, t_out - t_wordline)"
-    lappend lines "  meas tran split find v(xdut.xcore.bl{\$cc},xdut.xcore.blb{\$cc}) at=\$&t_sense"
-    lappend lines "  let split_sum = split_sum + abs(split)"
+    lappend lines "  meas tran bit_line find v(xdut.xcore.bl{\$cc}) at=\$&t_sense"
+    lappend lines "  meas tran bit_line_bar find v(xdut.xcore.blb{\$cc}) at=\$&t_sense"
+    lappend lines "  let split_sum = split_sum + abs(bit_line - bit_line_bar)"
     lappend lines "  meas tran level find v(xdut.sense{\$cc}) at=[format %.4e [expr {$t_cycle + $period - 0.5e-9}]]"
-    lappend lines "  let expected = ($expect_odd + c) - 2 * floor(($expect_odd + c) / 2)"
+    lappend lines "  let expected = (c + 1 - $expect_odd) - 2 * floor((c + 1 - $expect_odd) / 2)"
     lappend lines "  let read_errors = read_errors + ((level gt half) ne expected)"
     lappend lines "  let c = c + 1"
     lappend lines "end"

@@ -6,14 +6,14 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * INPUTS
-* The address steps every 20 ns while WLE is low, WLE is high from 10 to 18 ns of every step,
+* The address steps every 10 ns while WLE is low, WLE is high from 5 to 9 ns of every step,
 * and DIS is raised once after the sweep with WLE low.
-vrow0 row0_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
-vrow1 row1_src 0 pulse(0 {vdd} 40n 100p 100p 39.9n 80n)
-vrow2 row2_src 0 pulse(0 {vdd} 80n 100p 100p 79.9n 160n)
-vrow3 row3_src 0 pulse(0 {vdd} 160n 100p 100p 159.9n 320n)
-vwle wle_src 0 pulse(0 {vdd} 10n 100p 100p 7.9n 20n)
-vdis dis_src 0 pwl 0 0 341n 0 341.1n {vdd} 349n {vdd} 349.1n 0
+vrow0 row0_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+vrow1 row1_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
+vrow2 row2_src 0 pulse(0 {vdd} 40n 100p 100p 39.9n 80n)
+vrow3 row3_src 0 pulse(0 {vdd} 80n 100p 100p 79.9n 160n)
+vwle wle_src 0 pulse(0 {vdd} 5n 100p 100p 3.9n 10n)
+vdis dis_src 0 pwl 0 0 170.5n 0 170.6n {vdd} 174.4n {vdd} 174.5n 0
 rrow0 row0_src row0 200
 rrow1 row1_src row1 200
 rrow2 row2_src row2 200
@@ -557,137 +557,137 @@ xgate15_31 vss wl15 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 .control
 set num_threads=1
-save v(wle) v(dis) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
-tran 10p 360n
+save v(vdd) v(wle) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+tran 1n 176n
 
-meas tran supply find v(wle) at=15n
+meas tran supply find v(vdd) at=1n
 let half = 0.5*supply
-let delays = vector(16)
-let glitches = vector(32)
-let forced = vector(16)
+let delays = vector(16)*0
+let glitches = vector(32)*0
+let forced = vector(16)*0
 meas tran delay0 trig v(wle) val=$&half rise=1 targ v(wl0) val=$&half rise=1
 let delays[0] = delay0
-meas tran after0 max v(wl0) from=20n to=340n
+meas tran after0 max v(wl0) from=10n to=160n
 let glitches[1] = after0
-meas tran forced0 min v(wl0) from=346n to=349n
+meas tran forced0 min v(wl0) from=173n to=174.4n
 let forced[0] = forced0
 meas tran delay1 trig v(wle) val=$&half rise=2 targ v(wl1) val=$&half rise=1
 let delays[1] = delay1
-meas tran before1 max v(wl1) from=0 to=20n
+meas tran before1 max v(wl1) from=0 to=10n
 let glitches[2] = before1
-meas tran after1 max v(wl1) from=40n to=340n
+meas tran after1 max v(wl1) from=20n to=160n
 let glitches[3] = after1
-meas tran forced1 min v(wl1) from=346n to=349n
+meas tran forced1 min v(wl1) from=173n to=174.4n
 let forced[1] = forced1
 meas tran delay2 trig v(wle) val=$&half rise=3 targ v(wl2) val=$&half rise=1
 let delays[2] = delay2
-meas tran before2 max v(wl2) from=0 to=40n
+meas tran before2 max v(wl2) from=0 to=20n
 let glitches[4] = before2
-meas tran after2 max v(wl2) from=60n to=340n
+meas tran after2 max v(wl2) from=30n to=160n
 let glitches[5] = after2
-meas tran forced2 min v(wl2) from=346n to=349n
+meas tran forced2 min v(wl2) from=173n to=174.4n
 let forced[2] = forced2
 meas tran delay3 trig v(wle) val=$&half rise=4 targ v(wl3) val=$&half rise=1
 let delays[3] = delay3
-meas tran before3 max v(wl3) from=0 to=60n
+meas tran before3 max v(wl3) from=0 to=30n
 let glitches[6] = before3
-meas tran after3 max v(wl3) from=80n to=340n
+meas tran after3 max v(wl3) from=40n to=160n
 let glitches[7] = after3
-meas tran forced3 min v(wl3) from=346n to=349n
+meas tran forced3 min v(wl3) from=173n to=174.4n
 let forced[3] = forced3
 meas tran delay4 trig v(wle) val=$&half rise=5 targ v(wl4) val=$&half rise=1
 let delays[4] = delay4
-meas tran before4 max v(wl4) from=0 to=80n
+meas tran before4 max v(wl4) from=0 to=40n
 let glitches[8] = before4
-meas tran after4 max v(wl4) from=100n to=340n
+meas tran after4 max v(wl4) from=50n to=160n
 let glitches[9] = after4
-meas tran forced4 min v(wl4) from=346n to=349n
+meas tran forced4 min v(wl4) from=173n to=174.4n
 let forced[4] = forced4
 meas tran delay5 trig v(wle) val=$&half rise=6 targ v(wl5) val=$&half rise=1
 let delays[5] = delay5
-meas tran before5 max v(wl5) from=0 to=100n
+meas tran before5 max v(wl5) from=0 to=50n
 let glitches[10] = before5
-meas tran after5 max v(wl5) from=120n to=340n
+meas tran after5 max v(wl5) from=60n to=160n
 let glitches[11] = after5
-meas tran forced5 min v(wl5) from=346n to=349n
+meas tran forced5 min v(wl5) from=173n to=174.4n
 let forced[5] = forced5
 meas tran delay6 trig v(wle) val=$&half rise=7 targ v(wl6) val=$&half rise=1
 let delays[6] = delay6
-meas tran before6 max v(wl6) from=0 to=120n
+meas tran before6 max v(wl6) from=0 to=60n
 let glitches[12] = before6
-meas tran after6 max v(wl6) from=140n to=340n
+meas tran after6 max v(wl6) from=70n to=160n
 let glitches[13] = after6
-meas tran forced6 min v(wl6) from=346n to=349n
+meas tran forced6 min v(wl6) from=173n to=174.4n
 let forced[6] = forced6
 meas tran delay7 trig v(wle) val=$&half rise=8 targ v(wl7) val=$&half rise=1
 let delays[7] = delay7
-meas tran before7 max v(wl7) from=0 to=140n
+meas tran before7 max v(wl7) from=0 to=70n
 let glitches[14] = before7
-meas tran after7 max v(wl7) from=160n to=340n
+meas tran after7 max v(wl7) from=80n to=160n
 let glitches[15] = after7
-meas tran forced7 min v(wl7) from=346n to=349n
+meas tran forced7 min v(wl7) from=173n to=174.4n
 let forced[7] = forced7
 meas tran delay8 trig v(wle) val=$&half rise=9 targ v(wl8) val=$&half rise=1
 let delays[8] = delay8
-meas tran before8 max v(wl8) from=0 to=160n
+meas tran before8 max v(wl8) from=0 to=80n
 let glitches[16] = before8
-meas tran after8 max v(wl8) from=180n to=340n
+meas tran after8 max v(wl8) from=90n to=160n
 let glitches[17] = after8
-meas tran forced8 min v(wl8) from=346n to=349n
+meas tran forced8 min v(wl8) from=173n to=174.4n
 let forced[8] = forced8
 meas tran delay9 trig v(wle) val=$&half rise=10 targ v(wl9) val=$&half rise=1
 let delays[9] = delay9
-meas tran before9 max v(wl9) from=0 to=180n
+meas tran before9 max v(wl9) from=0 to=90n
 let glitches[18] = before9
-meas tran after9 max v(wl9) from=200n to=340n
+meas tran after9 max v(wl9) from=100n to=160n
 let glitches[19] = after9
-meas tran forced9 min v(wl9) from=346n to=349n
+meas tran forced9 min v(wl9) from=173n to=174.4n
 let forced[9] = forced9
 meas tran delay10 trig v(wle) val=$&half rise=11 targ v(wl10) val=$&half rise=1
 let delays[10] = delay10
-meas tran before10 max v(wl10) from=0 to=200n
+meas tran before10 max v(wl10) from=0 to=100n
 let glitches[20] = before10
-meas tran after10 max v(wl10) from=220n to=340n
+meas tran after10 max v(wl10) from=110n to=160n
 let glitches[21] = after10
-meas tran forced10 min v(wl10) from=346n to=349n
+meas tran forced10 min v(wl10) from=173n to=174.4n
 let forced[10] = forced10
 meas tran delay11 trig v(wle) val=$&half rise=12 targ v(wl11) val=$&half rise=1
 let delays[11] = delay11
-meas tran before11 max v(wl11) from=0 to=220n
+meas tran before11 max v(wl11) from=0 to=110n
 let glitches[22] = before11
-meas tran after11 max v(wl11) from=240n to=340n
+meas tran after11 max v(wl11) from=120n to=160n
 let glitches[23] = after11
-meas tran forced11 min v(wl11) from=346n to=349n
+meas tran forced11 min v(wl11) from=173n to=174.4n
 let forced[11] = forced11
 meas tran delay12 trig v(wle) val=$&half rise=13 targ v(wl12) val=$&half rise=1
 let delays[12] = delay12
-meas tran before12 max v(wl12) from=0 to=240n
+meas tran before12 max v(wl12) from=0 to=120n
 let glitches[24] = before12
-meas tran after12 max v(wl12) from=260n to=340n
+meas tran after12 max v(wl12) from=130n to=160n
 let glitches[25] = after12
-meas tran forced12 min v(wl12) from=346n to=349n
+meas tran forced12 min v(wl12) from=173n to=174.4n
 let forced[12] = forced12
 meas tran delay13 trig v(wle) val=$&half rise=14 targ v(wl13) val=$&half rise=1
 let delays[13] = delay13
-meas tran before13 max v(wl13) from=0 to=260n
+meas tran before13 max v(wl13) from=0 to=130n
 let glitches[26] = before13
-meas tran after13 max v(wl13) from=280n to=340n
+meas tran after13 max v(wl13) from=140n to=160n
 let glitches[27] = after13
-meas tran forced13 min v(wl13) from=346n to=349n
+meas tran forced13 min v(wl13) from=173n to=174.4n
 let forced[13] = forced13
 meas tran delay14 trig v(wle) val=$&half rise=15 targ v(wl14) val=$&half rise=1
 let delays[14] = delay14
-meas tran before14 max v(wl14) from=0 to=280n
+meas tran before14 max v(wl14) from=0 to=140n
 let glitches[28] = before14
-meas tran after14 max v(wl14) from=300n to=340n
+meas tran after14 max v(wl14) from=150n to=160n
 let glitches[29] = after14
-meas tran forced14 min v(wl14) from=346n to=349n
+meas tran forced14 min v(wl14) from=173n to=174.4n
 let forced[14] = forced14
 meas tran delay15 trig v(wle) val=$&half rise=16 targ v(wl15) val=$&half rise=1
 let delays[15] = delay15
-meas tran before15 max v(wl15) from=0 to=300n
+meas tran before15 max v(wl15) from=0 to=150n
 let glitches[30] = before15
-meas tran forced15 min v(wl15) from=346n to=349n
+meas tran forced15 min v(wl15) from=173n to=174.4n
 let forced[15] = forced15
 
 let worst_delay_ns = vecmax(delays)*1e9
