@@ -7,7 +7,7 @@ GENERATED := circuits/puf_core.sp circuits/puf_core_wires.sp circuits/puf_macro.
 	benches/macro_harness.inc benches/sequence.sp benches/response.sp benches/reset_hold.sp \
 	benches/powerup.sp benches/tempdrift.sp benches/read.sp benches/standby.sp
 
-.PHONY: all rtl generated check-generated test test-ctrl test-measure signoff typical reset-hold pending clean
+.PHONY: all rtl generated check-generated test test-ctrl test-synth test-measure signoff typical reset-hold pending clean
 
 all: rtl generated
 
@@ -37,6 +37,13 @@ test-ctrl: $(BUILD)/rtl/puf_ctrl_tb.vvp
 	vvp -n $< | tee $(BUILD)/rtl/puf_ctrl_tb.log
 	tclsh tools/check_testbench.tcl $(BUILD)/rtl/puf_ctrl_tb.log tests/known_misses.txt
 
+# The controller must synthesise with no latch but its clock gate.
+test-synth:
+	mkdir -p $(BUILD)/rtl
+	yosys -q -p "read_slang rtl/puf_ctrl.sv; synth -top puf_ctrl; tee -o $(BUILD)/rtl/synth_stat.txt stat"
+	test "$$(grep -c 'DLATCH' $(BUILD)/rtl/synth_stat.txt)" = 1 || { echo "test-synth: the controller must have exactly one latch, its clock gate"; exit 1; }
+	@echo "test-synth: puf_ctrl synthesised with one latch"
+
 test-measure: all
 	tclsh tests/measure/run.tcl
 
@@ -47,7 +54,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-test: check-generated test-ctrl test-measure signoff pending
+test: check-generated test-ctrl test-synth test-measure signoff pending
 
 # RECORDED RUNS
 # The main job at typical: the serial response of both mismatch samples on transistors.

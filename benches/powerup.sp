@@ -108,7 +108,7 @@ save xdut.xcore.xr14c4.q xdut.xcore.xr14c4.qb xdut.xcore.xr14c5.q xdut.xcore.xr1
 save xdut.xcore.xr14c12.q xdut.xcore.xr14c12.qb xdut.xcore.xr14c13.q xdut.xcore.xr14c13.qb xdut.xcore.xr14c14.q xdut.xcore.xr14c14.qb xdut.xcore.xr14c15.q xdut.xcore.xr14c15.qb xdut.xcore.xr15c0.q xdut.xcore.xr15c0.qb xdut.xcore.xr15c1.q xdut.xcore.xr15c1.qb xdut.xcore.xr15c2.q xdut.xcore.xr15c2.qb xdut.xcore.xr15c3.q xdut.xcore.xr15c3.qb
 save xdut.xcore.xr15c4.q xdut.xcore.xr15c4.qb xdut.xcore.xr15c5.q xdut.xcore.xr15c5.qb xdut.xcore.xr15c6.q xdut.xcore.xr15c6.qb xdut.xcore.xr15c7.q xdut.xcore.xr15c7.qb xdut.xcore.xr15c8.q xdut.xcore.xr15c8.qb xdut.xcore.xr15c9.q xdut.xcore.xr15c9.qb xdut.xcore.xr15c10.q xdut.xcore.xr15c10.qb xdut.xcore.xr15c11.q xdut.xcore.xr15c11.qb
 save xdut.xcore.xr15c12.q xdut.xcore.xr15c12.qb xdut.xcore.xr15c13.q xdut.xcore.xr15c13.qb xdut.xcore.xr15c14.q xdut.xcore.xr15c14.qb xdut.xcore.xr15c15.q xdut.xcore.xr15c15.qb
-tran 1n 2.0800e-06
+tran 5n 2.0800e-06
 meas tran vdd_level find v(vdd) at=5n
 let half = vdd_level / 2
 meas tran t_access1 when v(aclk)=$&half fall=1

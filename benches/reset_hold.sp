@@ -40,7 +40,7 @@ save xdut.xcore.xr14c1.qb xdut.xcore.xr14c2.q xdut.xcore.xr14c2.qb xdut.xcore.xr
 save xdut.xcore.xr14c9.qb xdut.xcore.xr14c10.q xdut.xcore.xr14c10.qb xdut.xcore.xr14c11.q xdut.xcore.xr14c11.qb xdut.xcore.xr14c12.q xdut.xcore.xr14c12.qb xdut.xcore.xr14c13.q xdut.xcore.xr14c13.qb xdut.xcore.xr14c14.q xdut.xcore.xr14c14.qb xdut.xcore.xr14c15.q xdut.xcore.xr14c15.qb xdut.xcore.xr15c0.q xdut.xcore.xr15c0.qb xdut.xcore.xr15c1.q
 save xdut.xcore.xr15c1.qb xdut.xcore.xr15c2.q xdut.xcore.xr15c2.qb xdut.xcore.xr15c3.q xdut.xcore.xr15c3.qb xdut.xcore.xr15c4.q xdut.xcore.xr15c4.qb xdut.xcore.xr15c5.q xdut.xcore.xr15c5.qb xdut.xcore.xr15c6.q xdut.xcore.xr15c6.qb xdut.xcore.xr15c7.q xdut.xcore.xr15c7.qb xdut.xcore.xr15c8.q xdut.xcore.xr15c8.qb xdut.xcore.xr15c9.q
 save xdut.xcore.xr15c9.qb xdut.xcore.xr15c10.q xdut.xcore.xr15c10.qb xdut.xcore.xr15c11.q xdut.xcore.xr15c11.qb xdut.xcore.xr15c12.q xdut.xcore.xr15c12.qb xdut.xcore.xr15c13.q xdut.xcore.xr15c13.qb xdut.xcore.xr15c14.q xdut.xcore.xr15c14.qb xdut.xcore.xr15c15.q xdut.xcore.xr15c15.qb
-tran 1n 13.75e-6
+tran 5n 13.75e-6
 
 * LEVELS
 meas tran vdd_level find v(vdd) at=5n

@@ -109,15 +109,15 @@ save xdut.xcore.xr14c12.q xdut.xcore.xr14c12.qb xdut.xcore.xr14c13.q xdut.xcore.
 save xdut.xcore.xr15c4.q xdut.xcore.xr15c4.qb xdut.xcore.xr15c5.q xdut.xcore.xr15c5.qb xdut.xcore.xr15c6.q xdut.xcore.xr15c6.qb xdut.xcore.xr15c7.q xdut.xcore.xr15c7.qb xdut.xcore.xr15c8.q xdut.xcore.xr15c8.qb xdut.xcore.xr15c9.q xdut.xcore.xr15c9.qb xdut.xcore.xr15c10.q xdut.xcore.xr15c10.qb xdut.xcore.xr15c11.q xdut.xcore.xr15c11.qb
 save xdut.xcore.xr15c12.q xdut.xcore.xr15c12.qb xdut.xcore.xr15c13.q xdut.xcore.xr15c13.qb xdut.xcore.xr15c14.q xdut.xcore.xr15c14.qb xdut.xcore.xr15c15.q xdut.xcore.xr15c15.qb
 option temp=-40
-tran 1n 1.3400e-06
+tran 5n 1.3400e-06
 option temp=-5
-tran 1n 1.3400e-06
+tran 5n 1.3400e-06
 option temp=25
-tran 1n 1.3400e-06
+tran 5n 1.3400e-06
 option temp=60
-tran 1n 1.3400e-06
+tran 5n 1.3400e-06
 option temp=110
-tran 1n 1.3400e-06
+tran 5n 1.3400e-06
 setplot const
 let differ_cold = 0
 let differ_hot = 0

@@ -16,12 +16,17 @@ xaccess access ACLK idle discharge_n VDD VSS sg13g2_o21ai_1
 
 * NON-OVERLAP
 xlag access_late access VDD VSS sg13g2_dlygate4sd3_1
-xlatch LE access access_late VDD VSS sg13g2_nor2_1
+xquiet quiet access access_late VDD VSS sg13g2_nor2_1
+
+* INPUT LATCH ENABLE
+* The macro's input latches stay open through the discharge, when RD, WR and D are low anyway, so
+* that no latch is left holding, and bistable, when the discharge starts or in the operating point.
+xlatch LE quiet DIS VDD VSS sg13g2_or2_1
 
 * PRECHARGE
-xpch1 PCH_N LE LE VDD VSS sg13g2_nor2_2  ; three in parallel for 16 precharge units and 40 fF
-xpch2 PCH_N LE LE VDD VSS sg13g2_nor2_2
-xpch3 PCH_N LE LE VDD VSS sg13g2_nor2_2
+xpch1 PCH_N quiet quiet VDD VSS sg13g2_nor2_2  ; three in parallel for 16 precharge units and 40 fF
+xpch2 PCH_N quiet quiet VDD VSS sg13g2_nor2_2
+xpch3 PCH_N quiet quiet VDD VSS sg13g2_nor2_2
 
 * WORD-LINE ENABLE
 xwindow window_n access access_late VDD VSS sg13g2_nand2_1

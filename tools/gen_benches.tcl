@@ -33,6 +33,12 @@ proc cell_nodes {} {
     return $nodes
 }
 
+# TIME STEP
+# ngspice takes its time step from linear capacitors alone, not from the PSP devices' charges, so the
+# step is held at the tran step wherever no wire capacitance moves. 5 ns keeps the idle cycles cheap;
+# the nodes that matter (bit lines, word lines, controls, sense outputs, storage nodes) carry their
+# estimated wiring and set the step where they switch. The read deck keeps 1 ns for its timing.
+
 # CONTROL SNIPPETS
 # Each loop sets rr and cc so that node names can be built as xr{$rr}c{$cc}.
 
@@ -88,7 +94,7 @@ proc control_start {stop} {
         }
     }
     if {[llength $chunk]} { lappend lines "save [join $chunk]" }
-    lappend lines "tran 1n $stop"
+    lappend lines "tran 5n $stop"
     lappend lines ""
     lappend lines "* LEVELS"
     lappend lines "meas tran vdd_level find v(vdd) at=5n"
@@ -356,7 +362,7 @@ set lines [direct_header "Humvert power-up of the header and core"]
 lappend lines {*}[pin_sources $t_release $t_header [list [list $t_first read 0 0]]]
 set t_stop [format %.4e [expr {$t_first + 2 * $period}]]
 lappend lines {*}[direct_control $t_stop {}]
-lappend lines "tran 1n $t_stop"
+lappend lines "tran 5n $t_stop"
 lappend lines "meas tran vdd_level find v(vdd) at=5n" "let half = vdd_level / 2"
 lappend lines "meas tran t_access1 when v(aclk)=\$&half fall=1" "let t_probe1 = t_access1 - 1n"
 lappend lines "meas tran t_wordline1 when v(xdut.wl0)=\$&half rise=1" "meas tran vdda_first_wl find v(xdut.vdda) at=\$&t_wordline1"
@@ -378,7 +384,7 @@ lappend lines {*}[direct_control $t_stop {}]
 set plot 0
 foreach temperature $temperatures {
     incr plot
-    lappend lines "option temp=$temperature" "tran 1n $t_stop"
+    lappend lines "option temp=$temperature" "tran 5n $t_stop"
     dict set plots $temperature tran$plot
 }
 lappend lines "setplot const" "let differ_cold = 0" "let differ_hot = 0" "let differ_any = 0" "let split_sum = 0"
@@ -463,7 +469,7 @@ set t_stop [format %.4e [expr {$t_header + 2.0e-6}]]
 set lines [direct_header "Humvert standby current with the clock stopped"]
 lappend lines {*}[pin_sources $t_release $t_header {}]
 lappend lines {*}[direct_control $t_stop {} 0]
-lappend lines "tran 1n $t_stop"
+lappend lines "tran 5n $t_stop"
 lappend lines "meas tran supply_current avg i(vsupply) from=$t_window to=$t_stop"
 lappend lines "meas tran vdda_hold find v(xdut.vdda) at=$t_stop"
 lappend lines "let idd_ua = -supply_current * 1e6"
