@@ -7,7 +7,7 @@ GENERATED := circuits/puf_core.sp circuits/puf_core_wires.sp circuits/puf_macro.
 	benches/macro_harness.inc benches/sequence.sp benches/response.sp benches/reset_hold.sp \
 	benches/powerup.sp benches/tempdrift.sp benches/read.sp benches/standby.sp
 
-.PHONY: all rtl generated check-generated test test-ctrl test-synth test-measure signoff typical reset-hold pending clean
+.PHONY: all rtl generated check-generated test test-ctrl test-synth test-cosim test-measure signoff typical reset-hold pending clean
 
 all: rtl generated
 
@@ -44,6 +44,10 @@ test-synth:
 	test "$$(grep -c 'DLATCH' $(BUILD)/rtl/synth_stat.txt)" = 1 || { echo "test-synth: the controller must have exactly one latch, its clock gate"; exit 1; }
 	@echo "test-synth: puf_ctrl synthesised with one latch"
 
+# The controller's cycle counts through the harness and bridges, with a stub in place of the macro.
+test-cosim: all
+	tclsh tests/cosim/run.tcl
+
 test-measure: all
 	tclsh tests/measure/run.tcl
 
@@ -54,7 +58,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-test: check-generated test-ctrl test-synth test-measure signoff pending
+test: check-generated test-ctrl test-synth test-cosim test-measure signoff pending
 
 # RECORDED RUNS
 # The main job at typical: the serial response of both mismatch samples on transistors.

@@ -1,7 +1,7 @@
 Humvert reset in the hold, then a power-up
 .include ../circuits/puf_macro.sp
 .include ../circuits/puf_core.sp
-.param t_reset=40e-9 t_up1=1.5e-6 t_down1=1e-3 t_up2=1e-3
+.param t_reset=40e-9 t_up1=1.5e-6 t_down1=1e-3 t_up2=2e-3
 .param t_reset_low=10.1e-6 t_reset_high=10.3e-6 tm_level=0 t_stop=13.75e-6
 .include macro_harness.inc
 .control

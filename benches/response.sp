@@ -1,8 +1,8 @@
 Humvert response on transistors with the controller
 .include ../circuits/puf_macro.sp
 .include ../circuits/puf_core.sp
-.param t_reset=40e-9 t_up1=1.5e-6 t_down1=1e-3 t_up2=1e-3
-.param t_reset_low=1e-3 t_reset_high=1e-3 tm_level=0 t_stop=10.05e-6
+.param t_reset=40e-9 t_up1=1.5e-6 t_down1=1e-3 t_up2=2e-3
+.param t_reset_low=3e-3 t_reset_high=4e-3 tm_level=0 t_stop=10.05e-6
 .include macro_harness.inc
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ Humvert sequence on transistors with the controller
 .include ../circuits/puf_macro.sp
 .include ../circuits/puf_core.sp
 .param t_reset=40e-9 t_up1=1.5e-6 t_down1=10.1e-6 t_up2=11.6e-6
-.param t_reset_low=1e-3 t_reset_high=1e-3 tm_level=0 t_stop=13.75e-6
+.param t_reset_low=1e-3 t_reset_high=2e-3 tm_level=0 t_stop=13.75e-6
 .include macro_harness.inc
 .control
 set num_threads=1

@@ -14,7 +14,11 @@ set t_down1 10.1e-6
 set t_up2 11.6e-6
 set t_sequence_stop 13.75e-6
 set t_response_stop 10.05e-6
-set t_never 1e-3
+# Edges that a deck does not use go past its end, each at its own time, so that every PWL stays monotonic.
+set t_never1 1e-3
+set t_never2 2e-3
+set t_never3 3e-3
+set t_never4 4e-3
 
 proc emit {path lines} {
     set file [open $path w]
@@ -227,7 +231,7 @@ proc report {names} {
 
 # SEQUENCE
 set lines [header "Humvert sequence on transistors with the controller"]
-lappend lines {*}[timeline $t_reset $t_up1 $t_down1 $t_up2 $t_never $t_never 0 $t_sequence_stop]
+lappend lines {*}[timeline $t_reset $t_up1 $t_down1 $t_up2 $t_never1 $t_never2 0 $t_sequence_stop]
 lappend lines {*}[control_start $t_sequence_stop]
 lappend lines "let t_up1_value = $t_up1" "let t_down1_value = $t_down1"
 lappend lines {*}[powerup_probe 1 $t_up1] {*}[hamming 1]
@@ -241,7 +245,7 @@ emit benches/sequence.sp $lines
 
 # RESPONSE
 set lines [header "Humvert response on transistors with the controller"]
-lappend lines {*}[timeline $t_reset $t_up1 $t_never $t_never $t_never $t_never 0 $t_response_stop]
+lappend lines {*}[timeline $t_reset $t_up1 $t_never1 $t_never2 $t_never3 $t_never4 0 $t_response_stop]
 lappend lines {*}[control_start $t_response_stop]
 lappend lines "let t_up1_value = $t_up1"
 lappend lines {*}[powerup_probe 1 $t_up1] {*}[hamming 1] {*}[stream_check]
@@ -256,7 +260,7 @@ emit benches/response.sp $lines
 set t_reset_low 10.1e-6
 set t_reset_high 10.3e-6
 set lines [header "Humvert reset in the hold, then a power-up"]
-lappend lines {*}[timeline $t_reset $t_up1 $t_never $t_never $t_reset_low $t_reset_high 0 $t_sequence_stop]
+lappend lines {*}[timeline $t_reset $t_up1 $t_never1 $t_never2 $t_reset_low $t_reset_high 0 $t_sequence_stop]
 lappend lines {*}[control_start $t_sequence_stop]
 lappend lines "let t_up1_value = $t_up1"
 lappend lines {*}[powerup_probe 1 $t_up1] {*}[hamming 1]

@@ -13,6 +13,18 @@ In about half of the whole-macro power-up runs ngspice stops with "timestep too 
 
 We also found that ngspice sets its time step only from linear capacitors: an inverter chain with device capacitance alone switched inside one 0.4 ns step. We gave each storage node its estimated 0.2 fF of Metal1 as a linear capacitor, which let two of four failing runs through. Rows whose runs still stop stand in signoff/pending with this reason.
 
+## Controller ran at twice the clock rate under d_cosim
+Through ngspice the controller finished its wait, its rows and its discharge in half the cycles. The
+adc_bridge had a band between its low and high thresholds, so every CLK edge reached Icarus as 0 to X
+and X to 1, and Verilog counts both as rising edges. The bridges now switch at one threshold, VDD/2,
+and tests/cosim checks the controller's cycle counts through the harness (it fails 6 of 6 with the old
+thresholds).
+
+## PWL sources with repeated time points
+The response and sequence decks put the edges they do not use all at one time past the end of the run,
+so their PWRUP and RST_N sources had repeated, non-monotonic time points. Each unused edge now has its
+own time.
+
 ## Rail ramp stopped at reltol 1e-4
 The first whole-macro rail ramp stopped with "timestep too small" on node vdd at reltol 1e-4, under gear and under trapezoidal integration, and ran through at the default reltol of 1e-3. The sign-off configuration now uses the default reltol.
 
