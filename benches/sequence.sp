@@ -6,6 +6,9 @@ Humvert sequence on transistors with the controller
 .include macro_harness.inc
 .control
 set num_threads=1
+* ngspice cuts trtol from 7 to 1 for the whole circuit once a bridge is present, which took
+* more than 12 minutes for a use at tt; xtrtol keeps the value that the other benches run with.
+set xtrtol=7
 set numdgt=10
 save v(vdd) i(vsupply) pwrup rst_n dis aclk hdr_on scan_out scan_valid done fail xdut.vdda xdut.wl0 xdut.xcore.xr0c0.q xdut.xcore.xr0c0.qb xdut.xcore.xr0c1.q
 save xdut.xcore.xr0c1.qb xdut.xcore.xr0c2.q xdut.xcore.xr0c2.qb xdut.xcore.xr0c3.q xdut.xcore.xr0c3.qb xdut.xcore.xr0c4.q xdut.xcore.xr0c4.qb xdut.xcore.xr0c5.q xdut.xcore.xr0c5.qb xdut.xcore.xr0c6.q xdut.xcore.xr0c6.qb xdut.xcore.xr0c7.q xdut.xcore.xr0c7.qb xdut.xcore.xr0c8.q xdut.xcore.xr0c8.qb xdut.xcore.xr0c9.q

@@ -88,6 +88,9 @@ proc control_start {stop} {
     set lines {}
     lappend lines ".control"
     lappend lines "set num_threads=1"
+    lappend lines "* ngspice cuts trtol from 7 to 1 for the whole circuit once a bridge is present, which took"
+    lappend lines "* more than 12 minutes for a use at tt; xtrtol keeps the value that the other benches run with."
+    lappend lines "set xtrtol=7"
     lappend lines "set numdgt=10"
     set chunk {}
     foreach node $saves {
