@@ -67,7 +67,7 @@ typical: all
 
 # A reset in the hold followed by a power-up, on transistors at typical.
 reset-hold: all
-	$(SIGNOFF) sim $(CONFIG) reset_hold --corner tt --samples 1
+	$(SIGNOFF) sim $(CONFIG) reset_hold --corner tt --samples 2
 
 clean:
 	rm -rf $(BUILD)

@@ -119,6 +119,10 @@ Cases of the second reading
 Reset in the hold on transistors
 --------------------------------
 
-``make reset-hold`` runs the deck benches/reset_hold.sp at tt with one mismatch sample: a use up to the
-hold, a 200 ns reset pulse with PWRUP held high, then the discharge and a second power-up. The result is
-recorded in the README's table of runs.
+``make reset-hold`` runs the deck benches/reset_hold.sp at tt with both mismatch samples: a use up to the
+hold, a 200 ns reset pulse with PWRUP held high, then the discharge and a second power-up, with the
+second state compared cell by cell with the first (at most 2 bits may differ). We ran it once, at low
+priority beside a whole sign-off run: both samples ran past the 12-minute limit, so DR5 has no
+transistor result yet. The same mismatch samples stop in ngspice at the first rail ramp of the response
+and sequence decks (doc/failures.md), so the run is not expected to reach the reset until that is
+mended.

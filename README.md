@@ -8,6 +8,11 @@ power-up, and the threshold gap that decides power-up widens with time instead o
 leaves the macro only through its serial port. The macro is the key-store root of a crystal-free
 IEEE 802.15.4 SoC; helper data and error correction sit above it.
 
+Storing the inverse of the power-up value to counter NBTI follows "Countering the Effects of Silicon
+Aging on SRAM PUFs" (R. Maes, V. van der Leest), Section II. The macro inverts the state of each
+power-up itself, with no error correction, which that paper's Section III lists as partial-correction
+anti-aging with none of the errors corrected.
+
 Everything right of the controller is transistors on sg13_lv devices and sg13g2_stdcell cells. The
 controller is synthesisable SystemVerilog and runs beside ngspice through d_cosim with Icarus.
 

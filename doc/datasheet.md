@@ -41,4 +41,22 @@ down, so a controller edge that arrives early cannot open a second row.
 
 ## Electrical figures
 
-DATASHEET_TABLE
+All from the schematic with estimated wire loads; the runs are listed in doc/runs.md. Block figures come
+from the block benches (signoff sim, one bench at each corner), the rest from the macro benches.
+
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | source |
+|---|---|---|---|---|---|---|
+| HDR_ON to VDDA at 98% of VDD, ns | 429 | 525 | 399 | 425 | 475 | per_header_ramp |
+| rail drop across the header at 100 uA, mV | 14.9 | 15.7 | 14.7 | 13.7 | 16.9 | per_header_ramp |
+| VDDA 200 ns after HDR_ON falls, mV | 0.0004 | 0.00004 | 0.055 | 0.00008 | 0.010 | per_header_ramp |
+| WLE to word line, ns | 0.39 | 0.59 | 0.28 | 0.43 | 0.37 | per_rowdec |
+| word line to SAE, ns | 1.67 | 2.11 | 1.53 | 1.83 | 1.68 | per_timer |
+| least precharge non-overlap, ns | 0.148 | 0.130 | 0.163 | 0.130 | 0.166 | per_timer |
+| cell flip in a write, ns | 0.21 | 0.34 | 0.16 | 0.32 | 0.16 | col_write |
+| sense amplifier resolves 100 mV, ns | 0.43 to 0.48 | 0.63 to 0.72 | 0.37 to 0.41 | 0.50 to 0.58 | 0.42 to 0.46 | col_sa_offset |
+| sense amplifier offset, mV | -3.0 mean, 13.2 sigma (30 samples) | | | | | col_sa_offset |
+| standby current, macro holding data, uA | | | 4.15 and 4.16 (two samples) | | | standby |
+| power-up noise-unstable fraction, % (estimate from .noise) | 13.2 | | | | | noise |
+
+The read access of the whole macro, the power-up Hamming weight over corners, the temperature drift and
+the energy of a use have no figure yet: see the README's table and the sign-off's open items.

@@ -64,3 +64,12 @@ The tests of the measurement code (tests/measure) found three faults, now mended
 - the expected read value of the checkerboard was inverted, so a correct macro printed 32 read errors;
 - a node that never fell below 50 mV made its crossing measure fail and voided the sequence run, where it must be reported as stuck.
 They also found repeated time points in the read stimulus, which dipped RD and WR between back-to-back accesses, and a write-back probe taken while a read word line was up. Both are mended.
+
+## Co-simulation ran past 12 minutes
+A use at tt took more than 12 minutes of CPU. With any XSPICE device in the circuit ngspice cuts trtol
+from 7 to 1 for the whole circuit, and with the tran step of 1 ns every idle half-cycle took about a
+dozen steps. The co-simulation decks now set xtrtol to 7, as the other benches run, and take a 5 ns
+tran step, with the nodes that must be followed (bit lines, word lines, controls, sense outputs and
+storage nodes) carrying their estimated wiring. How long a whole use then takes is not known yet,
+because every use run since has stopped at its first rail ramp. The read deck keeps its 1 ns step for
+the access time and runs past 12 minutes at ss_cold (open).
