@@ -36,15 +36,38 @@ controller is synthesisable SystemVerilog and runs beside ngspice through d_cosi
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic with estimated wire loads (no layout is drawn and no model is
+built yet), from the whole sign-off run that CI makes with `make test` (`signoff run
+signoff/humvert.toml`, two mismatch samples at every corner of a row), as run on 2026-12-23. "Stops" means
+that ngspice ended the run with "timestep too small" while the 256 cells resolved on the rail ramp
+(doc/failures.md), so the run gave no value.
+
+| row | limit | value | where | status |
+|---|---|---|---|---|
+| powerup_hw, Hamming weight of the power-up state | 0.40 to 0.60 | 0.457 to 0.477 | ff_hot and fs_hot, both samples; tt, ss_cold and sf_cold stop | open |
+| drift_cold, drift_hot, drift_any | at most 8% | no value | every run stops in one of its five ramps | open |
+| drift_any_stretch (stretch) | at most 4% | no value | as above | stretch, unmet |
+| noise_unstable (stretch, estimate from .noise) | at most 5% | 11.2 to 15.1% | all five corners | stretch, unmet |
+| function_typical, serial response errors | 0 | no value | tt, both samples stop at 1.81 and 1.82 us | not met, open |
+| function_corners, readback_errors, discharge_nodes, second_powerup | 0, 0, 50 mV, 2 bits | no value | tt, sf_cold and fs_hot sample 2 stop; ff_hot, fs_hot sample 1 and ss_cold ran past 12 minutes | open |
+| sequence_energy | at most 350 pJ | no value | tt, both samples stop | open |
+| read_access | at most 4 ns | no value | ss_cold, both samples ran past 12 minutes | open |
+| standby_current | at most 1 uA | 4.15 and 4.16 uA | ff_hot | unmet, open |
+| model_agreement and the six aging rows | | not built | | open |
+| logic_bench, logic_reset, the five flow rows | | not built as sign-off benches | | open |
+
+Outside the sign-off rows, on every `make test`: the controller testbench passes 16 of 16 cases, the
+controller synthesises with its one clock-gate latch, the co-simulation harness gives the controller's
+cycle counts (6 of 6), and the measurement code of the benches passes 15 of 15 cases. Block figures per
+corner are in doc/datasheet.md and doc/runs.md.
 
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off command that the project needs and does not contain: it
 runs the benches of signoff/humvert.toml over the corners and mismatch samples of the locked limits file
 and holds each figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-The verdict today is SIGNOFF OPEN: every item that fails stands in signoff/pending with its reason,
-which CI prints. The project's own open items (layout, model, flow, planted faults) are listed there
+The verdict of the last whole run was SIGNOFF OPEN: every item that fails stands in signoff/pending
+with its reason, which CI prints. No row is met yet. The project's own open items (layout, model, flow, planted faults) are listed there
 under keys without a colon.
 
 ## Use

@@ -14,4 +14,17 @@ step ran past 12 minutes at tt, which led to the 5 ns step and xtrtol (doc/failu
 Bench minutes are set to the 12-minute limit for every macro bench, and 2 for the noise estimate.
 
 ## Whole sign-off run
-CPU_RECORD
+One `bash .ci/run` on a clean clone, on eight cores, 2026-12-23: 45 minutes of wall time and 295
+core-minutes of user time, against the budget of 212. The spec check alone took 2,685 s. No fault is
+planted yet, so the budget's 30 core-minutes for faults are not spent, and still the run is over.
+
+Where it went, from the run's logs:
+- sequence: ten runs; the tt, sf_cold and fs_hot runs that stop in ngspice at the first rail ramp took
+  3 to 5 minutes, and the ff_hot, fs_hot and ss_cold runs were stopped at the 12-minute limit;
+- read: both ss_cold runs were stopped at the 12-minute limit, because the deck keeps the 1 ns step;
+- tempdrift: ten runs of five ramps each, most ramps stopping in ngspice;
+- powerup, response, standby and noise: the rest.
+
+On two cores the same run would take well over the 120 minutes that CI allows. The sequence and read
+benches must become cheaper before the rows can close: the read deck needs a finer step only in its
+access windows, and a use must fit in 12 minutes at every corner.
