@@ -19,10 +19,10 @@ core-minutes of user time, against the budget of 212. The spec check alone took 
 planted yet, so the budget's 30 core-minutes for faults are not spent, and still the run is over.
 
 Where it went, from the run's logs:
-- sequence: ten runs; the tt, sf_cold and fs_hot runs that stop in ngspice at the first rail ramp took
-  3 to 5 minutes, and the ff_hot, fs_hot and ss_cold runs were stopped at the 12-minute limit;
+- sequence: ten runs; the tt, sf_cold and fs_hot sample 2 runs stopped in ngspice at the first rail
+  ramp, and the ff_hot, fs_hot sample 1 and ss_cold runs were stopped at the 12-minute limit;
 - read: both ss_cold runs were stopped at the 12-minute limit, because the deck keeps the 1 ns step;
-- tempdrift: ten runs of five ramps each, most ramps stopping in ngspice;
+- tempdrift: ten runs of five ramps each; every run has at least one ramp that stops in ngspice;
 - powerup, response, standby and noise: the rest.
 
 On two cores the same run would take well over the 120 minutes that CI allows. The sequence and read
