@@ -4,7 +4,7 @@ BUILD := build
 SIGNOFF := signoff
 CONFIG := signoff/humvert.toml
 GENERATED := circuits/puf_core.sp circuits/puf_core_wires.sp circuits/puf_macro.sp \
-	benches/macro_harness.inc benches/sequence.sp benches/response.sp benches/reset_hold.sp \
+	benches/sequence.sp benches/reset_hold.sp \
 	benches/powerup.sp benches/tempdrift.sp benches/read.sp benches/standby.sp
 
 .PHONY: all rtl generated check-generated test test-ctrl test-synth test-cosim test-measure signoff typical reset-hold pending clean
@@ -25,7 +25,6 @@ $(BUILD)/rtl/puf_ctrl_tb.vvp: rtl/puf_ctrl.sv tests/puf_ctrl_tb.sv tests/puf_arr
 # GENERATED NETLISTS AND DECKS
 generated:
 	tclsh tools/gen_netlists.tcl
-	tclsh tools/gen_harness.tcl
 	tclsh tools/gen_benches.tcl
 
 # The committed copies must be what the generators write.

@@ -9,8 +9,7 @@ xnl q qb VSS VSS sg13_lv_nmos w=0.30u l=0.13u     ; twice the access width, read
 xnr qb q VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 
 * STORAGE-NODE WIRING
-* About 1.5 um of Metal1 on each node. It is also the only linear capacitance on these nodes, and
-* ngspice sets its time step from linear capacitors alone, not from the PSP devices' charges.
+* About 1.5 um of Metal1 on each node.
 cwire_q q VSS 0.2f
 cwire_qb qb VSS 0.2f
 

@@ -13,7 +13,6 @@ set t_up1 1.5e-6
 set t_down1 10.1e-6
 set t_up2 11.6e-6
 set t_sequence_stop 13.75e-6
-set t_response_stop 10.05e-6
 # Edges that a deck does not use go past its end, each at its own time, so that every PWL stays monotonic.
 set t_never1 1e-3
 set t_never2 2e-3
@@ -38,10 +37,10 @@ proc cell_nodes {} {
 }
 
 # TIME STEP
-# ngspice takes its time step from linear capacitors alone, not from the PSP devices' charges, so the
-# step is held at the tran step wherever no wire capacitance moves. 5 ns keeps the idle cycles cheap;
-# the nodes that matter (bit lines, word lines, controls, sense outputs, storage nodes) carry their
-# estimated wiring and set the step where they switch. The read deck keeps 1 ns for its timing.
+# The PSP devices' charges do enter the truncation error, but each is judged against chgtol, and the
+# default of 1e-14 C lies above every charge of a cell, so at the default options the step grows to the
+# tran step wherever only cells move. 5 ns keeps the idle cycles cheap. The read deck keeps 1 ns for its
+# timing. benches/response.sp and benches/macro_harness.inc are written by hand.
 
 # CONTROL SNIPPETS
 # Each loop sets rr and cc so that node names can be built as xr{$rr}c{$cc}.
@@ -245,18 +244,6 @@ lappend lines "let energy_pj = -supply_charge * vdd_level * 1e12"
 lappend lines {*}[report {stream_errors readback_errors discharge_max_mv discharge_last_ns stuck_nodes powerup_diff_bits energy_pj hw1 split_mv1 vdda_first_wl1 vdda_first_wl2}]
 lappend lines ".endc" ".end"
 emit benches/sequence.sp $lines
-
-# RESPONSE
-set lines [header "Humvert response on transistors with the controller"]
-lappend lines {*}[timeline $t_reset $t_up1 $t_never1 $t_never2 $t_never3 $t_never4 0 $t_response_stop]
-lappend lines {*}[control_start $t_response_stop]
-lappend lines "let t_up1_value = $t_up1"
-lappend lines {*}[powerup_probe 1 $t_up1] {*}[hamming 1] {*}[stream_check]
-lappend lines "meas tran fail_level find v(fail) at=\$&t_done"
-lappend lines "let fail_flag = fail_level gt half"
-lappend lines {*}[report {stream_errors fail_flag hw1 split_mv1 vdda_first_wl1}]
-lappend lines ".endc" ".end"
-emit benches/response.sp $lines
 
 # RESET IN THE HOLD
 # RST_N pulses low for 200 ns while PWRUP stays high; the controller must discharge before the next power-up.

@@ -9,9 +9,25 @@ The first whole-macro power-up at tt gave a Hamming weight of 0.875, and without
 With DIS folded into the access term of puf_timer, LE was low during the discharge and in the operating point, so the 22 input latches held and were bistable there. LE is now forced high while DIS is high, when RD, WR and D are low anyway. Precharge still follows the non-overlapped signal.
 
 ## ngspice stops while the 256 cells resolve (open)
-In about half of the whole-macro power-up runs ngspice stops with "timestep too small" at the moment the array resolves (400 to 460 ns after the header turns on, VDDA near 0.45 V). It names a top-level pin as the trouble node, which is just the first unknown in its list, so every node fails together. We tried, on four failing corner and seed pairs: gear and trapezoidal integration, backward Euler, reltol 1e-4 and 1e-3, vntol 1e-4 with abstol 1e-10, gmin 1e-11 to 1e-9, rshunt 1e10 and 1e12, pivrel 1e-2 and 1e-1, KLU, itl4 100, trtol 1, bypass off, a maximum step of 0.25 ns, a stiffer or softer supply, 10 fF on every input pin, and a header with a plain capacitor, a series resistor, a single pull-down device, no clamp logic, a one-finger switch or a driven gate. Each setting carried some runs through and stopped others, at close to even odds. With an ideal VDDA ramp through 10 ohm in place of the header all four runs passed, so the failure needs the switch feeding the rail.
+In about half of the whole-macro power-up runs at the default options ngspice stops with "timestep too small" at the moment the array resolves (VDDA near 0.45 to 0.5 V). The node it names is just the first unknown in its list. The landed decks tried gear and trapezoidal integration, backward Euler, reltol 1e-4 and 1e-3, vntol 1e-4 with abstol 1e-10, gmin 1e-11 to 1e-9, rshunt 1e10 and 1e12, pivrel 1e-2 and 1e-1, KLU, itl4 100, trtol 1, bypass off, a maximum step of 0.25 ns, a stiffer or softer supply, 10 fF on every input pin and several header variants, at close to even odds.
 
-We also found that ngspice sets its time step only from linear capacitors: an inverter chain with device capacitance alone switched inside one 0.4 ns step. We gave each storage node its estimated 0.2 fF of Metal1 as a linear capacitor, which let two of four failing runs through. Rows whose runs still stop stand in signoff/pending with this reason.
+A reproducer of 256 bare cells (bit lines at VDD, word line low) on an ideal 500 ns rail ramp through 10 ohm stops the same way at 362.5 ns, at the default options and with a last attempted step of 6.25e-21 s. 16 cells, or any 32 of them with the rest unpowered, run through, so the stop grows with the number of cells that resolve together. trtol 1e3 and 1e6, itl4 50 and rshunt 1e9 to 1e15 change nothing, so neither the truncation estimate nor the iteration limit ends the run: Newton fails at every step size. Restarted with uic from the last accepted state, the deck ran on with steps doubling from 50 ps, and stopped again right after its first 1.6 ns step. Restarted from that state with a 10 ps maximum step, it ran 20 ns on. The state is therefore sound, and a step that is too long for the resolving cells leaves Newton where no shorter step recovers it. The runs that pass are those in which the step stays short while the cells resolve.
+
+Our earlier entry said that ngspice sets its time step from linear capacitors alone. That was wrong. The charges of the kit's OSDI devices do enter the truncation error, but each charge is judged against a tolerance of reltol times the larger of the charge and chgtol, over the step. The default chgtol of 1e-14 C lies above every charge of a cell (about 1e-16 C), so the cells set no step until it is too late. With chgtol 1e-18 and trtol 3 the step follows the cells (15 to 120 ps while they resolve), and the whole-macro power-up deck ran through at tt on both samples (2,246 and 2,307 time points, 3 minutes each). The 0.2 fF of Metal1 on each storage node stays, as wiring.
+
+The tight tolerance makes every access expensive. On one access deck (header on, cells set by .ic, no ramp) a read took 72 time points at the default options, 148 at chgtol 1e-15, 244 at 1e-16, 397 at 1e-18 with trtol 7 and 607 with trtol 3.
+
+## Trapezoidal ringing on stiff nodes
+At the first controller edge of a use (10.25 ns), DIS and ACLK rang by about 1.3 mV from one time point to the next under trapezoidal integration at the default options, and VDDA swung between +0.1 and -0.08 V. Under KLU the run stopped there at 15 ns. The 200 ohm drives into about 5 fF have time constants of a picosecond, far below the step, which is where trapezoidal integration does not damp. Gear removes the ringing (DIS and ACLK stay at 1.200 V).
+
+## Breakpoints to hold the step through the ramp (tried, not kept)
+A source with no load whose corners are breakpoints every 1 ns over the ramp carried the power-up deck through at the default options (seeds 1, 2 and 3) and under gear, 1,732 to 3,114 points in all. Against chgtol 1e-18 with trtol 3, the power-up states differed in 3 and 9 cells at the default options and in none under gear with 1 ns breakpoints. In the whole use the same idea did not hold. Gear with 1 ns breakpoints stopped in the ramp of sample 2 (1.85 us). Gear with breakpoints every 0.1 ns over the first controller edge and every 0.5 ns over the ramp, at trtol 20 or 50, carried the ramp and stopped at the first write-back accesses (3.51 to 4.23 us), after 4 to 10 minutes of CPU.
+
+## A use does not fit 12 minutes (open)
+At the default options an access of the whole macro takes about 75 time points, 6.1 Newton iterations a point and 18.6 ms a load of the 3,156 PSP devices, so about 11 s of CPU. The 64 accesses of a use alone then take about 12 minutes, before the ramp, and these options do not carry the ramp. Gear at trtol 50 brought an access down to about 50 points, but a use under it stopped at its first accesses. With the options that carry the whole use (chgtol 1e-18, trtol 3, KLU) each access takes about 800 points. The response deck keeps those options, runs past the 12-minute limit in CI, and its figure comes from a run without the limit (doc/runs.md). Reaching 12 minutes needs fewer points or cheaper points in every access, which the circuit as drawn does not give.
+
+## Smooth clock edges were sampled late
+With CLK drawn by a B-source with tanh edges, the adc_bridge saw the clock only at the analog time points, and in the idle cycles of the stub co-simulation some edges reached the controller one 5 ns step late (SCAN_VALID high for 16.23 cycles). CLK is a pulse again, so each edge is a breakpoint.
 
 ## Controller ran at twice the clock rate under d_cosim
 Through ngspice the controller finished its wait, its rows and its discharge in half the cycles. The
@@ -68,8 +84,7 @@ They also found repeated time points in the read stimulus, which dipped RD and W
 ## Co-simulation ran past 12 minutes
 A use at tt took more than 12 minutes of CPU. With any XSPICE device in the circuit ngspice cuts trtol
 from 7 to 1 for the whole circuit, and with the tran step of 1 ns every idle half-cycle took about a
-dozen steps. The co-simulation decks now set xtrtol to 7, as the other benches run, and take a 5 ns
-tran step, with the nodes that must be followed (bit lines, word lines, controls, sense outputs and
-storage nodes) carrying their estimated wiring. How long a whole use then takes is not known yet,
-because every use run since has stopped at its first rail ramp. The read deck keeps its 1 ns step for
-the access time and runs past 12 minutes at ss_cold (open).
+dozen steps. The co-simulation decks set xtrtol (the trtol that ngspice keeps with a bridge present)
+and take a 5 ns tran step. What a whole use costs under the options that carry it is in the entry
+"A use does not fit 12 minutes". The read deck keeps its 1 ns step for the access time and runs past
+12 minutes at ss_cold (open).
