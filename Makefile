@@ -3,11 +3,9 @@
 BUILD := build
 SIGNOFF := signoff
 CONFIG := signoff/humvert.toml
-GENERATED := circuits/puf_core.sp circuits/puf_core_wires.sp circuits/puf_macro.sp \
-	benches/sequence.sp benches/reset_hold.sp \
-	benches/powerup.sp benches/tempdrift.sp benches/read.sp benches/standby.sp
+GENERATED := circuits/puf_core.sp circuits/puf_core_wires.sp circuits/puf_macro.sp
 
-.PHONY: all rtl generated check-generated test test-ctrl test-synth test-cosim test-measure signoff typical reset-hold pending clean
+.PHONY: all rtl generated check-generated test test-ctrl test-synth test-cosim test-measure signoff typical typical-long reset-hold pending clean
 
 all: rtl generated
 
@@ -22,10 +20,9 @@ $(BUILD)/rtl/puf_ctrl_tb.vvp: rtl/puf_ctrl.sv tests/puf_ctrl_tb.sv tests/puf_arr
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s puf_ctrl_tb $^
 
-# GENERATED NETLISTS AND DECKS
+# GENERATED NETLISTS
 generated:
 	tclsh tools/gen_netlists.tcl
-	tclsh tools/gen_benches.tcl
 
 # The committed copies must be what the generators write.
 check-generated: generated
@@ -60,9 +57,25 @@ pending:
 test: check-generated test-ctrl test-synth test-cosim test-measure signoff pending
 
 # RECORDED RUNS
-# The main job at typical: the serial response of both mismatch samples on transistors.
+# The main job at typical: the serial response of both mismatch samples on transistors. Under the
+# sign-off run's 12-minute limit both runs stop; typical-long runs the decks that it wrote again with
+# ngspice alone and no limit, about an hour and a half of CPU each, side by side.
+RESPONSE_RUNS := $(BUILD)/signoff/humvert.sim.response
+
 typical: all
 	$(SIGNOFF) sim $(CONFIG) response --corner tt --samples 2
+
+# The sign-off command's exit is ignored here because its runs are expected to stop at the limit;
+# the decks it wrote must exist, and the figures must come out of the long runs.
+typical-long: all
+	-$(SIGNOFF) sim $(CONFIG) response --corner tt --samples 2
+	for sample in 1 2; do \
+	    folder=$(RESPONSE_RUNS)/spec/response/tt_sample_$$sample; \
+	    test -f $$folder/run.sp || { echo "typical-long: $$folder/run.sp is missing"; exit 1; }; \
+	    (cd $$folder && SPICE_USERINIT_DIR=$(CURDIR)/$(RESPONSE_RUNS)/spice ngspice -b run.sp > long.log 2>&1; \
+	        echo "tt sample $$sample: exit $$?") & \
+	done; wait
+	grep -H -E "^(stream_errors|fail_flag|hw1|split_mv1|vdda_first_wl1) =" $(RESPONSE_RUNS)/spec/response/tt_sample_*/long.log
 
 # A reset in the hold followed by a power-up, on transistors at typical.
 reset-hold: all

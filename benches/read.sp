@@ -72,14 +72,25 @@ cq13 q13 0 5f
 cq14 q14 0 5f
 cq15 q15 0 5f
 xdut aclk rd wr dis hdr_on row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_macro
+* SOLVER
+* The access time needs the step to follow the bit lines and sense amplifiers, and the rail ramp needs
+* it to follow the cells. The default charge tolerance (1e-14 C) gives neither (doc/failures.md).
+.option chgtol=1e-18 trtol=3 klu
+
 .control
 set num_threads=1
 set numdgt=10
-save v(vdd) i(vsupply) aclk dis hdr_on xdut.vdda xdut.wl0 xdut.wl1 xdut.sae xdut.sense0 xdut.xcore.bl0 xdut.xcore.blb0 xdut.sense1 xdut.xcore.bl1 xdut.xcore.blb1 xdut.sense2
-save xdut.xcore.bl2 xdut.xcore.blb2 xdut.sense3 xdut.xcore.bl3 xdut.xcore.blb3 xdut.sense4 xdut.xcore.bl4 xdut.xcore.blb4 xdut.sense5 xdut.xcore.bl5 xdut.xcore.blb5 xdut.sense6 xdut.xcore.bl6 xdut.xcore.blb6 xdut.sense7 xdut.xcore.bl7
-save xdut.xcore.blb7 xdut.sense8 xdut.xcore.bl8 xdut.xcore.blb8 xdut.sense9 xdut.xcore.bl9 xdut.xcore.blb9 xdut.sense10 xdut.xcore.bl10 xdut.xcore.blb10 xdut.sense11 xdut.xcore.bl11 xdut.xcore.blb11 xdut.sense12 xdut.xcore.bl12 xdut.xcore.blb12
-save xdut.sense13 xdut.xcore.bl13 xdut.xcore.blb13 xdut.sense14 xdut.xcore.bl14 xdut.xcore.blb14 xdut.sense15 xdut.xcore.bl15 xdut.xcore.blb15
-tran 1n 1.2400e-06
+
+* SAVES
+save v(vdd) i(vsupply) aclk dis hdr_on xdut.vdda xdut.wl0 xdut.wl1 xdut.sae
+let c = 0
+while c < 16
+  set cc = "$&c"
+  save xdut.sense{$cc} xdut.xcore.bl{$cc} xdut.xcore.blb{$cc}
+  let c = c + 1
+end
+
+tran 5n 1.2400e-06
 meas tran vdd_level find v(vdd) at=5n
 let half = vdd_level / 2
 let access_worst = 0

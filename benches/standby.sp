@@ -75,7 +75,10 @@ xdut aclk rd wr dis hdr_on row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10
 .control
 set num_threads=1
 set numdgt=10
+
+* SAVES
 save v(vdd) i(vsupply) aclk dis hdr_on xdut.vdda xdut.wl0 xdut.wl1
+
 tran 5n 2.1200e-06
 meas tran supply_current avg i(vsupply) from=1.6200e-06 to=2.1200e-06
 meas tran vdda_hold find v(xdut.vdda) at=2.1200e-06

@@ -1,30 +1,29 @@
 # CPU time
 
-The plan's budget for one sign-off run, planted faults included, is 212 core-minutes: about 30 minutes on
-eight cores and under 110 on two. No single run may take more than 12 minutes.
+The plan allows 200 core-minutes for one sign-off run with its builds and tests, because CI may have two
+cores and 120 minutes, and no single run may take more than 12 minutes at its worst corner.
 
-## Measured before the long benches
-We first measured the whole macro on its own power-up and accesses. The power-up deck (header, core and
-periphery, one rail ramp and one read, 2.08 us) took about 150 s of CPU at tt with a 1 ns tran step,
-and 2.5 to 4 minutes of wall time with eight runs side by side. Its cost is the ramp: while the 256 cells
-resolve, ngspice needs 10 to 14 Newton iterations a time point, against about 2.5 for a lone cell, and
-each iteration loads about 3,000 PSP devices (12 ms). A whole use under the controller with the 1 ns
-step ran past 12 minutes at tt, which led to the 5 ns step and xtrtol (doc/failures.md).
+## Cost of the whole macro
+Every macro bench simulates about 3,156 PSP devices and 10,887 unknowns. At the default options a load of
+the circuit takes 18.6 ms, an access takes about 75 time points at 6.1 Newton iterations a point, and so
+about 11 s (access deck at tt, doc/runs.md). The 64 accesses of a use then take about 12 minutes alone,
+and those options do not carry the rail ramp. The options that carry it (chgtol 1e-18, trtol 3, KLU)
+spend about 800 time points an access. A use therefore costs far more than its 12 minutes, and the
+response and sequence benches cannot fit with the circuit as drawn (doc/failures.md).
 
-Bench minutes are set to the 12-minute limit for every macro bench, and 2 for the noise estimate.
+## Measured minutes a run
+Wall time of one run with six to eight runs side by side on eight cores, at the worst corner that was
+run, from `signoff sim` on 2026-12-23 unless said.
+
+| bench | runs in sign-off | options | minutes a run | corner |
+|---|---|---|---|---|
+| powerup | 10 | chgtol 1e-18, trtol 3, KLU | 3.8 | ss_cold |
+| tempdrift | 10 | chgtol 1e-18, trtol 3, KLU | 9 (sample 1; sample 2 stopped in a ramp) | ss_cold |
+| read | 2 | chgtol 1e-18, trtol 3, KLU | 7 | ss_cold |
+| response | 2 | chgtol 1e-18, trtol 3, KLU | stops at the 12-minute limit; RESPONSE_CPU without it | tt |
+| sequence | 10 | defaults | stops in ngspice at its first ramp | all |
+| standby | 2 | defaults | | ff_hot |
+| noise | 5 | Sparse 1.3 | under 1 | all |
 
 ## Whole sign-off run
-One `bash .ci/run` on a clean clone, on eight cores, 2026-12-23: 45 minutes of wall time and 295
-core-minutes of user time, against the budget of 212. The spec check alone took 2,685 s. No fault is
-planted yet, so the budget's 30 core-minutes for faults are not spent, and still the run is over.
-
-Where it went, from the run's logs:
-- sequence: ten runs; the tt, sf_cold and fs_hot sample 2 runs stopped in ngspice at the first rail
-  ramp, and the ff_hot, fs_hot sample 1 and ss_cold runs were stopped at the 12-minute limit;
-- read: both ss_cold runs were stopped at the 12-minute limit, because the deck keeps the 1 ns step;
-- tempdrift: ten runs of five ramps each; every run has at least one ramp that stops in ngspice;
-- powerup, response, standby and noise: the rest.
-
-On two cores the same run would take well over the 120 minutes that CI allows. The sequence and read
-benches must become cheaper before the rows can close: the read deck needs a finer step only in its
-access windows, and a use must fit in 12 minutes at every corner.
+WHOLE_RUN

@@ -55,8 +55,12 @@ from the block benches (signoff sim, one bench at each corner), the rest from th
 | cell flip in a write, ns | 0.21 | 0.34 | 0.16 | 0.32 | 0.16 | col_write |
 | sense amplifier resolves 100 mV, ns | 0.43 to 0.48 | 0.63 to 0.72 | 0.37 to 0.41 | 0.50 to 0.58 | 0.42 to 0.46 | col_sa_offset |
 | sense amplifier offset, mV | -3.0 mean, 13.2 sigma (30 samples) | | | | | col_sa_offset |
+| power-up Hamming weight (two samples) | 0.473, 0.539 | 0.488, 0.555 | 0.477, 0.480 | 0.480, 0.559 | 0.457, 0.480 | powerup |
+| read access, word line to sense output, ns (two samples) | | 3.053, 3.064 | | | | read |
+| cells that change from 25 C to -40 C / to 110 C, % (sample 1) | | 1.56 / 13.67 | | | | tempdrift |
 | standby current, macro holding data, uA | | | 4.15 and 4.16 (two samples) | | | standby |
 | power-up noise-unstable fraction, % (estimate from .noise) | 13.2 | | | | | noise |
 
-The read access of the whole macro, the power-up Hamming weight over corners, the temperature drift and
-the energy of a use have no figure yet: see the README's table and the sign-off's open items.
+The power-up, read and temperature figures are from `signoff sim` runs of 2026-12-23 (doc/runs.md). The
+temperature drift at the other corners and the energy of a use have no figure yet, and a whole use
+does not fit the 12-minute limit of a run: see the README's table and the sign-off's open items.

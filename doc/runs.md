@@ -39,3 +39,68 @@ benches have not been rerun on.
 | `signoff sim signoff/humvert.toml standby --corner ff_hot --samples 2` (before the storage-node wiring and the 5 ns step) | idd_ua 4.15 and 4.16 |
 | `signoff sim signoff/humvert.toml powerup --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2` (before the storage-node wiring) | ff_hot hw 0.488 and 0.492, fs_hot 0.453 with one sample; the other runs stopped in ngspice or ran past 6 minutes |
 | power-up decks rerun by hand under other solver settings while the failure was searched (doc/failures.md) | the runs that finished gave hw from 0.453 to 0.559 |
+
+## Solver runs of 2026-12-23
+These ran ngspice 45 directly in a scratch folder, one thread a run and up to eight side by side, on
+decks taken from the benches of this commit with the kit's tt mismatch models, to find options that carry
+the rail ramp and what an access costs. The decks themselves are not committed. Figures are from the
+schematic.
+
+Power-up deck (benches/powerup.sp, whole macro, ramp at 120 ns, one read at 2.04 us), tt:
+
+| options | seed | result | time points | CPU |
+|---|---|---|---|---|
+| trap, defaults, KLU | 1 | stopped at 381 ns | 144 | 48 s |
+| chgtol 1e-18, trtol 3, KLU | 1, 2 | through, 138 and 126 cells at 1 | 2,246, 2,307 | 214 s, 218 s |
+| chgtol 1e-18, trtol 7, KLU | 1 | through, 1 cell differs from trtol 3 | 1,618 | 169 s |
+| chgtol 1e-18, trtol 20 or 50, KLU | 1, 2 | stopped at 371 to 383 ns | 195 to 265 | about 60 s |
+| chgtol 1e-18, trtol 3 or 7, abstol 1e-10, KLU | 1, 2 | stopped at 374 to 377 ns | 326 to 464 | about 65 s |
+| defaults with breakpoints every 1 ns from 250 to 520 ns (0.5 ns: seeds 1 to 3) | 1, 2 | through; seed 1 has 3 cells that differ from trtol 3, and seed 2 has 9 with the breakpoints from 120 to 720 ns | 1,732 (0.5 ns: 2,926) | 125 to 190 s |
+| gear with the same breakpoints | 1 | through, no cell differs | 1,806 | 162 s |
+| gear, trtol 50, breakpoints every 0.5 ns | 1 to 4 | through, 11 and 10 cells differ (seeds 1, 2) | about 2,865 | 155 to 161 s |
+
+Access deck (the same macro with the header on from the start, cells set to a checkerboard by .ic, a
+read, a write and a read of row 0), tt, seed 1, time points of the first read and transient CPU:
+
+| options | read points | transient CPU for three accesses |
+|---|---|---|
+| trap, defaults, KLU | 72 | 36 s (6.1 iterations a point, 18.6 ms a load) |
+| trap, chgtol 1e-15, trtol 7 | 148 | |
+| trap, chgtol 1e-16, trtol 7 | 244 | |
+| trap, chgtol 1e-18, trtol 7 | 397 | |
+| trap, chgtol 1e-18, trtol 3 | 607 | |
+| gear, defaults | 106 | 52 s |
+| gear, trtol 20 | 67 | 32 s |
+| gear, trtol 50 | 48 | 25 s |
+| gear, trtol 100 or 200; trap, trtol 20 or 50 | | stopped in the write or the verify |
+
+Whole use (benches/response.sp with the controller), tt:
+
+| options | seed | result | CPU |
+|---|---|---|---|
+| trap, defaults, KLU | 1 | stopped at 15 ns, at the controller's first outputs | 38 s |
+| trap, defaults, KLU, breakpoints every 1 ns over the ramp | 1 | through the ramp, stopped at the first write-back access, 3.50 us | 413 s |
+| gear, KLU, breakpoints every 1 ns over the ramp | 2 | stopped in the ramp, 1.85 us | 308 s |
+| gear, trtol 50 or 20, breakpoints every 0.1 ns over the first outputs and 0.5 ns over the ramp | 1, 2 | stopped at the first write-back accesses, 3.51 to 4.23 us | 235 to 632 s |
+
+The 256-cell reproducer (bare cells with both bit lines at VDD on an ideal 500 ns ramp through 10 ohm)
+stopped at 362.5 ns at the default options, and again with trtol 1e3 or 1e6, itl4 50, or rshunt 1e9,
+1e12 or 1e15. Restarted with uic from its last accepted state, it stopped after its first 1.6 ns step;
+with a 10 ps maximum step it ran 20 ns on.
+
+At the first controller edge of a use (10.25 ns), VDDA swung between +106 and -79 mV under trapezoidal
+integration and between +106 and -81 mV under gear, so this excursion is not integrator ringing. DIS and
+ACLK rang by 1.3 mV a point under trapezoidal integration and not under gear.
+
+## Sign-off runs of 2026-12-23
+| run | result |
+|---|---|
+| `signoff sim signoff/humvert.toml powerup --corner ss_cold --samples 2` (chgtol 1e-18, trtol 3, KLU) | hw 0.488 and 0.555, met on the schematic; about 3.8 minutes of wall time each, seven runs side by side |
+| `signoff sim signoff/humvert.toml powerup --corner tt,ff_hot,sf_cold,fs_hot --samples 2` | hw 0.473 and 0.539 (tt), 0.477 and 0.480 (ff_hot), 0.480 and 0.559 (sf_cold), 0.457 and 0.480 (fs_hot); VDDA at the first word line within 1.5 mV of VDD at every corner |
+| `signoff sim signoff/humvert.toml read --corner ss_cold --samples 2` (the same tolerances, 5 ns tran step) | access 3.053 and 3.064 ns, no read error, met on the schematic; about 7 minutes a run |
+| `signoff sim signoff/humvert.toml tempdrift --corner ss_cold --samples 2` | sample 1: cold_pct 1.56, hot_pct 13.67, any_pct 15.63, in 9 minutes; sample 2 stopped in ngspice in its 25 C ramp at 468 ns |
+
+At tt, sample 2 powered up with 126 cells at 1 when its deck was run by hand and with 121 under signoff
+sim, which adds its own settings to the same deck. A few percent of the cells sit close enough to their
+metastable point that the solver's settings decide them, which the noise estimate (noise_unstable) also
+points to.
