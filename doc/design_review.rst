@@ -104,8 +104,9 @@ Cases of the second reading
    * - 2
      - The aging rows pass by construction and miss a cell that holds its hot value for life.
      - Serious
-     - The model will take the time-zero 25 C response as its reference, store the inverse of the state
-       at the life temperature, and report the distance after life at 25 C and at the corner.
+     - The model will store the inverse of the state at the life temperature, judge the distance after
+       life at the corner temperature against the time-zero response there, and print the 25 C reading
+       beside it (this follows DR16, which showed that a 25 C reference fails on physics).
      - Not built: the rule stands in signoff/pending with the model.
    * - 3
      - Rows that must be extracted are held only in a configuration of kind models, so they can pass on
@@ -115,6 +116,81 @@ Cases of the second reading
        Until then each such row also stands under a key of its own in signoff/pending, met or not.
      - signoff/pending (extracted_powerup_hw, extracted_drift, extracted_read_access,
        extracted_standby_current, analog_configuration).
+
+Findings of the review of the first landing
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - The array alone draws 1.12 uA at ff_hot (4.4 nA a cell with its bit lines at VDD), so no trim of
+       the periphery closes the standby row.
+     - Serious
+     - VSSA raised to about 0.25 V in the hold by puf_footer, a longer pull-up, and VDDP switched off by
+       puf_sleep.
+     - Not built: standby_current stands in signoff/pending at 4.15 uA.
+   * - DR12
+     - The default charge tolerance lies above every charge of a cell, so the whole-macro ramp reached
+       the cells' resolution in 5 ns steps and stopped.
+     - Serious
+     - chgtol 1e-18 with trtol 3 in the powerup, tempdrift, read and response decks. Newton failures
+       in the resolution never recover, which is why the step must stay short there.
+     - doc/failures.md and doc/runs.md: power-up runs through at all five corners on both samples;
+       one tempdrift ramp of ten still stops at ss_cold; a use does not fit 12 minutes.
+   * - DR13
+     - At ss_cold Sparse 1.3 spent most of a ramp re-pivoting to 63,344 fill-ins.
+     - Serious
+     - KLU in every transistor deck that ramps the rail; the noise bench keeps Sparse 1.3 because KLU
+       breaks .noise.
+     - The decks' own option lines; powerup at ss_cold in about 4 minutes (doc/runs.md).
+   * - DR14
+     - HDR_ON buffered on VDDP sags with VDDP in the hold, the header opens and its clamp empties the
+       array.
+     - Serious
+     - SLEEP, HDR_ON and the footer's control are buffered on VDD.
+     - Not built: the hold stands in signoff/pending.
+   * - DR15
+     - The hold voltage came from a transient at ff_hot, which never reaches the hold point at a cold
+       corner.
+     - Serious
+     - An operating point of the array in the hold at every corner, with the cell states as nodesets.
+     - Not built: the hold and the model stand in signoff/pending.
+   * - DR16
+     - A 25 C reference makes the write-back row fail on cells that flip with temperature.
+     - Serious
+     - The aging rows judge the distance at the corner temperature against the time-zero response at
+       that temperature; the 25 C reading after life is printed beside them.
+     - Not built: the model stands in signoff/pending.
+   * - DR17
+     - The controller's own flops may leak more than 1 uA at ff_hot in the hold.
+     - Serious
+     - Its mapped netlist is run in ngspice at ff_hot in the hold and printed beside standby_current.
+     - Not built: the flow stands in signoff/pending.
+   * - DR18
+     - Precharge and drivers conduct together while VDDP returns.
+     - Minor
+     - SLEEP falls WAKE_CYCLES = 8 cycles before DIS or HDR_ON rises; under RST_N a transistor run must
+       show the discharge and the crossover.
+     - Not built: the hold stands in signoff/pending.
+   * - DR19
+     - No mode reads the array after a hold, so the hold cannot be tested in production.
+     - Minor
+     - None in this release; a test-mode hold is planned beyond the specification.
+     - Nothing.
+   * - DR20
+     - VDDA dips to about -80 mV at the start of a ramp at tt, with the gate about 55 mV above VDD
+       earlier.
+     - Minor
+     - Not shown or removed yet. At the first controller edge of a use VDDA also swung between +106 and
+       -79 mV, under gear as under trapezoidal integration, so that excursion is not integrator ringing.
+     - doc/runs.md (the solver runs); open in signoff/pending.
 
 Reset in the hold on transistors
 --------------------------------

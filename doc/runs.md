@@ -99,6 +99,7 @@ ACLK rang by 1.3 mV a point under trapezoidal integration and not under gear.
 | `signoff sim signoff/humvert.toml powerup --corner tt,ff_hot,sf_cold,fs_hot --samples 2` | hw 0.473 and 0.539 (tt), 0.477 and 0.480 (ff_hot), 0.480 and 0.559 (sf_cold), 0.457 and 0.480 (fs_hot); VDDA at the first word line within 1.5 mV of VDD at every corner |
 | `signoff sim signoff/humvert.toml read --corner ss_cold --samples 2` (the same tolerances, 5 ns tran step) | access 3.053 and 3.064 ns, no read error, met on the schematic; about 7 minutes a run |
 | `signoff sim signoff/humvert.toml tempdrift --corner ss_cold --samples 2` | sample 1: cold_pct 1.56, hot_pct 13.67, any_pct 15.63, in 9 minutes; sample 2 stopped in ngspice in its 25 C ramp at 468 ns |
+| the deck of that sample 2 rerun by hand with only its tolerances changed | trtol 2: stopped in two ramps (431 and 468 ns); chgtol 1e-19: stopped in one (426 ns); trtol 1: through, cold_pct 2.73, hot_pct 14.06, any_pct 16.02, in 11.8 minutes of CPU, too close to the limit to adopt |
 
 At tt, sample 2 powered up with 126 cells at 1 when its deck was run by hand and with 121 under signoff
 sim, which adds its own settings to the same deck. A few percent of the cells sit close enough to their
