@@ -1,0 +1,300 @@
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+# DEVICE SIZES (um)
+PULL_UP_WIDTH = 0.15
+PULL_UP_LENGTH = 0.13
+PULL_DOWN_WIDTH = 0.30
+ACCESS_WIDTH = 0.15
+GATE_LENGTH = 0.13
+
+# RULES (um)
+CONTACT = 0.16
+CONTACT_PITCH = 0.36
+CONTACT_ENCLOSURE = 0.07  # Activ and GatPoly around Cont
+CONTACT_REGION = CONTACT + 2 * CONTACT_ENCLOSURE
+POLY_PAD = CONTACT + 2 * CONTACT_ENCLOSURE
+ENDCAP = 0.18
+VIA = 0.19
+M1_PAD = 0.30
+M1_WIRE = 0.16
+M1_CAP = 0.26  # contact with 0.05 endcap on every side
+M2_PAD = (0.48, 0.30)  # 0.144 um2, long across the column boundary
+M2_LINE = 0.20
+M3_LINE = 0.24
+
+# CELL GRID
+# The gate pitch lets a gate pass the end of the neighbouring strip and keeps 0.07 between the
+# widest gate and the strip's contact shoulder, so a longer pull-up makes the cell taller.
+HALF_PITCH = math.ceil((CONTACT_REGION / 2 + 0.07 + max(GATE_LENGTH, PULL_UP_LENGTH) / 2) * 100 - 1e-6) / 100
+HEIGHT = 4 * HALF_PITCH
+GATE_LOW, MIDDLE, GATE_HIGH = HALF_PITCH, 2 * HALF_PITCH, 3 * HALF_PITCH
+NMOS_X = 0.55  # clears the BL line from the word-line and VSS pads on the column boundary
+PMOS_X = NMOS_X + 0.92  # 0.31 from N+ to the well and 0.31 from the well to P+
+CENTRE = PMOS_X + 0.50
+WIDTH = 2 * CENTRE
+WELL_EDGE = PMOS_X - CONTACT_REGION / 2 - 0.31
+PSD_EDGE = PMOS_X - PULL_UP_WIDTH / 2 - 0.30
+VDDA_STRIPE = (PMOS_X - 0.25, WIDTH - PMOS_X + 0.25)
+
+# RING AND TAPS
+DUMMY_GAP = 0.70  # the ring shares no contact with the array, so its nets stay apart
+PLATE = 0.15
+TAP_CLEARANCE = 0.40  # extra room to the array's own pads when there is no ring
+VSS_BUS = 0.50
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.shapes(cell.layout().layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
+
+
+def square(cell, layer, x, y, size):
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def contact(cell, x, y):
+    square(cell, CONT, x, y, CONTACT)
+
+
+def via(cell, layer, x, y):
+    square(cell, layer, x, y, VIA)
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(cell.layout().layer(*LABEL[layer])).insert(db.DText(text, x, y))
+
+
+# HALF CELL
+# The right half is the left half turned by 180 degrees about the cell centre, so q and qb
+# see the same devices and the same wires.
+def half_devices(cell):
+    access, pull_up = ACCESS_WIDTH / 2, PULL_UP_WIDTH / 2
+    box(cell, ACTIV, NMOS_X - CONTACT_REGION / 2, -CONTACT_REGION / 2, NMOS_X + CONTACT_REGION / 2, CONTACT_REGION / 2)
+    box(cell, ACTIV, NMOS_X - access, CONTACT_REGION / 2, NMOS_X + access, MIDDLE - CONTACT_REGION / 2)
+    pull_down = max(PULL_DOWN_WIDTH, CONTACT_REGION) / 2
+    box(cell, ACTIV, NMOS_X - pull_down, MIDDLE - CONTACT_REGION / 2, NMOS_X + pull_down, HEIGHT + CONTACT_REGION / 2)
+    box(cell, ACTIV, PMOS_X - CONTACT_REGION / 2, MIDDLE - CONTACT_REGION / 2, PMOS_X + CONTACT_REGION / 2, MIDDLE + CONTACT_REGION / 2)
+    box(cell, ACTIV, PMOS_X - pull_up, MIDDLE + CONTACT_REGION / 2, PMOS_X + pull_up, HEIGHT - CONTACT_REGION / 2)
+    box(cell, ACTIV, PMOS_X - CONTACT_REGION / 2, HEIGHT - CONTACT_REGION / 2, PMOS_X + CONTACT_REGION / 2, HEIGHT + CONTACT_REGION / 2)
+
+    # word line and access gate
+    box(cell, GATPOLY, -POLY_PAD / 2, GATE_LOW - GATE_LENGTH / 2, NMOS_X + access + ENDCAP, GATE_LOW + GATE_LENGTH / 2)
+    square(cell, GATPOLY, 0, GATE_LOW, POLY_PAD)
+
+    # inverter gate, pull-down and pull-up
+    box(cell, GATPOLY, NMOS_X - pull_down - ENDCAP, GATE_HIGH - GATE_LENGTH / 2, CENTRE + POLY_PAD / 2, GATE_HIGH + GATE_LENGTH / 2)
+    box(cell, GATPOLY, PMOS_X - pull_up - ENDCAP, GATE_HIGH - PULL_UP_LENGTH / 2, CENTRE, GATE_HIGH + PULL_UP_LENGTH / 2)
+    square(cell, GATPOLY, CENTRE, GATE_HIGH, POLY_PAD)
+
+    for x, y in ((NMOS_X, 0), (NMOS_X, MIDDLE), (NMOS_X, HEIGHT), (PMOS_X, MIDDLE), (PMOS_X, HEIGHT), (0, GATE_LOW), (CENTRE, GATE_HIGH)):
+        contact(cell, x, y)
+
+
+def half_wiring(cell):
+    square(cell, METAL1, NMOS_X, 0, M1_PAD)
+    square(cell, METAL1, PMOS_X, HEIGHT, M1_PAD)
+    box(cell, METAL1, -M2_PAD[0] / 2, HEIGHT - M1_PAD / 2, NMOS_X + M1_PAD / 2, HEIGHT + M1_PAD / 2)
+    box(cell, METAL1, -M1_PAD / 2, GATE_LOW - M1_PAD / 2, M1_PAD / 2, MIDDLE + M1_PAD / 2)
+
+    # storage node
+    cap = M1_CAP / 2
+    box(cell, METAL1, NMOS_X - cap, MIDDLE - M1_WIRE / 2, PMOS_X + M1_WIRE / 2, MIDDLE + M1_WIRE / 2)
+    box(cell, METAL1, PMOS_X - M1_WIRE / 2, GATE_LOW - M1_WIRE / 2, PMOS_X + M1_WIRE / 2, MIDDLE + cap)
+    box(cell, METAL1, PMOS_X - M1_WIRE / 2, GATE_LOW - M1_WIRE / 2, CENTRE + cap, GATE_LOW + M1_WIRE / 2)
+
+    for x, y in ((NMOS_X, 0), (PMOS_X, HEIGHT), (0, MIDDLE), (0, HEIGHT)):
+        via(cell, VIA1, x, y)
+    for y in (MIDDLE, HEIGHT):
+        box(cell, METAL2, -M2_PAD[0] / 2, y - M2_PAD[1] / 2, M2_PAD[0] / 2, y + M2_PAD[1] / 2)
+        via(cell, VIA2, 0, y)
+
+
+STORAGE_LABEL = (PMOS_X, (GATE_LOW + MIDDLE) / 2)
+TURN = db.DCplxTrans(1, 180, False, WIDTH, HEIGHT)
+
+
+def whole_cell(layout, name, wired):
+    cell, half = layout.create_cell(name), layout.create_cell(name + "_half")
+    half_devices(half)
+    if wired:
+        half_wiring(half)
+    for trans in (db.DCplxTrans(), TURN):
+        cell.insert(db.DCellInstArray(half.cell_index(), trans))
+    return cell
+
+
+def dummy(layout):
+    # every terminal of a dummy is on one plate, and the plate reaches VSS through the tap rows
+    cell = whole_cell(layout, "puf_dummy", False)
+    box(cell, METAL1, -PLATE, -PLATE, WIDTH + PLATE, HEIGHT + PLATE)
+    return cell
+
+
+# PLACEMENT
+# Odd rows and odd columns are drawn mirrored, so neighbours share their diffusion contacts
+# and the word-line and VSS stacks on their common edge.
+def placement(row, column):
+    x, y = column * WIDTH, row * HEIGHT
+    mirror_x, mirror_y = column % 2, row % 2
+    if mirror_x and mirror_y:
+        return db.DCplxTrans(1, 180, False, x + WIDTH, y + HEIGHT)
+    if mirror_y:
+        return db.DCplxTrans(1, 0, True, x, y + HEIGHT)
+    if mirror_x:
+        return db.DCplxTrans(1, 180, True, x + WIDTH, y)
+    return db.DCplxTrans(1, 0, False, x, y)
+
+
+def column_x(column, local_x):
+    return column * WIDTH + (WIDTH - local_x if column % 2 else local_x)
+
+
+def build(name, rows, columns, ring):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    cell, spare = whole_cell(layout, "puf_bitcell", True), dummy(layout)
+
+    # ARRAY
+    for row in range(rows):
+        for column in range(columns):
+            trans = placement(row, column)
+            top.insert(db.DCellInstArray(cell.cell_index(), trans))
+            for node, point in (("q", db.DPoint(*STORAGE_LABEL)), ("qb", TURN * db.DPoint(*STORAGE_LABEL))):
+                at = trans * point
+                label(top, METAL1, f"xr{row}c{column}.{node}", at.x, at.y)
+
+    # DUMMY RING
+    left, right, bottom, top_y = 0.0, columns * WIDTH, 0.0, rows * HEIGHT
+    stripes = list(range(columns))
+    if ring:
+        for row in range(-1, rows + 1):
+            for column in range(-1, columns + 1):
+                if 0 <= row < rows and 0 <= column < columns:
+                    continue
+                shift_x = -DUMMY_GAP if column < 0 else DUMMY_GAP if column >= columns else 0
+                shift_y = -DUMMY_GAP if row < 0 else DUMMY_GAP if row >= rows else 0
+                trans = db.DCplxTrans(shift_x, shift_y) * placement(row, column)
+                top.insert(db.DCellInstArray(spare.cell_index(), trans))
+        left, right = -WIDTH - DUMMY_GAP, right + WIDTH + DUMMY_GAP
+        bottom, top_y = -HEIGHT - DUMMY_GAP, top_y + HEIGHT + DUMMY_GAP
+        stripes = [-1] + stripes + [columns]
+
+    def stripe_x(column):
+        shift = -DUMMY_GAP if column < 0 else DUMMY_GAP if column >= columns else 0
+        return column * WIDTH + shift
+
+    # TAP ROWS
+    # The ties sit outside the ring, above and below it. Their VSS strip touches the ring's
+    # plates, which is how the dummies reach VSS.
+    clearance = 0 if ring else TAP_CLEARANCE
+    strip = (bottom - 0.80 - clearance, bottom - 0.05 - clearance)
+    ptap = (strip[0] + 0.05, strip[0] + 0.35)
+    ntap = (ptap[0] - 0.70, ptap[0] - 0.40)
+    upper_strip = (top_y + 0.05 + clearance, top_y + 0.80 + clearance)
+    upper_ptap = (upper_strip[1] - 0.35, upper_strip[1] - 0.05)
+    upper_ntap = (upper_ptap[1] + 0.40, upper_ptap[1] + 0.70)
+    bus_left = left - PLATE - 0.50 - VSS_BUS
+    tap_right = right + PLATE + 0.50
+
+    wells = db.Region()
+    for column in stripes:
+        x = stripe_x(column)
+        wells.insert(db.DBox(x + WELL_EDGE, ntap[0] - 0.25, x + WIDTH - WELL_EDGE, upper_ntap[1] + 0.25).to_itype(layout.dbu))
+    top.shapes(layout.layer(*NWELL)).insert(wells)
+
+    implant = db.Region()
+    for span in (ptap, upper_ptap):
+        implant.insert(db.DBox(bus_left - 0.03, span[0] - 0.03, tap_right + 0.03, span[1] + 0.03).to_itype(layout.dbu))
+    for column in stripes:
+        x = stripe_x(column)
+        implant.insert(db.DBox(x + PSD_EDGE, ptap[0] - 0.03, x + WIDTH - PSD_EDGE, upper_ptap[1] + 0.03).to_itype(layout.dbu))
+    top.shapes(layout.layer(*PSD)).insert(implant.merged())
+
+    blocked = wells.sized(int(0.24 / layout.dbu))
+    for span, metal in ((ptap, strip), (upper_ptap, upper_strip)):
+        row = db.Region(db.DBox(bus_left, span[0], tap_right, span[1]).to_itype(layout.dbu)) - blocked
+        top.shapes(layout.layer(*ACTIV)).insert(row)
+        for piece in row.each():
+            piece_box = piece.bbox().to_dtype(layout.dbu)
+            count = int((piece_box.width() - 2 * CONTACT_ENCLOSURE - CONTACT) / CONTACT_PITCH + 1e-6) + 1
+            start = piece_box.center().x - (count - 1) * CONTACT_PITCH / 2
+            for n in range(count):
+                contact(top, start + n * CONTACT_PITCH, piece_box.center().y)
+        box(top, METAL1, bus_left, metal[0], tap_right, metal[1])
+    for span in (ntap, upper_ntap):
+        for column in stripes:
+            x = stripe_x(column)
+            x0, x1 = x + WELL_EDGE + 0.24, x + WIDTH - WELL_EDGE - 0.24
+            box(top, ACTIV, x0, span[0], x1, span[1])
+            box(top, METAL1, x0, span[0], x1, span[1])
+            count = int((x1 - x0 - 2 * CONTACT_ENCLOSURE - CONTACT) / CONTACT_PITCH + 1e-6) + 1
+            start = (x0 + x1) / 2 - (count - 1) * CONTACT_PITCH / 2
+            for n in range(count):
+                contact(top, start + n * CONTACT_PITCH, (span[0] + span[1]) / 2)
+                if n % 2 == 0:
+                    via(top, VIA1, start + n * CONTACT_PITCH, (span[0] + span[1]) / 2)
+
+    # SUPPLIES
+    for column in stripes:
+        x = stripe_x(column)
+        box(top, METAL2, x + VDDA_STRIPE[0], ntap[0], x + VDDA_STRIPE[1], upper_ntap[1])
+    first, last = stripe_x(stripes[0]), stripe_x(stripes[-1])
+    box(top, METAL2, first + VDDA_STRIPE[0], upper_ntap[0], last + VDDA_STRIPE[1], upper_ntap[1] + 0.30)
+    label(top, METAL2, "VDDA", (first + last + WIDTH) / 2, upper_ntap[1] + 0.15)
+
+    box(top, METAL2, bus_left, strip[0], bus_left + VSS_BUS, upper_strip[1])
+    label(top, METAL2, "VSS", bus_left + VSS_BUS / 2, (strip[0] + upper_strip[1]) / 2)
+    for metal in (strip, upper_strip):
+        for offset in (-0.21, 0.21):
+            via(top, VIA1, bus_left + VSS_BUS / 2, (metal[0] + metal[1]) / 2 + offset)
+    for row in range(rows + 1):
+        y = row * HEIGHT
+        box(top, METAL3, bus_left, y - M3_LINE / 2, columns * WIDTH + M2_PAD[0] / 2, y + M3_LINE / 2)
+        via(top, VIA2, bus_left + VSS_BUS / 2, y)
+
+    # WORD AND BIT LINES
+    for row in range(rows):
+        y = (row + 0.5) * HEIGHT
+        box(top, METAL3, left - PLATE - 0.30, y - M3_LINE / 2, columns * WIDTH + M2_PAD[0] / 2, y + M3_LINE / 2)
+        label(top, METAL3, f"WL{row}", left - PLATE - 0.15, y)
+    for column in range(columns):
+        for net, local_x in ((f"BL{column}", NMOS_X), (f"BLB{column}", WIDTH - NMOS_X)):
+            x = column_x(column, local_x)
+            # the lines leave the array at the bottom, where the column periphery will sit
+            box(top, METAL2, x - M2_LINE / 2, ntap[0], x + M2_LINE / 2, rows * HEIGHT + M1_PAD / 2)
+            label(top, METAL2, net, x, ntap[0] + 0.1)
+
+    return layout, top
+
+
+def main():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    folder = os.path.join(root, "build", "layout")
+    os.makedirs(folder, exist_ok=True)
+    for name, rows, columns, ring in (("puf_pair", 2, 1, False), ("puf_array", 16, 16, True)):
+        if len(sys.argv) > 1 and name not in sys.argv[1:]:
+            continue
+        layout, top = build(name, rows, columns, ring)
+        layout.write(os.path.join(folder, f"{name}.gds"))
+        print(f"{name}: cell {WIDTH:.3f} x {HEIGHT:.3f} um, {top.dbbox().width():.3f} x {top.dbbox().height():.3f} um")
+
+
+if __name__ == "__main__":
+    main()

@@ -105,3 +105,13 @@ At tt, sample 2 powered up with 126 cells at 1 when its deck was run by hand and
 sim, which adds its own settings to the same deck. A few percent of the cells sit close enough to their
 metastable point that the solver's settings decide them, which the noise estimate (noise_unstable) also
 points to.
+
+## Layout of 2026-12-23
+`$PYTHON_EXE layout/puf_core.py` writes the array (puf_array, 16x16 cells with the dummy ring, tie rows
+and supply buses, 74.18 x 25.73 um) and a two-cell test layout (puf_pair) under build/layout/. Both were
+checked with `signoff run` of a scratch configuration of kind analog (not committed) that lists them
+against schematics of the array alone: DRC found no violation and LVS matched 1,536 devices and 50 ports
+(12 and 6 for the pair). The bitcell used for that match had its two wire capacitors removed, because
+LVS refuses a schematic with them. The kit's KLayout DRC deck, run by hand on the array without its
+density rules, found no violation. With the pull-up lengthened to 0.20 um the cell grows to
+3.94 x 1.28 um and both checks still pass. Density rules and antenna rules were not run.
