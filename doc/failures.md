@@ -26,6 +26,18 @@ A source with no load whose corners are breakpoints every 1 ns over the ramp car
 ## A use does not fit 12 minutes (open)
 At the default options an access of the whole macro takes about 75 time points, 6.1 Newton iterations a point and 18.6 ms a load of the 3,156 PSP devices, so about 11 s of CPU. The 64 accesses of a use alone then take about 12 minutes, before the ramp, and these options do not carry the ramp. Gear at trtol 50 brought an access down to about 50 points, but a use under it stopped at its first accesses. With the options that carry the whole use (chgtol 1e-18, trtol 3, KLU) each access takes about 800 points. The response deck keeps those options, runs past the 12-minute limit in CI, and its figure comes from a run without the limit (doc/runs.md). Reaching 12 minutes needs fewer points or cheaper points in every access, which the circuit as drawn does not give.
 
+## A planted fault that crashed instead of failing (open)
+The first circuit fault, the SAE delay chain pasted twice so that read_access must pass 4 ns, was tried
+under `signoff run --only faults`. The faulted read run at ss_cold stopped in ngspice during its rail
+ramp at 589 ns, before any access, so the fault was not caught, and the check also reran the whole clean
+specification first. The fault stays out until the read deck starts from .ic states with no ramp, as
+the bench table of the architecture plans.
+
+## Wire capacitors in the bitcell block LVS (open)
+The first drawn array matched its schematic only against a copy of puf_bitcell without cwire_q and
+cwire_qb, because the sign-off LVS refuses a schematic with ideal capacitors. They move to
+puf_core_wires before the drawn core is checked against puf_core.
+
 ## Smooth clock edges were sampled late
 With CLK drawn by a B-source with tanh edges, the adc_bridge saw the clock only at the analog time points, and in the idle cycles of the stub co-simulation some edges reached the controller one 5 ns step late (SCAN_VALID high for 16.23 cycles). CLK is a pulse again, so each edge is a breakpoint.
 
