@@ -35,8 +35,9 @@ the bench table of the architecture plans.
 
 ## Wire capacitors in the bitcell block LVS (open)
 The first drawn array matched its schematic only against a copy of puf_bitcell without cwire_q and
-cwire_qb, because the sign-off LVS refuses a schematic with ideal capacitors. They move to
-puf_core_wires before the drawn core is checked against puf_core.
+cwire_qb, because the sign-off LVS refuses a schematic with ideal capacitors. They come out of the
+cell once the drawn core is checked against puf_core, whose extraction then carries the real wiring of
+the storage nodes.
 
 ## Smooth clock edges were sampled late
 With CLK drawn by a B-source with tanh edges, the adc_bridge saw the clock only at the analog time points, and in the idle cycles of the stub co-simulation some edges reached the controller one 5 ns step late (SCAN_VALID high for 16.23 cycles). CLK is a pulse again, so each edge is a breakpoint.
