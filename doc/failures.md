@@ -24,7 +24,7 @@ At the first controller edge of a use (10.25 ns), DIS and ACLK rang by about 1.3
 A source with no load whose corners are breakpoints every 1 ns over the ramp carried the power-up deck through at the default options (seeds 1, 2 and 3) and under gear, 1,732 to 3,114 points in all. Against chgtol 1e-18 with trtol 3, the power-up states differed in 3 and 9 cells at the default options and in none under gear with 1 ns breakpoints. In the whole use the same idea did not hold. Gear with 1 ns breakpoints stopped in the ramp of sample 2 (1.85 us). Gear with breakpoints every 0.1 ns over the first controller edge and every 0.5 ns over the ramp, at trtol 20 or 50, carried the ramp and stopped at the first write-back accesses (3.51 to 4.23 us), after 4 to 10 minutes of CPU.
 
 ## A use does not fit 12 minutes (open)
-At the default options an access of the whole macro takes about 75 time points, 6.1 Newton iterations a point and 18.6 ms a load of the 3,156 PSP devices, so about 11 s of CPU. The 64 accesses of a use alone then take about 12 minutes, before the ramp, and these options do not carry the ramp. Gear at trtol 50 brought an access down to about 50 points, but a use under it stopped at its first accesses. With the options that carry the whole use (chgtol 1e-18, trtol 3, KLU) each access takes about 800 points. The response deck keeps those options, runs past the 12-minute limit in CI, and its figure comes from a run without the limit (doc/runs.md). Reaching 12 minutes needs fewer points or cheaper points in every access, which the circuit as drawn does not give.
+At the default options an access of the whole macro takes about 75 time points, 6.1 Newton iterations a point and 18.6 ms a load of the 3,156 PSP devices, so about 11 s of CPU. The 64 accesses of a use alone then take about 12 minutes, before the ramp, and these options do not carry the ramp. Gear at trtol 50 brought an access down to about 50 points, but a use under it stopped at its first accesses. With the options that carry the whole use (chgtol 1e-18, trtol 3, KLU) each access takes about 800 points, and the use took 78 CPU-minutes at tt on both samples, with stream_errors 0. The response deck keeps those options, stops at the 12-minute limit in CI, and its figure comes from the runs without the limit (doc/runs.md). Reaching 12 minutes needs fewer points or cheaper points in every access, which the circuit as drawn does not give.
 
 ## A planted fault that crashed instead of failing (open)
 The first circuit fault, the SAE delay chain pasted twice so that read_access must pass 4 ns, was tried

@@ -83,6 +83,18 @@ Whole use (benches/response.sp with the controller), tt:
 | gear, KLU, breakpoints every 1 ns over the ramp | 2 | stopped in the ramp, 1.85 us | 308 s |
 | gear, trtol 50 or 20, breakpoints every 0.1 ns over the first outputs and 0.5 ns over the ramp | 1, 2 | stopped at the first write-back accesses, 3.51 to 4.23 us | 235 to 632 s |
 
+The response deck of this commit (benches/response.sp, chgtol 1e-18, trtol 3, KLU, xtrtol 3) was also run
+by hand at tt for both samples without the 12-minute limit, two runs side by side with other work:
+
+| sample | stream_errors | FAIL | hw | VDDA at the first word line | time points (rejected) | CPU |
+|---|---|---|---|---|---|---|
+| 1 | 0 | low | 0.527 | 1.2007 V | 78,979 (22,150) | 77.7 min |
+| 2 | 0 | low | 0.488 | 1.2007 V | 78,610 (22,142) | 77.9 min |
+
+Of the accepted points of sample 1, 4,312 fell before PWRUP rose (discharge), 5,935 in the ramp and the
+wait, 38,348 in the 48 write-back accesses (about 800 an access) and 30,384 in the shift-out with its 16
+reads. Each run took about 287,000 Newton iterations, 3.6 a point, at about 16.6 ms each.
+
 The 256-cell reproducer (bare cells with both bit lines at VDD on an ideal 500 ns ramp through 10 ohm)
 stopped at 362.5 ns at the default options, and again with trtol 1e3 or 1e6, itl4 50, or rshunt 1e9,
 1e12 or 1e15. Restarted with uic from its last accepted state, it stopped after its first 1.6 ns step;
