@@ -36,30 +36,33 @@ controller is synthesisable SystemVerilog and runs beside ngspice through d_cosi
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads (no layout is drawn and no model is
+Every figure comes from the schematic with estimated wire loads (no layout is extracted and no model is
 built yet), from the whole sign-off run that CI makes with `make test` (`signoff run
-signoff/humvert.toml`, two mismatch samples at every corner of a row), as run on 2026-12-23. "Stops" means
-that ngspice ended the run with "timestep too small" while the 256 cells resolved on the rail ramp
-(doc/failures.md), so the run gave no value.
+signoff/humvert.toml`, two mismatch samples at every corner of a row), as run on a clean clone on
+2026-12-23, unless the table says otherwise. "Stops" means that ngspice ended the run with "timestep
+too small" while the 256 cells resolved on a rail ramp (doc/failures.md), so the run gave no value.
 
-| row | limit | value | where | status |
-|---|---|---|---|---|
-| powerup_hw, Hamming weight of the power-up state | 0.40 to 0.60 | 0.457 to 0.477 | ff_hot and fs_hot, both samples; tt, ss_cold and sf_cold stop | open |
-| drift_cold, drift_hot, drift_any | at most 8% | no value | every run stops in one of its five ramps | open |
-| drift_any_stretch (stretch) | at most 4% | no value | as above | stretch, unmet |
-| noise_unstable (stretch, estimate from .noise) | at most 5% | 11.2 to 15.1% | all five corners | stretch, unmet |
-| function_typical, serial response errors | 0 | no value | tt, both samples stop at 1.81 and 1.82 us | not met, open |
-| function_corners, readback_errors, discharge_nodes, second_powerup | 0, 0, 50 mV, 2 bits | no value | tt, sf_cold and fs_hot sample 2 stop; ff_hot, fs_hot sample 1 and ss_cold ran past 12 minutes | open |
-| sequence_energy | at most 350 pJ | no value | tt, both samples stop | open |
-| read_access | at most 4 ns | no value | ss_cold, both samples ran past 12 minutes | open |
-| standby_current | at most 1 uA | 4.15 and 4.16 uA | ff_hot | unmet, open |
-| model_agreement and the six aging rows | | not built | | open |
-| logic_bench, logic_reset, the five flow rows | | not built as sign-off benches | | open |
+| row | limit | value | where | source | status |
+|---|---|---|---|---|---|
+| powerup_hw, Hamming weight of the power-up state | 0.40 to 0.60 | 0.457 to 0.559 | all five corners, both samples | schematic, sign-off run | met on the schematic; owes the extracted core |
+| drift_cold, cells that differ between -40 and 25 C | at most 8% | 9.4 and 9.8% (tt), 10.5 and 7.8% (ff_hot), 1.6% (ss_cold), 4.7 and 3.5% (sf_cold) | ss_cold sample 2 and both fs_hot runs stop in one ramp | schematic, sign-off run | not met, open |
+| drift_hot, between 110 and 25 C | at most 8% | 14.8 and 12.9% (tt), 25.8 and 21.9% (ff_hot), 13.7% (ss_cold), 6.6 and 7.4% (sf_cold) | as above | schematic, sign-off run | not met, open |
+| drift_any, anywhere from -40 to 110 C | at most 8% | 10.2 to 31.6% | as above | schematic, sign-off run | not met, open |
+| drift_any_stretch (stretch) | at most 4% | 10.2 to 31.6% | as above | schematic, sign-off run | stretch, unmet |
+| noise_unstable (stretch, estimate from .noise) | at most 5% | 11.2 to 15.1% | all five corners | .noise estimate, sign-off run | stretch, unmet |
+| function_typical, serial response errors | 0 | 0 and 0, FAIL low | tt, both samples, 78 CPU-minutes each | schematic, runs without the 12-minute limit (doc/runs.md); both sign-off runs stop at the limit | not met within the run limit, open |
+| function_corners, readback_errors, discharge_nodes, second_powerup | 0, 0, 50 mV, 2 bits | no value | every sequence run stops at its first ramp | | open |
+| sequence_energy | at most 350 pJ | no value | tt, both samples stop | | open |
+| read_access | at most 4 ns | 3.053 and 3.064 ns | ss_cold, both samples | schematic, sign-off run | met on the schematic; owes the extracted core |
+| standby_current | at most 1 uA | 4.15 and 4.16 uA | ff_hot | schematic, sign-off run | not met, open |
+| model_agreement and the six aging rows | | not built | | | open |
+| logic_bench, logic_reset, the five flow rows | | not built as sign-off benches | | | open |
 
 Outside the sign-off rows, on every `make test`: the controller testbench passes 16 of 16 cases, the
 controller synthesises with its one clock-gate latch, the co-simulation harness gives the controller's
 cycle counts (6 of 6), and the measurement code of the benches passes 15 of 15 cases. Block figures per
-corner are in doc/datasheet.md and doc/runs.md.
+corner are in doc/datasheet.md and doc/runs.md. The drawn array (layout/puf_core.py) passes DRC and LVS
+in a scratch configuration of kind analog; the column periphery is not drawn yet.
 
 ## Sign-off
 
@@ -67,7 +70,7 @@ The project is judged by `signoff`, a sign-off command that the project needs an
 runs the benches of signoff/humvert.toml over the corners and mismatch samples of the locked limits file
 and holds each figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 The verdict of the last whole run was SIGNOFF OPEN: every item that fails stands in signoff/pending
-with its reason, which CI prints. No row is met yet. The project's own open items (layout, model, flow, planted faults) are listed there
+with its reason, which CI prints. Two rows of 26 are met, on the schematic. The project's own open items (layout, model, flow, planted faults) are listed there
 under keys without a colon.
 
 ## Use

@@ -18,12 +18,18 @@ run, from `signoff sim` on 2026-12-23 unless said.
 | bench | runs in sign-off | options | minutes a run | corner |
 |---|---|---|---|---|
 | powerup | 10 | chgtol 1e-18, trtol 3, KLU | 3.8 | ss_cold |
-| tempdrift | 10 | chgtol 1e-18, trtol 3, KLU | 9 (sample 1; sample 2 stopped in a ramp) | ss_cold |
+| tempdrift | 10 | chgtol 1e-18, trtol 3, KLU | 9 (sample 1; three of the ten runs stop in a ramp) | ss_cold |
 | read | 2 | chgtol 1e-18, trtol 3, KLU | 7 | ss_cold |
 | response | 2 | chgtol 1e-18, trtol 3, KLU | stops at the 12-minute limit; 77.7 and 77.9 CPU-minutes without it | tt |
 | sequence | 10 | defaults | stops in ngspice at its first ramp | all |
-| standby | 2 | defaults | | ff_hot |
+| standby | 2 | defaults | 1 | ff_hot |
 | noise | 5 | Sparse 1.3 | under 1 | all |
 
 ## Whole sign-off run
-WHOLE_RUN
+One `bash .ci/run` on a clean clone with HOME unset, on eight cores, 2026-12-23: 28 minutes of wall time
+and 197 core-minutes of user and system time, against the target of 200. That figure holds only
+because the runs that cannot finish end early: both response runs stop at their 12-minute limit, and
+every sequence run stops in ngspice at its first ramp. A sequence deck that ran through would cost a use
+and a second ramp, over 80 CPU-minutes a run at the tolerances that carry the ramp, and no fault is
+planted yet. On two cores
+the same run would take about 100 minutes.

@@ -57,10 +57,11 @@ from the block benches (signoff sim, one bench at each corner), the rest from th
 | sense amplifier offset, mV | -3.0 mean, 13.2 sigma (30 samples) | | | | | col_sa_offset |
 | power-up Hamming weight (two samples) | 0.473, 0.539 | 0.488, 0.555 | 0.477, 0.480 | 0.480, 0.559 | 0.457, 0.480 | powerup |
 | read access, word line to sense output, ns (two samples) | | 3.053, 3.064 | | | | read |
-| cells that change from 25 C to -40 C / to 110 C, % (sample 1) | | 1.56 / 13.67 | | | | tempdrift |
+| cells that change from 25 C to -40 C / to 110 C, % (two samples) | 9.4, 9.8 / 14.8, 12.9 | 1.6 / 13.7 (one sample) | 10.5, 7.8 / 25.8, 21.9 | 4.7, 3.5 / 6.6, 7.4 | | tempdrift |
 | standby current, macro holding data, uA | | | 4.15 and 4.16 (two samples) | | | standby |
 | power-up noise-unstable fraction, % (estimate from .noise) | 13.2 | | | | | noise |
 
-The power-up, read and temperature figures are from `signoff sim` runs of 2026-12-23 (doc/runs.md). The
-temperature drift at the other corners and the energy of a use have no figure yet, and a whole use
-does not fit the 12-minute limit of a run: see the README's table and the sign-off's open items.
+The power-up, read and temperature figures are from the whole sign-off run of 2026-12-23 (doc/runs.md);
+the fs_hot temperature runs and one ss_cold run stopped in ngspice. The energy of a use has no figure
+yet, and a whole use does not fit the 12-minute limit of a run: see the README's table and the
+sign-off's open items.

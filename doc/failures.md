@@ -17,6 +17,14 @@ Our earlier entry said that ngspice sets its time step from linear capacitors al
 
 The tight tolerance makes every access expensive. On one access deck (header on, cells set by .ic, no ramp) a read took 72 time points at the default options, 148 at chgtol 1e-15, 244 at 1e-16, 397 at 1e-18 with trtol 7 and 607 with trtol 3.
 
+## Power-up state moves with temperature (open)
+With the ramps carried, the temperature bench gave its first figures: between 25 and 110 C, 13 to 26% of
+the cells change their power-up value at tt, ss_cold and ff_hot, and 7 to 10% between 25 and -40 C at
+tt and ff_hot, against 8% for both. Only sf_cold comes close. A few percent of the cells are decided by
+the solver's settings (doc/runs.md), so most of this is the circuit. The cause is not found yet; the
+header's ramp rate, which changes with temperature, and the balance of the pull-up and pull-down
+mismatch in the minimum-size cell are the first suspects.
+
 ## Trapezoidal ringing on stiff nodes
 At the first controller edge of a use (10.25 ns), DIS and ACLK rang by about 1.3 mV from one time point to the next under trapezoidal integration at the default options, and VDDA swung between +0.1 and -0.08 V. Under KLU the run stopped there at 15 ns. The 200 ohm drives into about 5 fF have time constants of a picosecond, far below the step, which is where trapezoidal integration does not damp. Gear removes the ringing (DIS and ACLK stay at 1.200 V).
 

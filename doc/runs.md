@@ -127,3 +127,19 @@ against schematics of the array alone: DRC found no violation and LVS matched 1,
 LVS refuses a schematic with them. The kit's KLayout DRC deck, run by hand on the array without its
 density rules, found no violation. With the pull-up lengthened to 0.20 um the cell grows to
 3.94 x 1.28 um and both checks still pass. Density rules and antenna rules were not run.
+
+## Whole sign-off run of 2026-12-23
+`bash .ci/run` on a clean clone (SIGNOFF OPEN, 2 of 26 spec items met). Figures of the benches that gave
+values, schematic with estimated wire loads:
+
+| bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| powerup hw | 0.539, 0.473 | 0.555, 0.488 | 0.477, 0.480 | 0.559, 0.480 | 0.480, 0.457 |
+| tempdrift cold_pct | 9.38, 9.77 | 1.56, stops | 10.55, 7.81 | 4.69, 3.52 | both stop |
+| tempdrift hot_pct | 14.84, 12.89 | 13.67, stops | 25.78, 21.88 | 6.64, 7.42 | both stop |
+| tempdrift any_pct | 24.22, 22.66 | 15.63, stops | 31.64, 25.78 | 12.11, 10.16 | both stop |
+| read access_ns | | 3.053, 3.064 | | | |
+| standby idd_ua | | | 4.148, 4.164 | | |
+
+Both response runs stopped at the 12-minute limit, and every sequence run stopped in ngspice at its
+first ramp (1.83 us at tt). The noise estimate gave 11.2 to 15.1% over the five corners.
