@@ -21,9 +21,14 @@ The tight tolerance makes every access expensive. On one access deck (header on,
 With the ramps carried, the temperature bench gave its first figures: between 25 and 110 C, 13 to 26% of
 the cells change their power-up value at tt, ss_cold and ff_hot, and 7 to 10% between 25 and -40 C at
 tt and ff_hot, against 8% for both. Only sf_cold comes close. A few percent of the cells are decided by
-the solver's settings (doc/runs.md), so most of this is the circuit. The cause is not found yet; the
-header's ramp rate, which changes with temperature, and the balance of the pull-up and pull-down
-mismatch in the minimum-size cell are the first suspects.
+the solver's settings (doc/runs.md), so most of this is the circuit. 256 bare cells on an ideal 500 ns
+ramp, with no header and no periphery, still changed 25 to 28 of their values between 25 and 110 C
+(seed 1, tt), about 10%, whether the bit lines sat at VDD, at 0 V or floated, and 3 to 9 between 25 and
+-40 C. So the cell alone is over the limit when hot, and the header and periphery add the rest. Our
+reading is that the pull-down pair (0.30/0.13 um) still carries enough of the offset that cells whose
+NMOS and PMOS draws oppose each other change sides as the two temperature coefficients part; a
+pull-down with more area, so that the pull-up pair decides, is the first thing to try. The longer
+pull-up planned for the hold works against this and must be weighed with it.
 
 ## Trapezoidal ringing on stiff nodes
 At the first controller edge of a use (10.25 ns), DIS and ACLK rang by about 1.3 mV from one time point to the next under trapezoidal integration at the default options, and VDDA swung between +0.1 and -0.08 V. Under KLU the run stopped there at 15 ns. The 200 ohm drives into about 5 fF have time constants of a picosecond, far below the step, which is where trapezoidal integration does not damp. Gear removes the ringing (DIS and ACLK stay at 1.200 V).

@@ -95,6 +95,17 @@ Of the accepted points of sample 1, 4,312 fell before PWRUP rose (discharge), 5,
 wait, 38,348 in the 48 write-back accesses (about 800 an access) and 30,384 in the shift-out with its 16
 reads. Each run took about 287,000 Newton iterations, 3.6 a point, at about 16.6 ms each.
 
+256 bare cells on an ideal 500 ns rail ramp through 10 ohm (chgtol 1e-18, trtol 3, KLU, tt, seed 1),
+cells that changed their power-up value against 25 C:
+
+| bit lines | -40 C | 110 C |
+|---|---|---|
+| at VDD | 9 | 25 |
+| at 0 V | 4 | 27 |
+| floating on 1 pF | 3 | 28 |
+
+Seed 2 with the bit lines at VDD stopped at 25 C; between -40 and 110 C it changed 29 cells.
+
 The 256-cell reproducer (bare cells with both bit lines at VDD on an ideal 500 ns ramp through 10 ohm)
 stopped at 362.5 ns at the default options, and again with trtol 1e3 or 1e6, itl4 50, or rshunt 1e9,
 1e12 or 1e15. Restarted with uic from its last accepted state, it stopped after its first 1.6 ns step;
