@@ -59,7 +59,7 @@ test: check-generated test-ctrl test-synth test-cosim test-measure signoff pendi
 # RECORDED RUNS
 # The main job at typical: the serial response of both mismatch samples on transistors. Under the
 # sign-off run's 12-minute limit both runs stop; typical-long runs the decks that it wrote again with
-# ngspice alone and no limit, about an hour and a half of CPU each, side by side.
+# ngspice alone and no limit, about 80 CPU-minutes each, side by side.
 RESPONSE_RUNS := $(BUILD)/signoff/humvert.sim.response
 
 typical: all

@@ -79,7 +79,7 @@ Two commands do all the set-up and work on a fresh machine of this kind, from th
 
 | command | what it does |
 |---|---|
-| `make typical` | builds the controller and the generated netlists, then runs the macro with its controller on transistors at tt for both mismatch samples and prints the serial response's errors, the Hamming weight and VDDA at the first word-line rise; under the sign-off limit of 12 minutes a run both runs stop, and `make typical-long` runs the same decks again without the limit, about an hour and a half of CPU each |
+| `make typical` | builds the controller and the generated netlists, then runs the macro with its controller on transistors at tt for both mismatch samples and prints the serial response's errors, the Hamming weight and VDDA at the first word-line rise; under the sign-off limit of 12 minutes a run both runs stop, and `make typical-long` runs the decks that signoff wrote again without the limit, about 80 CPU-minutes each (the recorded figures come from the same deck run by hand, doc/runs.md) |
 | `make test` | the controller testbench, the tests of the bench measurements, a check that generated files are current, and the whole sign-off run, then the open items |
 
 `bash .ci/run` installs the Debian packages that the project uses (make, tcl, git) and runs
