@@ -143,7 +143,7 @@ Findings of the review of the first landing
      - chgtol 1e-18 with trtol 3 in the powerup, tempdrift, read and response decks. Newton failures
        in the resolution never recover, which is why the step must stay short there.
      - doc/failures.md and doc/runs.md: power-up runs through at all five corners on both samples;
-       one tempdrift ramp of ten still stops at ss_cold; a use does not fit 12 minutes.
+       three of the ten tempdrift runs still stop in one of their ramps; a use does not fit 12 minutes.
    * - DR13
      - At ss_cold Sparse 1.3 spent most of a ramp re-pivoting to 63,344 fill-ins.
      - Serious

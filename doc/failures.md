@@ -13,7 +13,7 @@ In about half of the whole-macro power-up runs at the default options ngspice st
 
 A reproducer of 256 bare cells (bit lines at VDD, word line low) on an ideal 500 ns rail ramp through 10 ohm stops the same way at 362.5 ns, at the default options and with a last attempted step of 6.25e-21 s. 16 cells, or any 32 of them with the rest unpowered, run through, so the stop grows with the number of cells that resolve together. trtol 1e3 and 1e6, itl4 50 and rshunt 1e9 to 1e15 change nothing, so neither the truncation estimate nor the iteration limit ends the run: Newton fails at every step size. Restarted with uic from the last accepted state, the deck ran on with steps doubling from 50 ps, and stopped again right after its first 1.6 ns step. Restarted from that state with a 10 ps maximum step, it ran 20 ns on. The state is therefore sound, and a step that is too long for the resolving cells leaves Newton where no shorter step recovers it. The runs that pass are those in which the step stays short while the cells resolve.
 
-Our earlier entry said that ngspice sets its time step from linear capacitors alone. That was wrong. The charges of the kit's OSDI devices do enter the truncation error, but each charge is judged against a tolerance of reltol times the larger of the charge and chgtol, over the step. The default chgtol of 1e-14 C lies above every charge of a cell (about 1e-16 C), so the cells set no step until it is too late. With chgtol 1e-18 and trtol 3 the step follows the cells (15 to 120 ps while they resolve), and the whole-macro power-up deck ran through at tt on both samples (2,246 and 2,307 time points, 3 minutes each). The 0.2 fF of Metal1 on each storage node stays, as wiring.
+Our earlier entry said that ngspice sets its time step from linear capacitors alone. That was wrong. The charges of the kit's OSDI devices do enter the truncation error, but each charge is judged against a tolerance of reltol times the larger of the charge and chgtol, over the step. The default chgtol of 1e-14 C lies above every charge of a cell (about 1e-16 C), so the cells set no step until it is too late. With chgtol 1e-18 and trtol 3 the step follows the cells (15 to 120 ps while they resolve), and the whole-macro power-up deck ran through at tt on both samples (2,246 and 2,307 time points, about 3.6 minutes of CPU each). Even so, three of the ten runs of the temperature bench in the whole sign-off run (ss_cold sample 2 and both fs_hot runs) stopped in one of their five ramps. On the ss_cold one, trtol 2 and chgtol 1e-19 stopped too, and trtol 1 ran through in 11.8 minutes of CPU, too close to the limit to adopt (doc/runs.md). The 0.2 fF of Metal1 on each storage node stays, as wiring.
 
 The tight tolerance makes every access expensive. On one access deck (header on, cells set by .ic, no ramp) a read took 72 time points at the default options, 148 at chgtol 1e-15, 244 at 1e-16, 397 at 1e-18 with trtol 7 and 607 with trtol 3.
 
@@ -29,6 +29,23 @@ reading is that the pull-down pair (0.30/0.13 um) still carries enough of the of
 NMOS and PMOS draws oppose each other change sides as the two temperature coefficients part; a
 pull-down with more area, so that the pull-up pair decides, is the first thing to try. The longer
 pull-up planned for the hold works against this and must be weighed with it.
+
+## VDDA swings at the first controller edge (open)
+When the controller's first outputs move at 10.25 ns of a use (DIS and ACLK rise with the header off),
+VDDA swung to +106 mV and then to -79 mV within about 2 ns, under gear as under trapezoidal
+integration, so it is the circuit and not the integrator. In the waveform of the response deck the word
+lines are up at 11 ns while the bit lines are still near VDD, and q of cell r0c0 reaches 0.52 V and qb
+0.45 V with VDDA at 0.105 V. Our reading is the overlap noted under "Precharge overlapped the discharge
+edges": the decoder takes DIS directly, so the word lines rise before the drivers have pulled the
+precharged bit lines low, the bit lines charge the storage nodes, and the nodes lift VDDA through the
+pull-up drains into the n-well. By 12.6 ns every node shown is back at 0 V. It belongs with the dip at
+the start of a ramp (DR20) and stands in signoff/pending with it; neither is mended.
+
+## Drawn cell over its area (open)
+The first drawn cell is 3.94 x 1.16 um, 4.57 um2 against the 3.5 um2 planned, and the array with its
+dummy ring, tie rows and buses takes 1,909 um2 against 1,150 um2. Much of the cell width is the N+ to
+well and well to P+ spacing (0.31 um each) between the two device columns of each half. A tighter
+cell has not been tried.
 
 ## Trapezoidal ringing on stiff nodes
 At the first controller edge of a use (10.25 ns), DIS and ACLK rang by about 1.3 mV from one time point to the next under trapezoidal integration at the default options, and VDDA swung between +0.1 and -0.08 V. Under KLU the run stopped there at 15 ns. The 200 ohm drives into about 5 fF have time constants of a picosecond, far below the step, which is where trapezoidal integration does not damp. Gear removes the ringing (DIS and ACLK stay at 1.200 V).

@@ -154,3 +154,21 @@ values, schematic with estimated wire loads:
 
 Both response runs stopped at the 12-minute limit, and every sequence run stopped in ngspice at its
 first ramp (1.83 us at tt). The noise estimate gave 11.2 to 15.1% over the five corners.
+
+## Waveforms read for the review of 2026-12-23
+The decks that signoff wrote were rerun by hand with a wrdata line added, and the waveforms read:
+- powerup, tt sample 1: DIS ends the discharge at 100 ns and the word lines fall, leaving the storage
+  nodes at about -0.1 V (q and qb of r0c0 at -0.116 and -0.130 V). VDDA dips to -82 mV at 236 ns as
+  the header starts (DR20), the cells resolve between about 350 and 450 ns with VDDA near 0.3 to
+  0.5 V, VDDA reaches 1.199 V at 600 ns, and the read at 2.05 us disturbs the low node of r0c0 by 21
+  mV. A second run to 190 ns gave a mean q - qb of +0.19 mV over the 256 cells, with q above qb in 126,
+  so the end of the discharge leaves no bias common to the array.
+- read, ss_cold sample 1: word line 1 rises at 1.1917 us and SAE 2.29 ns later; the sense outputs
+  switch as the deck's figures say (access 3.053 ns, no read error). Around the row 0 read the high
+  bit line of column 0 sits at 0.864 V against 1.08 V, the sense amplifier's kick-back (open).
+- response, tt sample 1, to 3.62 us: the first controller edge raises every word line with the bit
+  lines still high (see doc/failures.md, VDDA swings at the first controller edge); the discharge
+  then holds every node at 0 V until 1.35 us; the header turns on at 1.56 us, VDDA dips to -83 mV at
+  1.67 us, r0c0 resolves to q high by 1.9 us, and the first write-back accesses from 3.48 us read
+  row 0, write its inverse (q of r0c0 falls to 0 V at 3.505 us) and read it back, with FAIL low.
+  Printed there: hw1 0.535 and VDDA at the first word line 1.2008 V.
