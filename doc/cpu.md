@@ -26,8 +26,9 @@ run, from `signoff sim` on 2026-12-23 unless said.
 | noise | 5 | Sparse 1.3 | under 1 | all |
 
 ## Whole sign-off run
-One `bash .ci/run` on a clean clone with HOME unset, on eight cores, 2026-12-23: 28 minutes of wall time
-and 197 core-minutes of user and system time, against the target of 200. That figure holds only
+Two `bash .ci/run` on clean clones with HOME unset, on eight cores, 2026-12-23: 28 minutes of wall time
+and 197 core-minutes of user and system time on 081facc, and 29 minutes and 211 core-minutes on 31d323e,
+whose decks are the same, against the target of 200, so the run sits at or over the target. That figure holds only
 because the runs that cannot finish end early: both response runs stop at their 12-minute limit, and
 every sequence run stops in ngspice at its first ramp. A sequence deck that ran through would cost a use
 and a second ramp, over 80 CPU-minutes a run at the tolerances that carry the ramp, and no fault is
