@@ -96,6 +96,15 @@ while r < 16
 end
 
 tran 5n 2.0800e-06
+
+* RUN END
+* A stopped run keeps its vectors up to the last point and a failed measure its old value, so a
+* run that did not reach its end prints no figure.
+let t_last = time[length(time)-1]
+if t_last < 2.079e-6
+  echo "run stopped at $&t_last s"
+  quit 1
+end
 meas tran vdd_level find v(vdd) at=5n
 let half = vdd_level / 2
 meas tran t_access1 when v(aclk)=$&half fall=1

@@ -80,6 +80,15 @@ set numdgt=10
 save v(vdd) i(vsupply) aclk dis hdr_on xdut.vdda xdut.wl0 xdut.wl1
 
 tran 5n 2.1200e-06
+
+* RUN END
+* A stopped run keeps its vectors up to the last point and a failed measure its old value, so a
+* run that did not reach its end prints no figure.
+let t_last = time[length(time)-1]
+if t_last < 2.119e-6
+  echo "run stopped at $&t_last s"
+  quit 1
+end
 meas tran supply_current avg i(vsupply) from=1.6200e-06 to=2.1200e-06
 meas tran vdda_hold find v(xdut.vdda) at=2.1200e-06
 let idd_ua = -supply_current * 1e6

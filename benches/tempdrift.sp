@@ -95,16 +95,18 @@ while r < 16
   let r = r + 1
 end
 
-option temp=-40
-tran 5n 1.3400e-06
-option temp=-5
-tran 5n 1.3400e-06
-option temp=25
-tran 5n 1.3400e-06
-option temp=60
-tran 5n 1.3400e-06
-option temp=110
-tran 5n 1.3400e-06
+* RAMPS
+* The plots tran1 to tran5 are the ramps at -40, -5, 25, 60 and 110 C. A stopped ramp keeps its
+* vectors up to the last point, so a run with one prints no figure.
+foreach temperature -40 -5 25 60 110
+  option temp=$temperature
+  tran 5n 1.3400e-06
+  let t_last = time[length(time)-1]
+  if t_last < 1.339e-6
+    echo "ramp at $temperature C stopped at $&t_last s"
+    quit 1
+  end
+end
 setplot const
 let differ_cold = 0
 let differ_hot = 0

@@ -7,8 +7,10 @@ xrow2n row2_n ROW2 VDD VSS sg13g2_inv_1
 xrow3n row3_n ROW3 VDD VSS sg13g2_inv_1
 
 * PREDECODE WITH OVERRIDE
-* Each output is low for its own address or while DIS is high, so DIS reaches every word line
-* through all three inputs of the row gate.
+* Each output is low for its own address or while DIS is high, so DIS selects every row. The
+* word lines still rise only with WLE, which the timer raises in the discharge after precharge is
+* off and the write drivers are on. Enabled by DIS directly, the word lines opened the cells to
+* the precharged bit lines, charged their nodes and lifted the unpowered VDDA by about 100 mV.
 xlow0 low_n0 row0_n row1_n DIS VDD VSS sg13g2_a21oi_1
 xlow1 low_n1 ROW0 row1_n DIS VDD VSS sg13g2_a21oi_1
 xlow2 low_n2 row0_n ROW1 DIS VDD VSS sg13g2_a21oi_1
@@ -17,7 +19,7 @@ xhigh0 high_n0 row2_n row3_n DIS VDD VSS sg13g2_a21oi_1
 xhigh1 high_n1 ROW2 row3_n DIS VDD VSS sg13g2_a21oi_1
 xhigh2 high_n2 row2_n ROW3 DIS VDD VSS sg13g2_a21oi_1
 xhigh3 high_n3 ROW2 ROW3 DIS VDD VSS sg13g2_a21oi_1
-xenable enable_n WLE DIS VDD VSS sg13g2_nor2_2  ; fans out to 16 row gates
+xenable enable_n WLE VDD VSS sg13g2_inv_2  ; fans out to 16 row gates
 
 * ROW GATES AND WORD-LINE DRIVERS
 * A NOR3 is both the row gate and the driver. Its series pull-up leaks far less at ff_hot

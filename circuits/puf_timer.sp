@@ -9,7 +9,6 @@
 * ACCESS WINDOW
 * DIS enters here rather than at the outputs, so the discharge gets the same non-overlap as an
 * access: precharge turns off before WEN rises and returns after WEN and the word lines fall.
-* The decoder takes DIS directly, so a word line can rise about 0.1 ns before precharge is off.
 xdischarge_n discharge_n DIS VDD VSS sg13g2_inv_1
 xidle idle RD WR VDD VSS sg13g2_nor2_1
 xaccess access ACLK idle discharge_n VDD VSS sg13g2_o21ai_1
@@ -33,7 +32,9 @@ xwindow window_n access access_late VDD VSS sg13g2_nand2_1
 xwle WLE window_n window_n VDD VSS sg13g2_nor2_2
 
 * WRITE ENABLE
-xwrite write_n WR DIS WLE VDD VSS sg13g2_o21ai_1
+* In an access WEN follows WLE. In the discharge it follows PCH_N, so the drivers pull both bit
+* lines low before the word lines rise one lag later.
+xwrite write_n WR WLE DIS PCH_N VDD VSS sg13g2_a22oi_1
 xwen1 WEN write_n write_n VDD VSS sg13g2_nor2_2  ; two in parallel for 32 column selects and 40 fF
 xwen2 WEN write_n write_n VDD VSS sg13g2_nor2_2
 

@@ -188,9 +188,12 @@ Findings of the review of the first landing
      - VDDA dips to about -80 mV at the start of a ramp at tt, with the gate about 55 mV above VDD
        earlier.
      - Minor
-     - Not shown or removed yet. At the first controller edge of a use VDDA also swung between +106 and
-       -79 mV, under gear as under trapezoidal integration, so that excursion is not integrator ringing.
-     - doc/runs.md (the solver runs); open in signoff/pending.
+     - The dip at the start of a ramp is not shown or removed yet. The swing of VDDA between +106 and
+       -79 mV at the first controller edge of a use came from the word lines rising with DIS before
+       precharge was off. The decoder now raises them only with WLE, after precharge is off and the
+       drivers are on, and the swing is +20 and -8 mV at tt (doc/failures.md).
+     - per_timer and per_rowdec (discharge order), doc/failures.md; the ramp dip is open in
+       signoff/pending.
 
 Reset in the hold on transistors
 --------------------------------

@@ -7,13 +7,13 @@ vss vss 0 0
 
 * INPUTS
 * The address steps every 10 ns while WLE is low, WLE is high from 5 to 9 ns of every step,
-* and DIS is raised once after the sweep with WLE low.
+* and DIS is raised once after the sweep, first with WLE low and then through a WLE pulse.
 vrow0 row0_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 vrow1 row1_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 vrow2 row2_src 0 pulse(0 {vdd} 40n 100p 100p 39.9n 80n)
 vrow3 row3_src 0 pulse(0 {vdd} 80n 100p 100p 79.9n 160n)
 vwle wle_src 0 pulse(0 {vdd} 5n 100p 100p 3.9n 10n)
-vdis dis_src 0 pwl 0 0 170.5n 0 170.6n {vdd} 174.4n {vdd} 174.5n 0
+vdis dis_src 0 pwl 0 0 170.5n 0 170.6n {vdd} 178.4n {vdd} 178.5n 0
 rrow0 row0_src row0 200
 rrow1 row1_src row1 200
 rrow2 row2_src row2 200
@@ -558,7 +558,7 @@ xgate15_31 vss wl15 vss vss sg13_lv_nmos w=0.15u l=0.13u
 .control
 set num_threads=1
 save v(vdd) v(wle) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
-tran 1n 176n
+tran 1n 181n
 
 meas tran supply find v(vdd) at=1n
 let half = 0.5*supply
@@ -569,7 +569,7 @@ meas tran delay0 trig v(wle) val=$&half rise=1 targ v(wl0) val=$&half rise=1
 let delays[0] = delay0
 meas tran after0 max v(wl0) from=10n to=160n
 let glitches[1] = after0
-meas tran forced0 min v(wl0) from=173n to=174.4n
+meas tran forced0 min v(wl0) from=176.5n to=178.4n
 let forced[0] = forced0
 meas tran delay1 trig v(wle) val=$&half rise=2 targ v(wl1) val=$&half rise=1
 let delays[1] = delay1
@@ -577,7 +577,7 @@ meas tran before1 max v(wl1) from=0 to=10n
 let glitches[2] = before1
 meas tran after1 max v(wl1) from=20n to=160n
 let glitches[3] = after1
-meas tran forced1 min v(wl1) from=173n to=174.4n
+meas tran forced1 min v(wl1) from=176.5n to=178.4n
 let forced[1] = forced1
 meas tran delay2 trig v(wle) val=$&half rise=3 targ v(wl2) val=$&half rise=1
 let delays[2] = delay2
@@ -585,7 +585,7 @@ meas tran before2 max v(wl2) from=0 to=20n
 let glitches[4] = before2
 meas tran after2 max v(wl2) from=30n to=160n
 let glitches[5] = after2
-meas tran forced2 min v(wl2) from=173n to=174.4n
+meas tran forced2 min v(wl2) from=176.5n to=178.4n
 let forced[2] = forced2
 meas tran delay3 trig v(wle) val=$&half rise=4 targ v(wl3) val=$&half rise=1
 let delays[3] = delay3
@@ -593,7 +593,7 @@ meas tran before3 max v(wl3) from=0 to=30n
 let glitches[6] = before3
 meas tran after3 max v(wl3) from=40n to=160n
 let glitches[7] = after3
-meas tran forced3 min v(wl3) from=173n to=174.4n
+meas tran forced3 min v(wl3) from=176.5n to=178.4n
 let forced[3] = forced3
 meas tran delay4 trig v(wle) val=$&half rise=5 targ v(wl4) val=$&half rise=1
 let delays[4] = delay4
@@ -601,7 +601,7 @@ meas tran before4 max v(wl4) from=0 to=40n
 let glitches[8] = before4
 meas tran after4 max v(wl4) from=50n to=160n
 let glitches[9] = after4
-meas tran forced4 min v(wl4) from=173n to=174.4n
+meas tran forced4 min v(wl4) from=176.5n to=178.4n
 let forced[4] = forced4
 meas tran delay5 trig v(wle) val=$&half rise=6 targ v(wl5) val=$&half rise=1
 let delays[5] = delay5
@@ -609,7 +609,7 @@ meas tran before5 max v(wl5) from=0 to=50n
 let glitches[10] = before5
 meas tran after5 max v(wl5) from=60n to=160n
 let glitches[11] = after5
-meas tran forced5 min v(wl5) from=173n to=174.4n
+meas tran forced5 min v(wl5) from=176.5n to=178.4n
 let forced[5] = forced5
 meas tran delay6 trig v(wle) val=$&half rise=7 targ v(wl6) val=$&half rise=1
 let delays[6] = delay6
@@ -617,7 +617,7 @@ meas tran before6 max v(wl6) from=0 to=60n
 let glitches[12] = before6
 meas tran after6 max v(wl6) from=70n to=160n
 let glitches[13] = after6
-meas tran forced6 min v(wl6) from=173n to=174.4n
+meas tran forced6 min v(wl6) from=176.5n to=178.4n
 let forced[6] = forced6
 meas tran delay7 trig v(wle) val=$&half rise=8 targ v(wl7) val=$&half rise=1
 let delays[7] = delay7
@@ -625,7 +625,7 @@ meas tran before7 max v(wl7) from=0 to=70n
 let glitches[14] = before7
 meas tran after7 max v(wl7) from=80n to=160n
 let glitches[15] = after7
-meas tran forced7 min v(wl7) from=173n to=174.4n
+meas tran forced7 min v(wl7) from=176.5n to=178.4n
 let forced[7] = forced7
 meas tran delay8 trig v(wle) val=$&half rise=9 targ v(wl8) val=$&half rise=1
 let delays[8] = delay8
@@ -633,7 +633,7 @@ meas tran before8 max v(wl8) from=0 to=80n
 let glitches[16] = before8
 meas tran after8 max v(wl8) from=90n to=160n
 let glitches[17] = after8
-meas tran forced8 min v(wl8) from=173n to=174.4n
+meas tran forced8 min v(wl8) from=176.5n to=178.4n
 let forced[8] = forced8
 meas tran delay9 trig v(wle) val=$&half rise=10 targ v(wl9) val=$&half rise=1
 let delays[9] = delay9
@@ -641,7 +641,7 @@ meas tran before9 max v(wl9) from=0 to=90n
 let glitches[18] = before9
 meas tran after9 max v(wl9) from=100n to=160n
 let glitches[19] = after9
-meas tran forced9 min v(wl9) from=173n to=174.4n
+meas tran forced9 min v(wl9) from=176.5n to=178.4n
 let forced[9] = forced9
 meas tran delay10 trig v(wle) val=$&half rise=11 targ v(wl10) val=$&half rise=1
 let delays[10] = delay10
@@ -649,7 +649,7 @@ meas tran before10 max v(wl10) from=0 to=100n
 let glitches[20] = before10
 meas tran after10 max v(wl10) from=110n to=160n
 let glitches[21] = after10
-meas tran forced10 min v(wl10) from=173n to=174.4n
+meas tran forced10 min v(wl10) from=176.5n to=178.4n
 let forced[10] = forced10
 meas tran delay11 trig v(wle) val=$&half rise=12 targ v(wl11) val=$&half rise=1
 let delays[11] = delay11
@@ -657,7 +657,7 @@ meas tran before11 max v(wl11) from=0 to=110n
 let glitches[22] = before11
 meas tran after11 max v(wl11) from=120n to=160n
 let glitches[23] = after11
-meas tran forced11 min v(wl11) from=173n to=174.4n
+meas tran forced11 min v(wl11) from=176.5n to=178.4n
 let forced[11] = forced11
 meas tran delay12 trig v(wle) val=$&half rise=13 targ v(wl12) val=$&half rise=1
 let delays[12] = delay12
@@ -665,7 +665,7 @@ meas tran before12 max v(wl12) from=0 to=120n
 let glitches[24] = before12
 meas tran after12 max v(wl12) from=130n to=160n
 let glitches[25] = after12
-meas tran forced12 min v(wl12) from=173n to=174.4n
+meas tran forced12 min v(wl12) from=176.5n to=178.4n
 let forced[12] = forced12
 meas tran delay13 trig v(wle) val=$&half rise=14 targ v(wl13) val=$&half rise=1
 let delays[13] = delay13
@@ -673,7 +673,7 @@ meas tran before13 max v(wl13) from=0 to=130n
 let glitches[26] = before13
 meas tran after13 max v(wl13) from=140n to=160n
 let glitches[27] = after13
-meas tran forced13 min v(wl13) from=173n to=174.4n
+meas tran forced13 min v(wl13) from=176.5n to=178.4n
 let forced[13] = forced13
 meas tran delay14 trig v(wle) val=$&half rise=15 targ v(wl14) val=$&half rise=1
 let delays[14] = delay14
@@ -681,18 +681,29 @@ meas tran before14 max v(wl14) from=0 to=140n
 let glitches[28] = before14
 meas tran after14 max v(wl14) from=150n to=160n
 let glitches[29] = after14
-meas tran forced14 min v(wl14) from=173n to=174.4n
+meas tran forced14 min v(wl14) from=176.5n to=178.4n
 let forced[14] = forced14
 meas tran delay15 trig v(wle) val=$&half rise=16 targ v(wl15) val=$&half rise=1
 let delays[15] = delay15
 meas tran before15 max v(wl15) from=0 to=150n
 let glitches[30] = before15
-meas tran forced15 min v(wl15) from=173n to=174.4n
+meas tran forced15 min v(wl15) from=176.5n to=178.4n
 let forced[15] = forced15
+
+* DIS alone selects every row but raises no word line
+let held = vector(16)*0
+let row = 0
+while row < 16
+  set rr = "$&row"
+  meas tran held_row max v(wl{$rr}) from=171n to=174.4n
+  let held[row] = held_row
+  let row = row + 1
+end
 
 let worst_delay_ns = vecmax(delays)*1e9
 let worst_glitch_mv = vecmax(glitches)*1e3
 let dis_lowest_wl_v = vecmin(forced)
-print worst_delay_ns worst_glitch_mv dis_lowest_wl_v
+let dis_alone_highest_wl_mv = vecmax(held)*1e3
+print worst_delay_ns worst_glitch_mv dis_lowest_wl_v dis_alone_highest_wl_mv
 .endc
 .end

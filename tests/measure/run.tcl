@@ -466,6 +466,9 @@ proc case_deck {name case} {
             tempdrift { set lines [tempdrift_standin $case] }
             default { set lines [controller_standin $case $bench] }
         }
+        # A case with stop_at pauses the transient there, as a run that stops early would end.
+        set stop [case_value $case stop_at]
+        if {$stop ne ""} { lappend lines "" ".control" "stop when time > $stop" ".endc" }
         set file [open [file join $folder standin.sp] w]
         puts $file [join $lines \n]
         close $file

@@ -30,16 +30,24 @@ NMOS and PMOS draws oppose each other change sides as the two temperature coeffi
 pull-down with more area, so that the pull-up pair decides, is the first thing to try. The longer
 pull-up planned for the hold works against this and must be weighed with it.
 
-## VDDA swings at the first controller edge (open)
-When the controller's first outputs move at 10.25 ns of a use (DIS and ACLK rise with the header off),
+## VDDA swings at the first controller edge
+When the controller's first outputs moved at 10.25 ns of a use (DIS and ACLK rise with the header off),
 VDDA swung to +106 mV and then to -79 mV within about 2 ns, under gear as under trapezoidal
-integration, so it is the circuit and not the integrator. In the waveform of the response deck the word
-lines are up at 11 ns while the bit lines are still near VDD, and q of cell r0c0 reaches 0.52 V and qb
-0.45 V with VDDA at 0.105 V. Our reading is the overlap noted under "Precharge overlapped the discharge
-edges": the decoder takes DIS directly, so the word lines rise before the drivers have pulled the
-precharged bit lines low, the bit lines charge the storage nodes, and the nodes lift VDDA through the
-pull-up drains into the n-well. By 12.6 ns every node shown is back at 0 V. It belongs with the dip at
-the start of a ramp (DR20) and stands in signoff/pending with it; neither is mended.
+integration, so it was the circuit and not the integrator. The decoder took DIS directly, so the word
+lines rose before precharge was off and before the drivers had pulled the bit lines low. The
+precharged bit lines charged the storage nodes (q of r0c0 to 0.55 V) and the nodes lifted VDDA through
+the pull-up drains into the n-well. The same edge was the first place where whole-macro runs stopped:
+with the clock drawn in the co-simulation, seeds 2 and 3 of four stopped there under KLU at chgtol
+1e-18, and so did gear at the default tolerances.
+
+DIS now only selects every row in the decoder, and the word lines rise with WLE, which the timer raises
+one lag after PCH_N. In the discharge WEN follows PCH_N instead of WLE (an a22oi in place of the
+o21ai), so the order is precharge off, drivers on, word lines up. The block bench of the timer at tt
+gives PCH_N up at 45.45 ns, WEN at 45.82 ns and the word line at 46.21 ns, where the word line used to
+rise 0.08 ns after PCH_N and 0.5 ns before WEN. In the use deck at tt, seed 2, VDDA now moves between
++20 and -8 mV after the first edge and q of r0c0 peaks at 110 mV, and all four seeds (1 to 4, KLU,
+chgtol 1e-18) pass the edge. The write access keeps its non-overlap: WEN falls 0.35 ns before PCH_N
+(0.46 ns before the change). The dip at the start of a ramp (DR20) is a separate item and still open.
 
 ## Drawn cell over its area (open)
 The first drawn cell is 3.94 x 1.16 um, 4.57 um2 against the 3.5 um2 planned, and the array with its
@@ -52,6 +60,40 @@ At the first controller edge of a use (10.25 ns), DIS and ACLK rang by about 1.3
 
 ## Breakpoints to hold the step through the ramp (tried, not kept)
 A source with no load whose corners are breakpoints every 1 ns over the ramp carried the power-up deck through at the default options (seeds 1, 2 and 3) and under gear, 1,732 to 3,114 points in all. Against chgtol 1e-18 with trtol 3, the power-up states differed in 3 and 9 cells at the default options and in none under gear with 1 ns breakpoints. In the whole use the same idea did not hold. Gear with 1 ns breakpoints stopped in the ramp of sample 2 (1.85 us). Gear with breakpoints every 0.1 ns over the first controller edge and every 0.5 ns over the ramp, at trtol 20 or 50, carried the ramp and stopped at the first write-back accesses (3.51 to 4.23 us), after 4 to 10 minutes of CPU.
+
+## Why a failed step never recovers
+With `set ngdebug` the stopped runs report every node as NaN. ngspice starts each retry of a rejected
+step from the last Newton iterate, not from the last accepted point, so once one iterate is NaN every
+shorter step starts from NaN and fails. This is why no step size, trtol or itl4 ever recovered a run
+(itl4 of 10, 40 and 100 gave the same iteration counts, so the attempts end before the limit), and why
+a restart from the last accepted state runs on. Three ways to the first NaN were seen:
+- A regenerative node stepped past. While a cell resolves, its unstable mode grows with a time
+  constant that falls from nanoseconds to tens of picoseconds as VDDA rises, and the Jacobian of an
+  implicit step becomes singular where the step is about twice that time constant. 256 bare cells on
+  an ideal ramp stopped at the default tolerances with the step held to 1 ns and to 2 ns (seeds 1 and
+  2, trapezoidal and gear). Only a truncation estimate that sees the cells' charges (chgtol 1e-18)
+  keeps the step below the cells' own time constant while they resolve.
+- Floating stack nodes. At reltol 3e-3 the write of an access deck rang between time points (the word
+  line by 50 mV about 0 V) and left the stack node of an idle NOR2 in the timer at -0.88 V, an accepted
+  but wrong point, before the stop. Gear carried the same deck at reltol 3e-3 and at trtol 20.
+- KLU refactoring on an ill-conditioned matrix. KLU reuses its pivot order and does not check the new
+  pivots, so a matrix of unpowered cells that have only gmin to ground can factor into NaN at a benign
+  edge. At the first controller edge (chgtol 1e-18, trtol 3), seeds 2 and 3 of four stopped under KLU,
+  Sparse 1.3 passed seeds 1 and 2, and gmin 1e-11 or rshunt 1e12 moved the stop from seed to seed.
+  Sparse 1.3 is no cure on its own: gear at the default tolerances stopped at the same edge under it. The fix of the discharge
+  order (see VDDA swings at the first controller edge) removed that stop on all four seeds, and the
+  decks keep KLU, which is many times faster than Sparse 1.3 at ss_cold.
+
+## Clock drawn in the co-simulation (tried, not kept)
+CLK reaches only the controller, so we tried drawing it in Verilog inside the co-simulation
+(`always #10`), which took the clock's time points away: under gear at the default tolerances a use
+reached its ramp at 1.8 us in 554 time points. But d_cosim cannot abandon a time step. Icarus advanced to each clock edge as soon
+as the analog solver tried a step past it, and when that step was rejected, a sense output that
+changed just before the edge reached the controller after it. The runs printed 'time reversal in
+Icarus Shim VPI' up to six times, and a controller that samples Q on that edge can read a stale bit.
+With the clock as a pulse source every edge is a breakpoint and no step spans an edge. None of the
+five pulse-clock logs of whole uses that we searched shows the message, so the pulse stays. It costs about 30 time points a cycle (a 2 us deck of a
+resistor load, 2,971 points against 414 with tanh edges), and tanh edges were passed up to 2 ns late.
 
 ## A use does not fit 12 minutes (open)
 At the default options an access of the whole macro takes about 75 time points, 6.1 Newton iterations a point and 18.6 ms a load of the 3,156 PSP devices, so about 11 s of CPU. The 64 accesses of a use alone then take about 12 minutes, before the ramp, and these options do not carry the ramp. Gear at trtol 50 brought an access down to about 50 points, but a use under it stopped at its first accesses. With the options that carry the whole use (chgtol 1e-18, trtol 3, KLU) each access takes about 800 points, and the use took 78 CPU-minutes at tt on both samples, with stream_errors 0. The response deck keeps those options, stops at the 12-minute limit in CI, and its figure comes from the runs without the limit (doc/runs.md). Reaching 12 minutes needs fewer points or cheaper points in every access, which the circuit as drawn does not give.
@@ -103,7 +145,7 @@ The bit lines dip 140 to 207 mV when the sense amplifier fires, nearly all of it
 At tt the clamp came on 1.1 ns before the switch gate reached 90%, because a slow gate pull-up met a NAND2 that tripped early. The pull-up is now 2 um wide and the gate drives two inputs of a NAND3. The margin is 0.11 to 0.48 ns, thinnest at fs_hot.
 
 ## Precharge overlapped the discharge edges
-WEN rose 0.10 ns before PCH_N at the start of the discharge, and a word line fell 0.17 ns after precharge returned at its end. DIS now enters the access term of puf_timer, so the discharge gets the same non-overlap as an access. A word line can still rise about 0.1 ns before precharge is off at the start of a discharge, which acts like a read.
+WEN rose 0.10 ns before PCH_N at the start of the discharge, and a word line fell 0.17 ns after precharge returned at its end. DIS now enters the access term of puf_timer, so the discharge gets the same non-overlap as an access. The word lines still rose with DIS through the decoder, about 0.1 ns before precharge was off; see "VDDA swings at the first controller edge" for that fix.
 
 ## Timer and decoder leakage over budget (open)
 The decoder and timer draw 629 nA at ff_hot against 350 nA for them and the input buffers together. The lv PMOS leaks about 9.4 nA/um at ff_hot, so each stdcell output held low costs about 10 nA, and the long NMOS inside the delay cells leak more. Moving the DIS term of DT and DC into the write drivers and using fewer delay cells are the next steps.
