@@ -60,6 +60,7 @@ cells that change sides between two temperatures is the angle between the two we
 7.8% hot and 2.0% cold measured on seeds 1 and 2. The hot drift is the pull-down pair, with the access
 devices second, gaining weight as the temperature rises.
 
+Copies of the weights deck with other sizes and ramps (the same offsets, not committed) give the rest.
 The weights at 110 C stay near 0.39 for the pull-down whatever its size (0.225, 0.30, 0.60 and
 1.00 um at 0.13 um, and with pull-up lengths of 0.13 to 0.30 um), so the pull-down contributes in
 proportion to its threshold sigma. A wider pull-up raises the pull-down weight (0.556 at 110 C for a
