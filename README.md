@@ -50,7 +50,7 @@ too small" while the 256 cells resolved on a rail ramp (doc/failures.md), so the
 | drift_any, anywhere from -40 to 110 C | at most 8% | 10.2 to 31.6% | as above | schematic, sign-off run | not met, open |
 | drift_any_stretch (stretch) | at most 4% | 10.2 to 31.6% | as above | schematic, sign-off run | stretch, unmet |
 | noise_unstable (stretch, estimate from .noise) | at most 5% | 11.2 to 15.1% | all five corners | .noise estimate, sign-off run | stretch, unmet |
-| function_typical, serial response errors | 0 | 0 and 0, FAIL low | tt, both samples, 78 CPU-minutes each | schematic, the response deck run by hand without the 12-minute limit (doc/runs.md); both sign-off runs stop at the limit | not met within the run limit, open |
+| function_typical, serial response errors | 0 | 0 and 0, FAIL low | tt, both samples, 82 CPU-minutes each | schematic, the response deck run by hand without the 12-minute limit (doc/runs.md); both sign-off runs stop at the limit | not met within the run limit, open |
 | function_corners, readback_errors, discharge_nodes, second_powerup | 0, 0, 50 mV, 2 bits | no value | every sequence run stops at its first ramp | | open |
 | sequence_energy | at most 350 pJ | no value | tt, both samples stop | | open |
 | read_access | at most 4 ns | 3.053 and 3.064 ns | ss_cold, both samples | schematic, sign-off run | met on the schematic; owes the extracted core |

@@ -96,7 +96,7 @@ five pulse-clock logs of whole uses that we searched shows the message, so the p
 resistor load, 2,971 points against 414 with tanh edges), and tanh edges were passed up to 2 ns late.
 
 ## A use does not fit 12 minutes (open)
-At the default options an access of the whole macro takes about 75 time points, 6.1 Newton iterations a point and 18.6 ms a load of the 3,156 PSP devices, so about 11 s of CPU. The 64 accesses of a use alone then take about 12 minutes, before the ramp, and these options do not carry the ramp. Gear at trtol 50 brought an access down to about 50 points, but a use under it stopped at its first accesses. With the options that carry the whole use (chgtol 1e-18, trtol 3, KLU) each access takes about 800 points, and the use took 78 CPU-minutes at tt on both samples, with stream_errors 0. The response deck keeps those options, stops at the 12-minute limit in CI, and its figure comes from the runs without the limit (doc/runs.md). Reaching 12 minutes needs fewer points or cheaper points in every access, which the circuit as drawn does not give.
+At the default options an access of the whole macro takes about 75 time points, 6.1 Newton iterations a point and 18.6 ms a load of the 3,156 PSP devices, so about 11 s of CPU. The 64 accesses of a use alone then take about 12 minutes, before the ramp, and these options do not carry the ramp. Gear at trtol 50 brought an access down to about 50 points, but a use under it stopped at its first accesses. With the options that carry the whole use (chgtol 1e-18, trtol 3, KLU) each access takes about 800 points, and the use took 78 CPU-minutes at tt on both samples, with stream_errors 0. After the fix of the discharge order it took 82 CPU-minutes (about 100,800 points) on both samples, again with stream_errors 0 and FAIL low. The response deck keeps those options, stops at the 12-minute limit in CI, and its figure comes from the runs without the limit (doc/runs.md). Reaching 12 minutes needs fewer points or cheaper points in every access, which the circuit as drawn does not give.
 
 ## A planted fault that crashed instead of failing (open)
 The first circuit fault, the SAE delay chain pasted twice so that read_access must pass 4 ns, was tried

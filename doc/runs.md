@@ -172,3 +172,21 @@ The decks that signoff wrote were rerun by hand with a wrdata line added, and th
   1.67 us, r0c0 resolves to q high by 1.9 us, and the first write-back accesses from 3.48 us read
   row 0, write its inverse (q of r0c0 falls to 0 V at 3.505 us) and read it back, with FAIL low.
   Printed there: hw1 0.535 and VDDA at the first word line 1.2008 V.
+
+## Solver and discharge runs, second session of 2026-12-23
+Schematic with estimated wire loads, decks rerun by hand from the copies that signoff writes, with the
+changes named.
+
+| run | result |
+|---|---|
+| access deck (header on, read, write and verify of row 0 from the operating point), tt seed 1, default tolerances, KLU | 296 points, 1,809 Newton iterations, 30 s of transient; written cell correct |
+| the same at reltol 3e-3, trtol 20, trtol 20 with rshunt 1e12 or gmin 1e-11, under KLU or Sparse 1.3 | every one stopped in the write at 71.5 ns; with ngdebug every node was NaN |
+| the same under gear at the defaults, reltol 3e-3 and trtol 20 | 418, 265 and 274 points; all correct |
+| the same at chgtol 1e-18, trtol 3, every node saved | 2,352 points (607, 602 and 772 an access), 3.1 iterations a point; points ranked by node: the timer's delay cells first (about a quarter), then the input latches, the timer gates and the ACLK buffer |
+| 256 bare cells on an ideal 500 ns ramp, defaults with KLU, maximum step 1 ns (seeds 1, 2), 2 ns (seed 2), gear at 2 ns (seeds 1, 2) | all stopped while the cells resolved (347 to 386 ns); seed 1 at 2 ns ran through |
+| use deck with the clock drawn in the co-simulation, first 15 ns, chgtol 1e-18, KLU, seeds 1 to 4 | seeds 2 and 3 stopped at the first controller edge (10.2 ns); Sparse 1.3 passed seeds 1 and 2 |
+| use deck with that clock, whole, several option sets | stopped in the ramp (gear at the defaults, 1.80 to 1.82 us), at the first access (Sparse 1.3, 3.48 us) or printed 'time reversal in Icarus Shim VPI' up to six times; not kept |
+| per_timer and per_rowdec at tt after the discharge-order fix | discharge: PCH_N up 45.45 ns, WEN 45.82 ns, word line 46.21 ns; DIS alone raises no word line (0.4 mV); read and write non-overlap as before, WEN falls 0.35 ns before PCH_N |
+| landed use deck (pulse clock) with the fix, first 40 ns, chgtol 1e-18, KLU, seeds 1 to 4 | all four pass the first edge; at tt seed 2 VDDA moves between +20 and -8 mV (+107 and -81 mV before) |
+| `signoff sim signoff/humvert.toml read --corner ss_cold` with the fix | access 3.062 and 3.079 ns, no read error, 8 minutes a run |
+| landed use deck with the fix, whole, tt, chgtol 1e-18, trtol 3, xtrtol 3, KLU, no limit | sample 1: stream_errors 0, FAIL low, hw 0.535, 100,729 points, 82.1 CPU-minutes; sample 2: stream_errors 0, FAIL low, hw 0.465, 100,850 points, 82.6 CPU-minutes |
