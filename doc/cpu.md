@@ -20,7 +20,7 @@ run, from `signoff sim` on 2026-12-23 unless said.
 | powerup | 10 | chgtol 1e-18, trtol 3, KLU | 3.8 | ss_cold |
 | tempdrift | 10 | chgtol 1e-18, trtol 3, KLU | 9 (sample 1; three of the ten runs stop in a ramp) | ss_cold |
 | read | 2 | chgtol 1e-18, trtol 3, KLU | 7 | ss_cold |
-| response | 2 | chgtol 1e-18, trtol 3, KLU | stops at the 12-minute limit; 77.7 and 77.9 CPU-minutes without it | tt |
+| response | 2 | chgtol 1e-18, trtol 3, KLU | stops at the 12-minute limit; 82.1 and 82.6 CPU-minutes without it, after the fix of the discharge order (77.7 and 77.9 before) | tt |
 | sequence | 10 | defaults | stops in ngspice at its first ramp | all |
 | standby | 2 | defaults | 1 | ff_hot |
 | noise | 5 | Sparse 1.3 | under 1 | all |
