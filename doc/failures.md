@@ -15,6 +15,8 @@ A reproducer of 256 bare cells (bit lines at VDD, word line low) on an ideal 500
 
 Our earlier entry said that ngspice sets its time step from linear capacitors alone. That was wrong. The charges of the kit's OSDI devices do enter the truncation error, but each charge is judged against a tolerance of reltol times the larger of the charge and chgtol, over the step. The default chgtol of 1e-14 C lies above every charge of a cell (about 1e-16 C), so the cells set no step until it is too late. With chgtol 1e-18 and trtol 3 the step follows the cells (15 to 120 ps while they resolve), and the whole-macro power-up deck ran through at tt on both samples (2,246 and 2,307 time points, about 3.6 minutes of CPU each). Even so, three of the ten runs of the temperature bench in the whole sign-off run (ss_cold sample 2 and both fs_hot runs) stopped in one of their five ramps. On the ss_cold one, trtol 2 and chgtol 1e-19 stopped too, and trtol 1 ran through in 11.8 minutes of CPU, too close to the limit to adopt (doc/runs.md). The 0.2 fF of Metal1 on each storage node stays, as wiring.
 
+After the fix of the discharge order the temperature bench at tt stopped on both samples (in the 25 C ramp of sample 1 and the -5 C ramp of sample 2), while the power-up bench ran through at tt and ss_cold on both. A faster header ramp (88 ns) stopped earlier in the ramp on both samples. Which of the NaN paths below ends these ramps is not known yet.
+
 The tight tolerance makes every access expensive. On one access deck (header on, cells set by .ic, no ramp) a read took 72 time points at the default options, 148 at chgtol 1e-15, 244 at 1e-16, 397 at 1e-18 with trtol 7 and 607 with trtol 3.
 
 ## Power-up state moves with temperature (open)

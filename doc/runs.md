@@ -190,3 +190,6 @@ changes named.
 | landed use deck (pulse clock) with the fix, first 40 ns, chgtol 1e-18, KLU, seeds 1 to 4 | all four pass the first edge; at tt seed 2 VDDA moves between +20 and -8 mV (+107 and -81 mV before) |
 | `signoff sim signoff/humvert.toml read --corner ss_cold` with the fix | access 3.062 and 3.079 ns, no read error, 8 minutes a run |
 | landed use deck with the fix, whole, tt, chgtol 1e-18, trtol 3, xtrtol 3, KLU, no limit | sample 1: stream_errors 0, FAIL low, hw 0.535, 100,729 points, 82.1 CPU-minutes; sample 2: stream_errors 0, FAIL low, hw 0.465, 100,850 points, 82.6 CPU-minutes |
+| `signoff sim signoff/humvert.toml powerup --corner tt,ss_cold` with the fix | hw 0.469 and 0.539 at tt, 0.500 and 0.555 at ss_cold; every run through |
+| `signoff sim signoff/humvert.toml tempdrift --corner tt` with the fix | both samples stopped in ngspice in one of their ramps (sample 1 at 25 C, 433 ns; sample 2 at -5 C, 349 ns), where the last whole run had both through; no figure |
+| the same with a faster header ramp (one 0.15/10 um pull-down device in place of five: 88 ns to 98% of VDDA in per_header_ramp at tt, against 429 ns) | both samples stopped at 169 ns, in the -40 C and -5 C ramps; not kept, nothing learned about drift |
