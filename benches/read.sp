@@ -1,60 +1,76 @@
 Humvert read access of the core with decoder and timer
-.include ../circuits/puf_macro.sp
 .include ../circuits/puf_core.sp
-* PINS
-* The source feeds VDD directly. Behind 0.2 to 2 ohm, with or without decoupling, the first
-* rail ramp of the whole macro stopped with 'timestep too small' on node vdd.
+
+* SUPPLY
 vsupply vdd 0 {vdd}
-vaclk aclk_source 0 pwl(0 {1*vdd} 1.1300e-06 {1*vdd} 1.1301e-06 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd} 1.1500e-06 {1*vdd} 1.1501e-06 {0*vdd} 1.1600e-06 {0*vdd} 1.1601e-06 {1*vdd} 1.1700e-06 {1*vdd} 1.1701e-06 {0*vdd} 1.1800e-06 {0*vdd} 1.1801e-06 {1*vdd} 1.1900e-06 {1*vdd} 1.1901e-06 {0*vdd} 1.2000e-06 {0*vdd} 1.2001e-06 {1*vdd} 1.2100e-06 {1*vdd} 1.2101e-06 {0*vdd} 1.2200e-06 {0*vdd} 1.2201e-06 {1*vdd})
+
+* PINS
+* Row 0 is read with ACLK low from 10 to 20 ns and row 1 from 30 ns to the end. The row address
+* changes 2 ns after ACLK rises, once the word line is down, because no input latch holds it here.
+vaclk aclk_source 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0)
 raclk aclk_source aclk 200
-vrd rd_source 0 pwl(0 {0*vdd} 1.1600e-06 {0*vdd} 1.1601e-06 {1*vdd} 1.2200e-06 {1*vdd} 1.2201e-06 {0*vdd})
+vrd rd_source 0 {vdd}
 rrd rd_source rd 200
-vwr wr_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1600e-06 {1*vdd} 1.1601e-06 {0*vdd})
-rwr wr_source wr 200
-vdis dis_source 0 pwl(0 {1*vdd} 1.0000e-07 {1*vdd} 1.0010e-07 {0*vdd})
-rdis dis_source dis 200
-vhdr_on hdr_on_source 0 pwl(0 {0*vdd} 1.2000e-07 {0*vdd} 1.2010e-07 {1*vdd})
-rhdr_on hdr_on_source hdr_on 200
-vrow0 row0_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd} 1.1600e-06 {1*vdd} 1.1601e-06 {0*vdd} 1.1800e-06 {0*vdd} 1.1801e-06 {1*vdd} 1.2000e-06 {1*vdd} 1.2001e-06 {0*vdd})
+vrow0 row0_source 0 pwl(0 0 22n 0 22.1n {vdd})
 rrow0 row0_source row0 200
-vrow1 row1_source 0 pwl(0 {0*vdd})
-rrow1 row1_source row1 200
-vrow2 row2_source 0 pwl(0 {0*vdd})
-rrow2 row2_source row2 200
-vrow3 row3_source 0 pwl(0 {0*vdd})
-rrow3 row3_source row3 200
-vd0 d0_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd})
-rd0 d0_source d0 200
-vd1 d1_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd})
-rd1 d1_source d1 200
-vd2 d2_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd})
-rd2 d2_source d2 200
-vd3 d3_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd})
-rd3 d3_source d3 200
-vd4 d4_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd})
-rd4 d4_source d4 200
-vd5 d5_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd})
-rd5 d5_source d5 200
-vd6 d6_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd})
-rd6 d6_source d6 200
-vd7 d7_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd})
-rd7 d7_source d7 200
-vd8 d8_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd})
-rd8 d8_source d8 200
-vd9 d9_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd})
-rd9 d9_source d9 200
-vd10 d10_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd})
-rd10 d10_source d10 200
-vd11 d11_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd})
-rd11 d11_source d11 200
-vd12 d12_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd})
-rd12 d12_source d12 200
-vd13 d13_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd})
-rd13 d13_source d13 200
-vd14 d14_source 0 pwl(0 {0*vdd} 1.1200e-06 {0*vdd} 1.1201e-06 {1*vdd} 1.1400e-06 {1*vdd} 1.1401e-06 {0*vdd})
-rd14 d14_source d14 200
-vd15 d15_source 0 pwl(0 {0*vdd} 1.1400e-06 {0*vdd} 1.1401e-06 {1*vdd})
-rd15 d15_source d15 200
+vhdr_on hdr_on_source 0 {vdd}
+rhdr_on hdr_on_source hdr_on 200
+
+* IDLE PINS
+rwr wr 0 200
+rdis dis 0 200
+rrow1 row1 0 200
+rrow2 row2 0 200
+rrow3 row3 0 200
+rd0 d0 0 200
+rd1 d1 0 200
+rd2 d2 0 200
+rd3 d3 0 200
+rd4 d4 0 200
+rd5 d5 0 200
+rd6 d6 0 200
+rd7 d7 0 200
+rd8 d8 0 200
+rd9 d9 0 200
+rd10 d10 0 200
+rd11 d11 0 200
+rd12 d12 0 200
+rd13 d13 0 200
+rd14 d14 0 200
+rd15 d15 0 200
+
+* BLOCKS
+* The header is on from the start, so VDDA carries its drop at the read current and there is no ramp.
+xheader vdd vdda hdr_on 0 puf_header
+xtimer aclk rd wr dis d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ pch_n wle wen sae le dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15
++ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15 vdd 0 puf_timer
+xrowdec row0 row1 row2 row3 wle dis
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 puf_rowdec
+xcore wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen sae
++ dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15
++ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15
++ sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 sense8 sense9 sense10 sense11 sense12 sense13 sense14 sense15
++ vdda vdd 0
++ puf_core
+
+* OUTPUT BUFFERS
+xob_q0 q0 sense0 vdd 0 sg13g2_buf_1
+xob_q1 q1 sense1 vdd 0 sg13g2_buf_1
+xob_q2 q2 sense2 vdd 0 sg13g2_buf_1
+xob_q3 q3 sense3 vdd 0 sg13g2_buf_1
+xob_q4 q4 sense4 vdd 0 sg13g2_buf_1
+xob_q5 q5 sense5 vdd 0 sg13g2_buf_1
+xob_q6 q6 sense6 vdd 0 sg13g2_buf_1
+xob_q7 q7 sense7 vdd 0 sg13g2_buf_1
+xob_q8 q8 sense8 vdd 0 sg13g2_buf_1
+xob_q9 q9 sense9 vdd 0 sg13g2_buf_1
+xob_q10 q10 sense10 vdd 0 sg13g2_buf_1
+xob_q11 q11 sense11 vdd 0 sg13g2_buf_1
+xob_q12 q12 sense12 vdd 0 sg13g2_buf_1
+xob_q13 q13 sense13 vdd 0 sg13g2_buf_1
+xob_q14 q14 sense14 vdd 0 sg13g2_buf_1
+xob_q15 q15 sense15 vdd 0 sg13g2_buf_1
 cq0 q0 0 5f
 cq1 q1 0 5f
 cq2 q2 0 5f
@@ -71,69 +87,110 @@ cq12 q12 0 5f
 cq13 q13 0 5f
 cq14 q14 0 5f
 cq15 q15 0 5f
-xdut aclk rd wr dis hdr_on row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_macro
+
+* CHECKERBOARD
+* A cell holds 1 when its row and column add up to an even number, so row 0 reads 0x5555 and
+* row 1 reads 0xAAAA. Only q is set, and its inverter pulls qb to the other rail.
+.ic v(xcore.xr0c0.q)={vdd} v(xcore.xr0c1.q)=0 v(xcore.xr0c2.q)={vdd} v(xcore.xr0c3.q)=0 v(xcore.xr0c4.q)={vdd} v(xcore.xr0c5.q)=0 v(xcore.xr0c6.q)={vdd} v(xcore.xr0c7.q)=0
++ v(xcore.xr0c8.q)={vdd} v(xcore.xr0c9.q)=0 v(xcore.xr0c10.q)={vdd} v(xcore.xr0c11.q)=0 v(xcore.xr0c12.q)={vdd} v(xcore.xr0c13.q)=0 v(xcore.xr0c14.q)={vdd} v(xcore.xr0c15.q)=0
+.ic v(xcore.xr1c0.q)=0 v(xcore.xr1c1.q)={vdd} v(xcore.xr1c2.q)=0 v(xcore.xr1c3.q)={vdd} v(xcore.xr1c4.q)=0 v(xcore.xr1c5.q)={vdd} v(xcore.xr1c6.q)=0 v(xcore.xr1c7.q)={vdd}
++ v(xcore.xr1c8.q)=0 v(xcore.xr1c9.q)={vdd} v(xcore.xr1c10.q)=0 v(xcore.xr1c11.q)={vdd} v(xcore.xr1c12.q)=0 v(xcore.xr1c13.q)={vdd} v(xcore.xr1c14.q)=0 v(xcore.xr1c15.q)={vdd}
+.ic v(xcore.xr2c0.q)={vdd} v(xcore.xr2c1.q)=0 v(xcore.xr2c2.q)={vdd} v(xcore.xr2c3.q)=0 v(xcore.xr2c4.q)={vdd} v(xcore.xr2c5.q)=0 v(xcore.xr2c6.q)={vdd} v(xcore.xr2c7.q)=0
++ v(xcore.xr2c8.q)={vdd} v(xcore.xr2c9.q)=0 v(xcore.xr2c10.q)={vdd} v(xcore.xr2c11.q)=0 v(xcore.xr2c12.q)={vdd} v(xcore.xr2c13.q)=0 v(xcore.xr2c14.q)={vdd} v(xcore.xr2c15.q)=0
+.ic v(xcore.xr3c0.q)=0 v(xcore.xr3c1.q)={vdd} v(xcore.xr3c2.q)=0 v(xcore.xr3c3.q)={vdd} v(xcore.xr3c4.q)=0 v(xcore.xr3c5.q)={vdd} v(xcore.xr3c6.q)=0 v(xcore.xr3c7.q)={vdd}
++ v(xcore.xr3c8.q)=0 v(xcore.xr3c9.q)={vdd} v(xcore.xr3c10.q)=0 v(xcore.xr3c11.q)={vdd} v(xcore.xr3c12.q)=0 v(xcore.xr3c13.q)={vdd} v(xcore.xr3c14.q)=0 v(xcore.xr3c15.q)={vdd}
+.ic v(xcore.xr4c0.q)={vdd} v(xcore.xr4c1.q)=0 v(xcore.xr4c2.q)={vdd} v(xcore.xr4c3.q)=0 v(xcore.xr4c4.q)={vdd} v(xcore.xr4c5.q)=0 v(xcore.xr4c6.q)={vdd} v(xcore.xr4c7.q)=0
++ v(xcore.xr4c8.q)={vdd} v(xcore.xr4c9.q)=0 v(xcore.xr4c10.q)={vdd} v(xcore.xr4c11.q)=0 v(xcore.xr4c12.q)={vdd} v(xcore.xr4c13.q)=0 v(xcore.xr4c14.q)={vdd} v(xcore.xr4c15.q)=0
+.ic v(xcore.xr5c0.q)=0 v(xcore.xr5c1.q)={vdd} v(xcore.xr5c2.q)=0 v(xcore.xr5c3.q)={vdd} v(xcore.xr5c4.q)=0 v(xcore.xr5c5.q)={vdd} v(xcore.xr5c6.q)=0 v(xcore.xr5c7.q)={vdd}
++ v(xcore.xr5c8.q)=0 v(xcore.xr5c9.q)={vdd} v(xcore.xr5c10.q)=0 v(xcore.xr5c11.q)={vdd} v(xcore.xr5c12.q)=0 v(xcore.xr5c13.q)={vdd} v(xcore.xr5c14.q)=0 v(xcore.xr5c15.q)={vdd}
+.ic v(xcore.xr6c0.q)={vdd} v(xcore.xr6c1.q)=0 v(xcore.xr6c2.q)={vdd} v(xcore.xr6c3.q)=0 v(xcore.xr6c4.q)={vdd} v(xcore.xr6c5.q)=0 v(xcore.xr6c6.q)={vdd} v(xcore.xr6c7.q)=0
++ v(xcore.xr6c8.q)={vdd} v(xcore.xr6c9.q)=0 v(xcore.xr6c10.q)={vdd} v(xcore.xr6c11.q)=0 v(xcore.xr6c12.q)={vdd} v(xcore.xr6c13.q)=0 v(xcore.xr6c14.q)={vdd} v(xcore.xr6c15.q)=0
+.ic v(xcore.xr7c0.q)=0 v(xcore.xr7c1.q)={vdd} v(xcore.xr7c2.q)=0 v(xcore.xr7c3.q)={vdd} v(xcore.xr7c4.q)=0 v(xcore.xr7c5.q)={vdd} v(xcore.xr7c6.q)=0 v(xcore.xr7c7.q)={vdd}
++ v(xcore.xr7c8.q)=0 v(xcore.xr7c9.q)={vdd} v(xcore.xr7c10.q)=0 v(xcore.xr7c11.q)={vdd} v(xcore.xr7c12.q)=0 v(xcore.xr7c13.q)={vdd} v(xcore.xr7c14.q)=0 v(xcore.xr7c15.q)={vdd}
+.ic v(xcore.xr8c0.q)={vdd} v(xcore.xr8c1.q)=0 v(xcore.xr8c2.q)={vdd} v(xcore.xr8c3.q)=0 v(xcore.xr8c4.q)={vdd} v(xcore.xr8c5.q)=0 v(xcore.xr8c6.q)={vdd} v(xcore.xr8c7.q)=0
++ v(xcore.xr8c8.q)={vdd} v(xcore.xr8c9.q)=0 v(xcore.xr8c10.q)={vdd} v(xcore.xr8c11.q)=0 v(xcore.xr8c12.q)={vdd} v(xcore.xr8c13.q)=0 v(xcore.xr8c14.q)={vdd} v(xcore.xr8c15.q)=0
+.ic v(xcore.xr9c0.q)=0 v(xcore.xr9c1.q)={vdd} v(xcore.xr9c2.q)=0 v(xcore.xr9c3.q)={vdd} v(xcore.xr9c4.q)=0 v(xcore.xr9c5.q)={vdd} v(xcore.xr9c6.q)=0 v(xcore.xr9c7.q)={vdd}
++ v(xcore.xr9c8.q)=0 v(xcore.xr9c9.q)={vdd} v(xcore.xr9c10.q)=0 v(xcore.xr9c11.q)={vdd} v(xcore.xr9c12.q)=0 v(xcore.xr9c13.q)={vdd} v(xcore.xr9c14.q)=0 v(xcore.xr9c15.q)={vdd}
+.ic v(xcore.xr10c0.q)={vdd} v(xcore.xr10c1.q)=0 v(xcore.xr10c2.q)={vdd} v(xcore.xr10c3.q)=0 v(xcore.xr10c4.q)={vdd} v(xcore.xr10c5.q)=0 v(xcore.xr10c6.q)={vdd} v(xcore.xr10c7.q)=0
++ v(xcore.xr10c8.q)={vdd} v(xcore.xr10c9.q)=0 v(xcore.xr10c10.q)={vdd} v(xcore.xr10c11.q)=0 v(xcore.xr10c12.q)={vdd} v(xcore.xr10c13.q)=0 v(xcore.xr10c14.q)={vdd} v(xcore.xr10c15.q)=0
+.ic v(xcore.xr11c0.q)=0 v(xcore.xr11c1.q)={vdd} v(xcore.xr11c2.q)=0 v(xcore.xr11c3.q)={vdd} v(xcore.xr11c4.q)=0 v(xcore.xr11c5.q)={vdd} v(xcore.xr11c6.q)=0 v(xcore.xr11c7.q)={vdd}
++ v(xcore.xr11c8.q)=0 v(xcore.xr11c9.q)={vdd} v(xcore.xr11c10.q)=0 v(xcore.xr11c11.q)={vdd} v(xcore.xr11c12.q)=0 v(xcore.xr11c13.q)={vdd} v(xcore.xr11c14.q)=0 v(xcore.xr11c15.q)={vdd}
+.ic v(xcore.xr12c0.q)={vdd} v(xcore.xr12c1.q)=0 v(xcore.xr12c2.q)={vdd} v(xcore.xr12c3.q)=0 v(xcore.xr12c4.q)={vdd} v(xcore.xr12c5.q)=0 v(xcore.xr12c6.q)={vdd} v(xcore.xr12c7.q)=0
++ v(xcore.xr12c8.q)={vdd} v(xcore.xr12c9.q)=0 v(xcore.xr12c10.q)={vdd} v(xcore.xr12c11.q)=0 v(xcore.xr12c12.q)={vdd} v(xcore.xr12c13.q)=0 v(xcore.xr12c14.q)={vdd} v(xcore.xr12c15.q)=0
+.ic v(xcore.xr13c0.q)=0 v(xcore.xr13c1.q)={vdd} v(xcore.xr13c2.q)=0 v(xcore.xr13c3.q)={vdd} v(xcore.xr13c4.q)=0 v(xcore.xr13c5.q)={vdd} v(xcore.xr13c6.q)=0 v(xcore.xr13c7.q)={vdd}
++ v(xcore.xr13c8.q)=0 v(xcore.xr13c9.q)={vdd} v(xcore.xr13c10.q)=0 v(xcore.xr13c11.q)={vdd} v(xcore.xr13c12.q)=0 v(xcore.xr13c13.q)={vdd} v(xcore.xr13c14.q)=0 v(xcore.xr13c15.q)={vdd}
+.ic v(xcore.xr14c0.q)={vdd} v(xcore.xr14c1.q)=0 v(xcore.xr14c2.q)={vdd} v(xcore.xr14c3.q)=0 v(xcore.xr14c4.q)={vdd} v(xcore.xr14c5.q)=0 v(xcore.xr14c6.q)={vdd} v(xcore.xr14c7.q)=0
++ v(xcore.xr14c8.q)={vdd} v(xcore.xr14c9.q)=0 v(xcore.xr14c10.q)={vdd} v(xcore.xr14c11.q)=0 v(xcore.xr14c12.q)={vdd} v(xcore.xr14c13.q)=0 v(xcore.xr14c14.q)={vdd} v(xcore.xr14c15.q)=0
+.ic v(xcore.xr15c0.q)=0 v(xcore.xr15c1.q)={vdd} v(xcore.xr15c2.q)=0 v(xcore.xr15c3.q)={vdd} v(xcore.xr15c4.q)=0 v(xcore.xr15c5.q)={vdd} v(xcore.xr15c6.q)=0 v(xcore.xr15c7.q)={vdd}
++ v(xcore.xr15c8.q)=0 v(xcore.xr15c9.q)={vdd} v(xcore.xr15c10.q)=0 v(xcore.xr15c11.q)={vdd} v(xcore.xr15c12.q)=0 v(xcore.xr15c13.q)={vdd} v(xcore.xr15c14.q)=0 v(xcore.xr15c15.q)={vdd}
+
+* SENSE LATCHES
+* Every latch starts at the inverse of row 0, so each output switches in both reads. Left to the
+* operating point, the latches can sit mid-rail.
+.ic v(sense0)=0 v(sense1)={vdd} v(sense2)=0 v(sense3)={vdd} v(sense4)=0 v(sense5)={vdd} v(sense6)=0 v(sense7)={vdd}
++ v(sense8)=0 v(sense9)={vdd} v(sense10)=0 v(sense11)={vdd} v(sense12)=0 v(sense13)={vdd} v(sense14)=0 v(sense15)={vdd}
+.ic v(xcore.qb0)={vdd} v(xcore.qb1)=0 v(xcore.qb2)={vdd} v(xcore.qb3)=0 v(xcore.qb4)={vdd} v(xcore.qb5)=0 v(xcore.qb6)={vdd} v(xcore.qb7)=0
++ v(xcore.qb8)={vdd} v(xcore.qb9)=0 v(xcore.qb10)={vdd} v(xcore.qb11)=0 v(xcore.qb12)={vdd} v(xcore.qb13)=0 v(xcore.qb14)={vdd} v(xcore.qb15)=0
+
 * SOLVER
-* The access time needs the step to follow the bit lines and sense amplifiers, and the rail ramp needs
-* it to follow the cells. The default charge tolerance (1e-14 C) gives neither (doc/failures.md).
-.option chgtol=1e-18 trtol=3 klu
+* At the default charge tolerance (1e-14 C) the step does not follow the bit lines and the sense
+* amplifiers, and the access came out 18% long at ss_cold. chgtol 1e-16 with trtol 7 lands within
+* 5 ps of chgtol 1e-18 with trtol 1 in two thirds of the time of chgtol 1e-18 with trtol 3.
+.option chgtol=1e-16 trtol=7 klu
 
 .control
 set num_threads=1
 set numdgt=10
 
 * SAVES
-save v(vdd) i(vsupply) aclk dis hdr_on xdut.vdda xdut.wl0 xdut.wl1 xdut.sae
+save v(vdd) i(vsupply) aclk rd row0 vdda pch_n wl0 wl1 sae
 let c = 0
 while c < 16
   set cc = "$&c"
-  save xdut.sense{$cc} xdut.xcore.bl{$cc} xdut.xcore.blb{$cc}
+  save sense{$cc} xcore.bl{$cc} xcore.blb{$cc}
   let c = c + 1
 end
 
-tran 5n 1.2400e-06
+tran 0.5n 40n
 
 * RUN END
 * A stopped run keeps its vectors up to the last point and a failed measure its old value, so a
 * run that did not reach its end prints no figure.
 let t_last = time[length(time)-1]
-if t_last < 1.239e-6
+if t_last < 39.9e-9
   echo "run stopped at $&t_last s"
   quit 1
 end
+
+* READS
+* Read k selects row k with ACLK falling at 10 + 20k ns, and its outputs are taken 0.5 ns before
+* ACLK rises again.
 meas tran vdd_level find v(vdd) at=5n
 let half = vdd_level / 2
 let access_worst = 0
 let read_errors = 0
 let split_sum = 0
-meas tran t_wordline when v(xdut.wl1)=$&half rise=1 td=1.1800e-06
-meas tran t_sense when v(xdut.sae)=$&half rise=1 td=1.1800e-06
-let c = 0
-while c < 16
-  set cc = "$&c"
-  meas tran t_out when v(xdut.sense{$cc})=$&half cross=1 td=$&t_wordline
-  let access_worst = max(access_worst, t_out - t_wordline)
-  meas tran bit_line find v(xdut.xcore.bl{$cc}) at=$&t_sense
-  meas tran bit_line_bar find v(xdut.xcore.blb{$cc}) at=$&t_sense
-  let split_sum = split_sum + abs(bit_line - bit_line_bar)
-  meas tran level find v(xdut.sense{$cc}) at=1.1995e-06
-  let expected = (c + 1 - 1) - 2 * floor((c + 1 - 1) / 2)
-  let read_errors = read_errors + ((level gt half) ne expected)
-  let c = c + 1
-end
-meas tran t_wordline when v(xdut.wl0)=$&half rise=1 td=1.2000e-06
-meas tran t_sense when v(xdut.sae)=$&half rise=1 td=1.2000e-06
-let c = 0
-while c < 16
-  set cc = "$&c"
-  meas tran t_out when v(xdut.sense{$cc})=$&half cross=1 td=$&t_wordline
-  let access_worst = max(access_worst, t_out - t_wordline)
-  meas tran bit_line find v(xdut.xcore.bl{$cc}) at=$&t_sense
-  meas tran bit_line_bar find v(xdut.xcore.blb{$cc}) at=$&t_sense
-  let split_sum = split_sum + abs(bit_line - bit_line_bar)
-  meas tran level find v(xdut.sense{$cc}) at=1.2195e-06
-  let expected = (c + 1 - 0) - 2 * floor((c + 1 - 0) / 2)
-  let read_errors = read_errors + ((level gt half) ne expected)
-  let c = c + 1
+let k = 0
+while k < 2
+  set kk = "$&k"
+  let t_start = 5e-9 + 20e-9 * k
+  let t_probe = 19.5e-9 + 20e-9 * k
+  meas tran t_wordline when v(wl{$kk})=$&half rise=1 td=$&t_start
+  meas tran t_sense when v(sae)=$&half rise=1 td=$&t_start
+  let c = 0
+  while c < 16
+    set cc = "$&c"
+    meas tran t_out when v(sense{$cc})=$&half cross=1 td=$&t_wordline
+    let access_worst = max(access_worst, t_out - t_wordline)
+    meas tran bit_line find v(xcore.bl{$cc}) at=$&t_sense
+    meas tran bit_line_bar find v(xcore.blb{$cc}) at=$&t_sense
+    let split_sum = split_sum + abs(bit_line - bit_line_bar)
+    meas tran level find v(sense{$cc}) at=$&t_probe
+    let expected = (c + k + 1) - 2 * floor((c + k + 1) / 2)
+    let read_errors = read_errors + ((level gt half) ne expected)
+    let c = c + 1
+  end
+  let k = k + 1
 end
 let access_ns = access_worst * 1e9
 let split_mv = split_sum / 32 * 1000

@@ -35,6 +35,10 @@ set timelines {
 set controller_benches [dict keys $timelines]
 set output_delay 0.3e-9
 
+# Circuit includes each deck must have. The read bench instantiates the core, decoder and timer
+# without the macro.
+set circuit_includes {default {macro core} read {core}}
+
 # CASE FILES
 proc read_text {path} {
     set file [open $path]
@@ -451,7 +455,7 @@ proc controller_standin {case bench} {
 # DECKS
 # The bench deck is copied with its circuit includes (and the harness) replaced by the stand-in.
 proc case_deck {name case} {
-    global work_folder case_folder controller_benches
+    global work_folder case_folder controller_benches circuit_includes
     set bench [dict get $case bench]
     set folder [file join $work_folder $name]
     file delete -force $folder
@@ -474,22 +478,25 @@ proc case_deck {name case} {
         close $file
     }
 
+    # The stand-in takes the place of the first circuit include.
     set replaced {}
     set deck {}
     foreach line [split [read_text benches/$bench.sp] \n] {
         switch -- [string trim $line] {
-            ".include ../circuits/puf_macro.sp" {
-                lappend deck ".param vdd=1.2"
-                dict for {parameter value} [case_value $case params] { lappend deck ".param $parameter=$value" }
-                lappend deck ".include standin.sp"
-                lappend replaced macro
-            }
-            ".include ../circuits/puf_core.sp" { lappend replaced core }
-            ".include macro_harness.inc" { lappend replaced harness }
-            default { lappend deck $line }
+            ".include ../circuits/puf_macro.sp" { set include macro }
+            ".include ../circuits/puf_core.sp" { set include core }
+            ".include macro_harness.inc" { lappend replaced harness; continue }
+            default { lappend deck $line; continue }
         }
+        if {"macro" ni $replaced && "core" ni $replaced} {
+            lappend deck ".param vdd=1.2"
+            dict for {parameter value} [case_value $case params] { lappend deck ".param $parameter=$value" }
+            lappend deck ".include standin.sp"
+        }
+        lappend replaced $include
     }
-    set needed {macro core}
+    set needed [dict get $circuit_includes default]
+    if {[dict exists $circuit_includes $bench]} { set needed [dict get $circuit_includes $bench] }
     if {$bench in $controller_benches} { lappend needed harness }
     foreach include $needed {
         if {$include ni $replaced} { error "benches/$bench.sp has no $include include to replace" }

@@ -98,12 +98,13 @@ resistor load, 2,971 points against 414 with tanh edges), and tanh edges were pa
 ## A use does not fit 12 minutes (open)
 At the default options an access of the whole macro takes about 75 time points, 6.1 Newton iterations a point and 18.6 ms a load of the 3,156 PSP devices, so about 11 s of CPU. The 64 accesses of a use alone then take about 12 minutes, before the ramp, and these options do not carry the ramp. Gear at trtol 50 brought an access down to about 50 points, but a use under it stopped at its first accesses. With the options that carry the whole use (chgtol 1e-18, trtol 3, KLU) each access takes about 800 points, and the use took 78 CPU-minutes at tt on both samples, with stream_errors 0. The response deck keeps those options, stops at the 12-minute limit in CI, and its figure comes from the runs without the limit (doc/runs.md). Reaching 12 minutes needs fewer points or cheaper points in every access, which the circuit as drawn does not give.
 
-## A planted fault that crashed instead of failing (open)
+## A planted fault that crashed instead of failing
 The first circuit fault, the SAE delay chain pasted twice so that read_access must pass 4 ns, was tried
 under `signoff run --only faults`. The faulted read run at ss_cold stopped in ngspice during its rail
 ramp at 589 ns, before any access, so the fault was not caught, and the check also reran the whole clean
-specification first. The fault stays out until the read deck starts from .ic states with no ramp, as
-the bench table of the architecture plans.
+specification first. The read deck now holds only the core, decoder and timer, with the header on and
+the cells set by .ic, so it has no ramp. With the chain pasted twice (tests/faults/sae_chain_twice.patch),
+both ss_cold samples ran to the end and gave an access of 5.37 and 5.38 ns.
 
 ## Wire capacitors in the bitcell block LVS (open)
 The first drawn array matched its schematic only against a copy of puf_bitcell without cwire_q and
@@ -171,5 +172,5 @@ A use at tt took more than 12 minutes of CPU. With any XSPICE device in the circ
 from 7 to 1 for the whole circuit, and with the tran step of 1 ns every idle half-cycle took about a
 dozen steps. The co-simulation decks set xtrtol (the trtol that ngspice keeps with a bridge present)
 and take a 5 ns tran step. What a whole use costs under the options that carry it is in the entry
-"A use does not fit 12 minutes". The read deck keeps its 1 ns step for the access time and runs past
-12 minutes at ss_cold (open).
+"A use does not fit 12 minutes". The read deck no longer ramps the rail and takes about 70 s of CPU
+a run at ss_cold.

@@ -121,6 +121,7 @@ ACLK rang by 1.3 mV a point under trapezoidal integration and not under gear.
 | `signoff sim signoff/humvert.toml powerup --corner ss_cold --samples 2` (chgtol 1e-18, trtol 3, KLU) | hw 0.488 and 0.555, met on the schematic; about 3.8 minutes of wall time each, seven runs side by side |
 | `signoff sim signoff/humvert.toml powerup --corner tt,ff_hot,sf_cold,fs_hot --samples 2` | hw 0.473 and 0.539 (tt), 0.477 and 0.480 (ff_hot), 0.480 and 0.559 (sf_cold), 0.457 and 0.480 (fs_hot); VDDA at the first word line within 1.5 mV of VDD at every corner |
 | `signoff sim signoff/humvert.toml read --corner ss_cold --samples 2` (the same tolerances, 5 ns tran step) | access 3.053 and 3.064 ns, no read error, met on the schematic; about 7 minutes a run |
+| `signoff sim signoff/humvert.toml read --corner ss_cold` on the deck of core, decoder and timer from .ic states (chgtol 1e-16, trtol 7, KLU), clean and with tests/faults/sae_chain_twice.patch in a copy | clean: access 3.059 and 3.069 ns, split 1107.7 mV, no read error, met on the schematic, about 70 s of CPU a run; faulted: 5.381 and 5.372 ns, no read error, so read_access fails on both samples |
 | `signoff sim signoff/humvert.toml tempdrift --corner ss_cold --samples 2` | sample 1: cold_pct 1.56, hot_pct 13.67, any_pct 15.63, in 9 minutes; sample 2 stopped in ngspice in its 25 C ramp at 468 ns |
 | the deck of that sample 2 rerun by hand with only its tolerances changed | trtol 2: stopped in two ramps (431 and 468 ns); chgtol 1e-19: stopped in one (426 ns); trtol 1: through, cold_pct 2.73, hot_pct 14.06, any_pct 16.02, in 11.8 minutes of CPU, too close to the limit to adopt |
 
@@ -128,6 +129,23 @@ At tt, sample 2 powered up with 126 cells at 1 when its deck was run by hand and
 sim, which adds its own settings to the same deck. A few percent of the cells sit close enough to their
 metastable point that the solver's settings decide them, which the noise estimate (noise_unstable) also
 points to.
+
+## Read deck tolerances
+The read deck of core, decoder and timer was rerun by hand at ss_cold, sample 1, with only its options
+changed, two runs side by side. The reference at chgtol 1e-18 and trtol 1 gave an access of 3.0550 ns
+in 3,364 time points, on a stimulus that ran 2 ns longer after the second read.
+
+| options | access, ns | time points (of them rejected) | wall time |
+|---|---|---|---|
+| defaults (chgtol 1e-14, trtol 7) | 3.5939 | 190 (16) | 50 s |
+| chgtol 1e-15, trtol 7 | 3.0956 | 466 (107) | 58 s |
+| chgtol 1e-16, trtol 7 | 3.0590 | 794 (204) | 84 s |
+| chgtol 1e-16, trtol 3 | 3.0575 | 1,240 (356) | 103 s |
+| chgtol 1e-18, trtol 3 | 3.0551 | 1,843 (453) | 123 s |
+| gear, chgtol 1e-16, trtol 3 | 3.0599 | 1,826 (541) | 136 s |
+
+Each run spent 17 to 22 s of its analysis time outside the transient, most of it in an operating point
+that needs gmin stepping. The deck keeps chgtol 1e-16 and trtol 7.
 
 ## Layout of 2026-12-23
 `$PYTHON_EXE layout/puf_core.py` writes the array (puf_array, 16x16 cells with the dummy ring, tie rows
