@@ -45,22 +45,22 @@ too small" while the 256 cells resolved on a rail ramp (doc/failures.md), so the
 | row | limit | value | where | source | status |
 |---|---|---|---|---|---|
 | powerup_hw, Hamming weight of the power-up state | 0.40 to 0.60 | 0.457 to 0.559 | all five corners, both samples | schematic, sign-off run | met on the schematic; owes the extracted core |
-| drift_cold, cells that differ between -40 and 25 C | at most 8% | 9.4 and 9.8% (tt), 10.5 and 7.8% (ff_hot), 1.6% (ss_cold), 4.7 and 3.5% (sf_cold) | ss_cold sample 2 and both fs_hot runs stop in one ramp | schematic, sign-off run | not met, open |
-| drift_hot, between 110 and 25 C | at most 8% | 14.8 and 12.9% (tt), 25.8 and 21.9% (ff_hot), 13.7% (ss_cold), 6.6 and 7.4% (sf_cold) | as above | schematic, sign-off run | not met, open |
-| drift_any, anywhere from -40 to 110 C | at most 8% | 10.2 to 31.6% | as above | schematic, sign-off run | not met, open |
-| drift_any_stretch (stretch) | at most 4% | 10.2 to 31.6% | as above | schematic, sign-off run | stretch, unmet |
+| drift_cold, cells that differ between -40 and 25 C | at most 8% | 10.5 and 7.8% (ff_hot), 12.9% (fs_hot), 2.3% (ss_cold), 3.9 and 3.5% (sf_cold) | both tt runs, ss_cold sample 1 and fs_hot sample 2 stop in one ramp | schematic, sign-off run | not met, open |
+| drift_hot, between 110 and 25 C | at most 8% | 25.8 and 21.9% (ff_hot), 20.3% (fs_hot), 13.7% (ss_cold), 6.6 and 7.4% (sf_cold) | as above | schematic, sign-off run | not met, open |
+| drift_any, anywhere from -40 to 110 C | at most 8% | 10.2 to 33.2% | as above | schematic, sign-off run | not met, open |
+| drift_any_stretch (stretch) | at most 4% | 10.2 to 33.2% | as above | schematic, sign-off run | stretch, unmet |
 | noise_unstable (stretch, estimate from .noise) | at most 5% | 11.2 to 15.1% | all five corners | .noise estimate, sign-off run | stretch, unmet |
 | function_typical, serial response errors | 0 | 0 and 0, FAIL low | tt, both samples, 82 CPU-minutes each | schematic, the response deck run by hand without the 12-minute limit (doc/runs.md); both sign-off runs stop at the limit | not met within the run limit, open |
 | function_corners, readback_errors, discharge_nodes, second_powerup | 0, 0, 50 mV, 2 bits | no value | every sequence run stops at its first ramp | | open |
 | sequence_energy | at most 350 pJ | no value | tt, both samples stop | | open |
-| read_access | at most 4 ns | 3.053 and 3.064 ns | ss_cold, both samples | schematic, sign-off run | met on the schematic; owes the extracted core |
-| standby_current | at most 1 uA | 4.15 and 4.16 uA | ff_hot | schematic, sign-off run | not met, open |
+| read_access | at most 4 ns | 3.059 and 3.069 ns | ss_cold, both samples | schematic, sign-off run (the read deck from .ic states, header, timer, decoder and core) | met on the schematic; owes the extracted core |
+| standby_current | at most 1 uA | 4.13 and 4.16 uA | ff_hot | schematic, sign-off run | not met, open |
 | model_agreement and the six aging rows | | not built | | | open |
 | logic_bench, logic_reset, the five flow rows | | not built as sign-off benches | | | open |
 
 Outside the sign-off rows, on every `make test`: the controller testbench passes 16 of 16 cases, the
 controller synthesises with its one clock-gate latch, the co-simulation harness gives the controller's
-cycle counts (6 of 6), and the measurement code of the benches passes 15 of 15 cases. Block figures per
+cycle counts (6 of 6), and the measurement code of the benches passes 17 of 17 cases. Block figures per
 corner are in doc/datasheet.md and doc/runs.md. The drawn array (layout/puf_core.py) passes DRC and LVS
 in a scratch configuration of kind analog; the column periphery is not drawn yet.
 

@@ -56,7 +56,7 @@ from the block benches (signoff sim, one bench at each corner), the rest from th
 | sense amplifier resolves 100 mV, ns | 0.43 to 0.48 | 0.63 to 0.72 | 0.37 to 0.41 | 0.50 to 0.58 | 0.42 to 0.46 | col_sa_offset |
 | sense amplifier offset, mV | -3.0 mean, 13.2 sigma (30 samples) | | | | | col_sa_offset |
 | power-up Hamming weight (two samples) | 0.473, 0.539 | 0.488, 0.555 | 0.477, 0.480 | 0.480, 0.559 | 0.457, 0.480 | powerup |
-| read access, word line to sense output, ns (two samples) | | 3.053, 3.064 | | | | read |
+| read access, word line to sense output, ns (two samples) | | 3.059, 3.069 | | | | read (from .ic states, last whole sign-off run) |
 | cells that change from 25 C to -40 C / to 110 C, % (two samples) | 9.4, 9.8 / 14.8, 12.9 | 1.6 / 13.7 (one sample) | 10.5, 7.8 / 25.8, 21.9 | 4.7, 3.5 / 6.6, 7.4 | | tempdrift |
 | standby current, macro holding data, uA | | | 4.15 and 4.16 (two samples) | | | standby |
 | power-up noise-unstable fraction, % (estimate from .noise) | 13.2 | | | | | noise |

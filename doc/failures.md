@@ -169,6 +169,14 @@ The tests of the measurement code (tests/measure) found three faults, now mended
 - a node that never fell below 50 mV made its crossing measure fail and voided the sequence run, where it must be reported as stuck.
 They also found repeated time points in the read stimulus, which dipped RD and WR between back-to-back accesses, and a write-back probe taken while a read word line was up. Both are mended.
 
+## A stopped run printed a passing response
+The response deck printed stream_errors = 0 after its transient had stopped in a ramp: each measure of
+the missing part failed, kept no value, and the sum stayed at its start. The sign-off command voided
+those runs on the ngspice error, so no row took the figure, but the deck claimed it. Every macro deck
+now compares the last time point with the end of its transient and quits with no figure when the run
+ended early, and the measurement cases response_stopped and tempdrift_stopped pause a stand-in run to
+keep it so.
+
 ## Co-simulation ran past 12 minutes
 A use at tt took more than 12 minutes of CPU. With any XSPICE device in the circuit ngspice cuts trtol
 from 7 to 1 for the whole circuit, and with the tran step of 1 ns every idle half-cycle took about a
