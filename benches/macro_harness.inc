@@ -63,6 +63,7 @@ aoutputs [scan_out_l scan_valid_l done_l fail_l hdr_on_l dis_l aclk_l rd_l wr_l 
 * 200 ohm stands for the controller's output cells and routing. The macro's own input buffers
 * are the load of the controls; the four SoC outputs see 10 fF.
 rhdr_on hdr_on_drive hdr_on 200
+vsleep sleep 0 0
 rdis dis_drive dis 200
 raclk aclk_drive aclk 200
 rrd rd_drive rd 200
@@ -114,5 +115,5 @@ cq12 q12 0 5f
 cq13 q13 0 5f
 cq14 q14 0 5f
 cq15 q15 0 5f
-xdut aclk rd wr dis hdr_on row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+xdut aclk rd wr dis hdr_on sleep row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_macro

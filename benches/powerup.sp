@@ -15,6 +15,8 @@ vdis dis_source 0 pwl(0 {1*vdd} 1.0000e-07 {1*vdd} 1.0010e-07 {0*vdd})
 rdis dis_source dis 200
 vhdr_on hdr_on_source 0 pwl(0 {0*vdd} 1.2000e-07 {0*vdd} 1.2010e-07 {1*vdd})
 rhdr_on hdr_on_source hdr_on 200
+vsleep sleep_source 0 0
+rsleep sleep_source sleep 200
 vrow0 row0_source 0 pwl(0 {0*vdd})
 rrow0 row0_source row0 200
 vrow1 row1_source 0 pwl(0 {0*vdd})
@@ -71,7 +73,7 @@ cq12 q12 0 5f
 cq13 q13 0 5f
 cq14 q14 0 5f
 cq15 q15 0 5f
-xdut aclk rd wr dis hdr_on row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_macro
+xdut aclk rd wr dis hdr_on sleep row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_macro
 * SOLVER
 * The default charge tolerance (1e-14 C) lies above every charge of a cell, so the cells set no step
 * until they resolve, and a Newton failure there never recovers (doc/failures.md).

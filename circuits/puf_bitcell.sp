@@ -1,12 +1,12 @@
-.subckt puf_bitcell BL BLB WL VDDA VSS
+.subckt puf_bitcell BL BLB WL VDDA VSSA VSS
 
 * PULL-UP
 xpl q qb VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u   ; minimum, its mismatch should decide the power-up
 xpr qb q VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
 
 * PULL-DOWN
-xnl q qb VSS VSS sg13_lv_nmos w=0.30u l=0.13u     ; twice the access width, read beta 2
-xnr qb q VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+xnl q qb VSSA VSS sg13_lv_nmos w=0.30u l=0.13u    ; twice the access width, read beta 2
+xnr qb q VSSA VSS sg13_lv_nmos w=0.30u l=0.13u
 
 * STORAGE-NODE WIRING
 * About 1.5 um of Metal1 on each node.

@@ -15,7 +15,7 @@ vdrive drive 0 pwl(0 0 1n 0 1.1n {vdd})
 vwl wl 0 pwl(0 0 2n 0 2.1n {vdd})
 xdriver bl drive vss vss sg13_lv_nmos w=1u l=0.13u
 cbl bl vss 25f
-xcell bl vdd wl vdd vss puf_bitcell
+xcell bl vdd wl vdd vss vss puf_bitcell
 .ic v(bl)={vdd} v(xcell.q)={vdd} v(xcell.qb)=0
 
 .control

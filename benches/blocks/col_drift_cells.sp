@@ -21,262 +21,262 @@ vrail rail 0 pwl(0 0 10n 0 {10n+tramp} {vdd})
 rrail rail vdda 10
 
 * CELLS
-xc0 vdd vdd vss vdda vss puf_bitcell
-xc1 vdd vdd vss vdda vss puf_bitcell
-xc2 vdd vdd vss vdda vss puf_bitcell
-xc3 vdd vdd vss vdda vss puf_bitcell
-xc4 vdd vdd vss vdda vss puf_bitcell
-xc5 vdd vdd vss vdda vss puf_bitcell
-xc6 vdd vdd vss vdda vss puf_bitcell
-xc7 vdd vdd vss vdda vss puf_bitcell
-xc8 vdd vdd vss vdda vss puf_bitcell
-xc9 vdd vdd vss vdda vss puf_bitcell
-xc10 vdd vdd vss vdda vss puf_bitcell
-xc11 vdd vdd vss vdda vss puf_bitcell
-xc12 vdd vdd vss vdda vss puf_bitcell
-xc13 vdd vdd vss vdda vss puf_bitcell
-xc14 vdd vdd vss vdda vss puf_bitcell
-xc15 vdd vdd vss vdda vss puf_bitcell
-xc16 vdd vdd vss vdda vss puf_bitcell
-xc17 vdd vdd vss vdda vss puf_bitcell
-xc18 vdd vdd vss vdda vss puf_bitcell
-xc19 vdd vdd vss vdda vss puf_bitcell
-xc20 vdd vdd vss vdda vss puf_bitcell
-xc21 vdd vdd vss vdda vss puf_bitcell
-xc22 vdd vdd vss vdda vss puf_bitcell
-xc23 vdd vdd vss vdda vss puf_bitcell
-xc24 vdd vdd vss vdda vss puf_bitcell
-xc25 vdd vdd vss vdda vss puf_bitcell
-xc26 vdd vdd vss vdda vss puf_bitcell
-xc27 vdd vdd vss vdda vss puf_bitcell
-xc28 vdd vdd vss vdda vss puf_bitcell
-xc29 vdd vdd vss vdda vss puf_bitcell
-xc30 vdd vdd vss vdda vss puf_bitcell
-xc31 vdd vdd vss vdda vss puf_bitcell
-xc32 vdd vdd vss vdda vss puf_bitcell
-xc33 vdd vdd vss vdda vss puf_bitcell
-xc34 vdd vdd vss vdda vss puf_bitcell
-xc35 vdd vdd vss vdda vss puf_bitcell
-xc36 vdd vdd vss vdda vss puf_bitcell
-xc37 vdd vdd vss vdda vss puf_bitcell
-xc38 vdd vdd vss vdda vss puf_bitcell
-xc39 vdd vdd vss vdda vss puf_bitcell
-xc40 vdd vdd vss vdda vss puf_bitcell
-xc41 vdd vdd vss vdda vss puf_bitcell
-xc42 vdd vdd vss vdda vss puf_bitcell
-xc43 vdd vdd vss vdda vss puf_bitcell
-xc44 vdd vdd vss vdda vss puf_bitcell
-xc45 vdd vdd vss vdda vss puf_bitcell
-xc46 vdd vdd vss vdda vss puf_bitcell
-xc47 vdd vdd vss vdda vss puf_bitcell
-xc48 vdd vdd vss vdda vss puf_bitcell
-xc49 vdd vdd vss vdda vss puf_bitcell
-xc50 vdd vdd vss vdda vss puf_bitcell
-xc51 vdd vdd vss vdda vss puf_bitcell
-xc52 vdd vdd vss vdda vss puf_bitcell
-xc53 vdd vdd vss vdda vss puf_bitcell
-xc54 vdd vdd vss vdda vss puf_bitcell
-xc55 vdd vdd vss vdda vss puf_bitcell
-xc56 vdd vdd vss vdda vss puf_bitcell
-xc57 vdd vdd vss vdda vss puf_bitcell
-xc58 vdd vdd vss vdda vss puf_bitcell
-xc59 vdd vdd vss vdda vss puf_bitcell
-xc60 vdd vdd vss vdda vss puf_bitcell
-xc61 vdd vdd vss vdda vss puf_bitcell
-xc62 vdd vdd vss vdda vss puf_bitcell
-xc63 vdd vdd vss vdda vss puf_bitcell
-xc64 vdd vdd vss vdda vss puf_bitcell
-xc65 vdd vdd vss vdda vss puf_bitcell
-xc66 vdd vdd vss vdda vss puf_bitcell
-xc67 vdd vdd vss vdda vss puf_bitcell
-xc68 vdd vdd vss vdda vss puf_bitcell
-xc69 vdd vdd vss vdda vss puf_bitcell
-xc70 vdd vdd vss vdda vss puf_bitcell
-xc71 vdd vdd vss vdda vss puf_bitcell
-xc72 vdd vdd vss vdda vss puf_bitcell
-xc73 vdd vdd vss vdda vss puf_bitcell
-xc74 vdd vdd vss vdda vss puf_bitcell
-xc75 vdd vdd vss vdda vss puf_bitcell
-xc76 vdd vdd vss vdda vss puf_bitcell
-xc77 vdd vdd vss vdda vss puf_bitcell
-xc78 vdd vdd vss vdda vss puf_bitcell
-xc79 vdd vdd vss vdda vss puf_bitcell
-xc80 vdd vdd vss vdda vss puf_bitcell
-xc81 vdd vdd vss vdda vss puf_bitcell
-xc82 vdd vdd vss vdda vss puf_bitcell
-xc83 vdd vdd vss vdda vss puf_bitcell
-xc84 vdd vdd vss vdda vss puf_bitcell
-xc85 vdd vdd vss vdda vss puf_bitcell
-xc86 vdd vdd vss vdda vss puf_bitcell
-xc87 vdd vdd vss vdda vss puf_bitcell
-xc88 vdd vdd vss vdda vss puf_bitcell
-xc89 vdd vdd vss vdda vss puf_bitcell
-xc90 vdd vdd vss vdda vss puf_bitcell
-xc91 vdd vdd vss vdda vss puf_bitcell
-xc92 vdd vdd vss vdda vss puf_bitcell
-xc93 vdd vdd vss vdda vss puf_bitcell
-xc94 vdd vdd vss vdda vss puf_bitcell
-xc95 vdd vdd vss vdda vss puf_bitcell
-xc96 vdd vdd vss vdda vss puf_bitcell
-xc97 vdd vdd vss vdda vss puf_bitcell
-xc98 vdd vdd vss vdda vss puf_bitcell
-xc99 vdd vdd vss vdda vss puf_bitcell
-xc100 vdd vdd vss vdda vss puf_bitcell
-xc101 vdd vdd vss vdda vss puf_bitcell
-xc102 vdd vdd vss vdda vss puf_bitcell
-xc103 vdd vdd vss vdda vss puf_bitcell
-xc104 vdd vdd vss vdda vss puf_bitcell
-xc105 vdd vdd vss vdda vss puf_bitcell
-xc106 vdd vdd vss vdda vss puf_bitcell
-xc107 vdd vdd vss vdda vss puf_bitcell
-xc108 vdd vdd vss vdda vss puf_bitcell
-xc109 vdd vdd vss vdda vss puf_bitcell
-xc110 vdd vdd vss vdda vss puf_bitcell
-xc111 vdd vdd vss vdda vss puf_bitcell
-xc112 vdd vdd vss vdda vss puf_bitcell
-xc113 vdd vdd vss vdda vss puf_bitcell
-xc114 vdd vdd vss vdda vss puf_bitcell
-xc115 vdd vdd vss vdda vss puf_bitcell
-xc116 vdd vdd vss vdda vss puf_bitcell
-xc117 vdd vdd vss vdda vss puf_bitcell
-xc118 vdd vdd vss vdda vss puf_bitcell
-xc119 vdd vdd vss vdda vss puf_bitcell
-xc120 vdd vdd vss vdda vss puf_bitcell
-xc121 vdd vdd vss vdda vss puf_bitcell
-xc122 vdd vdd vss vdda vss puf_bitcell
-xc123 vdd vdd vss vdda vss puf_bitcell
-xc124 vdd vdd vss vdda vss puf_bitcell
-xc125 vdd vdd vss vdda vss puf_bitcell
-xc126 vdd vdd vss vdda vss puf_bitcell
-xc127 vdd vdd vss vdda vss puf_bitcell
-xc128 vdd vdd vss vdda vss puf_bitcell
-xc129 vdd vdd vss vdda vss puf_bitcell
-xc130 vdd vdd vss vdda vss puf_bitcell
-xc131 vdd vdd vss vdda vss puf_bitcell
-xc132 vdd vdd vss vdda vss puf_bitcell
-xc133 vdd vdd vss vdda vss puf_bitcell
-xc134 vdd vdd vss vdda vss puf_bitcell
-xc135 vdd vdd vss vdda vss puf_bitcell
-xc136 vdd vdd vss vdda vss puf_bitcell
-xc137 vdd vdd vss vdda vss puf_bitcell
-xc138 vdd vdd vss vdda vss puf_bitcell
-xc139 vdd vdd vss vdda vss puf_bitcell
-xc140 vdd vdd vss vdda vss puf_bitcell
-xc141 vdd vdd vss vdda vss puf_bitcell
-xc142 vdd vdd vss vdda vss puf_bitcell
-xc143 vdd vdd vss vdda vss puf_bitcell
-xc144 vdd vdd vss vdda vss puf_bitcell
-xc145 vdd vdd vss vdda vss puf_bitcell
-xc146 vdd vdd vss vdda vss puf_bitcell
-xc147 vdd vdd vss vdda vss puf_bitcell
-xc148 vdd vdd vss vdda vss puf_bitcell
-xc149 vdd vdd vss vdda vss puf_bitcell
-xc150 vdd vdd vss vdda vss puf_bitcell
-xc151 vdd vdd vss vdda vss puf_bitcell
-xc152 vdd vdd vss vdda vss puf_bitcell
-xc153 vdd vdd vss vdda vss puf_bitcell
-xc154 vdd vdd vss vdda vss puf_bitcell
-xc155 vdd vdd vss vdda vss puf_bitcell
-xc156 vdd vdd vss vdda vss puf_bitcell
-xc157 vdd vdd vss vdda vss puf_bitcell
-xc158 vdd vdd vss vdda vss puf_bitcell
-xc159 vdd vdd vss vdda vss puf_bitcell
-xc160 vdd vdd vss vdda vss puf_bitcell
-xc161 vdd vdd vss vdda vss puf_bitcell
-xc162 vdd vdd vss vdda vss puf_bitcell
-xc163 vdd vdd vss vdda vss puf_bitcell
-xc164 vdd vdd vss vdda vss puf_bitcell
-xc165 vdd vdd vss vdda vss puf_bitcell
-xc166 vdd vdd vss vdda vss puf_bitcell
-xc167 vdd vdd vss vdda vss puf_bitcell
-xc168 vdd vdd vss vdda vss puf_bitcell
-xc169 vdd vdd vss vdda vss puf_bitcell
-xc170 vdd vdd vss vdda vss puf_bitcell
-xc171 vdd vdd vss vdda vss puf_bitcell
-xc172 vdd vdd vss vdda vss puf_bitcell
-xc173 vdd vdd vss vdda vss puf_bitcell
-xc174 vdd vdd vss vdda vss puf_bitcell
-xc175 vdd vdd vss vdda vss puf_bitcell
-xc176 vdd vdd vss vdda vss puf_bitcell
-xc177 vdd vdd vss vdda vss puf_bitcell
-xc178 vdd vdd vss vdda vss puf_bitcell
-xc179 vdd vdd vss vdda vss puf_bitcell
-xc180 vdd vdd vss vdda vss puf_bitcell
-xc181 vdd vdd vss vdda vss puf_bitcell
-xc182 vdd vdd vss vdda vss puf_bitcell
-xc183 vdd vdd vss vdda vss puf_bitcell
-xc184 vdd vdd vss vdda vss puf_bitcell
-xc185 vdd vdd vss vdda vss puf_bitcell
-xc186 vdd vdd vss vdda vss puf_bitcell
-xc187 vdd vdd vss vdda vss puf_bitcell
-xc188 vdd vdd vss vdda vss puf_bitcell
-xc189 vdd vdd vss vdda vss puf_bitcell
-xc190 vdd vdd vss vdda vss puf_bitcell
-xc191 vdd vdd vss vdda vss puf_bitcell
-xc192 vdd vdd vss vdda vss puf_bitcell
-xc193 vdd vdd vss vdda vss puf_bitcell
-xc194 vdd vdd vss vdda vss puf_bitcell
-xc195 vdd vdd vss vdda vss puf_bitcell
-xc196 vdd vdd vss vdda vss puf_bitcell
-xc197 vdd vdd vss vdda vss puf_bitcell
-xc198 vdd vdd vss vdda vss puf_bitcell
-xc199 vdd vdd vss vdda vss puf_bitcell
-xc200 vdd vdd vss vdda vss puf_bitcell
-xc201 vdd vdd vss vdda vss puf_bitcell
-xc202 vdd vdd vss vdda vss puf_bitcell
-xc203 vdd vdd vss vdda vss puf_bitcell
-xc204 vdd vdd vss vdda vss puf_bitcell
-xc205 vdd vdd vss vdda vss puf_bitcell
-xc206 vdd vdd vss vdda vss puf_bitcell
-xc207 vdd vdd vss vdda vss puf_bitcell
-xc208 vdd vdd vss vdda vss puf_bitcell
-xc209 vdd vdd vss vdda vss puf_bitcell
-xc210 vdd vdd vss vdda vss puf_bitcell
-xc211 vdd vdd vss vdda vss puf_bitcell
-xc212 vdd vdd vss vdda vss puf_bitcell
-xc213 vdd vdd vss vdda vss puf_bitcell
-xc214 vdd vdd vss vdda vss puf_bitcell
-xc215 vdd vdd vss vdda vss puf_bitcell
-xc216 vdd vdd vss vdda vss puf_bitcell
-xc217 vdd vdd vss vdda vss puf_bitcell
-xc218 vdd vdd vss vdda vss puf_bitcell
-xc219 vdd vdd vss vdda vss puf_bitcell
-xc220 vdd vdd vss vdda vss puf_bitcell
-xc221 vdd vdd vss vdda vss puf_bitcell
-xc222 vdd vdd vss vdda vss puf_bitcell
-xc223 vdd vdd vss vdda vss puf_bitcell
-xc224 vdd vdd vss vdda vss puf_bitcell
-xc225 vdd vdd vss vdda vss puf_bitcell
-xc226 vdd vdd vss vdda vss puf_bitcell
-xc227 vdd vdd vss vdda vss puf_bitcell
-xc228 vdd vdd vss vdda vss puf_bitcell
-xc229 vdd vdd vss vdda vss puf_bitcell
-xc230 vdd vdd vss vdda vss puf_bitcell
-xc231 vdd vdd vss vdda vss puf_bitcell
-xc232 vdd vdd vss vdda vss puf_bitcell
-xc233 vdd vdd vss vdda vss puf_bitcell
-xc234 vdd vdd vss vdda vss puf_bitcell
-xc235 vdd vdd vss vdda vss puf_bitcell
-xc236 vdd vdd vss vdda vss puf_bitcell
-xc237 vdd vdd vss vdda vss puf_bitcell
-xc238 vdd vdd vss vdda vss puf_bitcell
-xc239 vdd vdd vss vdda vss puf_bitcell
-xc240 vdd vdd vss vdda vss puf_bitcell
-xc241 vdd vdd vss vdda vss puf_bitcell
-xc242 vdd vdd vss vdda vss puf_bitcell
-xc243 vdd vdd vss vdda vss puf_bitcell
-xc244 vdd vdd vss vdda vss puf_bitcell
-xc245 vdd vdd vss vdda vss puf_bitcell
-xc246 vdd vdd vss vdda vss puf_bitcell
-xc247 vdd vdd vss vdda vss puf_bitcell
-xc248 vdd vdd vss vdda vss puf_bitcell
-xc249 vdd vdd vss vdda vss puf_bitcell
-xc250 vdd vdd vss vdda vss puf_bitcell
-xc251 vdd vdd vss vdda vss puf_bitcell
-xc252 vdd vdd vss vdda vss puf_bitcell
-xc253 vdd vdd vss vdda vss puf_bitcell
-xc254 vdd vdd vss vdda vss puf_bitcell
-xc255 vdd vdd vss vdda vss puf_bitcell
+xc0 vdd vdd vss vdda vss vss puf_bitcell
+xc1 vdd vdd vss vdda vss vss puf_bitcell
+xc2 vdd vdd vss vdda vss vss puf_bitcell
+xc3 vdd vdd vss vdda vss vss puf_bitcell
+xc4 vdd vdd vss vdda vss vss puf_bitcell
+xc5 vdd vdd vss vdda vss vss puf_bitcell
+xc6 vdd vdd vss vdda vss vss puf_bitcell
+xc7 vdd vdd vss vdda vss vss puf_bitcell
+xc8 vdd vdd vss vdda vss vss puf_bitcell
+xc9 vdd vdd vss vdda vss vss puf_bitcell
+xc10 vdd vdd vss vdda vss vss puf_bitcell
+xc11 vdd vdd vss vdda vss vss puf_bitcell
+xc12 vdd vdd vss vdda vss vss puf_bitcell
+xc13 vdd vdd vss vdda vss vss puf_bitcell
+xc14 vdd vdd vss vdda vss vss puf_bitcell
+xc15 vdd vdd vss vdda vss vss puf_bitcell
+xc16 vdd vdd vss vdda vss vss puf_bitcell
+xc17 vdd vdd vss vdda vss vss puf_bitcell
+xc18 vdd vdd vss vdda vss vss puf_bitcell
+xc19 vdd vdd vss vdda vss vss puf_bitcell
+xc20 vdd vdd vss vdda vss vss puf_bitcell
+xc21 vdd vdd vss vdda vss vss puf_bitcell
+xc22 vdd vdd vss vdda vss vss puf_bitcell
+xc23 vdd vdd vss vdda vss vss puf_bitcell
+xc24 vdd vdd vss vdda vss vss puf_bitcell
+xc25 vdd vdd vss vdda vss vss puf_bitcell
+xc26 vdd vdd vss vdda vss vss puf_bitcell
+xc27 vdd vdd vss vdda vss vss puf_bitcell
+xc28 vdd vdd vss vdda vss vss puf_bitcell
+xc29 vdd vdd vss vdda vss vss puf_bitcell
+xc30 vdd vdd vss vdda vss vss puf_bitcell
+xc31 vdd vdd vss vdda vss vss puf_bitcell
+xc32 vdd vdd vss vdda vss vss puf_bitcell
+xc33 vdd vdd vss vdda vss vss puf_bitcell
+xc34 vdd vdd vss vdda vss vss puf_bitcell
+xc35 vdd vdd vss vdda vss vss puf_bitcell
+xc36 vdd vdd vss vdda vss vss puf_bitcell
+xc37 vdd vdd vss vdda vss vss puf_bitcell
+xc38 vdd vdd vss vdda vss vss puf_bitcell
+xc39 vdd vdd vss vdda vss vss puf_bitcell
+xc40 vdd vdd vss vdda vss vss puf_bitcell
+xc41 vdd vdd vss vdda vss vss puf_bitcell
+xc42 vdd vdd vss vdda vss vss puf_bitcell
+xc43 vdd vdd vss vdda vss vss puf_bitcell
+xc44 vdd vdd vss vdda vss vss puf_bitcell
+xc45 vdd vdd vss vdda vss vss puf_bitcell
+xc46 vdd vdd vss vdda vss vss puf_bitcell
+xc47 vdd vdd vss vdda vss vss puf_bitcell
+xc48 vdd vdd vss vdda vss vss puf_bitcell
+xc49 vdd vdd vss vdda vss vss puf_bitcell
+xc50 vdd vdd vss vdda vss vss puf_bitcell
+xc51 vdd vdd vss vdda vss vss puf_bitcell
+xc52 vdd vdd vss vdda vss vss puf_bitcell
+xc53 vdd vdd vss vdda vss vss puf_bitcell
+xc54 vdd vdd vss vdda vss vss puf_bitcell
+xc55 vdd vdd vss vdda vss vss puf_bitcell
+xc56 vdd vdd vss vdda vss vss puf_bitcell
+xc57 vdd vdd vss vdda vss vss puf_bitcell
+xc58 vdd vdd vss vdda vss vss puf_bitcell
+xc59 vdd vdd vss vdda vss vss puf_bitcell
+xc60 vdd vdd vss vdda vss vss puf_bitcell
+xc61 vdd vdd vss vdda vss vss puf_bitcell
+xc62 vdd vdd vss vdda vss vss puf_bitcell
+xc63 vdd vdd vss vdda vss vss puf_bitcell
+xc64 vdd vdd vss vdda vss vss puf_bitcell
+xc65 vdd vdd vss vdda vss vss puf_bitcell
+xc66 vdd vdd vss vdda vss vss puf_bitcell
+xc67 vdd vdd vss vdda vss vss puf_bitcell
+xc68 vdd vdd vss vdda vss vss puf_bitcell
+xc69 vdd vdd vss vdda vss vss puf_bitcell
+xc70 vdd vdd vss vdda vss vss puf_bitcell
+xc71 vdd vdd vss vdda vss vss puf_bitcell
+xc72 vdd vdd vss vdda vss vss puf_bitcell
+xc73 vdd vdd vss vdda vss vss puf_bitcell
+xc74 vdd vdd vss vdda vss vss puf_bitcell
+xc75 vdd vdd vss vdda vss vss puf_bitcell
+xc76 vdd vdd vss vdda vss vss puf_bitcell
+xc77 vdd vdd vss vdda vss vss puf_bitcell
+xc78 vdd vdd vss vdda vss vss puf_bitcell
+xc79 vdd vdd vss vdda vss vss puf_bitcell
+xc80 vdd vdd vss vdda vss vss puf_bitcell
+xc81 vdd vdd vss vdda vss vss puf_bitcell
+xc82 vdd vdd vss vdda vss vss puf_bitcell
+xc83 vdd vdd vss vdda vss vss puf_bitcell
+xc84 vdd vdd vss vdda vss vss puf_bitcell
+xc85 vdd vdd vss vdda vss vss puf_bitcell
+xc86 vdd vdd vss vdda vss vss puf_bitcell
+xc87 vdd vdd vss vdda vss vss puf_bitcell
+xc88 vdd vdd vss vdda vss vss puf_bitcell
+xc89 vdd vdd vss vdda vss vss puf_bitcell
+xc90 vdd vdd vss vdda vss vss puf_bitcell
+xc91 vdd vdd vss vdda vss vss puf_bitcell
+xc92 vdd vdd vss vdda vss vss puf_bitcell
+xc93 vdd vdd vss vdda vss vss puf_bitcell
+xc94 vdd vdd vss vdda vss vss puf_bitcell
+xc95 vdd vdd vss vdda vss vss puf_bitcell
+xc96 vdd vdd vss vdda vss vss puf_bitcell
+xc97 vdd vdd vss vdda vss vss puf_bitcell
+xc98 vdd vdd vss vdda vss vss puf_bitcell
+xc99 vdd vdd vss vdda vss vss puf_bitcell
+xc100 vdd vdd vss vdda vss vss puf_bitcell
+xc101 vdd vdd vss vdda vss vss puf_bitcell
+xc102 vdd vdd vss vdda vss vss puf_bitcell
+xc103 vdd vdd vss vdda vss vss puf_bitcell
+xc104 vdd vdd vss vdda vss vss puf_bitcell
+xc105 vdd vdd vss vdda vss vss puf_bitcell
+xc106 vdd vdd vss vdda vss vss puf_bitcell
+xc107 vdd vdd vss vdda vss vss puf_bitcell
+xc108 vdd vdd vss vdda vss vss puf_bitcell
+xc109 vdd vdd vss vdda vss vss puf_bitcell
+xc110 vdd vdd vss vdda vss vss puf_bitcell
+xc111 vdd vdd vss vdda vss vss puf_bitcell
+xc112 vdd vdd vss vdda vss vss puf_bitcell
+xc113 vdd vdd vss vdda vss vss puf_bitcell
+xc114 vdd vdd vss vdda vss vss puf_bitcell
+xc115 vdd vdd vss vdda vss vss puf_bitcell
+xc116 vdd vdd vss vdda vss vss puf_bitcell
+xc117 vdd vdd vss vdda vss vss puf_bitcell
+xc118 vdd vdd vss vdda vss vss puf_bitcell
+xc119 vdd vdd vss vdda vss vss puf_bitcell
+xc120 vdd vdd vss vdda vss vss puf_bitcell
+xc121 vdd vdd vss vdda vss vss puf_bitcell
+xc122 vdd vdd vss vdda vss vss puf_bitcell
+xc123 vdd vdd vss vdda vss vss puf_bitcell
+xc124 vdd vdd vss vdda vss vss puf_bitcell
+xc125 vdd vdd vss vdda vss vss puf_bitcell
+xc126 vdd vdd vss vdda vss vss puf_bitcell
+xc127 vdd vdd vss vdda vss vss puf_bitcell
+xc128 vdd vdd vss vdda vss vss puf_bitcell
+xc129 vdd vdd vss vdda vss vss puf_bitcell
+xc130 vdd vdd vss vdda vss vss puf_bitcell
+xc131 vdd vdd vss vdda vss vss puf_bitcell
+xc132 vdd vdd vss vdda vss vss puf_bitcell
+xc133 vdd vdd vss vdda vss vss puf_bitcell
+xc134 vdd vdd vss vdda vss vss puf_bitcell
+xc135 vdd vdd vss vdda vss vss puf_bitcell
+xc136 vdd vdd vss vdda vss vss puf_bitcell
+xc137 vdd vdd vss vdda vss vss puf_bitcell
+xc138 vdd vdd vss vdda vss vss puf_bitcell
+xc139 vdd vdd vss vdda vss vss puf_bitcell
+xc140 vdd vdd vss vdda vss vss puf_bitcell
+xc141 vdd vdd vss vdda vss vss puf_bitcell
+xc142 vdd vdd vss vdda vss vss puf_bitcell
+xc143 vdd vdd vss vdda vss vss puf_bitcell
+xc144 vdd vdd vss vdda vss vss puf_bitcell
+xc145 vdd vdd vss vdda vss vss puf_bitcell
+xc146 vdd vdd vss vdda vss vss puf_bitcell
+xc147 vdd vdd vss vdda vss vss puf_bitcell
+xc148 vdd vdd vss vdda vss vss puf_bitcell
+xc149 vdd vdd vss vdda vss vss puf_bitcell
+xc150 vdd vdd vss vdda vss vss puf_bitcell
+xc151 vdd vdd vss vdda vss vss puf_bitcell
+xc152 vdd vdd vss vdda vss vss puf_bitcell
+xc153 vdd vdd vss vdda vss vss puf_bitcell
+xc154 vdd vdd vss vdda vss vss puf_bitcell
+xc155 vdd vdd vss vdda vss vss puf_bitcell
+xc156 vdd vdd vss vdda vss vss puf_bitcell
+xc157 vdd vdd vss vdda vss vss puf_bitcell
+xc158 vdd vdd vss vdda vss vss puf_bitcell
+xc159 vdd vdd vss vdda vss vss puf_bitcell
+xc160 vdd vdd vss vdda vss vss puf_bitcell
+xc161 vdd vdd vss vdda vss vss puf_bitcell
+xc162 vdd vdd vss vdda vss vss puf_bitcell
+xc163 vdd vdd vss vdda vss vss puf_bitcell
+xc164 vdd vdd vss vdda vss vss puf_bitcell
+xc165 vdd vdd vss vdda vss vss puf_bitcell
+xc166 vdd vdd vss vdda vss vss puf_bitcell
+xc167 vdd vdd vss vdda vss vss puf_bitcell
+xc168 vdd vdd vss vdda vss vss puf_bitcell
+xc169 vdd vdd vss vdda vss vss puf_bitcell
+xc170 vdd vdd vss vdda vss vss puf_bitcell
+xc171 vdd vdd vss vdda vss vss puf_bitcell
+xc172 vdd vdd vss vdda vss vss puf_bitcell
+xc173 vdd vdd vss vdda vss vss puf_bitcell
+xc174 vdd vdd vss vdda vss vss puf_bitcell
+xc175 vdd vdd vss vdda vss vss puf_bitcell
+xc176 vdd vdd vss vdda vss vss puf_bitcell
+xc177 vdd vdd vss vdda vss vss puf_bitcell
+xc178 vdd vdd vss vdda vss vss puf_bitcell
+xc179 vdd vdd vss vdda vss vss puf_bitcell
+xc180 vdd vdd vss vdda vss vss puf_bitcell
+xc181 vdd vdd vss vdda vss vss puf_bitcell
+xc182 vdd vdd vss vdda vss vss puf_bitcell
+xc183 vdd vdd vss vdda vss vss puf_bitcell
+xc184 vdd vdd vss vdda vss vss puf_bitcell
+xc185 vdd vdd vss vdda vss vss puf_bitcell
+xc186 vdd vdd vss vdda vss vss puf_bitcell
+xc187 vdd vdd vss vdda vss vss puf_bitcell
+xc188 vdd vdd vss vdda vss vss puf_bitcell
+xc189 vdd vdd vss vdda vss vss puf_bitcell
+xc190 vdd vdd vss vdda vss vss puf_bitcell
+xc191 vdd vdd vss vdda vss vss puf_bitcell
+xc192 vdd vdd vss vdda vss vss puf_bitcell
+xc193 vdd vdd vss vdda vss vss puf_bitcell
+xc194 vdd vdd vss vdda vss vss puf_bitcell
+xc195 vdd vdd vss vdda vss vss puf_bitcell
+xc196 vdd vdd vss vdda vss vss puf_bitcell
+xc197 vdd vdd vss vdda vss vss puf_bitcell
+xc198 vdd vdd vss vdda vss vss puf_bitcell
+xc199 vdd vdd vss vdda vss vss puf_bitcell
+xc200 vdd vdd vss vdda vss vss puf_bitcell
+xc201 vdd vdd vss vdda vss vss puf_bitcell
+xc202 vdd vdd vss vdda vss vss puf_bitcell
+xc203 vdd vdd vss vdda vss vss puf_bitcell
+xc204 vdd vdd vss vdda vss vss puf_bitcell
+xc205 vdd vdd vss vdda vss vss puf_bitcell
+xc206 vdd vdd vss vdda vss vss puf_bitcell
+xc207 vdd vdd vss vdda vss vss puf_bitcell
+xc208 vdd vdd vss vdda vss vss puf_bitcell
+xc209 vdd vdd vss vdda vss vss puf_bitcell
+xc210 vdd vdd vss vdda vss vss puf_bitcell
+xc211 vdd vdd vss vdda vss vss puf_bitcell
+xc212 vdd vdd vss vdda vss vss puf_bitcell
+xc213 vdd vdd vss vdda vss vss puf_bitcell
+xc214 vdd vdd vss vdda vss vss puf_bitcell
+xc215 vdd vdd vss vdda vss vss puf_bitcell
+xc216 vdd vdd vss vdda vss vss puf_bitcell
+xc217 vdd vdd vss vdda vss vss puf_bitcell
+xc218 vdd vdd vss vdda vss vss puf_bitcell
+xc219 vdd vdd vss vdda vss vss puf_bitcell
+xc220 vdd vdd vss vdda vss vss puf_bitcell
+xc221 vdd vdd vss vdda vss vss puf_bitcell
+xc222 vdd vdd vss vdda vss vss puf_bitcell
+xc223 vdd vdd vss vdda vss vss puf_bitcell
+xc224 vdd vdd vss vdda vss vss puf_bitcell
+xc225 vdd vdd vss vdda vss vss puf_bitcell
+xc226 vdd vdd vss vdda vss vss puf_bitcell
+xc227 vdd vdd vss vdda vss vss puf_bitcell
+xc228 vdd vdd vss vdda vss vss puf_bitcell
+xc229 vdd vdd vss vdda vss vss puf_bitcell
+xc230 vdd vdd vss vdda vss vss puf_bitcell
+xc231 vdd vdd vss vdda vss vss puf_bitcell
+xc232 vdd vdd vss vdda vss vss puf_bitcell
+xc233 vdd vdd vss vdda vss vss puf_bitcell
+xc234 vdd vdd vss vdda vss vss puf_bitcell
+xc235 vdd vdd vss vdda vss vss puf_bitcell
+xc236 vdd vdd vss vdda vss vss puf_bitcell
+xc237 vdd vdd vss vdda vss vss puf_bitcell
+xc238 vdd vdd vss vdda vss vss puf_bitcell
+xc239 vdd vdd vss vdda vss vss puf_bitcell
+xc240 vdd vdd vss vdda vss vss puf_bitcell
+xc241 vdd vdd vss vdda vss vss puf_bitcell
+xc242 vdd vdd vss vdda vss vss puf_bitcell
+xc243 vdd vdd vss vdda vss vss puf_bitcell
+xc244 vdd vdd vss vdda vss vss puf_bitcell
+xc245 vdd vdd vss vdda vss vss puf_bitcell
+xc246 vdd vdd vss vdda vss vss puf_bitcell
+xc247 vdd vdd vss vdda vss vss puf_bitcell
+xc248 vdd vdd vss vdda vss vss puf_bitcell
+xc249 vdd vdd vss vdda vss vss puf_bitcell
+xc250 vdd vdd vss vdda vss vss puf_bitcell
+xc251 vdd vdd vss vdda vss vss puf_bitcell
+xc252 vdd vdd vss vdda vss vss puf_bitcell
+xc253 vdd vdd vss vdda vss vss puf_bitcell
+xc254 vdd vdd vss vdda vss vss puf_bitcell
+xc255 vdd vdd vss vdda vss vss puf_bitcell
 
 * START
 * Every storage node starts at 0 V, as the discharge leaves it. An operating point at a dead rail

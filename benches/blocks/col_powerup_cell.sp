@@ -20,7 +20,7 @@ rwl wlsrc wlin 200
 xbwl wl wlin vdd vss sg13g2_buf_4
 
 * CELL
-xcell bl blb wl vdda vss puf_bitcell
+xcell bl blb wl vdda vss vss puf_bitcell
 cbl bl vss 25f
 cblb blb vss 25f
 xprecharge bl blb pch_n vdd puf_precharge

@@ -35,22 +35,22 @@ rsae saesrc saein 200
 xbsae sae saein vdd vss sg13g2_buf_4
 
 * COLUMN
-xcell0 bl blb wl0 vdda vss puf_bitcell
-xcell1 bl blb vss vdda vss puf_bitcell
-xcell2 bl blb vss vdda vss puf_bitcell
-xcell3 bl blb vss vdda vss puf_bitcell
-xcell4 bl blb vss vdda vss puf_bitcell
-xcell5 bl blb vss vdda vss puf_bitcell
-xcell6 bl blb vss vdda vss puf_bitcell
-xcell7 bl blb vss vdda vss puf_bitcell
-xcell8 bl blb vss vdda vss puf_bitcell
-xcell9 bl blb vss vdda vss puf_bitcell
-xcell10 bl blb vss vdda vss puf_bitcell
-xcell11 bl blb vss vdda vss puf_bitcell
-xcell12 bl blb vss vdda vss puf_bitcell
-xcell13 bl blb vss vdda vss puf_bitcell
-xcell14 bl blb vss vdda vss puf_bitcell
-xcell15 bl blb vss vdda vss puf_bitcell
+xcell0 bl blb wl0 vdda vss vss puf_bitcell
+xcell1 bl blb vss vdda vss vss puf_bitcell
+xcell2 bl blb vss vdda vss vss puf_bitcell
+xcell3 bl blb vss vdda vss vss puf_bitcell
+xcell4 bl blb vss vdda vss vss puf_bitcell
+xcell5 bl blb vss vdda vss vss puf_bitcell
+xcell6 bl blb vss vdda vss vss puf_bitcell
+xcell7 bl blb vss vdda vss vss puf_bitcell
+xcell8 bl blb vss vdda vss vss puf_bitcell
+xcell9 bl blb vss vdda vss vss puf_bitcell
+xcell10 bl blb vss vdda vss vss puf_bitcell
+xcell11 bl blb vss vdda vss vss puf_bitcell
+xcell12 bl blb vss vdda vss vss puf_bitcell
+xcell13 bl blb vss vdda vss vss puf_bitcell
+xcell14 bl blb vss vdda vss vss puf_bitcell
+xcell15 bl blb vss vdda vss vss puf_bitcell
 cbl bl vss 25f      ; bit-line wire
 cblb blb vss 25f
 xprecharge bl blb pch_n vdd puf_precharge

@@ -16,7 +16,7 @@ foreach path [list benches/macro_harness.inc build/rtl/puf_ctrl.vvp] {
 
 # STUB MACRO
 # Resistors only: the sense outputs read 0, so the controller sees a verify error, which is not judged here.
-set ports [list ACLK RD WR DIS HDR_ON ROW0 ROW1 ROW2 ROW3]
+set ports [list ACLK RD WR DIS HDR_ON SLEEP ROW0 ROW1 ROW2 ROW3]
 for {set i 0} {$i < 16} {incr i} { lappend ports D$i }
 for {set i 0} {$i < 16} {incr i} { lappend ports Q$i }
 set stub [list ".subckt puf_macro [join $ports] VDD VSS"]

@@ -140,7 +140,7 @@ proc load_lines {pulses} {
 
 # STAND-IN MACRO
 proc macro_ports {} {
-    set ports {aclk rd wr dis hdr_on row0 row1 row2 row3}
+    set ports {aclk rd wr dis hdr_on sleep row0 row1 row2 row3}
     for {set i 0} {$i < 16} {incr i} { lappend ports d$i }
     for {set i 0} {$i < 16} {incr i} { lappend ports q$i }
     return $ports

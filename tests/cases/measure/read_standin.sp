@@ -8,7 +8,7 @@
 .subckt puf_core WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N WEN SAE
 + DT0 DT1 DT2 DT3 DT4 DT5 DT6 DT7 DT8 DT9 DT10 DT11 DT12 DT13 DT14 DT15 DC0 DC1 DC2 DC3 DC4 DC5 DC6
 + DC7 DC8 DC9 DC10 DC11 DC12 DC13 DC14 DC15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ VDDA VDD VSS
++ VDDA VSSA VDD VSS
 
 * Inputs only need a DC path.
 rt_wl0 WL0 VSS 1g
