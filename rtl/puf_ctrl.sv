@@ -2,8 +2,9 @@
 
 // Sequencer for the Humvert PUF array.
 module puf_ctrl #(
-  parameter int WAIT_RAMP  = 96,
-  parameter int DIS_CYCLES = 64
+  parameter int WAIT_RAMP   = 96,
+  parameter int DIS_CYCLES  = 64,
+  parameter int WAKE_CYCLES = 8
 ) (
   input  logic        CLK,
   input  logic        RST_N,
@@ -17,6 +18,7 @@ module puf_ctrl #(
   output logic        FAIL,
   output logic        HDR_ON,
   output logic        DIS,
+  output logic        SLEEP,
   output logic        ACLK,
   output logic        RD,
   output logic        WR,
@@ -35,11 +37,12 @@ module puf_ctrl #(
     OUT_SHIFT,
     IN_WRITE,
     PASS_END,
-    HOLD
+    HOLD,
+    WAKE
   } state_t;
 
   state_t      state;
-  logic [7:0]  count;       // WAIT_RAMP and DIS_CYCLES must stay below 256
+  logic [7:0]  count;       // WAIT_RAMP, DIS_CYCLES and WAKE_CYCLES must stay below 256
   logic        test_mode;
   logic [15:0] row_data;
   logic [15:0] shift_data;
@@ -90,6 +93,7 @@ module puf_ctrl #(
       row_data   <= '0;
       shift_data <= '0;
       DIS        <= 1'b1;
+      SLEEP      <= 1'b0;
       HDR_ON     <= 1'b0;
       RD         <= 1'b0;
       WR         <= 1'b0;
@@ -99,8 +103,8 @@ module puf_ctrl #(
       SCAN_VALID <= 1'b0;
       DONE       <= 1'b0;
       FAIL       <= 1'b0;
-    end else if (!pwrup && state != DISCHARGE && state != IDLE) begin
-      // PWRUP low leaves any use for the discharge window
+    end else if (!pwrup && state != DISCHARGE && state != IDLE && state != HOLD && state != WAKE) begin
+      // PWRUP low leaves an awake use for the discharge window at once
       state      <= DISCHARGE;
       count      <= '0;
       row_data   <= '0;
@@ -128,13 +132,38 @@ module puf_ctrl #(
             count <= count + 8'd1;
           end
 
-        // header on, mode sampled
+        // Idle sleeps from the cycle after the discharge. A PWRUP already high at the end of
+        // the discharge turns the header on at once, because VDDP never went down.
         IDLE:
           if (pwrup) begin
-            state     <= RAMP;
             count     <= '0;
             test_mode <= tm;
-            HDR_ON    <= 1'b1;
+            if (SLEEP) begin
+              state <= WAKE;
+              SLEEP <= 1'b0;
+            end else begin
+              state  <= RAMP;
+              HDR_ON <= 1'b1;
+            end
+          end else begin
+            SLEEP <= 1'b1;
+          end
+
+        // VDDP comes up before any driver moves. A wake-up from the hold always ends in the
+        // discharge, even if PWRUP is high again by then; the header still on marks that case.
+        WAKE:
+          if (count == 8'(WAKE_CYCLES - 1)) begin
+            count <= '0;
+            if (HDR_ON || !pwrup) begin
+              state  <= DISCHARGE;
+              DIS    <= 1'b1;
+              HDR_ON <= 1'b0;
+            end else begin
+              state  <= RAMP;
+              HDR_ON <= 1'b1;
+            end
+          end else begin
+            count <= count + 8'd1;
           end
 
         // rail ramp
@@ -194,10 +223,12 @@ module puf_ctrl #(
               D          <= {SCAN_IN, shift_data[15:1]};
               WR         <= 1'b1;
             end else if (ROW == 4'd15) begin
+              // SLEEP rises with DONE, because CLK may stop as soon as DONE is high
               state      <= HOLD;
               row_data   <= '0;
               shift_data <= '0;
               DONE       <= 1'b1;
+              SLEEP      <= 1'b1;
             end else begin
               state      <= OUT_READ;
               shift_data <= '0;
@@ -231,8 +262,15 @@ module puf_ctrl #(
           DONE  <= 1'b0;
         end
 
-        // hold until PWRUP falls
-        HOLD: ;
+        // hold until PWRUP falls, then wake for the discharge
+        HOLD:
+          if (!pwrup) begin
+            state <= WAKE;
+            count <= '0;
+            SLEEP <= 1'b0;
+            DONE  <= 1'b0;
+            FAIL  <= 1'b0;
+          end
 
         default: ;
 

@@ -5,6 +5,7 @@ module puf_array_stub #(
 ) (
   input  logic        HDR_ON,
   input  logic        DIS,
+  input  logic        SLEEP,
   input  logic        ACLK,
   input  logic        RD,
   input  logic        WR,
@@ -20,6 +21,7 @@ module puf_array_stub #(
   localparam real RAIL_TAU_NS  = 60.0;
   localparam real CLAMP_TAU_NS = 20.0;
   localparam real DRAIN_NS     = 400.0;   // cell nodes drained after this much full discharge
+  localparam real VDDP_RISE_NS = 100.0;   // periphery rail up after SLEEP falls
 
   // ARRAY STATE
   logic [15:0] powerup_pattern [16];
@@ -41,6 +43,7 @@ module puf_array_stub #(
   int clamp_turn_ons = 0;
   bit gate_low_seen = 1'b0;
   int powerups = 0;
+  int asleep_accesses = 0;
 
   // PATTERNS
   task automatic load_seed(input int seed);
@@ -59,24 +62,31 @@ module puf_array_stub #(
     Q = '0;
   end
 
+  // PERIPHERY RAIL
+  // VDDP collapses as soon as SLEEP rises, and a SLEEP low shorter than the rise time never
+  // brings it up. The clamps then hold word lines, WEN and SAE low and precharge on.
+  logic vddp_up;
+
+  assign #(VDDP_RISE_NS, 0) vddp_up = (SLEEP === 1'b0);
+
   // TIMER
   logic a, a_delayed, dis_delayed, pch_n, wle, wle_delayed, wen, sae, le;
   logic [15:0] d_latched, dt, dc;
   logic [3:0]  row_latched;
   logic [15:0] wl;
 
-  assign #1   a           = !ACLK & (RD | WR);
+  assign #1   a           = vddp_up & !ACLK & (RD | WR);
   assign #2   a_delayed   = a;
   assign #1   wle         = a & a_delayed;
   assign #2   wle_delayed = wle;
-  assign #1   wen         = (wle & WR) | DIS;
+  assign #1   wen         = vddp_up & ((wle & WR) | DIS);
   assign #0.5 sae         = wle & wle_delayed & RD;
   assign #0.5 le          = !(a | a_delayed);
 
   // DIS also gets a non-overlap delay into PCH_N, so that precharge stays off
   // until every word line and WEN has fallen at the end of a discharge.
   assign #3   dis_delayed = DIS;
-  assign #0.5 pch_n       = a | a_delayed | DIS | dis_delayed;
+  assign #0.5 pch_n       = vddp_up & (a | a_delayed | DIS | dis_delayed);
 
   always_latch
     if (le) begin
@@ -88,7 +98,7 @@ module puf_array_stub #(
   assign dc = ~d_latched | {16{DIS}};
 
   // ROW DECODER
-  assign #1 wl = DIS ? 16'hffff : (wle ? (16'h0001 << row_latched) : 16'h0000);
+  assign #1 wl = !vddp_up ? 16'h0000 : DIS ? 16'hffff : (wle ? (16'h0001 << row_latched) : 16'h0000);
 
   // HEADER AND RAIL
   real  gate = VDD;
@@ -177,6 +187,16 @@ module puf_array_stub #(
 
   always @(posedge pch_n)
     precharge_cuts++;
+
+  // An access clock with VDDP down leaves the sense latches and Q unknown.
+  always @(negedge ACLK)
+    if (ACLK === 1'b0 && vddp_up !== 1'b1) begin
+      asleep_accesses++;
+      Q <= 'x;
+    end
+
+  always @(negedge vddp_up)
+    Q <= '0;
 
   always @(posedge sae) begin
     if (!one_hot(wl)) begin

@@ -2,10 +2,12 @@
 
 module puf_ctrl_tb;
 
-  localparam int  WAIT_RAMP  = 96;
-  localparam int  DIS_CYCLES = 64;
-  localparam int  STATES     = 11;
-  localparam real PERIOD     = 20.0;
+  localparam int  WAIT_RAMP   = 96;
+  localparam int  DIS_CYCLES  = 64;
+  localparam int  WAKE_CYCLES = 8;
+  localparam int  STATES      = 12;
+  localparam int  TRIGGERS    = 15;
+  localparam real PERIOD      = 20.0;
 
   // DUT AND ARRAY
   logic        CLK = 1'b0;
@@ -16,20 +18,21 @@ module puf_ctrl_tb;
   logic        loopback = 1'b0;
   wire         SCAN_IN;
   wire  [15:0] Q;
-  wire         SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, ACLK, RD, WR;
+  wire         SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, ACLK, RD, WR;
   wire  [3:0]  ROW;
   wire  [15:0] D;
 
   assign #2 SCAN_IN = loopback ? SCAN_OUT : scan_drive;
 
-  puf_ctrl #(.WAIT_RAMP(WAIT_RAMP), .DIS_CYCLES(DIS_CYCLES)) dut (
+  puf_ctrl #(.WAIT_RAMP(WAIT_RAMP), .DIS_CYCLES(DIS_CYCLES), .WAKE_CYCLES(WAKE_CYCLES)) dut (
     .CLK(CLK), .RST_N(RST_N), .PWRUP(PWRUP), .TM(TM), .SCAN_IN(SCAN_IN), .Q(Q),
     .SCAN_OUT(SCAN_OUT), .SCAN_VALID(SCAN_VALID), .DONE(DONE), .FAIL(FAIL),
-    .HDR_ON(HDR_ON), .DIS(DIS), .ACLK(ACLK), .RD(RD), .WR(WR), .ROW(ROW), .D(D)
+    .HDR_ON(HDR_ON), .DIS(DIS), .SLEEP(SLEEP), .ACLK(ACLK), .RD(RD), .WR(WR), .ROW(ROW), .D(D)
   );
 
   puf_array_stub array (
-    .HDR_ON(HDR_ON), .DIS(DIS), .ACLK(ACLK), .RD(RD), .WR(WR), .ROW(ROW), .D(D), .Q(Q)
+    .HDR_ON(HDR_ON), .DIS(DIS), .SLEEP(SLEEP), .ACLK(ACLK), .RD(RD), .WR(WR), .ROW(ROW), .D(D),
+    .Q(Q)
   );
 
   // CLOCK
@@ -90,7 +93,12 @@ module puf_ctrl_tb;
 
   always @(posedge DIS) dis_rise_time = $realtime;
   always @(negedge DIS) dis_fall_time = $realtime;
-  always @(negedge ACLK) aclk_falls++;
+  realtime aclk_fall_time = 0.0;
+
+  always @(negedge ACLK) begin
+    aclk_fall_time = $realtime;
+    aclk_falls++;
+  end
 
   // The header may only turn on a full cycle after DIS fell, and must turn off with DIS rising.
   always @(posedge HDR_ON) begin
@@ -103,6 +111,94 @@ module puf_ctrl_tb;
     #0.01;
     if (DIS !== 1'b1)
       order_errors++;
+  end
+
+  // SLEEP RULES
+  // Word lines, drivers and precharge may move only with VDDP up, so an ACLK pulse, a DIS rise
+  // and an HDR_ON rise each need SLEEP low for WAKE_CYCLES. Under reset DIS rises as SLEEP falls.
+  localparam int STATE_IDLE = 1;
+  localparam int STATE_HOLD = 10;
+
+  bit      rules_armed = 1'b0;
+  realtime sleep_fall_time = 0.0;
+  realtime sleep_rise_time = 0.0;
+  realtime done_rise_time = 0.0;
+  realtime header_rise_time = 0.0;
+  int      sleep_falls = 0;
+  int      sleep_rises = 0;
+  int      header_rises = 0;
+  int      reset_wakes = 0;
+  int      wake_errors = 0;
+  string   wake_first = "";
+  int      sleep_state_errors = 0;
+  string   sleep_state_first = "";
+  int      idle_cycles = 0;
+
+  always @(negedge SLEEP)
+    if (SLEEP === 1'b0) begin
+      sleep_fall_time = $realtime;
+      sleep_falls++;
+    end
+
+  always @(posedge SLEEP)
+    if (SLEEP === 1'b1) begin
+      sleep_rise_time = $realtime;
+      sleep_rises++;
+    end
+
+  always @(posedge DONE) done_rise_time = $realtime;
+
+  always @(posedge HDR_ON) begin
+    header_rise_time = $realtime;
+    header_rises++;
+  end
+
+  task automatic wake_rule(input string change);
+    #0.01;
+    if (!rules_armed)
+      return;
+    if (change == "DIS rise" && RST_N === 1'b0) begin
+      reset_wakes++;
+      if (SLEEP !== 1'b0) begin
+        if (wake_errors == 0)
+          wake_first = $sformatf("DIS rose under reset with SLEEP %b at %0.1f ns", SLEEP, $realtime);
+        wake_errors++;
+      end
+    end else if (SLEEP !== 1'b0 || $realtime - sleep_fall_time < WAKE_CYCLES * PERIOD - 0.5) begin
+      if (wake_errors == 0)
+        wake_first = $sformatf("%s at %0.1f ns with SLEEP %b, %0.2f cycles after its fall", change,
+                               $realtime, SLEEP, ($realtime - sleep_fall_time) / PERIOD);
+      wake_errors++;
+    end
+  endtask
+
+  always @(negedge ACLK) if (ACLK === 1'b0) wake_rule("ACLK fall");
+  always @(posedge DIS) if (DIS === 1'b1) wake_rule("DIS rise");
+  always @(posedge HDR_ON) if (HDR_ON === 1'b1) wake_rule("HDR_ON rise");
+
+  task automatic sleep_error(input string why);
+    if (sleep_state_errors == 0)
+      sleep_state_first = $sformatf("%s at %0.1f ns (state %0d)", why, $realtime, int'(dut.state));
+    sleep_state_errors++;
+  endtask
+
+  always @(CLK) begin
+    #1;
+    if (rules_armed) begin
+      if (SLEEP === 1'b1 && !((int'(dut.state) == STATE_IDLE || int'(dut.state) == STATE_HOLD) &&
+                             DIS === 1'b0 && ACLK === 1'b1 && RD === 1'b0 && WR === 1'b0))
+        sleep_error("SLEEP high outside idle and hold, or with a driver on");
+      if (SLEEP !== 1'b1 && int'(dut.state) == STATE_HOLD)
+        sleep_error("awake in the hold");
+    end
+  end
+
+  // The first cycle of idle, just after a discharge, is still awake.
+  always @(posedge CLK) begin
+    #1;
+    idle_cycles = (int'(dut.state) == STATE_IDLE) ? idle_cycles + 1 : 0;
+    if (rules_armed && idle_cycles >= 2 && SLEEP !== 1'b1)
+      sleep_error("awake in idle");
   end
 
   // UNKNOWN OUTPUTS
@@ -119,10 +215,10 @@ module puf_ctrl_tb;
   // A reduction XOR is used because $isunknown on this concatenation misreports in Icarus 13.
   always @(CLK or RST_N) begin
     #0.5;
-    if (x_armed && (^{SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, ACLK, RD, WR, ROW, D}) === 1'bx) begin
+    if (x_armed && (^{SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, ACLK, RD, WR, ROW, D}) === 1'bx) begin
       if (x_errors == 0)
         x_first = $sformatf("unknown output at %0.1f ns: %b", $realtime,
-                            {SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, ACLK, RD, WR, ROW, D});
+                            {SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, ACLK, RD, WR, ROW, D});
       x_errors++;
     end
   end
@@ -131,7 +227,7 @@ module puf_ctrl_tb;
   bit          trace_on = 1'b0;
   int          trace_slot = 0;
   int          trace_count [2];
-  logic [27:0] trace [2][0:4095];
+  logic [28:0] trace [2][0:4095];
 
   // D is masked in write cycles, the only cycles in which it may carry data.
   always @(CLK) begin
@@ -139,7 +235,7 @@ module puf_ctrl_tb;
     if (trace_on) begin
       if (trace_count[trace_slot] < 4096)
         trace[trace_slot][trace_count[trace_slot]] =
-          {SCAN_VALID, DONE, FAIL, HDR_ON, DIS, ACLK, RD, WR, ROW, (WR === 1'b1) ? 16'h0000 : D};
+          {SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, ACLK, RD, WR, ROW, (WR === 1'b1) ? 16'h0000 : D};
       trace_count[trace_slot]++;
     end
   end
@@ -220,7 +316,7 @@ module puf_ctrl_tb;
   endfunction
 
   function automatic bit outputs_in_reset();
-    return DIS === 1'b1 && HDR_ON === 1'b0 && ACLK === 1'b1 && RD === 1'b0 && WR === 1'b0 &&
+    return DIS === 1'b1 && SLEEP === 1'b0 && HDR_ON === 1'b0 && ACLK === 1'b1 && RD === 1'b0 && WR === 1'b0 &&
            DONE === 1'b0 && FAIL === 1'b0 && SCAN_VALID === 1'b0 && SCAN_OUT === 1'b0;
   endfunction
 
@@ -257,7 +353,7 @@ module puf_ctrl_tb;
     #3;
     TM = 1'b0;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(DONE === 1'b1, 3 + WAIT_RAMP + 48 + 272 + 10, {label, ": DONE did not rise"})
+    `WAIT_UNTIL(DONE === 1'b1, 3 + WAKE_CYCLES + WAIT_RAMP + 48 + 272 + 10, {label, ": DONE did not rise"})
     check(capture_count == 256, $sformatf("%s: %0d bits shifted out", label, capture_count));
     check(stream_errors(0, 1'b0) == 0,
           $sformatf("%s: %0d bits differ from the power-up pattern", label, stream_errors(0, 1'b0)));
@@ -265,9 +361,12 @@ module puf_ctrl_tb;
   endtask
 
   // PWRUP low from a use, with the discharge window checked.
+  // From the hold, DIS follows the wake-up of WAKE_CYCLES.
   task automatic power_down(input string label);
+    int limit;
+    limit = (SLEEP === 1'b1) ? WAKE_CYCLES + 4 : 4;
     PWRUP = 1'b0;
-    `WAIT_UNTIL(DIS === 1'b1, 4, {label, ": DIS did not rise within 4 cycles of PWRUP low"})
+    `WAIT_UNTIL(DIS === 1'b1, limit, $sformatf("%s: DIS did not rise within %0d cycles of PWRUP low", label, limit))
     check(HDR_ON === 1'b0 && RD === 1'b0 && WR === 1'b0 && DONE === 1'b0 && FAIL === 1'b0 &&
           SCAN_VALID === 1'b0, {label, ": outputs not cleared with DIS"});
     `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 2, {label, ": discharge did not end"})
@@ -276,16 +375,17 @@ module puf_ctrl_tb;
           $sformatf("%s: discharge lasted %0.1f cycles", label, (dis_fall_time - dis_rise_time) / PERIOD));
     check(array.discharged === 1'b1, {label, ": array not drained"});
     clocks(3);
-    check(HDR_ON === 1'b0 && DIS === 1'b0, {label, ": not idle after the discharge"});
+    check(HDR_ON === 1'b0 && DIS === 1'b0 && SLEEP === 1'b1, {label, ": not idle and asleep after the discharge"});
   endtask
 
   // STATE TRIGGERS
-  string state_names [13] = '{"discharge", "idle", "ramp", "wb_read", "wb_write", "wb_verify",
-                             "out_read", "out_shift", "hold", "test_read", "test_shift",
-                             "test_write", "pass_end"};
+  string state_names [TRIGGERS] = '{"discharge", "idle", "ramp", "wb_read", "wb_write", "wb_verify",
+                                   "out_read", "out_shift", "hold", "test_read", "test_shift",
+                                   "test_write", "pass_end", "wake", "wake_from_hold"};
 
   // From a fresh start, drive the controller into one state with PWRUP high, 1 ns after a
-  // falling edge, which is inside the access window of an access cycle.
+  // falling edge, which is inside the access window of an access cycle. Idle and the wake-up
+  // from the hold are reached with PWRUP low.
   task automatic go_to_state(input int index, input int seed);
     fresh_start(seed);
     clear_counts();
@@ -294,18 +394,18 @@ module puf_ctrl_tb;
       return;
     @(posedge CLK);
     #3;
-    TM = (index >= 9);
+    TM = (index >= 9 && index <= 12);
     PWRUP = 1'b1;
     case (index)
       0: begin
         `WAIT_UNTIL(DONE === 1'b1, 500, "no DONE before the discharge trigger")
         PWRUP = 1'b0;
-        `WAIT_UNTIL(DIS === 1'b1, 4, "DIS did not rise")
+        `WAIT_UNTIL(DIS === 1'b1, WAKE_CYCLES + 4, "DIS did not rise")
         PWRUP = 1'b1;
         clocks(20);
       end
       2: begin
-        `WAIT_UNTIL(HDR_ON === 1'b1, 10, "HDR_ON did not rise")
+        `WAIT_UNTIL(HDR_ON === 1'b1, WAKE_CYCLES + 10, "HDR_ON did not rise")
         clocks(30);
       end
       3: `WAIT_UNTIL(reads == 7, 200, "no wb_read trigger")
@@ -320,6 +420,17 @@ module puf_ctrl_tb;
       9: `WAIT_UNTIL(reads == 4, 300, "no test_read trigger")
       11: `WAIT_UNTIL(writes == 4, 300, "no test_write trigger")
       12: `WAIT_UNTIL(DONE === 1'b1, 500, "no DONE pulse")
+      13: begin
+        `WAIT_UNTIL(SLEEP === 1'b0, 4, "SLEEP did not fall")
+        clocks(3);
+      end
+      14: begin
+        `WAIT_UNTIL(DONE === 1'b1, 500, "no DONE before the wake-up trigger")
+        clocks(5);
+        PWRUP = 1'b0;
+        `WAIT_UNTIL(SLEEP === 1'b0, 4, "SLEEP did not fall")
+        clocks(3);
+      end
       default: ;
     endcase
   endtask
@@ -334,7 +445,7 @@ module puf_ctrl_tb;
     @(posedge CLK);
     #3;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(HDR_ON === 1'b1, 4, "HDR_ON did not rise")
+    `WAIT_UNTIL(HDR_ON === 1'b1, WAKE_CYCLES + 4, "HDR_ON did not rise")
     hdr_cycle = cycle;
     `WAIT_UNTIL(RD === 1'b1, WAIT_RAMP + 2, "no first read")
     check(cycle - hdr_cycle == WAIT_RAMP,
@@ -386,7 +497,7 @@ module puf_ctrl_tb;
     clocks(20);
     check(FAIL === 1'b1 && DONE === 1'b1, "FAIL not sticky in the hold");
     PWRUP = 1'b0;
-    `WAIT_UNTIL(DIS === 1'b1, 4, "DIS did not rise")
+    `WAIT_UNTIL(DIS === 1'b1, WAKE_CYCLES + 4, "DIS did not rise")
     check(FAIL === 1'b0, "FAIL not cleared when PWRUP fell");
     `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 2, "discharge did not end")
     array.stuck_enable = 1'b0;
@@ -402,7 +513,7 @@ module puf_ctrl_tb;
     #3;
     TM = 1'b1;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(done_pulses == 2 && DONE === 1'b0, 3 + WAIT_RAMP + 2 * 289 + 10, "two passes did not end")
+    `WAIT_UNTIL(done_pulses == 2 && DONE === 1'b0, 3 + WAKE_CYCLES + WAIT_RAMP + 2 * 289 + 10, "two passes did not end")
     check(capture_count == 512, $sformatf("%0d bits in two passes", capture_count));
     check(stream_errors(0, 1'b0) == 0, "first pass is not the raw power-up state");
     check(stream_errors(256, 1'b0) == 0, "second pass is not the raw power-up state");
@@ -426,7 +537,7 @@ module puf_ctrl_tb;
     #3;
     TM = 1'b1;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(done_pulses == 2 && DONE === 1'b0, 3 + WAIT_RAMP + 2 * 289 + 10, "two passes did not end")
+    `WAIT_UNTIL(done_pulses == 2 && DONE === 1'b0, 3 + WAKE_CYCLES + WAIT_RAMP + 2 * 289 + 10, "two passes did not end")
     check(stream_errors(0, 1'b0) == 0, "first pass is not the raw power-up state");
     check(source_errors(256) == 0,
           $sformatf("second pass differs from the written pattern in %0d bits", source_errors(256)));
@@ -444,7 +555,7 @@ module puf_ctrl_tb;
     @(posedge CLK);
     #3;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(HDR_ON === 1'b1, 4, "HDR_ON did not rise")
+    `WAIT_UNTIL(HDR_ON === 1'b1, WAKE_CYCLES + 4, "HDR_ON did not rise")
     clocks(40);
     TM = 1'b1;
     `WAIT_UNTIL(writes == 8, 200, "write-back stalled")
@@ -484,7 +595,7 @@ module puf_ctrl_tb;
     for (int s = 0; s < STATES; s++)
       covered[s] = 1'b0;
     start_case();
-    for (int index = 0; index < 13; index++) begin
+    for (int index = 0; index < TRIGGERS; index++) begin
       go_to_state(index, 20 + index);
       covered[int'(dut.state)] = 1'b1;
 
@@ -523,17 +634,19 @@ module puf_ctrl_tb;
     bit    covered [STATES];
     string missed;
     realtime window_start;
+    int      limit;
     for (int s = 0; s < STATES; s++)
       covered[s] = 1'b0;
     start_case();
-    for (int index = 0; index < 13; index++) begin
-      if (index == 1)
+    for (int index = 0; index < TRIGGERS; index++) begin
+      if (index == 1 || index == 14)
         continue;
       go_to_state(index, 40 + index);
       covered[int'(dut.state)] = 1'b1;
       window_start = dis_rise_time;
+      limit = (SLEEP === 1'b1 || index == 13) ? WAKE_CYCLES + 4 : 4;
       PWRUP = 1'b0;
-      `WAIT_UNTIL(DIS === 1'b1, 4, {state_names[index], ": DIS did not rise within 4 cycles"})
+      `WAIT_UNTIL(DIS === 1'b1, limit, $sformatf("%s: DIS did not rise within %0d cycles", state_names[index], limit))
       check(HDR_ON === 1'b0 && RD === 1'b0 && WR === 1'b0 && DONE === 1'b0 && FAIL === 1'b0 &&
             SCAN_VALID === 1'b0 && SCAN_OUT === 1'b0, {state_names[index], ": outputs not cleared"});
       if (index == 0)
@@ -565,7 +678,7 @@ module puf_ctrl_tb;
     fresh_start(60);
     normal_use("first use");
     PWRUP = 1'b0;
-    `WAIT_UNTIL(DIS === 1'b1, 4, "DIS did not rise")
+    `WAIT_UNTIL(DIS === 1'b1, WAKE_CYCLES + 4, "DIS did not rise")
     clocks(10);
     #7 PWRUP = 1'b1;
     clear_counts();
@@ -593,7 +706,7 @@ module puf_ctrl_tb;
         array.load_seed(71);
         clear_counts();
         PWRUP = 1'b1;
-        `WAIT_UNTIL(writes == 9, WAIT_RAMP + 40, "write-back not reached")
+        `WAIT_UNTIL(writes == 9, WAKE_CYCLES + WAIT_RAMP + 40, "write-back not reached")
       end
       @(posedge CLK);
       #(phases[p]);
@@ -601,7 +714,7 @@ module puf_ctrl_tb;
       #(4 * PERIOD);
       PWRUP = 1'b1;
       clear_counts();
-      `WAIT_UNTIL(DIS === 1'b1, 4, $sformatf("phase %0.1f ns: 4-cycle low missed", phases[p]))
+      `WAIT_UNTIL(DIS === 1'b1, WAKE_CYCLES + 4, $sformatf("phase %0.1f ns: 4-cycle low missed", phases[p]))
       `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 2, $sformatf("phase %0.1f ns: discharge did not end", phases[p]))
       check(dis_fall_time - dis_rise_time > (DIS_CYCLES - 0.5) * PERIOD,
             $sformatf("phase %0.1f ns: discharge window cut short", phases[p]));
@@ -633,9 +746,9 @@ module puf_ctrl_tb;
         TM = (mode == 1);
         PWRUP = 1'b1;
         if (mode == 0)
-          `WAIT_UNTIL(DONE === 1'b1, 3 + WAIT_RAMP + 48 + 272 + 10, "DONE did not rise")
+          `WAIT_UNTIL(DONE === 1'b1, 3 + WAKE_CYCLES + WAIT_RAMP + 48 + 272 + 10, "DONE did not rise")
         else
-          `WAIT_UNTIL(done_pulses == 2 && DONE === 1'b0, 3 + WAIT_RAMP + 2 * 289 + 10, "two passes did not end")
+          `WAIT_UNTIL(done_pulses == 2 && DONE === 1'b0, 3 + WAKE_CYCLES + WAIT_RAMP + 2 * 289 + 10, "two passes did not end")
         clocks(20);
         PWRUP = 1'b0;
         clocks(DIS_CYCLES + 10);
@@ -667,6 +780,205 @@ module puf_ctrl_tb;
     end_case("no_response_bit_on_other_pins");
   endtask
 
+  // SLEEP CASES
+  function automatic bit cycles_near(input realtime from_time, input realtime to_time, input real cycles);
+    return (to_time - from_time) / PERIOD > cycles - 0.025 && (to_time - from_time) / PERIOD < cycles + 0.025;
+  endfunction
+
+  function automatic string cycles_text(input realtime from_time, input realtime to_time);
+    return $sformatf("%0.2f cycles", (to_time - from_time) / PERIOD);
+  endfunction
+
+  task automatic case_sleep_from_hold();
+    start_case();
+    fresh_start(90);
+    normal_use("use");
+    check(SLEEP === 1'b1 && sleep_rise_time == done_rise_time, "SLEEP did not rise with DONE");
+    check(array.vddp_up === 1'b0, "VDDP still up in the hold");
+
+    // CLK stops in the hold
+    @(negedge CLK);
+    #1 clock_run = 1'b0;
+    #3000;
+    check(SLEEP === 1'b1 && DONE === 1'b1 && HDR_ON === 1'b1 && DIS === 1'b0, "hold left with CLK stopped");
+    clock_run = 1'b1;
+    clocks(5);
+    check(array_errors(1'b1) == 0 && array.rail_up, "array lost the inverse in the hold");
+
+    PWRUP = 1'b0;
+    `WAIT_UNTIL(SLEEP === 1'b0, 4, "SLEEP did not fall within 4 cycles of PWRUP low")
+    check(DIS === 1'b0 && HDR_ON === 1'b1, "DIS or the header changed with SLEEP");
+    check(DONE === 1'b0 && FAIL === 1'b0, "DONE or FAIL not cleared when PWRUP fell");
+    `WAIT_UNTIL(DIS === 1'b1, WAKE_CYCLES + 1, "DIS did not rise after the wake-up")
+    check(cycles_near(sleep_fall_time, dis_rise_time, WAKE_CYCLES),
+          {"DIS rose ", cycles_text(sleep_fall_time, dis_rise_time), " after SLEEP fell"});
+    check(HDR_ON === 1'b0, "header not off with DIS");
+    `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 2, "discharge did not end")
+    check(cycles_near(dis_rise_time, dis_fall_time, DIS_CYCLES),
+          {"discharge lasted ", cycles_text(dis_rise_time, dis_fall_time)});
+    check(array.discharged === 1'b1, "array not drained");
+    `WAIT_UNTIL(SLEEP === 1'b1, 2, "SLEEP did not rise after the discharge")
+    check(cycles_near(dis_fall_time, sleep_rise_time, 1),
+          {"SLEEP rose ", cycles_text(dis_fall_time, sleep_rise_time), " after DIS fell"});
+    end_case("sleep_leads_discharge_from_hold");
+  endtask
+
+  task automatic case_sleep_to_header();
+    int falls;
+    start_case();
+    fresh_start(91);
+    check(SLEEP === 1'b1 && array.vddp_up === 1'b0, "not asleep in idle");
+    clear_counts();
+    falls = aclk_falls;
+    @(posedge CLK);
+    #3;
+    PWRUP = 1'b1;
+    `WAIT_UNTIL(SLEEP === 1'b0, 4, "SLEEP did not fall within 4 cycles of PWRUP")
+    check(HDR_ON === 1'b0 && DIS === 1'b0, "header or DIS changed with SLEEP");
+    `WAIT_UNTIL(HDR_ON === 1'b1, WAKE_CYCLES + 1, "HDR_ON did not rise after the wake-up")
+    check(cycles_near(sleep_fall_time, header_rise_time, WAKE_CYCLES),
+          {"HDR_ON rose ", cycles_text(sleep_fall_time, header_rise_time), " after SLEEP fell"});
+    `WAIT_UNTIL(aclk_falls > falls, WAIT_RAMP + 2, "no first access")
+    check(cycles_near(sleep_fall_time, aclk_fall_time, WAKE_CYCLES + WAIT_RAMP + 0.5) &&
+          aclk_fall_time - sleep_fall_time > WAIT_RAMP * PERIOD,
+          {"first access ", cycles_text(sleep_fall_time, aclk_fall_time), " after SLEEP fell"});
+    `WAIT_UNTIL(DONE === 1'b1, 48 + 272 + 4, "DONE did not rise")
+    check(stream_errors(0, 1'b0) == 0 && capture_count == 256 && FAIL === 1'b0, "wrong stream");
+    power_down("power-down");
+    end_case("sleep_leads_header_from_idle");
+  endtask
+
+  task automatic case_sleep_to_discharge();
+    int rises;
+    start_case();
+    fresh_start(92);
+    clear_counts();
+    rises = header_rises;
+    @(posedge CLK);
+    #3;
+    PWRUP = 1'b1;
+    `WAIT_UNTIL(SLEEP === 1'b0, 4, "SLEEP did not fall within 4 cycles of PWRUP")
+    clocks(2);
+    PWRUP = 1'b0;
+    `WAIT_UNTIL(DIS === 1'b1, WAKE_CYCLES, "DIS did not rise after the wake-up")
+    check(cycles_near(sleep_fall_time, dis_rise_time, WAKE_CYCLES),
+          {"DIS rose ", cycles_text(sleep_fall_time, dis_rise_time), " after SLEEP fell"});
+    check(header_rises == rises, "header turned on in a wake-up that PWRUP left");
+    `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 2, "discharge did not end")
+    check(cycles_near(dis_rise_time, dis_fall_time, DIS_CYCLES),
+          {"discharge lasted ", cycles_text(dis_rise_time, dis_fall_time)});
+    check(array.discharged === 1'b1 && reads == 0 && writes == 0, "array not drained, or accessed");
+    `WAIT_UNTIL(SLEEP === 1'b1, 2, "SLEEP did not rise after the discharge")
+    clocks(4);
+    normal_use("use after the wake-up");
+    power_down("power-down");
+    end_case("sleep_leads_discharge_from_idle");
+  endtask
+
+  task automatic case_reset_in_hold();
+    realtime reset_time;
+    realtime release_time;
+    start_case();
+
+    // reset with CLK stopped and PWRUP low at release
+    fresh_start(93);
+    normal_use("first use");
+    clocks(5);
+    @(negedge CLK);
+    #1 clock_run = 1'b0;
+    #507;
+    RST_N = 1'b0;
+    reset_time = $realtime;
+    #0.5;
+    check(outputs_in_reset(), "outputs not in discharge at reset");
+    check(sleep_fall_time == reset_time && dis_rise_time == reset_time,
+          "SLEEP and DIS did not change together at reset");
+    #1000;
+    clock_run = 1'b1;
+    clocks(3);
+    check(outputs_in_reset(), "outputs left discharge during reset");
+    PWRUP = 1'b0;
+    #2 RST_N = 1'b1;
+    release_time = $realtime;
+    `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 5, "discharge did not end")
+    check(dis_fall_time - release_time > (DIS_CYCLES + 1) * PERIOD &&
+          dis_fall_time - release_time < (DIS_CYCLES + 2) * PERIOD,
+          {"DIS fell ", cycles_text(release_time, dis_fall_time), " after release"});
+    check(array.discharged === 1'b1, "array not drained");
+    `WAIT_UNTIL(SLEEP === 1'b1, 2, "SLEEP did not rise after the discharge")
+    check(HDR_ON === 1'b0, "header on in idle");
+
+    // reset with PWRUP high through it
+    clocks(4);
+    array.load_seed(94);
+    normal_use("second use");
+    clocks(5);
+    RST_N = 1'b0;
+    #0.5;
+    check(outputs_in_reset(), "second reset: outputs not in discharge");
+    clocks(3);
+    #2 RST_N = 1'b1;
+    clear_counts();
+    `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 5, "second reset: discharge did not end")
+    check(array.discharged === 1'b1, "second reset: array not drained");
+    clocks(1);
+    check(HDR_ON === 1'b1 && SLEEP === 1'b0, "second reset: header not on one cycle after DIS fell, awake");
+    `WAIT_UNTIL(DONE === 1'b1, WAIT_RAMP + 48 + 272 + 4, "second reset: DONE did not rise")
+    check(stream_errors(0, 1'b0) == 0 && capture_count == 256 && FAIL === 1'b0,
+          "second reset: wrong stream after the reset");
+    power_down("power-down");
+    end_case("reset_in_hold_drops_sleep_with_dis");
+  endtask
+
+  task automatic case_pwrup_rise_in_wake();
+    realtime window_start;
+    start_case();
+
+    // from the hold: the discharge must still come
+    fresh_start(95);
+    normal_use("first use");
+    clocks(5);
+    PWRUP = 1'b0;
+    `WAIT_UNTIL(SLEEP === 1'b0, 4, "SLEEP did not fall within 4 cycles of PWRUP low")
+    clocks(3);
+    #7 PWRUP = 1'b1;
+    clear_counts();
+    `WAIT_UNTIL(DIS === 1'b1, WAKE_CYCLES, "no discharge after PWRUP rose in the wake-up")
+    check(cycles_near(sleep_fall_time, dis_rise_time, WAKE_CYCLES),
+          {"DIS rose ", cycles_text(sleep_fall_time, dis_rise_time), " after SLEEP fell"});
+    check(HDR_ON === 1'b0, "header not off with DIS");
+    `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 2, "discharge did not end")
+    check(cycles_near(dis_rise_time, dis_fall_time, DIS_CYCLES),
+          {"discharge lasted ", cycles_text(dis_rise_time, dis_fall_time)});
+    check(array.discharged === 1'b1, "array not drained");
+    clocks(1);
+    check(HDR_ON === 1'b1 && SLEEP === 1'b0, "header not on one cycle after DIS fell, awake");
+    `WAIT_UNTIL(DONE === 1'b1, WAIT_RAMP + 48 + 272 + 4, "DONE did not rise")
+    check(stream_errors(0, 1'b0) == 0 && capture_count == 256 && FAIL === 1'b0, "wrong stream after the wake-up");
+    power_down("first power-down");
+
+    // from idle: a 4-cycle low inside the wake-up leaves the header to follow
+    clocks(4);
+    array.load_seed(96);
+    clear_counts();
+    window_start = dis_rise_time;
+    @(posedge CLK);
+    #3;
+    PWRUP = 1'b1;
+    `WAIT_UNTIL(SLEEP === 1'b0, 4, "SLEEP did not fall within 4 cycles of PWRUP")
+    PWRUP = 1'b0;
+    #(4 * PERIOD);
+    PWRUP = 1'b1;
+    `WAIT_UNTIL(HDR_ON === 1'b1, WAKE_CYCLES, "HDR_ON did not rise after the wake-up")
+    check(cycles_near(sleep_fall_time, header_rise_time, WAKE_CYCLES),
+          {"HDR_ON rose ", cycles_text(sleep_fall_time, header_rise_time), " after SLEEP fell"});
+    check(dis_rise_time == window_start, "discharge in a wake-up from idle that PWRUP returned to");
+    `WAIT_UNTIL(DONE === 1'b1, WAIT_RAMP + 48 + 272 + 4, "DONE did not rise")
+    check(stream_errors(0, 1'b0) == 0 && capture_count == 256 && FAIL === 1'b0, "wrong stream");
+    power_down("second power-down");
+    end_case("pwrup_rise_during_wake");
+  endtask
+
   task automatic case_continuous_checks();
     start_case();
     check(array.overlap_errors == 0, $sformatf("%0d overlaps", array.overlap_errors));
@@ -695,6 +1007,17 @@ module puf_ctrl_tb;
     start_case();
     check(x_errors == 0, x_first);
     end_case("no_x_after_reset");
+
+    start_case();
+    check(sleep_state_errors == 0, $sformatf("%0d samples: %s", sleep_state_errors, sleep_state_first));
+    check(sleep_rises > 20 && sleep_falls > 20, "too little sleep for the check to mean anything");
+    end_case("sleep_only_in_idle_and_hold");
+
+    start_case();
+    check(wake_errors == 0, $sformatf("%0d changes: %s", wake_errors, wake_first));
+    check(array.asleep_accesses == 0, $sformatf("%0d access cycles with VDDP down", array.asleep_accesses));
+    check(reset_wakes > 10 && header_rises > 20, "too few resets or power-ups for the check to mean anything");
+    end_case("no_driver_change_asleep_or_waking");
   endtask
 
   // WATCHDOG
@@ -709,6 +1032,7 @@ module puf_ctrl_tb;
   initial begin
     clocks(5);
     RST_N = 1'b1;
+    rules_armed = 1'b1;
 
     case_normal_use();
     case_verify_error();
@@ -720,6 +1044,11 @@ module puf_ctrl_tb;
     case_pwrup_rise_in_discharge();
     case_shortest_low();
     case_no_leak();
+    case_sleep_from_hold();
+    case_sleep_to_header();
+    case_sleep_to_discharge();
+    case_reset_in_hold();
+    case_pwrup_rise_in_wake();
     case_continuous_checks();
 
     $display("%0d passed, %0d failed", passed, failed);
