@@ -7,11 +7,23 @@ set root [pwd]
 set folder [file join $root build cosim]
 file mkdir $folder
 
-foreach path [list benches/macro_harness.inc build/rtl/puf_ctrl.vvp] {
+foreach path [list benches/macro_harness.inc build/rtl/puf_ctrl.vvp rtl/puf_ctrl.sv] {
     if {![file readable $path]} {
         puts stderr "test-cosim: $path is missing; run make all first"
         exit 1
     }
+}
+
+# CONTROLLER PARAMETERS
+set file [open rtl/puf_ctrl.sv]
+set rtl [read $file]
+close $file
+foreach name {WAIT_RAMP DIS_CYCLES WAKE_CYCLES} {
+    if {![regexp "parameter\\s+int\\s+$name\\s*=\\s*(\\d+)" $rtl -> value]} {
+        puts stderr "test-cosim: no default for $name in rtl/puf_ctrl.sv"
+        exit 1
+    }
+    set parameter($name) $value
 }
 
 # STUB MACRO
@@ -27,16 +39,29 @@ set file [open benches/macro_harness.inc]
 set harness [string map [list {$ROOT} $root] [read $file]]
 close $file
 
+# DECK
+# A use from idle, PWRUP low in the hold, a second use from idle, and a reset in its hold with PWRUP
+# high through it. Controller edges are counted from 100 ns on, past its unknown outputs before the
+# first clock.
 set deck [list "Controller cycle counts through the macro harness" ".param vdd=1.2"]
-lappend deck ".param t_reset=40e-9 t_up1=1.5e-6 t_down1=1e-3 t_up2=2e-3 t_reset_low=3e-3 t_reset_high=4e-3 tm_level=0"
+lappend deck ".param t_reset=40e-9 t_up1=1.5e-6 t_down1=10.5e-6 t_up2=12.5e-6 t_reset_low=21.5e-6 t_reset_high=21.7e-6 tm_level=0"
 lappend deck {*}$stub $harness
-lappend deck ".control" "set num_threads=1" "tran 5n 10.2u"
+lappend deck ".control" "set num_threads=1" "tran 5n 23.3u"
 foreach {name edge} {
-    reset "v(rst_n)=0.6 rise=1" discharge_end "v(dis)=0.6 fall=1" pwrup "v(pwrup)=0.6 rise=1"
-    header "v(hdr_on)=0.6 rise=1" first_access "v(aclk)=0.6 fall=1" valid_rise1 "v(scan_valid)=0.6 rise=1"
-    valid_fall1 "v(scan_valid)=0.6 fall=1" valid_rise2 "v(scan_valid)=0.6 rise=2" done "v(done)=0.6 rise=1"
+    reset "rst_n rise=1" discharge_end "dis fall=1" sleep_idle "sleep rise=1"
+    pwrup "pwrup rise=1" wake "sleep fall=1" header "hdr_on rise=1" first_access "aclk fall=1"
+    valid_rise1 "scan_valid rise=1" valid_fall1 "scan_valid fall=1" valid_rise2 "scan_valid rise=2"
+    done "done rise=1" sleep_hold "sleep rise=2"
+    pwrdown "pwrup fall=1" wake_hold "sleep fall=2" discharge "dis rise=1" header_off "hdr_on fall=1"
+    discharge_end2 "dis fall=2" sleep_idle2 "sleep rise=3"
+    wake2 "sleep fall=3" header2 "hdr_on rise=2" done2 "done rise=2" sleep_hold2 "sleep rise=4"
+    reset_low "rst_n fall=1" reset_sleep "sleep fall=4" reset_discharge "dis rise=2"
+    reset_header_off "hdr_on fall=2" reset_high "rst_n rise=2" discharge_end3 "dis fall=3"
+    header3 "hdr_on rise=3"
 } {
-    lappend deck "meas tran t_$name when $edge"
+    lassign $edge node count
+    set delay [expr {$node in {rst_n pwrup} ? 0 : 100e-9}]
+    lappend deck "meas tran t_$name when v($node)=0.6 $count td=$delay"
 }
 lappend deck ".endc" ".end"
 set file [open [file join $folder cycles.sp] w]
@@ -54,6 +79,13 @@ set file [open [file join $folder cycles.log] w]
 puts $file $output
 close $file
 
+# A port count that differs from the controller's is only a warning in ngspice, and the bridges then
+# pair the wrong pins, so it fails the run like an error.
+set faults {}
+foreach line [split $output \n] {
+    if {[regexp {mismatched XSPICE/co-simulator|\mError\M} $line]} { lappend faults [string trim $line] }
+}
+
 set times [dict create]
 foreach line [split $output \n] {
     if {[regexp {^(t_\w+)\s+=\s+(\S+)} $line -> name value] && [string is double -strict $value]} {
@@ -63,16 +95,40 @@ foreach line [split $output \n] {
 
 # CHECKS
 # name, from, to, expected cycles and tolerance in cycles (synchronisers and bridges add up to two)
+set wait_ramp $parameter(WAIT_RAMP)
+set dis_cycles $parameter(DIS_CYCLES)
+set wake_cycles $parameter(WAKE_CYCLES)
+set checks [list \
+    discharge_after_reset t_reset t_discharge_end $dis_cycles 3 \
+    sleep_after_discharge t_discharge_end t_sleep_idle 1 0.2 \
+    sleep_after_pwrup t_pwrup t_wake 3 1 \
+    wake_before_header t_wake t_header $wake_cycles 0.2 \
+    header_after_pwrup t_pwrup t_header [expr {3 + $wake_cycles}] 1 \
+    wait_ramp t_header t_first_access [expr {$wait_ramp + 0.5}] 0.6 \
+    bits_per_row t_valid_rise1 t_valid_fall1 16 0.2 \
+    cycles_per_row t_valid_rise1 t_valid_rise2 17 0.2 \
+    done_after_header t_header t_done [expr {$wait_ramp + 48 + 272}] 0.6 \
+    sleep_with_done t_done t_sleep_hold 0 0.2 \
+    sleep_after_pwrdown t_pwrdown t_wake_hold 3 1 \
+    wake_before_discharge t_wake_hold t_discharge $wake_cycles 0.2 \
+    header_off_with_discharge t_discharge t_header_off 0 0.2 \
+    discharge_window t_discharge t_discharge_end2 $dis_cycles 0.2 \
+    sleep_after_discharge2 t_discharge_end2 t_sleep_idle2 1 0.2 \
+    wake_before_header2 t_wake2 t_header2 $wake_cycles 0.2 \
+    sleep_with_done2 t_done2 t_sleep_hold2 0 0.2 \
+    sleep_with_reset t_reset_low t_reset_sleep 0 0.1 \
+    discharge_with_reset t_reset_low t_reset_discharge 0 0.1 \
+    header_off_with_reset t_reset_low t_reset_header_off 0 0.1 \
+    discharge_after_release t_reset_high t_discharge_end3 [expr {$dis_cycles + 1.5}] 1 \
+    header_after_release t_discharge_end3 t_header3 1 0.2]
+
 set passed 0
 set failed 0
-foreach {check from to cycles slack} {
-    discharge_after_reset t_reset t_discharge_end 64 3
-    header_after_pwrup t_pwrup t_header 3 1
-    wait_ramp t_header t_first_access 96.5 0.6
-    bits_per_row t_valid_rise1 t_valid_fall1 16 0.2
-    cycles_per_row t_valid_rise1 t_valid_rise2 17 0.2
-    done_after_header t_header t_done 416 0.6
-} {
+foreach fault $faults {
+    puts "FAIL ngspice: $fault"
+    incr failed
+}
+foreach {check from to cycles slack} $checks {
     if {![dict exists $times $from] || ![dict exists $times $to]} {
         puts "FAIL $check: the measure of $from or $to found no edge"
         incr failed
