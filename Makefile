@@ -3,6 +3,8 @@
 BUILD := build
 SIGNOFF := signoff
 CONFIG := signoff/humvert.toml
+# Every configuration in signoff/ runs in CI; one that fails does not stop the others.
+CONFIGS := signoff/crossings.toml $(CONFIG)
 GENERATED := circuits/puf_core.sp circuits/puf_core_wires.sp circuits/puf_macro.sp
 
 .PHONY: all rtl generated check-generated test test-ctrl test-synth test-cosim test-measure signoff typical typical-long reset-hold pending clean
@@ -48,7 +50,7 @@ test-measure: all
 	tclsh tests/measure/run.tcl
 
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

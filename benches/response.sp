@@ -35,13 +35,13 @@ while r < 16
   let r = r + 1
 end
 
-tran 5n 10.05e-6
+tran 5n 10.25e-6
 
 * RUN END
 * A stopped run keeps its vectors up to the last point and a failed measure its old value, so a
 * run that did not reach its end prints no figure.
 let t_last = time[length(time)-1]
-if t_last < 10.04e-6
+if t_last < 10.24e-6
   echo "run stopped at $&t_last s"
   quit 1
 end

@@ -2,7 +2,7 @@ Humvert sequence on transistors with the controller
 .include ../circuits/puf_macro.sp
 .include ../circuits/puf_core.sp
 .param t_reset=40e-9 t_up1=1.5e-6 t_down1=10.1e-6 t_up2=11.6e-6
-.param t_reset_low=1e-3 t_reset_high=2e-3 tm_level=0 t_stop=13.75e-6
+.param t_reset_low=1e-3 t_reset_high=2e-3 tm_level=0 t_stop=13.95e-6
 .include macro_harness.inc
 .control
 set num_threads=1
@@ -25,13 +25,13 @@ while r < 16
   let r = r + 1
 end
 
-tran 5n 13.75e-6
+tran 5n 13.95e-6
 
 * RUN END
 * A stopped run keeps its vectors up to the last point and a failed measure its old value, so a
 * run that did not reach its end prints no figure.
 let t_last = time[length(time)-1]
-if t_last < 13.74e-6
+if t_last < 13.94e-6
   echo "run stopped at $&t_last s"
   quit 1
 end

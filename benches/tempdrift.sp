@@ -98,16 +98,30 @@ while r < 16
 end
 
 * RAMPS
-* The plots tran1 to tran5 are the ramps at -40, -5, 25, 60 and 110 C. A stopped ramp keeps its
-* vectors up to the last point, so a run with one prints no figure.
+* A ramp that stops in ngspice is run once more at trtol 1, because which of the 256 resolving cells
+* leaves a NaN iterate depends on the step sequence (doc/failures.md); the deck says which ramps needed
+* it. A ramp that stops twice ends the run with no figure.
+let k = 0
+let retries = 0
 foreach temperature -40 -5 25 60 110
+  set kk = "$&k"
   option temp=$temperature
+  option trtol=3
   tran 5n 1.3400e-06
   let t_last = time[length(time)-1]
   if t_last < 1.339e-6
-    echo "ramp at $temperature C stopped at $&t_last s"
-    quit 1
+    echo "ramp at $temperature C stopped at $&t_last s, run again at trtol 1"
+    option trtol=1
+    tran 5n 1.3400e-06
+    let t_last = time[length(time)-1]
+    if t_last < 1.339e-6
+      echo "ramp at $temperature C stopped again at $&t_last s"
+      quit 1
+    end
+    let retries = retries + 1
   end
+  set ramp{$kk} = "$curplot"
+  let k = k + 1
 end
 setplot const
 let differ_cold = 0
@@ -120,37 +134,37 @@ while r < 16
   let c = 0
   while c < 16
     set cc = "$&c"
-    setplot tran3
+    setplot $ramp2
     meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=1.3200e-06
     meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=1.3200e-06
     setplot const
-    let reference = tran3.state_q gt tran3.state_qb
-    let split_sum = split_sum + abs(tran3.state_q - tran3.state_qb)
+    let reference = {$ramp2}.state_q gt {$ramp2}.state_qb
+    let split_sum = split_sum + abs({$ramp2}.state_q - {$ramp2}.state_qb)
     let moved = 0
-    setplot tran1
+    setplot $ramp0
     meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=1.3200e-06
     meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=1.3200e-06
     setplot const
-    let flipped = (tran1.state_q gt tran1.state_qb) ne reference
+    let flipped = ({$ramp0}.state_q gt {$ramp0}.state_qb) ne reference
     let differ_cold = differ_cold + flipped
     let moved = moved + flipped
-    setplot tran2
+    setplot $ramp1
     meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=1.3200e-06
     meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=1.3200e-06
     setplot const
-    let flipped = (tran2.state_q gt tran2.state_qb) ne reference
+    let flipped = ({$ramp1}.state_q gt {$ramp1}.state_qb) ne reference
     let moved = moved + flipped
-    setplot tran4
+    setplot $ramp3
     meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=1.3200e-06
     meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=1.3200e-06
     setplot const
-    let flipped = (tran4.state_q gt tran4.state_qb) ne reference
+    let flipped = ({$ramp3}.state_q gt {$ramp3}.state_qb) ne reference
     let moved = moved + flipped
-    setplot tran5
+    setplot $ramp4
     meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=1.3200e-06
     meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=1.3200e-06
     setplot const
-    let flipped = (tran5.state_q gt tran5.state_qb) ne reference
+    let flipped = ({$ramp4}.state_q gt {$ramp4}.state_qb) ne reference
     let differ_hot = differ_hot + flipped
     let moved = moved + flipped
     let differ_any = differ_any + (moved gt 0)
@@ -168,5 +182,6 @@ echo "cold_pct = $&cold_pct"
 echo "hot_pct = $&hot_pct"
 echo "any_pct = $&any_pct"
 echo "split_mv = $&split_mv"
+echo "retried_ramps = $&retries"
 .endc
 .end
