@@ -122,6 +122,8 @@ meas tran t_access1 when v(aclk)=$&half fall=1
 let t_probe1 = t_access1 - 1n
 meas tran t_wordline1 when v(xdut.wl0)=$&half rise=1
 meas tran vdda_first_wl find v(xdut.vdda) at=$&t_wordline1
+meas tran vdda_lowest min v(xdut.vdda) from=100n to=1u
+let vdda_dip_mv = -vdda_lowest * 1000
 let ones1 = 0
 let split_sum1 = 0
 let r = 0
@@ -149,6 +151,7 @@ let split_mv = split_mv1
 echo "hw = $&hw"
 echo "split_mv = $&split_mv"
 echo "vdda_first_wl = $&vdda_first_wl"
+echo "vdda_dip_mv = $&vdda_dip_mv"
 echo "retried_ramps = $&retries"
 .endc
 .end

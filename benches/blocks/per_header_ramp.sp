@@ -36,6 +36,8 @@ meas tran t_off trig at=0 targ v(hdr_on) val=$&level50 fall=1
 meas tran rail_after_off find v(vdda) at=2000n
 meas tran t_gate_high when v(xdut.gate)=$&level90 rise=last
 meas tran t_clamp_on when v(xdut.clamp)=$&level50 rise=last
+meas tran rail_lowest min v(vdda) from=100n to=1000n
+meas tran gate_highest max v(xdut.gate) from=0 to=2100n
 
 let ramp98_ns = (t_98 - t_on)*1e9
 let dead_ns = (t_start - t_on)*1e9
@@ -44,6 +46,12 @@ let drop_mv = (supply - rail_loaded)*1e3
 let rail_200ns_mv = rail_after_off*1e3
 let clamp_after_gate_ns = (t_clamp_on - t_gate_high)*1e9
 let clamp_after_off_ns = (t_clamp_on - t_off)*1e9
-print ramp98_ns dead_ns ramp_10_90_ns drop_mv rail_200ns_mv clamp_after_gate_ns clamp_after_off_ns
+
+* DR20
+* The gate falls by about |Vtp| before the switch conducts, and the ramp capacitor carries that step
+* onto the floating rail; the dip and the gate's rise above VDD are printed to judge the junctions.
+let rail_dip_mv = -rail_lowest*1e3
+let gate_over_vdd_mv = (gate_highest - supply)*1e3
+print ramp98_ns dead_ns ramp_10_90_ns drop_mv rail_200ns_mv clamp_after_gate_ns clamp_after_off_ns rail_dip_mv gate_over_vdd_mv
 .endc
 .end
