@@ -15,6 +15,8 @@ vrow0 row0_source 0 pwl(0 0 22n 0 22.1n {vdd})
 rrow0 row0_source row0 200
 vhdr_on hdr_on_source 0 {vdd}
 rhdr_on hdr_on_source hdr_on 200
+vsleep sleep_source 0 0
+rsleep sleep_source sleep 200
 
 * IDLE PINS
 rwr wr 0 200
@@ -40,37 +42,41 @@ rd14 d14 0 200
 rd15 d15 0 200
 
 * BLOCKS
-* The header is on from the start, so VDDA carries its drop at the read current and there is no ramp.
+* The header, footer and sleep switch are on from the start, so VDDA, VSSA and VDDP carry their drop at
+* the read current and there is no ramp.
 xheader vdd vdda hdr_on 0 puf_header
+xfooter vssa sleep vdd 0 puf_footer
+xsleep sleep vddp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wen sae pch_n
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_sleep
 xtimer aclk rd wr dis d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + pch_n wle wen sae le dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15
-+ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15 vdd 0 puf_timer
++ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15 vddp 0 puf_timer
 xrowdec row0 row1 row2 row3 wle dis
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 puf_rowdec
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 puf_rowdec
 xcore wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen sae
 + dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15
 + dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15
 + sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 sense8 sense9 sense10 sense11 sense12 sense13 sense14 sense15
-+ vdda 0 vdd 0
++ vdda vssa vddp 0
 + puf_core
 
 * OUTPUT BUFFERS
-xob_q0 q0 sense0 vdd 0 sg13g2_buf_1
-xob_q1 q1 sense1 vdd 0 sg13g2_buf_1
-xob_q2 q2 sense2 vdd 0 sg13g2_buf_1
-xob_q3 q3 sense3 vdd 0 sg13g2_buf_1
-xob_q4 q4 sense4 vdd 0 sg13g2_buf_1
-xob_q5 q5 sense5 vdd 0 sg13g2_buf_1
-xob_q6 q6 sense6 vdd 0 sg13g2_buf_1
-xob_q7 q7 sense7 vdd 0 sg13g2_buf_1
-xob_q8 q8 sense8 vdd 0 sg13g2_buf_1
-xob_q9 q9 sense9 vdd 0 sg13g2_buf_1
-xob_q10 q10 sense10 vdd 0 sg13g2_buf_1
-xob_q11 q11 sense11 vdd 0 sg13g2_buf_1
-xob_q12 q12 sense12 vdd 0 sg13g2_buf_1
-xob_q13 q13 sense13 vdd 0 sg13g2_buf_1
-xob_q14 q14 sense14 vdd 0 sg13g2_buf_1
-xob_q15 q15 sense15 vdd 0 sg13g2_buf_1
+xob_q0 q0 sense0 vddp 0 sg13g2_buf_1
+xob_q1 q1 sense1 vddp 0 sg13g2_buf_1
+xob_q2 q2 sense2 vddp 0 sg13g2_buf_1
+xob_q3 q3 sense3 vddp 0 sg13g2_buf_1
+xob_q4 q4 sense4 vddp 0 sg13g2_buf_1
+xob_q5 q5 sense5 vddp 0 sg13g2_buf_1
+xob_q6 q6 sense6 vddp 0 sg13g2_buf_1
+xob_q7 q7 sense7 vddp 0 sg13g2_buf_1
+xob_q8 q8 sense8 vddp 0 sg13g2_buf_1
+xob_q9 q9 sense9 vddp 0 sg13g2_buf_1
+xob_q10 q10 sense10 vddp 0 sg13g2_buf_1
+xob_q11 q11 sense11 vddp 0 sg13g2_buf_1
+xob_q12 q12 sense12 vddp 0 sg13g2_buf_1
+xob_q13 q13 sense13 vddp 0 sg13g2_buf_1
+xob_q14 q14 sense14 vddp 0 sg13g2_buf_1
+xob_q15 q15 sense15 vddp 0 sg13g2_buf_1
 cq0 q0 0 5f
 cq1 q1 0 5f
 cq2 q2 0 5f
@@ -143,7 +149,7 @@ set num_threads=1
 set numdgt=10
 
 * SAVES
-save v(vdd) i(vsupply) aclk rd row0 vdda pch_n wl0 wl1 sae
+save v(vdd) i(vsupply) aclk rd row0 vdda vssa vddp pch_n wl0 wl1 sae
 let c = 0
 while c < 16
   set cc = "$&c"
@@ -195,9 +201,18 @@ end
 let access_ns = access_worst * 1e9
 let split_mv = split_sum / 32 * 1000
 
+* RAILS
+* Lowest VDDP and highest VSSA over both accesses.
+meas tran vddp_low min v(vddp) from=5n to=40n
+meas tran vssa_high max v(vssa) from=5n to=40n
+let vddp_drop_pct = (vdd_level - vddp_low) / vdd_level * 100
+let vssa_rise_mv = vssa_high * 1000
+
 * FIGURES
 echo "access_ns = $&access_ns"
 echo "split_mv = $&split_mv"
 echo "read_errors = $&read_errors"
+echo "vddp_drop_pct = $&vddp_drop_pct"
+echo "vssa_rise_mv = $&vssa_rise_mv"
 .endc
 .end

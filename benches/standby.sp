@@ -1,62 +1,44 @@
-Humvert standby current with the clock stopped
+Humvert standby current in the hold with the clock stopped
 .include ../circuits/puf_macro.sp
 .include ../circuits/puf_core.sp
-* PINS
-* The source feeds VDD directly. Behind 0.2 to 2 ohm, with or without decoupling, the first
-* rail ramp of the whole macro stopped with 'timestep too small' on node vdd.
+
+* HOLD LEVELS
+* Starting guesses for the rails that the hold leaves floating; the transient settles them.
+.param vssa_hold=0.23 vddp_hold=0.02
+
+* SUPPLY
 vsupply vdd 0 {vdd}
-vaclk aclk_source 0 pwl(0 {1*vdd})
-raclk aclk_source aclk 200
-vrd rd_source 0 pwl(0 {0*vdd})
-rrd rd_source rd 200
-vwr wr_source 0 pwl(0 {0*vdd})
-rwr wr_source wr 200
-vdis dis_source 0 pwl(0 {1*vdd} 1.0000e-07 {1*vdd} 1.0010e-07 {0*vdd})
-rdis dis_source dis 200
-vhdr_on hdr_on_source 0 pwl(0 {0*vdd} 1.2000e-07 {0*vdd} 1.2010e-07 {1*vdd})
-rhdr_on hdr_on_source hdr_on 200
-vsleep sleep_source 0 0
-rsleep sleep_source sleep 200
-vrow0 row0_source 0 pwl(0 {0*vdd})
-rrow0 row0_source row0 200
-vrow1 row1_source 0 pwl(0 {0*vdd})
-rrow1 row1_source row1 200
-vrow2 row2_source 0 pwl(0 {0*vdd})
-rrow2 row2_source row2 200
-vrow3 row3_source 0 pwl(0 {0*vdd})
-rrow3 row3_source row3 200
-vd0 d0_source 0 pwl(0 {0*vdd})
-rd0 d0_source d0 200
-vd1 d1_source 0 pwl(0 {0*vdd})
-rd1 d1_source d1 200
-vd2 d2_source 0 pwl(0 {0*vdd})
-rd2 d2_source d2 200
-vd3 d3_source 0 pwl(0 {0*vdd})
-rd3 d3_source d3 200
-vd4 d4_source 0 pwl(0 {0*vdd})
-rd4 d4_source d4 200
-vd5 d5_source 0 pwl(0 {0*vdd})
-rd5 d5_source d5 200
-vd6 d6_source 0 pwl(0 {0*vdd})
-rd6 d6_source d6 200
-vd7 d7_source 0 pwl(0 {0*vdd})
-rd7 d7_source d7 200
-vd8 d8_source 0 pwl(0 {0*vdd})
-rd8 d8_source d8 200
-vd9 d9_source 0 pwl(0 {0*vdd})
-rd9 d9_source d9 200
-vd10 d10_source 0 pwl(0 {0*vdd})
-rd10 d10_source d10 200
-vd11 d11_source 0 pwl(0 {0*vdd})
-rd11 d11_source d11 200
-vd12 d12_source 0 pwl(0 {0*vdd})
-rd12 d12_source d12 200
-vd13 d13_source 0 pwl(0 {0*vdd})
-rd13 d13_source d13 200
-vd14 d14_source 0 pwl(0 {0*vdd})
-rd14 d14_source d14 200
-vd15 d15_source 0 pwl(0 {0*vdd})
-rd15 d15_source d15 200
+
+* PINS
+* The controller in the hold: SLEEP and HDR_ON high, ACLK high, every other control and all data low.
+vhigh high 0 {vdd}
+vlow low 0 0
+rsleep high sleep 200
+rhdr_on high hdr_on 200
+raclk high aclk 200
+rrd low rd 200
+rwr low wr 200
+rdis low dis 200
+rrow0 low row0 200
+rrow1 low row1 200
+rrow2 low row2 200
+rrow3 low row3 200
+rd0 low d0 200
+rd1 low d1 200
+rd2 low d2 200
+rd3 low d3 200
+rd4 low d4 200
+rd5 low d5 200
+rd6 low d6 200
+rd7 low d7 200
+rd8 low d8 200
+rd9 low d9 200
+rd10 low d10 200
+rd11 low d11 200
+rd12 low d12 200
+rd13 low d13 200
+rd14 low d14 200
+rd15 low d15 200
 cq0 q0 0 5f
 cq1 q1 0 5f
 cq2 q2 0 5f
@@ -73,30 +55,160 @@ cq12 q12 0 5f
 cq13 q13 0 5f
 cq14 q14 0 5f
 cq15 q15 0 5f
-xdut aclk rd wr dis hdr_on sleep row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_macro
+
+xdut aclk rd wr dis hdr_on sleep row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_macro
+
+* HELD PATTERN
+* Checkerboard, a 1 where row and column add up to an even number. Low nodes start at VSSA.
+.ic v(xdut.xcore.xr0c0.q)={vdd} v(xdut.xcore.xr0c0.qb)={vssa_hold} v(xdut.xcore.xr0c1.q)={vssa_hold} v(xdut.xcore.xr0c1.qb)={vdd} v(xdut.xcore.xr0c2.q)={vdd} v(xdut.xcore.xr0c2.qb)={vssa_hold} v(xdut.xcore.xr0c3.q)={vssa_hold} v(xdut.xcore.xr0c3.qb)={vdd}
++ v(xdut.xcore.xr0c4.q)={vdd} v(xdut.xcore.xr0c4.qb)={vssa_hold} v(xdut.xcore.xr0c5.q)={vssa_hold} v(xdut.xcore.xr0c5.qb)={vdd} v(xdut.xcore.xr0c6.q)={vdd} v(xdut.xcore.xr0c6.qb)={vssa_hold} v(xdut.xcore.xr0c7.q)={vssa_hold} v(xdut.xcore.xr0c7.qb)={vdd}
++ v(xdut.xcore.xr0c8.q)={vdd} v(xdut.xcore.xr0c8.qb)={vssa_hold} v(xdut.xcore.xr0c9.q)={vssa_hold} v(xdut.xcore.xr0c9.qb)={vdd} v(xdut.xcore.xr0c10.q)={vdd} v(xdut.xcore.xr0c10.qb)={vssa_hold} v(xdut.xcore.xr0c11.q)={vssa_hold} v(xdut.xcore.xr0c11.qb)={vdd}
++ v(xdut.xcore.xr0c12.q)={vdd} v(xdut.xcore.xr0c12.qb)={vssa_hold} v(xdut.xcore.xr0c13.q)={vssa_hold} v(xdut.xcore.xr0c13.qb)={vdd} v(xdut.xcore.xr0c14.q)={vdd} v(xdut.xcore.xr0c14.qb)={vssa_hold} v(xdut.xcore.xr0c15.q)={vssa_hold} v(xdut.xcore.xr0c15.qb)={vdd}
+.ic v(xdut.xcore.xr1c0.q)={vssa_hold} v(xdut.xcore.xr1c0.qb)={vdd} v(xdut.xcore.xr1c1.q)={vdd} v(xdut.xcore.xr1c1.qb)={vssa_hold} v(xdut.xcore.xr1c2.q)={vssa_hold} v(xdut.xcore.xr1c2.qb)={vdd} v(xdut.xcore.xr1c3.q)={vdd} v(xdut.xcore.xr1c3.qb)={vssa_hold}
++ v(xdut.xcore.xr1c4.q)={vssa_hold} v(xdut.xcore.xr1c4.qb)={vdd} v(xdut.xcore.xr1c5.q)={vdd} v(xdut.xcore.xr1c5.qb)={vssa_hold} v(xdut.xcore.xr1c6.q)={vssa_hold} v(xdut.xcore.xr1c6.qb)={vdd} v(xdut.xcore.xr1c7.q)={vdd} v(xdut.xcore.xr1c7.qb)={vssa_hold}
++ v(xdut.xcore.xr1c8.q)={vssa_hold} v(xdut.xcore.xr1c8.qb)={vdd} v(xdut.xcore.xr1c9.q)={vdd} v(xdut.xcore.xr1c9.qb)={vssa_hold} v(xdut.xcore.xr1c10.q)={vssa_hold} v(xdut.xcore.xr1c10.qb)={vdd} v(xdut.xcore.xr1c11.q)={vdd} v(xdut.xcore.xr1c11.qb)={vssa_hold}
++ v(xdut.xcore.xr1c12.q)={vssa_hold} v(xdut.xcore.xr1c12.qb)={vdd} v(xdut.xcore.xr1c13.q)={vdd} v(xdut.xcore.xr1c13.qb)={vssa_hold} v(xdut.xcore.xr1c14.q)={vssa_hold} v(xdut.xcore.xr1c14.qb)={vdd} v(xdut.xcore.xr1c15.q)={vdd} v(xdut.xcore.xr1c15.qb)={vssa_hold}
+.ic v(xdut.xcore.xr2c0.q)={vdd} v(xdut.xcore.xr2c0.qb)={vssa_hold} v(xdut.xcore.xr2c1.q)={vssa_hold} v(xdut.xcore.xr2c1.qb)={vdd} v(xdut.xcore.xr2c2.q)={vdd} v(xdut.xcore.xr2c2.qb)={vssa_hold} v(xdut.xcore.xr2c3.q)={vssa_hold} v(xdut.xcore.xr2c3.qb)={vdd}
++ v(xdut.xcore.xr2c4.q)={vdd} v(xdut.xcore.xr2c4.qb)={vssa_hold} v(xdut.xcore.xr2c5.q)={vssa_hold} v(xdut.xcore.xr2c5.qb)={vdd} v(xdut.xcore.xr2c6.q)={vdd} v(xdut.xcore.xr2c6.qb)={vssa_hold} v(xdut.xcore.xr2c7.q)={vssa_hold} v(xdut.xcore.xr2c7.qb)={vdd}
++ v(xdut.xcore.xr2c8.q)={vdd} v(xdut.xcore.xr2c8.qb)={vssa_hold} v(xdut.xcore.xr2c9.q)={vssa_hold} v(xdut.xcore.xr2c9.qb)={vdd} v(xdut.xcore.xr2c10.q)={vdd} v(xdut.xcore.xr2c10.qb)={vssa_hold} v(xdut.xcore.xr2c11.q)={vssa_hold} v(xdut.xcore.xr2c11.qb)={vdd}
++ v(xdut.xcore.xr2c12.q)={vdd} v(xdut.xcore.xr2c12.qb)={vssa_hold} v(xdut.xcore.xr2c13.q)={vssa_hold} v(xdut.xcore.xr2c13.qb)={vdd} v(xdut.xcore.xr2c14.q)={vdd} v(xdut.xcore.xr2c14.qb)={vssa_hold} v(xdut.xcore.xr2c15.q)={vssa_hold} v(xdut.xcore.xr2c15.qb)={vdd}
+.ic v(xdut.xcore.xr3c0.q)={vssa_hold} v(xdut.xcore.xr3c0.qb)={vdd} v(xdut.xcore.xr3c1.q)={vdd} v(xdut.xcore.xr3c1.qb)={vssa_hold} v(xdut.xcore.xr3c2.q)={vssa_hold} v(xdut.xcore.xr3c2.qb)={vdd} v(xdut.xcore.xr3c3.q)={vdd} v(xdut.xcore.xr3c3.qb)={vssa_hold}
++ v(xdut.xcore.xr3c4.q)={vssa_hold} v(xdut.xcore.xr3c4.qb)={vdd} v(xdut.xcore.xr3c5.q)={vdd} v(xdut.xcore.xr3c5.qb)={vssa_hold} v(xdut.xcore.xr3c6.q)={vssa_hold} v(xdut.xcore.xr3c6.qb)={vdd} v(xdut.xcore.xr3c7.q)={vdd} v(xdut.xcore.xr3c7.qb)={vssa_hold}
++ v(xdut.xcore.xr3c8.q)={vssa_hold} v(xdut.xcore.xr3c8.qb)={vdd} v(xdut.xcore.xr3c9.q)={vdd} v(xdut.xcore.xr3c9.qb)={vssa_hold} v(xdut.xcore.xr3c10.q)={vssa_hold} v(xdut.xcore.xr3c10.qb)={vdd} v(xdut.xcore.xr3c11.q)={vdd} v(xdut.xcore.xr3c11.qb)={vssa_hold}
++ v(xdut.xcore.xr3c12.q)={vssa_hold} v(xdut.xcore.xr3c12.qb)={vdd} v(xdut.xcore.xr3c13.q)={vdd} v(xdut.xcore.xr3c13.qb)={vssa_hold} v(xdut.xcore.xr3c14.q)={vssa_hold} v(xdut.xcore.xr3c14.qb)={vdd} v(xdut.xcore.xr3c15.q)={vdd} v(xdut.xcore.xr3c15.qb)={vssa_hold}
+.ic v(xdut.xcore.xr4c0.q)={vdd} v(xdut.xcore.xr4c0.qb)={vssa_hold} v(xdut.xcore.xr4c1.q)={vssa_hold} v(xdut.xcore.xr4c1.qb)={vdd} v(xdut.xcore.xr4c2.q)={vdd} v(xdut.xcore.xr4c2.qb)={vssa_hold} v(xdut.xcore.xr4c3.q)={vssa_hold} v(xdut.xcore.xr4c3.qb)={vdd}
++ v(xdut.xcore.xr4c4.q)={vdd} v(xdut.xcore.xr4c4.qb)={vssa_hold} v(xdut.xcore.xr4c5.q)={vssa_hold} v(xdut.xcore.xr4c5.qb)={vdd} v(xdut.xcore.xr4c6.q)={vdd} v(xdut.xcore.xr4c6.qb)={vssa_hold} v(xdut.xcore.xr4c7.q)={vssa_hold} v(xdut.xcore.xr4c7.qb)={vdd}
++ v(xdut.xcore.xr4c8.q)={vdd} v(xdut.xcore.xr4c8.qb)={vssa_hold} v(xdut.xcore.xr4c9.q)={vssa_hold} v(xdut.xcore.xr4c9.qb)={vdd} v(xdut.xcore.xr4c10.q)={vdd} v(xdut.xcore.xr4c10.qb)={vssa_hold} v(xdut.xcore.xr4c11.q)={vssa_hold} v(xdut.xcore.xr4c11.qb)={vdd}
++ v(xdut.xcore.xr4c12.q)={vdd} v(xdut.xcore.xr4c12.qb)={vssa_hold} v(xdut.xcore.xr4c13.q)={vssa_hold} v(xdut.xcore.xr4c13.qb)={vdd} v(xdut.xcore.xr4c14.q)={vdd} v(xdut.xcore.xr4c14.qb)={vssa_hold} v(xdut.xcore.xr4c15.q)={vssa_hold} v(xdut.xcore.xr4c15.qb)={vdd}
+.ic v(xdut.xcore.xr5c0.q)={vssa_hold} v(xdut.xcore.xr5c0.qb)={vdd} v(xdut.xcore.xr5c1.q)={vdd} v(xdut.xcore.xr5c1.qb)={vssa_hold} v(xdut.xcore.xr5c2.q)={vssa_hold} v(xdut.xcore.xr5c2.qb)={vdd} v(xdut.xcore.xr5c3.q)={vdd} v(xdut.xcore.xr5c3.qb)={vssa_hold}
++ v(xdut.xcore.xr5c4.q)={vssa_hold} v(xdut.xcore.xr5c4.qb)={vdd} v(xdut.xcore.xr5c5.q)={vdd} v(xdut.xcore.xr5c5.qb)={vssa_hold} v(xdut.xcore.xr5c6.q)={vssa_hold} v(xdut.xcore.xr5c6.qb)={vdd} v(xdut.xcore.xr5c7.q)={vdd} v(xdut.xcore.xr5c7.qb)={vssa_hold}
++ v(xdut.xcore.xr5c8.q)={vssa_hold} v(xdut.xcore.xr5c8.qb)={vdd} v(xdut.xcore.xr5c9.q)={vdd} v(xdut.xcore.xr5c9.qb)={vssa_hold} v(xdut.xcore.xr5c10.q)={vssa_hold} v(xdut.xcore.xr5c10.qb)={vdd} v(xdut.xcore.xr5c11.q)={vdd} v(xdut.xcore.xr5c11.qb)={vssa_hold}
++ v(xdut.xcore.xr5c12.q)={vssa_hold} v(xdut.xcore.xr5c12.qb)={vdd} v(xdut.xcore.xr5c13.q)={vdd} v(xdut.xcore.xr5c13.qb)={vssa_hold} v(xdut.xcore.xr5c14.q)={vssa_hold} v(xdut.xcore.xr5c14.qb)={vdd} v(xdut.xcore.xr5c15.q)={vdd} v(xdut.xcore.xr5c15.qb)={vssa_hold}
+.ic v(xdut.xcore.xr6c0.q)={vdd} v(xdut.xcore.xr6c0.qb)={vssa_hold} v(xdut.xcore.xr6c1.q)={vssa_hold} v(xdut.xcore.xr6c1.qb)={vdd} v(xdut.xcore.xr6c2.q)={vdd} v(xdut.xcore.xr6c2.qb)={vssa_hold} v(xdut.xcore.xr6c3.q)={vssa_hold} v(xdut.xcore.xr6c3.qb)={vdd}
++ v(xdut.xcore.xr6c4.q)={vdd} v(xdut.xcore.xr6c4.qb)={vssa_hold} v(xdut.xcore.xr6c5.q)={vssa_hold} v(xdut.xcore.xr6c5.qb)={vdd} v(xdut.xcore.xr6c6.q)={vdd} v(xdut.xcore.xr6c6.qb)={vssa_hold} v(xdut.xcore.xr6c7.q)={vssa_hold} v(xdut.xcore.xr6c7.qb)={vdd}
++ v(xdut.xcore.xr6c8.q)={vdd} v(xdut.xcore.xr6c8.qb)={vssa_hold} v(xdut.xcore.xr6c9.q)={vssa_hold} v(xdut.xcore.xr6c9.qb)={vdd} v(xdut.xcore.xr6c10.q)={vdd} v(xdut.xcore.xr6c10.qb)={vssa_hold} v(xdut.xcore.xr6c11.q)={vssa_hold} v(xdut.xcore.xr6c11.qb)={vdd}
++ v(xdut.xcore.xr6c12.q)={vdd} v(xdut.xcore.xr6c12.qb)={vssa_hold} v(xdut.xcore.xr6c13.q)={vssa_hold} v(xdut.xcore.xr6c13.qb)={vdd} v(xdut.xcore.xr6c14.q)={vdd} v(xdut.xcore.xr6c14.qb)={vssa_hold} v(xdut.xcore.xr6c15.q)={vssa_hold} v(xdut.xcore.xr6c15.qb)={vdd}
+.ic v(xdut.xcore.xr7c0.q)={vssa_hold} v(xdut.xcore.xr7c0.qb)={vdd} v(xdut.xcore.xr7c1.q)={vdd} v(xdut.xcore.xr7c1.qb)={vssa_hold} v(xdut.xcore.xr7c2.q)={vssa_hold} v(xdut.xcore.xr7c2.qb)={vdd} v(xdut.xcore.xr7c3.q)={vdd} v(xdut.xcore.xr7c3.qb)={vssa_hold}
++ v(xdut.xcore.xr7c4.q)={vssa_hold} v(xdut.xcore.xr7c4.qb)={vdd} v(xdut.xcore.xr7c5.q)={vdd} v(xdut.xcore.xr7c5.qb)={vssa_hold} v(xdut.xcore.xr7c6.q)={vssa_hold} v(xdut.xcore.xr7c6.qb)={vdd} v(xdut.xcore.xr7c7.q)={vdd} v(xdut.xcore.xr7c7.qb)={vssa_hold}
++ v(xdut.xcore.xr7c8.q)={vssa_hold} v(xdut.xcore.xr7c8.qb)={vdd} v(xdut.xcore.xr7c9.q)={vdd} v(xdut.xcore.xr7c9.qb)={vssa_hold} v(xdut.xcore.xr7c10.q)={vssa_hold} v(xdut.xcore.xr7c10.qb)={vdd} v(xdut.xcore.xr7c11.q)={vdd} v(xdut.xcore.xr7c11.qb)={vssa_hold}
++ v(xdut.xcore.xr7c12.q)={vssa_hold} v(xdut.xcore.xr7c12.qb)={vdd} v(xdut.xcore.xr7c13.q)={vdd} v(xdut.xcore.xr7c13.qb)={vssa_hold} v(xdut.xcore.xr7c14.q)={vssa_hold} v(xdut.xcore.xr7c14.qb)={vdd} v(xdut.xcore.xr7c15.q)={vdd} v(xdut.xcore.xr7c15.qb)={vssa_hold}
+.ic v(xdut.xcore.xr8c0.q)={vdd} v(xdut.xcore.xr8c0.qb)={vssa_hold} v(xdut.xcore.xr8c1.q)={vssa_hold} v(xdut.xcore.xr8c1.qb)={vdd} v(xdut.xcore.xr8c2.q)={vdd} v(xdut.xcore.xr8c2.qb)={vssa_hold} v(xdut.xcore.xr8c3.q)={vssa_hold} v(xdut.xcore.xr8c3.qb)={vdd}
++ v(xdut.xcore.xr8c4.q)={vdd} v(xdut.xcore.xr8c4.qb)={vssa_hold} v(xdut.xcore.xr8c5.q)={vssa_hold} v(xdut.xcore.xr8c5.qb)={vdd} v(xdut.xcore.xr8c6.q)={vdd} v(xdut.xcore.xr8c6.qb)={vssa_hold} v(xdut.xcore.xr8c7.q)={vssa_hold} v(xdut.xcore.xr8c7.qb)={vdd}
++ v(xdut.xcore.xr8c8.q)={vdd} v(xdut.xcore.xr8c8.qb)={vssa_hold} v(xdut.xcore.xr8c9.q)={vssa_hold} v(xdut.xcore.xr8c9.qb)={vdd} v(xdut.xcore.xr8c10.q)={vdd} v(xdut.xcore.xr8c10.qb)={vssa_hold} v(xdut.xcore.xr8c11.q)={vssa_hold} v(xdut.xcore.xr8c11.qb)={vdd}
++ v(xdut.xcore.xr8c12.q)={vdd} v(xdut.xcore.xr8c12.qb)={vssa_hold} v(xdut.xcore.xr8c13.q)={vssa_hold} v(xdut.xcore.xr8c13.qb)={vdd} v(xdut.xcore.xr8c14.q)={vdd} v(xdut.xcore.xr8c14.qb)={vssa_hold} v(xdut.xcore.xr8c15.q)={vssa_hold} v(xdut.xcore.xr8c15.qb)={vdd}
+.ic v(xdut.xcore.xr9c0.q)={vssa_hold} v(xdut.xcore.xr9c0.qb)={vdd} v(xdut.xcore.xr9c1.q)={vdd} v(xdut.xcore.xr9c1.qb)={vssa_hold} v(xdut.xcore.xr9c2.q)={vssa_hold} v(xdut.xcore.xr9c2.qb)={vdd} v(xdut.xcore.xr9c3.q)={vdd} v(xdut.xcore.xr9c3.qb)={vssa_hold}
++ v(xdut.xcore.xr9c4.q)={vssa_hold} v(xdut.xcore.xr9c4.qb)={vdd} v(xdut.xcore.xr9c5.q)={vdd} v(xdut.xcore.xr9c5.qb)={vssa_hold} v(xdut.xcore.xr9c6.q)={vssa_hold} v(xdut.xcore.xr9c6.qb)={vdd} v(xdut.xcore.xr9c7.q)={vdd} v(xdut.xcore.xr9c7.qb)={vssa_hold}
++ v(xdut.xcore.xr9c8.q)={vssa_hold} v(xdut.xcore.xr9c8.qb)={vdd} v(xdut.xcore.xr9c9.q)={vdd} v(xdut.xcore.xr9c9.qb)={vssa_hold} v(xdut.xcore.xr9c10.q)={vssa_hold} v(xdut.xcore.xr9c10.qb)={vdd} v(xdut.xcore.xr9c11.q)={vdd} v(xdut.xcore.xr9c11.qb)={vssa_hold}
++ v(xdut.xcore.xr9c12.q)={vssa_hold} v(xdut.xcore.xr9c12.qb)={vdd} v(xdut.xcore.xr9c13.q)={vdd} v(xdut.xcore.xr9c13.qb)={vssa_hold} v(xdut.xcore.xr9c14.q)={vssa_hold} v(xdut.xcore.xr9c14.qb)={vdd} v(xdut.xcore.xr9c15.q)={vdd} v(xdut.xcore.xr9c15.qb)={vssa_hold}
+.ic v(xdut.xcore.xr10c0.q)={vdd} v(xdut.xcore.xr10c0.qb)={vssa_hold} v(xdut.xcore.xr10c1.q)={vssa_hold} v(xdut.xcore.xr10c1.qb)={vdd} v(xdut.xcore.xr10c2.q)={vdd} v(xdut.xcore.xr10c2.qb)={vssa_hold} v(xdut.xcore.xr10c3.q)={vssa_hold} v(xdut.xcore.xr10c3.qb)={vdd}
++ v(xdut.xcore.xr10c4.q)={vdd} v(xdut.xcore.xr10c4.qb)={vssa_hold} v(xdut.xcore.xr10c5.q)={vssa_hold} v(xdut.xcore.xr10c5.qb)={vdd} v(xdut.xcore.xr10c6.q)={vdd} v(xdut.xcore.xr10c6.qb)={vssa_hold} v(xdut.xcore.xr10c7.q)={vssa_hold} v(xdut.xcore.xr10c7.qb)={vdd}
++ v(xdut.xcore.xr10c8.q)={vdd} v(xdut.xcore.xr10c8.qb)={vssa_hold} v(xdut.xcore.xr10c9.q)={vssa_hold} v(xdut.xcore.xr10c9.qb)={vdd} v(xdut.xcore.xr10c10.q)={vdd} v(xdut.xcore.xr10c10.qb)={vssa_hold} v(xdut.xcore.xr10c11.q)={vssa_hold} v(xdut.xcore.xr10c11.qb)={vdd}
++ v(xdut.xcore.xr10c12.q)={vdd} v(xdut.xcore.xr10c12.qb)={vssa_hold} v(xdut.xcore.xr10c13.q)={vssa_hold} v(xdut.xcore.xr10c13.qb)={vdd} v(xdut.xcore.xr10c14.q)={vdd} v(xdut.xcore.xr10c14.qb)={vssa_hold} v(xdut.xcore.xr10c15.q)={vssa_hold} v(xdut.xcore.xr10c15.qb)={vdd}
+.ic v(xdut.xcore.xr11c0.q)={vssa_hold} v(xdut.xcore.xr11c0.qb)={vdd} v(xdut.xcore.xr11c1.q)={vdd} v(xdut.xcore.xr11c1.qb)={vssa_hold} v(xdut.xcore.xr11c2.q)={vssa_hold} v(xdut.xcore.xr11c2.qb)={vdd} v(xdut.xcore.xr11c3.q)={vdd} v(xdut.xcore.xr11c3.qb)={vssa_hold}
++ v(xdut.xcore.xr11c4.q)={vssa_hold} v(xdut.xcore.xr11c4.qb)={vdd} v(xdut.xcore.xr11c5.q)={vdd} v(xdut.xcore.xr11c5.qb)={vssa_hold} v(xdut.xcore.xr11c6.q)={vssa_hold} v(xdut.xcore.xr11c6.qb)={vdd} v(xdut.xcore.xr11c7.q)={vdd} v(xdut.xcore.xr11c7.qb)={vssa_hold}
++ v(xdut.xcore.xr11c8.q)={vssa_hold} v(xdut.xcore.xr11c8.qb)={vdd} v(xdut.xcore.xr11c9.q)={vdd} v(xdut.xcore.xr11c9.qb)={vssa_hold} v(xdut.xcore.xr11c10.q)={vssa_hold} v(xdut.xcore.xr11c10.qb)={vdd} v(xdut.xcore.xr11c11.q)={vdd} v(xdut.xcore.xr11c11.qb)={vssa_hold}
++ v(xdut.xcore.xr11c12.q)={vssa_hold} v(xdut.xcore.xr11c12.qb)={vdd} v(xdut.xcore.xr11c13.q)={vdd} v(xdut.xcore.xr11c13.qb)={vssa_hold} v(xdut.xcore.xr11c14.q)={vssa_hold} v(xdut.xcore.xr11c14.qb)={vdd} v(xdut.xcore.xr11c15.q)={vdd} v(xdut.xcore.xr11c15.qb)={vssa_hold}
+.ic v(xdut.xcore.xr12c0.q)={vdd} v(xdut.xcore.xr12c0.qb)={vssa_hold} v(xdut.xcore.xr12c1.q)={vssa_hold} v(xdut.xcore.xr12c1.qb)={vdd} v(xdut.xcore.xr12c2.q)={vdd} v(xdut.xcore.xr12c2.qb)={vssa_hold} v(xdut.xcore.xr12c3.q)={vssa_hold} v(xdut.xcore.xr12c3.qb)={vdd}
++ v(xdut.xcore.xr12c4.q)={vdd} v(xdut.xcore.xr12c4.qb)={vssa_hold} v(xdut.xcore.xr12c5.q)={vssa_hold} v(xdut.xcore.xr12c5.qb)={vdd} v(xdut.xcore.xr12c6.q)={vdd} v(xdut.xcore.xr12c6.qb)={vssa_hold} v(xdut.xcore.xr12c7.q)={vssa_hold} v(xdut.xcore.xr12c7.qb)={vdd}
++ v(xdut.xcore.xr12c8.q)={vdd} v(xdut.xcore.xr12c8.qb)={vssa_hold} v(xdut.xcore.xr12c9.q)={vssa_hold} v(xdut.xcore.xr12c9.qb)={vdd} v(xdut.xcore.xr12c10.q)={vdd} v(xdut.xcore.xr12c10.qb)={vssa_hold} v(xdut.xcore.xr12c11.q)={vssa_hold} v(xdut.xcore.xr12c11.qb)={vdd}
++ v(xdut.xcore.xr12c12.q)={vdd} v(xdut.xcore.xr12c12.qb)={vssa_hold} v(xdut.xcore.xr12c13.q)={vssa_hold} v(xdut.xcore.xr12c13.qb)={vdd} v(xdut.xcore.xr12c14.q)={vdd} v(xdut.xcore.xr12c14.qb)={vssa_hold} v(xdut.xcore.xr12c15.q)={vssa_hold} v(xdut.xcore.xr12c15.qb)={vdd}
+.ic v(xdut.xcore.xr13c0.q)={vssa_hold} v(xdut.xcore.xr13c0.qb)={vdd} v(xdut.xcore.xr13c1.q)={vdd} v(xdut.xcore.xr13c1.qb)={vssa_hold} v(xdut.xcore.xr13c2.q)={vssa_hold} v(xdut.xcore.xr13c2.qb)={vdd} v(xdut.xcore.xr13c3.q)={vdd} v(xdut.xcore.xr13c3.qb)={vssa_hold}
++ v(xdut.xcore.xr13c4.q)={vssa_hold} v(xdut.xcore.xr13c4.qb)={vdd} v(xdut.xcore.xr13c5.q)={vdd} v(xdut.xcore.xr13c5.qb)={vssa_hold} v(xdut.xcore.xr13c6.q)={vssa_hold} v(xdut.xcore.xr13c6.qb)={vdd} v(xdut.xcore.xr13c7.q)={vdd} v(xdut.xcore.xr13c7.qb)={vssa_hold}
++ v(xdut.xcore.xr13c8.q)={vssa_hold} v(xdut.xcore.xr13c8.qb)={vdd} v(xdut.xcore.xr13c9.q)={vdd} v(xdut.xcore.xr13c9.qb)={vssa_hold} v(xdut.xcore.xr13c10.q)={vssa_hold} v(xdut.xcore.xr13c10.qb)={vdd} v(xdut.xcore.xr13c11.q)={vdd} v(xdut.xcore.xr13c11.qb)={vssa_hold}
++ v(xdut.xcore.xr13c12.q)={vssa_hold} v(xdut.xcore.xr13c12.qb)={vdd} v(xdut.xcore.xr13c13.q)={vdd} v(xdut.xcore.xr13c13.qb)={vssa_hold} v(xdut.xcore.xr13c14.q)={vssa_hold} v(xdut.xcore.xr13c14.qb)={vdd} v(xdut.xcore.xr13c15.q)={vdd} v(xdut.xcore.xr13c15.qb)={vssa_hold}
+.ic v(xdut.xcore.xr14c0.q)={vdd} v(xdut.xcore.xr14c0.qb)={vssa_hold} v(xdut.xcore.xr14c1.q)={vssa_hold} v(xdut.xcore.xr14c1.qb)={vdd} v(xdut.xcore.xr14c2.q)={vdd} v(xdut.xcore.xr14c2.qb)={vssa_hold} v(xdut.xcore.xr14c3.q)={vssa_hold} v(xdut.xcore.xr14c3.qb)={vdd}
++ v(xdut.xcore.xr14c4.q)={vdd} v(xdut.xcore.xr14c4.qb)={vssa_hold} v(xdut.xcore.xr14c5.q)={vssa_hold} v(xdut.xcore.xr14c5.qb)={vdd} v(xdut.xcore.xr14c6.q)={vdd} v(xdut.xcore.xr14c6.qb)={vssa_hold} v(xdut.xcore.xr14c7.q)={vssa_hold} v(xdut.xcore.xr14c7.qb)={vdd}
++ v(xdut.xcore.xr14c8.q)={vdd} v(xdut.xcore.xr14c8.qb)={vssa_hold} v(xdut.xcore.xr14c9.q)={vssa_hold} v(xdut.xcore.xr14c9.qb)={vdd} v(xdut.xcore.xr14c10.q)={vdd} v(xdut.xcore.xr14c10.qb)={vssa_hold} v(xdut.xcore.xr14c11.q)={vssa_hold} v(xdut.xcore.xr14c11.qb)={vdd}
++ v(xdut.xcore.xr14c12.q)={vdd} v(xdut.xcore.xr14c12.qb)={vssa_hold} v(xdut.xcore.xr14c13.q)={vssa_hold} v(xdut.xcore.xr14c13.qb)={vdd} v(xdut.xcore.xr14c14.q)={vdd} v(xdut.xcore.xr14c14.qb)={vssa_hold} v(xdut.xcore.xr14c15.q)={vssa_hold} v(xdut.xcore.xr14c15.qb)={vdd}
+.ic v(xdut.xcore.xr15c0.q)={vssa_hold} v(xdut.xcore.xr15c0.qb)={vdd} v(xdut.xcore.xr15c1.q)={vdd} v(xdut.xcore.xr15c1.qb)={vssa_hold} v(xdut.xcore.xr15c2.q)={vssa_hold} v(xdut.xcore.xr15c2.qb)={vdd} v(xdut.xcore.xr15c3.q)={vdd} v(xdut.xcore.xr15c3.qb)={vssa_hold}
++ v(xdut.xcore.xr15c4.q)={vssa_hold} v(xdut.xcore.xr15c4.qb)={vdd} v(xdut.xcore.xr15c5.q)={vdd} v(xdut.xcore.xr15c5.qb)={vssa_hold} v(xdut.xcore.xr15c6.q)={vssa_hold} v(xdut.xcore.xr15c6.qb)={vdd} v(xdut.xcore.xr15c7.q)={vdd} v(xdut.xcore.xr15c7.qb)={vssa_hold}
++ v(xdut.xcore.xr15c8.q)={vssa_hold} v(xdut.xcore.xr15c8.qb)={vdd} v(xdut.xcore.xr15c9.q)={vdd} v(xdut.xcore.xr15c9.qb)={vssa_hold} v(xdut.xcore.xr15c10.q)={vssa_hold} v(xdut.xcore.xr15c10.qb)={vdd} v(xdut.xcore.xr15c11.q)={vdd} v(xdut.xcore.xr15c11.qb)={vssa_hold}
++ v(xdut.xcore.xr15c12.q)={vssa_hold} v(xdut.xcore.xr15c12.qb)={vdd} v(xdut.xcore.xr15c13.q)={vdd} v(xdut.xcore.xr15c13.qb)={vssa_hold} v(xdut.xcore.xr15c14.q)={vssa_hold} v(xdut.xcore.xr15c14.qb)={vdd} v(xdut.xcore.xr15c15.q)={vdd} v(xdut.xcore.xr15c15.qb)={vssa_hold}
+
+.ic v(xdut.vssa)={vssa_hold} v(xdut.vddp)={vddp_hold} v(xdut.vdda)={vdd}
+
+* SOLVER
+* Sparse 1.3 took minutes over the operating point of the whole macro, KLU about 40 s.
+.option klu
+
 .control
 set num_threads=1
 set numdgt=10
 
 * SAVES
-save v(vdd) i(vsupply) aclk dis hdr_on xdut.vdda xdut.wl0 xdut.wl1
+save i(vsupply) xdut.vdda xdut.vssa xdut.vddp xdut.wl0 xdut.pch_n
+save @n.xdut.xheader.xswitch.nsg13_lv_pmos[ids] @n.xdut.xsleep.xswitch.nsg13_hv_pmos[ids]
+let r = 0
+while r < 16
+  let c = 0
+  set rr = "$&r"
+  while c < 16
+    set cc = "$&c"
+    save xdut.xcore.xr{$rr}c{$cc}.q xdut.xcore.xr{$rr}c{$cc}.qb
+    let c = c + 1
+  end
+  let r = r + 1
+end
 
-tran 5n 2.1200e-06
+tran 10n 3u
 
 * RUN END
 * A stopped run keeps its vectors up to the last point and a failed measure its old value, so a
 * run that did not reach its end prints no figure.
 let t_last = time[length(time)-1]
-if t_last < 2.119e-6
+if t_last < 2.999e-6
   echo "run stopped at $&t_last s"
   quit 1
 end
-meas tran supply_current avg i(vsupply) from=1.6200e-06 to=2.1200e-06
-meas tran vdda_hold find v(xdut.vdda) at=2.1200e-06
+
+* CURRENTS
+* The header's switch carries the array's current and the sleep switch the periphery's; the rest of
+* the supply current is the always-on buffers, the header's clamp logic and the footer's gate.
+meas tran supply_current avg i(vsupply) from=2u to=3u
+meas tran array_current avg @n.xdut.xheader.xswitch.nsg13_lv_pmos[ids] from=2u to=3u
+meas tran periphery_current avg @n.xdut.xsleep.xswitch.nsg13_hv_pmos[ids] from=2u to=3u
 let idd_ua = -supply_current * 1e6
+let array_na = abs(array_current) * 1e9
+let periphery_na = abs(periphery_current) * 1e9
+let other_na = idd_ua * 1e3 - array_na - periphery_na
+
+* RAILS
+let last = length(time) - 1
+let vdda_hold = v(xdut.vdda)[last]
+let vssa_end = v(xdut.vssa)[last]
+let vddp_end = v(xdut.vddp)[last]
+meas tran vssa_start find v(xdut.vssa) at=2u
+let vssa_drift_mv = (vssa_end - vssa_start) * 1e3
+
+* RETENTION
+* A node has lost its state when it ends on the wrong side of the middle of the hold rails.
+let middle = (vdda_hold + vssa_end) / 2
+let nodes_lost = 0
+let r = 0
+while r < 16
+  let c = 0
+  set rr = "$&r"
+  while c < 16
+    set cc = "$&c"
+    let one = 1 - (r + c) % 2
+    let q_end = v(xdut.xcore.xr{$rr}c{$cc}.q)[last]
+    let qb_end = v(xdut.xcore.xr{$rr}c{$cc}.qb)[last]
+    let nodes_lost = nodes_lost + ((q_end gt middle) ne one) + ((qb_end gt middle) eq one)
+    let c = c + 1
+  end
+  let r = r + 1
+end
 
 * FIGURES
 echo "idd_ua = $&idd_ua"
+echo "array_na = $&array_na"
+echo "periphery_na = $&periphery_na"
+echo "other_na = $&other_na"
 echo "vdda_hold = $&vdda_hold"
+echo "vssa_hold = $&vssa_end"
+echo "vssa_drift_mv = $&vssa_drift_mv"
+echo "vddp_hold = $&vddp_end"
+echo "nodes_lost = $&nodes_lost"
 .endc
 .end

@@ -1,85 +1,280 @@
-Decoder and timer standby current
-.include ../../circuits/puf_timer.sp
-.include ../../circuits/puf_rowdec.sp
+Standby current part by part in the hold
+.include ../../circuits/puf_core.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Each block has its own supply so that the split can be read. Supplies and ACLK ramp up in the
-* first nanosecond, because the full-supply operating point does not converge at ss_cold.
-vtimer vdd_timer 0 pwl 0 0 1n {vdd}
-vdecoder vdd_decoder 0 pwl 0 0 1n {vdd}
-vss vss 0 0
+* The blocks of puf_macro, connected as there, with one supply for each part of the standby budget.
+.param vssa_hold=0.23 vddp_hold=0.02
 
-* IDLE INPUTS
-* ACLK high, RD, WR and DIS low, row 0 and all data low, as the controller leaves them in the hold.
-vaclk aclk_src 0 pwl 0 0 1n {vdd}
-vlow low_src 0 0
-raclk aclk_src aclk 200
-rrd low_src rd 200
-rwr low_src wr 200
-rdis low_src dis 200
-rdata0 low_src d0 200
-rdata1 low_src d1 200
-rdata2 low_src d2 200
-rdata3 low_src d3 200
-rdata4 low_src d4 200
-rdata5 low_src d5 200
-rdata6 low_src d6 200
-rdata7 low_src d7 200
-rdata8 low_src d8 200
-rdata9 low_src d9 200
-rdata10 low_src d10 200
-rdata11 low_src d11 200
-rdata12 low_src d12 200
-rdata13 low_src d13 200
-rdata14 low_src d14 200
-rdata15 low_src d15 200
-rrow0 low_src row0 200
-rrow1 low_src row1 200
-rrow2 low_src row2 200
-rrow3 low_src row3 200
+* SUPPLIES
+vheader vdd_header 0 {vdd}
+vfooter vdd_footer 0 {vdd}
+vsleep_switch vdd_sleep 0 {vdd}
+vbuffers vdd_buffers 0 {vdd}
 
-xtimer aclk rd wr dis d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+* PINS
+* As the controller leaves them in the hold.
+vhigh high 0 {vdd}
+vlow low 0 0
+rsleep high sleep 200
+rhdr_on high hdr_on 200
+raclk high aclk 200
+rrd low rd 200
+rwr low wr 200
+rdis low dis 200
+rrow0 low row0 200
+rrow1 low row1 200
+rrow2 low row2 200
+rrow3 low row3 200
+rd0 low d0 200
+rd1 low d1 200
+rd2 low d2 200
+rd3 low d3 200
+rd4 low d4 200
+rd5 low d5 200
+rd6 low d6 200
+rd7 low d7 200
+rd8 low d8 200
+rd9 low d9 200
+rd10 low d10 200
+rd11 low d11 200
+rd12 low d12 200
+rd13 low d13 200
+rd14 low d14 200
+rd15 low d15 200
+
+* ALWAYS-ON BUFFERS
+xib_hdr_on hdr_on_buf hdr_on vdd_buffers 0 sg13g2_buf_2
+xib_sleep sleep_buf sleep vdd_buffers 0 sg13g2_buf_2
+
+* INPUT BUFFERS AND LATCHES
+xib_aclk aclk_buf aclk vddp 0 sg13g2_buf_2
+xib_rd rd_buf rd vddp 0 sg13g2_buf_2
+xib_wr wr_buf wr vddp 0 sg13g2_buf_2
+xib_dis dis_buf dis vddp 0 sg13g2_buf_2
+xib_row0 row0_buf row0 vddp 0 sg13g2_buf_2
+xib_row1 row1_buf row1 vddp 0 sg13g2_buf_2
+xib_row2 row2_buf row2 vddp 0 sg13g2_buf_2
+xib_row3 row3_buf row3 vddp 0 sg13g2_buf_2
+xib_d0 d0_buf d0 vddp 0 sg13g2_buf_2
+xib_d1 d1_buf d1 vddp 0 sg13g2_buf_2
+xib_d2 d2_buf d2 vddp 0 sg13g2_buf_2
+xib_d3 d3_buf d3 vddp 0 sg13g2_buf_2
+xib_d4 d4_buf d4 vddp 0 sg13g2_buf_2
+xib_d5 d5_buf d5 vddp 0 sg13g2_buf_2
+xib_d6 d6_buf d6 vddp 0 sg13g2_buf_2
+xib_d7 d7_buf d7 vddp 0 sg13g2_buf_2
+xib_d8 d8_buf d8 vddp 0 sg13g2_buf_2
+xib_d9 d9_buf d9 vddp 0 sg13g2_buf_2
+xib_d10 d10_buf d10 vddp 0 sg13g2_buf_2
+xib_d11 d11_buf d11 vddp 0 sg13g2_buf_2
+xib_d12 d12_buf d12 vddp 0 sg13g2_buf_2
+xib_d13 d13_buf d13 vddp 0 sg13g2_buf_2
+xib_d14 d14_buf d14 vddp 0 sg13g2_buf_2
+xib_d15 d15_buf d15 vddp 0 sg13g2_buf_2
+xil_rd rd_held rd_buf le vddp 0 sg13g2_dlhq_1
+xil_wr wr_held wr_buf le vddp 0 sg13g2_dlhq_1
+xil_row0 row0_held row0_buf le vddp 0 sg13g2_dlhq_1
+xil_row1 row1_held row1_buf le vddp 0 sg13g2_dlhq_1
+xil_row2 row2_held row2_buf le vddp 0 sg13g2_dlhq_1
+xil_row3 row3_held row3_buf le vddp 0 sg13g2_dlhq_1
+xil_d0 d0_held d0_buf le vddp 0 sg13g2_dlhq_1
+xil_d1 d1_held d1_buf le vddp 0 sg13g2_dlhq_1
+xil_d2 d2_held d2_buf le vddp 0 sg13g2_dlhq_1
+xil_d3 d3_held d3_buf le vddp 0 sg13g2_dlhq_1
+xil_d4 d4_held d4_buf le vddp 0 sg13g2_dlhq_1
+xil_d5 d5_held d5_buf le vddp 0 sg13g2_dlhq_1
+xil_d6 d6_held d6_buf le vddp 0 sg13g2_dlhq_1
+xil_d7 d7_held d7_buf le vddp 0 sg13g2_dlhq_1
+xil_d8 d8_held d8_buf le vddp 0 sg13g2_dlhq_1
+xil_d9 d9_held d9_buf le vddp 0 sg13g2_dlhq_1
+xil_d10 d10_held d10_buf le vddp 0 sg13g2_dlhq_1
+xil_d11 d11_held d11_buf le vddp 0 sg13g2_dlhq_1
+xil_d12 d12_held d12_buf le vddp 0 sg13g2_dlhq_1
+xil_d13 d13_held d13_buf le vddp 0 sg13g2_dlhq_1
+xil_d14 d14_held d14_buf le vddp 0 sg13g2_dlhq_1
+xil_d15 d15_held d15_buf le vddp 0 sg13g2_dlhq_1
+
+* RAIL SWITCHES
+xheader vdd_header vdda hdr_on_buf 0 puf_header
+xfooter vssa sleep_buf vdd_footer 0 puf_footer
+xsleep sleep_buf vddp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wen sae pch_n
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd_sleep 0 puf_sleep
+
+* BLOCKS
+xrowdec row0_held row1_held row2_held row3_held wle dis_buf
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 puf_rowdec
+xtimer aclk_buf rd_held wr_held dis_buf d0_held d1_held d2_held d3_held d4_held d5_held d6_held d7_held d8_held d9_held d10_held d11_held d12_held d13_held d14_held d15_held
 + pch_n wle wen sae le dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15
-+ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15 vdd_timer vss puf_timer
-xdecoder row0 row1 row2 row3 wle dis
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_decoder vss puf_rowdec
++ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15 vddp 0 puf_timer
+xcore wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen sae
++ dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15
++ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15
++ sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 sense8 sense9 sense10 sense11 sense12 sense13 sense14 sense15
++ vdda vssa vddp 0 puf_core
 
-* LOADS
-* Capacitance only, since no load switches here.
-cpch pch_n vss 80f
-cwen wen vss 60f
-csae sae vss 110f
-cle le vss 30f
-cwl0 wl0 vss 35f
-cwl1 wl1 vss 35f
-cwl2 wl2 vss 35f
-cwl3 wl3 vss 35f
-cwl4 wl4 vss 35f
-cwl5 wl5 vss 35f
-cwl6 wl6 vss 35f
-cwl7 wl7 vss 35f
-cwl8 wl8 vss 35f
-cwl9 wl9 vss 35f
-cwl10 wl10 vss 35f
-cwl11 wl11 vss 35f
-cwl12 wl12 vss 35f
-cwl13 wl13 vss 35f
-cwl14 wl14 vss 35f
-cwl15 wl15 vss 35f
+* OUTPUT BUFFERS
+xob_q0 q0 sense0 vddp 0 sg13g2_buf_1
+xob_q1 q1 sense1 vddp 0 sg13g2_buf_1
+xob_q2 q2 sense2 vddp 0 sg13g2_buf_1
+xob_q3 q3 sense3 vddp 0 sg13g2_buf_1
+xob_q4 q4 sense4 vddp 0 sg13g2_buf_1
+xob_q5 q5 sense5 vddp 0 sg13g2_buf_1
+xob_q6 q6 sense6 vddp 0 sg13g2_buf_1
+xob_q7 q7 sense7 vddp 0 sg13g2_buf_1
+xob_q8 q8 sense8 vddp 0 sg13g2_buf_1
+xob_q9 q9 sense9 vddp 0 sg13g2_buf_1
+xob_q10 q10 sense10 vddp 0 sg13g2_buf_1
+xob_q11 q11 sense11 vddp 0 sg13g2_buf_1
+xob_q12 q12 sense12 vddp 0 sg13g2_buf_1
+xob_q13 q13 sense13 vddp 0 sg13g2_buf_1
+xob_q14 q14 sense14 vddp 0 sg13g2_buf_1
+xob_q15 q15 sense15 vddp 0 sg13g2_buf_1
+cq0 q0 0 5f
+cq1 q1 0 5f
+cq2 q2 0 5f
+cq3 q3 0 5f
+cq4 q4 0 5f
+cq5 q5 0 5f
+cq6 q6 0 5f
+cq7 q7 0 5f
+cq8 q8 0 5f
+cq9 q9 0 5f
+cq10 q10 0 5f
+cq11 q11 0 5f
+cq12 q12 0 5f
+cq13 q13 0 5f
+cq14 q14 0 5f
+cq15 q15 0 5f
+
+* HELD PATTERN
+* Checkerboard, a 1 where row and column add up to an even number. Low nodes start at VSSA.
+.ic v(xcore.xr0c0.q)={vdd} v(xcore.xr0c0.qb)={vssa_hold} v(xcore.xr0c1.q)={vssa_hold} v(xcore.xr0c1.qb)={vdd} v(xcore.xr0c2.q)={vdd} v(xcore.xr0c2.qb)={vssa_hold} v(xcore.xr0c3.q)={vssa_hold} v(xcore.xr0c3.qb)={vdd}
++ v(xcore.xr0c4.q)={vdd} v(xcore.xr0c4.qb)={vssa_hold} v(xcore.xr0c5.q)={vssa_hold} v(xcore.xr0c5.qb)={vdd} v(xcore.xr0c6.q)={vdd} v(xcore.xr0c6.qb)={vssa_hold} v(xcore.xr0c7.q)={vssa_hold} v(xcore.xr0c7.qb)={vdd}
++ v(xcore.xr0c8.q)={vdd} v(xcore.xr0c8.qb)={vssa_hold} v(xcore.xr0c9.q)={vssa_hold} v(xcore.xr0c9.qb)={vdd} v(xcore.xr0c10.q)={vdd} v(xcore.xr0c10.qb)={vssa_hold} v(xcore.xr0c11.q)={vssa_hold} v(xcore.xr0c11.qb)={vdd}
++ v(xcore.xr0c12.q)={vdd} v(xcore.xr0c12.qb)={vssa_hold} v(xcore.xr0c13.q)={vssa_hold} v(xcore.xr0c13.qb)={vdd} v(xcore.xr0c14.q)={vdd} v(xcore.xr0c14.qb)={vssa_hold} v(xcore.xr0c15.q)={vssa_hold} v(xcore.xr0c15.qb)={vdd}
+.ic v(xcore.xr1c0.q)={vssa_hold} v(xcore.xr1c0.qb)={vdd} v(xcore.xr1c1.q)={vdd} v(xcore.xr1c1.qb)={vssa_hold} v(xcore.xr1c2.q)={vssa_hold} v(xcore.xr1c2.qb)={vdd} v(xcore.xr1c3.q)={vdd} v(xcore.xr1c3.qb)={vssa_hold}
++ v(xcore.xr1c4.q)={vssa_hold} v(xcore.xr1c4.qb)={vdd} v(xcore.xr1c5.q)={vdd} v(xcore.xr1c5.qb)={vssa_hold} v(xcore.xr1c6.q)={vssa_hold} v(xcore.xr1c6.qb)={vdd} v(xcore.xr1c7.q)={vdd} v(xcore.xr1c7.qb)={vssa_hold}
++ v(xcore.xr1c8.q)={vssa_hold} v(xcore.xr1c8.qb)={vdd} v(xcore.xr1c9.q)={vdd} v(xcore.xr1c9.qb)={vssa_hold} v(xcore.xr1c10.q)={vssa_hold} v(xcore.xr1c10.qb)={vdd} v(xcore.xr1c11.q)={vdd} v(xcore.xr1c11.qb)={vssa_hold}
++ v(xcore.xr1c12.q)={vssa_hold} v(xcore.xr1c12.qb)={vdd} v(xcore.xr1c13.q)={vdd} v(xcore.xr1c13.qb)={vssa_hold} v(xcore.xr1c14.q)={vssa_hold} v(xcore.xr1c14.qb)={vdd} v(xcore.xr1c15.q)={vdd} v(xcore.xr1c15.qb)={vssa_hold}
+.ic v(xcore.xr2c0.q)={vdd} v(xcore.xr2c0.qb)={vssa_hold} v(xcore.xr2c1.q)={vssa_hold} v(xcore.xr2c1.qb)={vdd} v(xcore.xr2c2.q)={vdd} v(xcore.xr2c2.qb)={vssa_hold} v(xcore.xr2c3.q)={vssa_hold} v(xcore.xr2c3.qb)={vdd}
++ v(xcore.xr2c4.q)={vdd} v(xcore.xr2c4.qb)={vssa_hold} v(xcore.xr2c5.q)={vssa_hold} v(xcore.xr2c5.qb)={vdd} v(xcore.xr2c6.q)={vdd} v(xcore.xr2c6.qb)={vssa_hold} v(xcore.xr2c7.q)={vssa_hold} v(xcore.xr2c7.qb)={vdd}
++ v(xcore.xr2c8.q)={vdd} v(xcore.xr2c8.qb)={vssa_hold} v(xcore.xr2c9.q)={vssa_hold} v(xcore.xr2c9.qb)={vdd} v(xcore.xr2c10.q)={vdd} v(xcore.xr2c10.qb)={vssa_hold} v(xcore.xr2c11.q)={vssa_hold} v(xcore.xr2c11.qb)={vdd}
++ v(xcore.xr2c12.q)={vdd} v(xcore.xr2c12.qb)={vssa_hold} v(xcore.xr2c13.q)={vssa_hold} v(xcore.xr2c13.qb)={vdd} v(xcore.xr2c14.q)={vdd} v(xcore.xr2c14.qb)={vssa_hold} v(xcore.xr2c15.q)={vssa_hold} v(xcore.xr2c15.qb)={vdd}
+.ic v(xcore.xr3c0.q)={vssa_hold} v(xcore.xr3c0.qb)={vdd} v(xcore.xr3c1.q)={vdd} v(xcore.xr3c1.qb)={vssa_hold} v(xcore.xr3c2.q)={vssa_hold} v(xcore.xr3c2.qb)={vdd} v(xcore.xr3c3.q)={vdd} v(xcore.xr3c3.qb)={vssa_hold}
++ v(xcore.xr3c4.q)={vssa_hold} v(xcore.xr3c4.qb)={vdd} v(xcore.xr3c5.q)={vdd} v(xcore.xr3c5.qb)={vssa_hold} v(xcore.xr3c6.q)={vssa_hold} v(xcore.xr3c6.qb)={vdd} v(xcore.xr3c7.q)={vdd} v(xcore.xr3c7.qb)={vssa_hold}
++ v(xcore.xr3c8.q)={vssa_hold} v(xcore.xr3c8.qb)={vdd} v(xcore.xr3c9.q)={vdd} v(xcore.xr3c9.qb)={vssa_hold} v(xcore.xr3c10.q)={vssa_hold} v(xcore.xr3c10.qb)={vdd} v(xcore.xr3c11.q)={vdd} v(xcore.xr3c11.qb)={vssa_hold}
++ v(xcore.xr3c12.q)={vssa_hold} v(xcore.xr3c12.qb)={vdd} v(xcore.xr3c13.q)={vdd} v(xcore.xr3c13.qb)={vssa_hold} v(xcore.xr3c14.q)={vssa_hold} v(xcore.xr3c14.qb)={vdd} v(xcore.xr3c15.q)={vdd} v(xcore.xr3c15.qb)={vssa_hold}
+.ic v(xcore.xr4c0.q)={vdd} v(xcore.xr4c0.qb)={vssa_hold} v(xcore.xr4c1.q)={vssa_hold} v(xcore.xr4c1.qb)={vdd} v(xcore.xr4c2.q)={vdd} v(xcore.xr4c2.qb)={vssa_hold} v(xcore.xr4c3.q)={vssa_hold} v(xcore.xr4c3.qb)={vdd}
++ v(xcore.xr4c4.q)={vdd} v(xcore.xr4c4.qb)={vssa_hold} v(xcore.xr4c5.q)={vssa_hold} v(xcore.xr4c5.qb)={vdd} v(xcore.xr4c6.q)={vdd} v(xcore.xr4c6.qb)={vssa_hold} v(xcore.xr4c7.q)={vssa_hold} v(xcore.xr4c7.qb)={vdd}
++ v(xcore.xr4c8.q)={vdd} v(xcore.xr4c8.qb)={vssa_hold} v(xcore.xr4c9.q)={vssa_hold} v(xcore.xr4c9.qb)={vdd} v(xcore.xr4c10.q)={vdd} v(xcore.xr4c10.qb)={vssa_hold} v(xcore.xr4c11.q)={vssa_hold} v(xcore.xr4c11.qb)={vdd}
++ v(xcore.xr4c12.q)={vdd} v(xcore.xr4c12.qb)={vssa_hold} v(xcore.xr4c13.q)={vssa_hold} v(xcore.xr4c13.qb)={vdd} v(xcore.xr4c14.q)={vdd} v(xcore.xr4c14.qb)={vssa_hold} v(xcore.xr4c15.q)={vssa_hold} v(xcore.xr4c15.qb)={vdd}
+.ic v(xcore.xr5c0.q)={vssa_hold} v(xcore.xr5c0.qb)={vdd} v(xcore.xr5c1.q)={vdd} v(xcore.xr5c1.qb)={vssa_hold} v(xcore.xr5c2.q)={vssa_hold} v(xcore.xr5c2.qb)={vdd} v(xcore.xr5c3.q)={vdd} v(xcore.xr5c3.qb)={vssa_hold}
++ v(xcore.xr5c4.q)={vssa_hold} v(xcore.xr5c4.qb)={vdd} v(xcore.xr5c5.q)={vdd} v(xcore.xr5c5.qb)={vssa_hold} v(xcore.xr5c6.q)={vssa_hold} v(xcore.xr5c6.qb)={vdd} v(xcore.xr5c7.q)={vdd} v(xcore.xr5c7.qb)={vssa_hold}
++ v(xcore.xr5c8.q)={vssa_hold} v(xcore.xr5c8.qb)={vdd} v(xcore.xr5c9.q)={vdd} v(xcore.xr5c9.qb)={vssa_hold} v(xcore.xr5c10.q)={vssa_hold} v(xcore.xr5c10.qb)={vdd} v(xcore.xr5c11.q)={vdd} v(xcore.xr5c11.qb)={vssa_hold}
++ v(xcore.xr5c12.q)={vssa_hold} v(xcore.xr5c12.qb)={vdd} v(xcore.xr5c13.q)={vdd} v(xcore.xr5c13.qb)={vssa_hold} v(xcore.xr5c14.q)={vssa_hold} v(xcore.xr5c14.qb)={vdd} v(xcore.xr5c15.q)={vdd} v(xcore.xr5c15.qb)={vssa_hold}
+.ic v(xcore.xr6c0.q)={vdd} v(xcore.xr6c0.qb)={vssa_hold} v(xcore.xr6c1.q)={vssa_hold} v(xcore.xr6c1.qb)={vdd} v(xcore.xr6c2.q)={vdd} v(xcore.xr6c2.qb)={vssa_hold} v(xcore.xr6c3.q)={vssa_hold} v(xcore.xr6c3.qb)={vdd}
++ v(xcore.xr6c4.q)={vdd} v(xcore.xr6c4.qb)={vssa_hold} v(xcore.xr6c5.q)={vssa_hold} v(xcore.xr6c5.qb)={vdd} v(xcore.xr6c6.q)={vdd} v(xcore.xr6c6.qb)={vssa_hold} v(xcore.xr6c7.q)={vssa_hold} v(xcore.xr6c7.qb)={vdd}
++ v(xcore.xr6c8.q)={vdd} v(xcore.xr6c8.qb)={vssa_hold} v(xcore.xr6c9.q)={vssa_hold} v(xcore.xr6c9.qb)={vdd} v(xcore.xr6c10.q)={vdd} v(xcore.xr6c10.qb)={vssa_hold} v(xcore.xr6c11.q)={vssa_hold} v(xcore.xr6c11.qb)={vdd}
++ v(xcore.xr6c12.q)={vdd} v(xcore.xr6c12.qb)={vssa_hold} v(xcore.xr6c13.q)={vssa_hold} v(xcore.xr6c13.qb)={vdd} v(xcore.xr6c14.q)={vdd} v(xcore.xr6c14.qb)={vssa_hold} v(xcore.xr6c15.q)={vssa_hold} v(xcore.xr6c15.qb)={vdd}
+.ic v(xcore.xr7c0.q)={vssa_hold} v(xcore.xr7c0.qb)={vdd} v(xcore.xr7c1.q)={vdd} v(xcore.xr7c1.qb)={vssa_hold} v(xcore.xr7c2.q)={vssa_hold} v(xcore.xr7c2.qb)={vdd} v(xcore.xr7c3.q)={vdd} v(xcore.xr7c3.qb)={vssa_hold}
++ v(xcore.xr7c4.q)={vssa_hold} v(xcore.xr7c4.qb)={vdd} v(xcore.xr7c5.q)={vdd} v(xcore.xr7c5.qb)={vssa_hold} v(xcore.xr7c6.q)={vssa_hold} v(xcore.xr7c6.qb)={vdd} v(xcore.xr7c7.q)={vdd} v(xcore.xr7c7.qb)={vssa_hold}
++ v(xcore.xr7c8.q)={vssa_hold} v(xcore.xr7c8.qb)={vdd} v(xcore.xr7c9.q)={vdd} v(xcore.xr7c9.qb)={vssa_hold} v(xcore.xr7c10.q)={vssa_hold} v(xcore.xr7c10.qb)={vdd} v(xcore.xr7c11.q)={vdd} v(xcore.xr7c11.qb)={vssa_hold}
++ v(xcore.xr7c12.q)={vssa_hold} v(xcore.xr7c12.qb)={vdd} v(xcore.xr7c13.q)={vdd} v(xcore.xr7c13.qb)={vssa_hold} v(xcore.xr7c14.q)={vssa_hold} v(xcore.xr7c14.qb)={vdd} v(xcore.xr7c15.q)={vdd} v(xcore.xr7c15.qb)={vssa_hold}
+.ic v(xcore.xr8c0.q)={vdd} v(xcore.xr8c0.qb)={vssa_hold} v(xcore.xr8c1.q)={vssa_hold} v(xcore.xr8c1.qb)={vdd} v(xcore.xr8c2.q)={vdd} v(xcore.xr8c2.qb)={vssa_hold} v(xcore.xr8c3.q)={vssa_hold} v(xcore.xr8c3.qb)={vdd}
++ v(xcore.xr8c4.q)={vdd} v(xcore.xr8c4.qb)={vssa_hold} v(xcore.xr8c5.q)={vssa_hold} v(xcore.xr8c5.qb)={vdd} v(xcore.xr8c6.q)={vdd} v(xcore.xr8c6.qb)={vssa_hold} v(xcore.xr8c7.q)={vssa_hold} v(xcore.xr8c7.qb)={vdd}
++ v(xcore.xr8c8.q)={vdd} v(xcore.xr8c8.qb)={vssa_hold} v(xcore.xr8c9.q)={vssa_hold} v(xcore.xr8c9.qb)={vdd} v(xcore.xr8c10.q)={vdd} v(xcore.xr8c10.qb)={vssa_hold} v(xcore.xr8c11.q)={vssa_hold} v(xcore.xr8c11.qb)={vdd}
++ v(xcore.xr8c12.q)={vdd} v(xcore.xr8c12.qb)={vssa_hold} v(xcore.xr8c13.q)={vssa_hold} v(xcore.xr8c13.qb)={vdd} v(xcore.xr8c14.q)={vdd} v(xcore.xr8c14.qb)={vssa_hold} v(xcore.xr8c15.q)={vssa_hold} v(xcore.xr8c15.qb)={vdd}
+.ic v(xcore.xr9c0.q)={vssa_hold} v(xcore.xr9c0.qb)={vdd} v(xcore.xr9c1.q)={vdd} v(xcore.xr9c1.qb)={vssa_hold} v(xcore.xr9c2.q)={vssa_hold} v(xcore.xr9c2.qb)={vdd} v(xcore.xr9c3.q)={vdd} v(xcore.xr9c3.qb)={vssa_hold}
++ v(xcore.xr9c4.q)={vssa_hold} v(xcore.xr9c4.qb)={vdd} v(xcore.xr9c5.q)={vdd} v(xcore.xr9c5.qb)={vssa_hold} v(xcore.xr9c6.q)={vssa_hold} v(xcore.xr9c6.qb)={vdd} v(xcore.xr9c7.q)={vdd} v(xcore.xr9c7.qb)={vssa_hold}
++ v(xcore.xr9c8.q)={vssa_hold} v(xcore.xr9c8.qb)={vdd} v(xcore.xr9c9.q)={vdd} v(xcore.xr9c9.qb)={vssa_hold} v(xcore.xr9c10.q)={vssa_hold} v(xcore.xr9c10.qb)={vdd} v(xcore.xr9c11.q)={vdd} v(xcore.xr9c11.qb)={vssa_hold}
++ v(xcore.xr9c12.q)={vssa_hold} v(xcore.xr9c12.qb)={vdd} v(xcore.xr9c13.q)={vdd} v(xcore.xr9c13.qb)={vssa_hold} v(xcore.xr9c14.q)={vssa_hold} v(xcore.xr9c14.qb)={vdd} v(xcore.xr9c15.q)={vdd} v(xcore.xr9c15.qb)={vssa_hold}
+.ic v(xcore.xr10c0.q)={vdd} v(xcore.xr10c0.qb)={vssa_hold} v(xcore.xr10c1.q)={vssa_hold} v(xcore.xr10c1.qb)={vdd} v(xcore.xr10c2.q)={vdd} v(xcore.xr10c2.qb)={vssa_hold} v(xcore.xr10c3.q)={vssa_hold} v(xcore.xr10c3.qb)={vdd}
++ v(xcore.xr10c4.q)={vdd} v(xcore.xr10c4.qb)={vssa_hold} v(xcore.xr10c5.q)={vssa_hold} v(xcore.xr10c5.qb)={vdd} v(xcore.xr10c6.q)={vdd} v(xcore.xr10c6.qb)={vssa_hold} v(xcore.xr10c7.q)={vssa_hold} v(xcore.xr10c7.qb)={vdd}
++ v(xcore.xr10c8.q)={vdd} v(xcore.xr10c8.qb)={vssa_hold} v(xcore.xr10c9.q)={vssa_hold} v(xcore.xr10c9.qb)={vdd} v(xcore.xr10c10.q)={vdd} v(xcore.xr10c10.qb)={vssa_hold} v(xcore.xr10c11.q)={vssa_hold} v(xcore.xr10c11.qb)={vdd}
++ v(xcore.xr10c12.q)={vdd} v(xcore.xr10c12.qb)={vssa_hold} v(xcore.xr10c13.q)={vssa_hold} v(xcore.xr10c13.qb)={vdd} v(xcore.xr10c14.q)={vdd} v(xcore.xr10c14.qb)={vssa_hold} v(xcore.xr10c15.q)={vssa_hold} v(xcore.xr10c15.qb)={vdd}
+.ic v(xcore.xr11c0.q)={vssa_hold} v(xcore.xr11c0.qb)={vdd} v(xcore.xr11c1.q)={vdd} v(xcore.xr11c1.qb)={vssa_hold} v(xcore.xr11c2.q)={vssa_hold} v(xcore.xr11c2.qb)={vdd} v(xcore.xr11c3.q)={vdd} v(xcore.xr11c3.qb)={vssa_hold}
++ v(xcore.xr11c4.q)={vssa_hold} v(xcore.xr11c4.qb)={vdd} v(xcore.xr11c5.q)={vdd} v(xcore.xr11c5.qb)={vssa_hold} v(xcore.xr11c6.q)={vssa_hold} v(xcore.xr11c6.qb)={vdd} v(xcore.xr11c7.q)={vdd} v(xcore.xr11c7.qb)={vssa_hold}
++ v(xcore.xr11c8.q)={vssa_hold} v(xcore.xr11c8.qb)={vdd} v(xcore.xr11c9.q)={vdd} v(xcore.xr11c9.qb)={vssa_hold} v(xcore.xr11c10.q)={vssa_hold} v(xcore.xr11c10.qb)={vdd} v(xcore.xr11c11.q)={vdd} v(xcore.xr11c11.qb)={vssa_hold}
++ v(xcore.xr11c12.q)={vssa_hold} v(xcore.xr11c12.qb)={vdd} v(xcore.xr11c13.q)={vdd} v(xcore.xr11c13.qb)={vssa_hold} v(xcore.xr11c14.q)={vssa_hold} v(xcore.xr11c14.qb)={vdd} v(xcore.xr11c15.q)={vdd} v(xcore.xr11c15.qb)={vssa_hold}
+.ic v(xcore.xr12c0.q)={vdd} v(xcore.xr12c0.qb)={vssa_hold} v(xcore.xr12c1.q)={vssa_hold} v(xcore.xr12c1.qb)={vdd} v(xcore.xr12c2.q)={vdd} v(xcore.xr12c2.qb)={vssa_hold} v(xcore.xr12c3.q)={vssa_hold} v(xcore.xr12c3.qb)={vdd}
++ v(xcore.xr12c4.q)={vdd} v(xcore.xr12c4.qb)={vssa_hold} v(xcore.xr12c5.q)={vssa_hold} v(xcore.xr12c5.qb)={vdd} v(xcore.xr12c6.q)={vdd} v(xcore.xr12c6.qb)={vssa_hold} v(xcore.xr12c7.q)={vssa_hold} v(xcore.xr12c7.qb)={vdd}
++ v(xcore.xr12c8.q)={vdd} v(xcore.xr12c8.qb)={vssa_hold} v(xcore.xr12c9.q)={vssa_hold} v(xcore.xr12c9.qb)={vdd} v(xcore.xr12c10.q)={vdd} v(xcore.xr12c10.qb)={vssa_hold} v(xcore.xr12c11.q)={vssa_hold} v(xcore.xr12c11.qb)={vdd}
++ v(xcore.xr12c12.q)={vdd} v(xcore.xr12c12.qb)={vssa_hold} v(xcore.xr12c13.q)={vssa_hold} v(xcore.xr12c13.qb)={vdd} v(xcore.xr12c14.q)={vdd} v(xcore.xr12c14.qb)={vssa_hold} v(xcore.xr12c15.q)={vssa_hold} v(xcore.xr12c15.qb)={vdd}
+.ic v(xcore.xr13c0.q)={vssa_hold} v(xcore.xr13c0.qb)={vdd} v(xcore.xr13c1.q)={vdd} v(xcore.xr13c1.qb)={vssa_hold} v(xcore.xr13c2.q)={vssa_hold} v(xcore.xr13c2.qb)={vdd} v(xcore.xr13c3.q)={vdd} v(xcore.xr13c3.qb)={vssa_hold}
++ v(xcore.xr13c4.q)={vssa_hold} v(xcore.xr13c4.qb)={vdd} v(xcore.xr13c5.q)={vdd} v(xcore.xr13c5.qb)={vssa_hold} v(xcore.xr13c6.q)={vssa_hold} v(xcore.xr13c6.qb)={vdd} v(xcore.xr13c7.q)={vdd} v(xcore.xr13c7.qb)={vssa_hold}
++ v(xcore.xr13c8.q)={vssa_hold} v(xcore.xr13c8.qb)={vdd} v(xcore.xr13c9.q)={vdd} v(xcore.xr13c9.qb)={vssa_hold} v(xcore.xr13c10.q)={vssa_hold} v(xcore.xr13c10.qb)={vdd} v(xcore.xr13c11.q)={vdd} v(xcore.xr13c11.qb)={vssa_hold}
++ v(xcore.xr13c12.q)={vssa_hold} v(xcore.xr13c12.qb)={vdd} v(xcore.xr13c13.q)={vdd} v(xcore.xr13c13.qb)={vssa_hold} v(xcore.xr13c14.q)={vssa_hold} v(xcore.xr13c14.qb)={vdd} v(xcore.xr13c15.q)={vdd} v(xcore.xr13c15.qb)={vssa_hold}
+.ic v(xcore.xr14c0.q)={vdd} v(xcore.xr14c0.qb)={vssa_hold} v(xcore.xr14c1.q)={vssa_hold} v(xcore.xr14c1.qb)={vdd} v(xcore.xr14c2.q)={vdd} v(xcore.xr14c2.qb)={vssa_hold} v(xcore.xr14c3.q)={vssa_hold} v(xcore.xr14c3.qb)={vdd}
++ v(xcore.xr14c4.q)={vdd} v(xcore.xr14c4.qb)={vssa_hold} v(xcore.xr14c5.q)={vssa_hold} v(xcore.xr14c5.qb)={vdd} v(xcore.xr14c6.q)={vdd} v(xcore.xr14c6.qb)={vssa_hold} v(xcore.xr14c7.q)={vssa_hold} v(xcore.xr14c7.qb)={vdd}
++ v(xcore.xr14c8.q)={vdd} v(xcore.xr14c8.qb)={vssa_hold} v(xcore.xr14c9.q)={vssa_hold} v(xcore.xr14c9.qb)={vdd} v(xcore.xr14c10.q)={vdd} v(xcore.xr14c10.qb)={vssa_hold} v(xcore.xr14c11.q)={vssa_hold} v(xcore.xr14c11.qb)={vdd}
++ v(xcore.xr14c12.q)={vdd} v(xcore.xr14c12.qb)={vssa_hold} v(xcore.xr14c13.q)={vssa_hold} v(xcore.xr14c13.qb)={vdd} v(xcore.xr14c14.q)={vdd} v(xcore.xr14c14.qb)={vssa_hold} v(xcore.xr14c15.q)={vssa_hold} v(xcore.xr14c15.qb)={vdd}
+.ic v(xcore.xr15c0.q)={vssa_hold} v(xcore.xr15c0.qb)={vdd} v(xcore.xr15c1.q)={vdd} v(xcore.xr15c1.qb)={vssa_hold} v(xcore.xr15c2.q)={vssa_hold} v(xcore.xr15c2.qb)={vdd} v(xcore.xr15c3.q)={vdd} v(xcore.xr15c3.qb)={vssa_hold}
++ v(xcore.xr15c4.q)={vssa_hold} v(xcore.xr15c4.qb)={vdd} v(xcore.xr15c5.q)={vdd} v(xcore.xr15c5.qb)={vssa_hold} v(xcore.xr15c6.q)={vssa_hold} v(xcore.xr15c6.qb)={vdd} v(xcore.xr15c7.q)={vdd} v(xcore.xr15c7.qb)={vssa_hold}
++ v(xcore.xr15c8.q)={vssa_hold} v(xcore.xr15c8.qb)={vdd} v(xcore.xr15c9.q)={vdd} v(xcore.xr15c9.qb)={vssa_hold} v(xcore.xr15c10.q)={vssa_hold} v(xcore.xr15c10.qb)={vdd} v(xcore.xr15c11.q)={vdd} v(xcore.xr15c11.qb)={vssa_hold}
++ v(xcore.xr15c12.q)={vssa_hold} v(xcore.xr15c12.qb)={vdd} v(xcore.xr15c13.q)={vdd} v(xcore.xr15c13.qb)={vssa_hold} v(xcore.xr15c14.q)={vssa_hold} v(xcore.xr15c14.qb)={vdd} v(xcore.xr15c15.q)={vdd} v(xcore.xr15c15.qb)={vssa_hold}
+.ic v(vssa)={vssa_hold} v(vddp)={vddp_hold} v(vdda)={vdd}
+.option klu
 
 .control
 set num_threads=1
-save i(vtimer) i(vdecoder) v(pch_n) v(le)
-tran 10n 3000n
-meas tran timer_current avg i(vtimer) from=1000n to=3000n
-meas tran decoder_current avg i(vdecoder) from=1000n to=3000n
-meas tran pch_idle find v(pch_n) at=3000n
-meas tran le_idle find v(le) at=3000n
-let timer_na = -timer_current*1e9
-let decoder_na = -decoder_current*1e9
-let standby_na = timer_na + decoder_na
-let pch_idle_v = pch_idle
-let le_idle_v = le_idle
-print timer_na decoder_na standby_na pch_idle_v le_idle_v
+set numdgt=10
+save i(vheader) i(vfooter) i(vsleep_switch) i(vbuffers) vssa vddp vdda
+save @n.xheader.xswitch.nsg13_lv_pmos[ids]
+let c = 0
+while c < 16
+  set cc = "$&c"
+  save @n.xcore.xwd{$cc}.xsl.nsg13_lv_nmos[ids] @n.xcore.xwd{$cc}.xsr.nsg13_lv_nmos[ids]
+  save @n.xcore.xsa{$cc}.xinl.nsg13_lv_nmos[ids] @n.xcore.xsa{$cc}.xinr.nsg13_lv_nmos[ids]
+  let c = c + 1
+end
+tran 10n 3u
+
+* RUN END
+let t_last = time[length(time)-1]
+if t_last < 2.999e-6
+  echo "run stopped at $&t_last s"
+  quit 1
+end
+
+* PARTS
+* The header's switch carries the cells' current; the header's own share is the rest of its supply.
+* Write drivers and sense amplifiers draw from VDDP, inside the sleep switch's figure.
+meas tran header_current avg i(vheader) from=2u to=3u
+meas tran cell_current avg @n.xheader.xswitch.nsg13_lv_pmos[ids] from=2u to=3u
+meas tran footer_current avg i(vfooter) from=2u to=3u
+meas tran sleep_current avg i(vsleep_switch) from=2u to=3u
+meas tran buffer_current avg i(vbuffers) from=2u to=3u
+let columns_na = 0
+let c = 0
+while c < 16
+  set cc = "$&c"
+  meas tran driver_bl avg @n.xcore.xwd{$cc}.xsl.nsg13_lv_nmos[ids] from=2u to=3u
+  meas tran driver_blb avg @n.xcore.xwd{$cc}.xsr.nsg13_lv_nmos[ids] from=2u to=3u
+  meas tran input_bl avg @n.xcore.xsa{$cc}.xinl.nsg13_lv_nmos[ids] from=2u to=3u
+  meas tran input_blb avg @n.xcore.xsa{$cc}.xinr.nsg13_lv_nmos[ids] from=2u to=3u
+  let columns_na = columns_na + (abs(driver_bl) + abs(driver_blb) + abs(input_bl) + abs(input_blb)) * 1e9
+  let c = c + 1
+end
+let cells_na = abs(cell_current) * 1e9
+let header_na = -header_current * 1e9 - cells_na
+let footer_na = -footer_current * 1e9
+let sleep_na = -sleep_current * 1e9
+let buffers_na = -buffer_current * 1e9
+let header_buffers_na = header_na + buffers_na
+let total_na = cells_na + header_buffers_na + footer_na + sleep_na
+let last = length(time) - 1
+let vssa_end = v(vssa)[last]
+let vddp_end = v(vddp)[last]
+
+echo "cells_na = $&cells_na"
+echo "sleep_na = $&sleep_na"
+echo "columns_na = $&columns_na"
+echo "header_na = $&header_na"
+echo "buffers_na = $&buffers_na"
+echo "header_buffers_na = $&header_buffers_na"
+echo "footer_na = $&footer_na"
+echo "total_na = $&total_na"
+echo "vssa_hold = $&vssa_end"
+echo "vddp_hold = $&vddp_end"
 .endc
 .end

@@ -478,10 +478,13 @@ proc case_deck {name case} {
         close $file
     }
 
-    # The stand-in takes the place of the first circuit include.
+    # The stand-in takes the place of the first circuit include. A case's deck_edits (pairs of from and
+    # to) rename what a stand-in cannot have, such as the operating-point vectors of kit devices.
     set replaced {}
     set deck {}
+    set edits [case_value $case deck_edits]
     foreach line [split [read_text benches/$bench.sp] \n] {
+        set line [string map $edits $line]
         switch -- [string trim $line] {
             ".include ../circuits/puf_macro.sp" { set include macro }
             ".include ../circuits/puf_core.sp" { set include core }

@@ -509,6 +509,24 @@ rt_hdr_on HDR_ON VSS 1g
 vvdda VDDA VSS 1.2
 .ends
 
+* FOOTER
+* VSSA rises 3 mV for 1 ns in the row 1 read.
+.subckt puf_footer VSSA SLEEP VDD VSS
+rt_sleep SLEEP VSS 1g
+rt_vdd VDD VSS 1g
+vvssa VSSA VSS pwl(0 0 31e-9 0 31.1e-9 3e-3 32e-9 3e-3 32.1e-9 0)
+.ends
+
+* SLEEP SWITCH
+* VDDP dips by 3% for 1 ns in the row 0 read.
+.subckt puf_sleep SLEEP VDDP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
++ WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WEN SAE PCH_N
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
+rt_sleep SLEEP VSS 1g
+rt_vdd VDD VSS 1g
+vvddp VDDP VSS pwl(0 1.2 11e-9 1.2 11.1e-9 1.164 12e-9 1.164 12.1e-9 1.2)
+.ends
+
 * CELL
 .subckt standin_cell vss
 rq q vss 1g
