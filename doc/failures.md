@@ -184,3 +184,50 @@ dozen steps. The co-simulation decks set xtrtol (the trtol that ngspice keeps wi
 and take a 5 ns tran step. What a whole use costs under the options that carry it is in the entry
 "A use does not fit 12 minutes". The read deck no longer ramps the rail and takes about 70 s of CPU
 a run at ss_cold.
+
+## The lv sleep switch could not give both the drop and the leakage
+The lost first cut used a 60/0.3 um lv PMOS (about 78 ohm at ss_cold), which gave a VDDP drop of 6 to
+11% in a read against 5%. At that width it leaks 85 nA at ff_hot once VDDP has collapsed, against 60 nA,
+and a wider one leaks more in proportion. The thick-oxide PMOS of the kit leaks
+0.055 nA/um at ff_hot, 25 times less, for 5.6 times the resistance. puf_sleep now uses an 800/0.45 um
+hv PMOS: 29 nA at ff_hot and a VDDP drop of 3.8 to 3.9% in the read at ss_cold, where 400 um gave 5.3%.
+
+## The decoupling capacitor leaked in a use
+The first capacitor on VDDP was a 20/10 um lv NMOS, whose thin gate oxide leaks about 0.9 uA at ff_hot
+whenever VDDP is up. It is now an hv NMOS of the same size, with no measurable gate current. It holds
+less charge, so the read drop went from 3.4 to 3.8%.
+
+## The hold operating point lost every cell
+An operating point of the macro in the hold, with the cell states and the floating rails as nodesets,
+failed its first Newton solve at every corner and went through dynamic gmin stepping, which ended with
+q = qb in all 256 cells. per_hold_op therefore sets the states by .ic and runs a 20 ms transient whose
+steps grow to 0.4 ms. That is long enough for VSSA at the cold corners, and every cell keeps its state.
+
+## The footer needs its diode at the cold corners
+Without the diode clamp VSSA at ss_cold rose past 0.55 V and was still rising after 20 ms, which leaves
+less than 0.6 V across the cells. With the 0.35/0.13 um diode it settles at 0.25 to 0.29 V, so VDDA - VSSA
+is 0.79 V or more. At ff_hot VSSA is 0.23 to 0.27 V, and at 0.25 V the switch and the diode sink about
+200 nA each.
+
+## The bit lines follow VDDP down in the hold (open)
+Precharge is clamped on in the hold, but it sits on VDDP, which collapses to about 17 mV. The bit lines go
+with it, so the high-side access device of every cell has the whole of VDDA across it at zero gate
+voltage. One cell at ff_hot then draws 2.81 nA from VDDA, 1.26 nA of it into the bit lines, against 1.97
+nA with the bit lines at VDD. The 256 cells draw 595 to 666 nA against a budget of 360 nA. The macro
+still meets the limit (0.82 and 0.84 uA), but with less margin than planned. Moving precharge to VDD
+would keep the bit lines up, but with VDDP off it would put VDD on the gates of the 32 sense amplifier
+inputs over channels near 0 V. That is 25.6 um2 of lv gate, about 240 nA at the 9.5 nA/um2 measured at
+ff_hot, so it saves little unless those inputs change too. The pull-up at 0.20 um would save about a quarter of the cell current, but the drift study found
+that it worsens the drift rows, so the cell stays as it is.
+
+## Gate leakage of the header's pull-down stack (open)
+HDR_ON is high in the hold, so the always-on buffer holds VDD on the header's five 0.15/10 um pull-down
+gates, 7.5 um2 of thin oxide with their channels at 0 V. They draw about 70 nA at ff_hot. Together with the
+buffers themselves and the header's clamp logic, that part comes to 136 nA against 80 nA. An hv stack in
+the header would remove most of it.
+
+## A standby deck printed no lost node while it could not read the nodes
+The first standby deck built the cell names with a quoted string, so each of its 512 node reads failed
+and the count stayed at its start of 0, which it printed. The sign-off command voided the run on the
+ngspice errors, but the deck claimed full retention. The names are now built as in the read deck, and the
+case standby_nodes_lost checks a stand-in with three nodes on the wrong side.

@@ -211,3 +211,92 @@ changes named.
 | `signoff sim signoff/humvert.toml powerup --corner tt,ss_cold` with the fix | hw 0.469 and 0.539 at tt, 0.500 and 0.555 at ss_cold; every run through |
 | `signoff sim signoff/humvert.toml tempdrift --corner tt` with the fix | both samples stopped in ngspice in one of their ramps (sample 1 at 25 C, 433 ns; sample 2 at -5 C, 349 ns), where the last whole run had both through; no figure |
 | the same with a faster header ramp (one 0.15/10 um pull-down device in place of five: 88 ns to 98% of VDDA in per_header_ramp at tt, against 429 ns) | both samples stopped at 169 ns, in the -40 C and -5 C ramps; not kept, nothing learned about drift |
+
+## Hold, 2026-12-23
+The hold came in with puf_footer (120/0.13 um lv NMOS switch gated by a tied-input NOR2 of the
+always-on SLEEP, and a 0.35/0.13 um diode-connected NMOS clamp) and puf_sleep (800/0.45 um hv PMOS
+switch, 20/10 um hv NMOS decoupling capacitor on VDDP, and 35 minimum NMOS clamps on the word lines, WEN,
+SAE, PCH_N and Q). Schematic with estimated wire loads throughout; block benches without mismatch unless
+said.
+
+| bench | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| per_footer | read current of a row, bit lines held at VDD, uA | 850 | 471 | 1179 | 544 | 1079 |
+| per_footer | VSSA at that current, mV | 4.4 | 2.8 | 6.6 | 3.1 | 6.0 |
+| per_footer | on resistance at 100 uA, ohm | 5.2 | 6.0 | 5.6 | 5.8 | 5.5 |
+| per_footer | hold sink at VSSA 0.25 V, nA | 4.1 | 0.006 | 394 | 0.037 | 193 |
+| per_footer | own draw from VDD in the hold, nA | 0.013 | 0.00001 | 3.1 | 0.001 | 0.23 |
+| per_footer | SLEEP fall to VSSA under 10 mV (0.5 pF), ns | 0.87 | 1.52 | 0.55 | 1.08 | 0.72 |
+| per_sleep | switch leakage, VDDP at 0 V, nA | 0.034 | 0.00001 | 29.0 | 0.0001 | 6.2 |
+| per_sleep | highest clamped net, 1 Mohm to VDD, mV | 3.5 | 3.9 | 4.2 | 3.6 | 4.1 |
+| per_sleep | SLEEP fall to VDDP at 95% (2 pF, 100 uA), ns | 8.9 | 15.9 | 4.6 | 14.1 | 5.1 |
+| per_sleep | drop as 0.64 pF of bit lines at 0.7 VDD recharge, % | 1.67 | 2.22 | 1.45 | 1.78 | 1.66 |
+| per_hold_op | VSSA, V | 0.155 | 0.291 | 0.260 | 0.289 | 0.096 |
+| per_hold_op | VDDA - VSSA, V | 1.045 | 0.789 | 1.060 | 0.791 | 1.224 |
+| per_hold_op | VDDP, mV | 8.2 | 16.0 | 17.1 | 1.4 | 16.5 |
+| per_hold_op | cells that kept their state (of 256) | 256 | 256 | 256 | 256 | 256 |
+| per_hold_op | supply current, uA | 0.011 | 0.0008 | 0.763 | 0.0022 | 0.192 |
+
+per_hold_op sets the checkerboard by .ic and runs 20 ms with steps growing to 0.4 ms. VSSA moved by
+less than 0.001 mV over the last 5 ms at every corner. `signoff sim signoff/humvert.toml per_hold_op
+--corner ss_cold,ff_hot --samples 2` gave VSSA 0.245 and 0.288 V (VDDA - VSSA 0.835 and 0.792 V) at
+ss_cold and 0.227 and 0.269 V (1.092 and 1.051 V) at ff_hot, with all 256 cells kept in all four runs and
+|q - qb| of at least 792 mV. About 110 s of CPU a run.
+
+`signoff sim signoff/humvert.toml per_standby --corner ff_hot` split the hold current by supply:
+
+| part | measured, nA | budget, nA |
+|---|---|---|
+| 256 cells (header switch current, VSSA 0.260 V) | 595 | 360 |
+| puf_sleep switch off and its clamps | 29 | 60 |
+| write drivers and sense amplifier inputs (inside the sleep switch's figure) | 19 | 40 |
+| header and its clamp logic | 40 | |
+| always-on HDR_ON and SLEEP buffers with their loads | 96 | |
+| header, clamp logic and always-on buffers together | 136 | 80 |
+| footer | 3.1 | 20 |
+| total | 763 | 1000 |
+
+Macro benches:
+
+| run | result |
+|---|---|
+| `signoff sim signoff/humvert.toml standby --corner ff_hot` | idd_ua 0.839 and 0.817; array 666 and 643 nA, periphery 28.5 and 28.2 nA, rest 145 nA; VDDA 1.320 V, VSSA 0.227 and 0.269 V, VDDP 18 mV; nodes_lost 0 of 512 on both; VSSA moved under 0.1 uV over the 1 us window; about 38 s of CPU a run |
+| the first version of the deck, under Sparse 1.3, sleep switch 400 um | idd_ua 0.827 on sample 1, both runs voided by a fault in the retention count (doc/failures.md); about 5.8 CPU-minutes a run; its operating point failed dynamic and true gmin stepping and was found by source stepping. With KLU the same deck took 64 s, 43 of them in the operating point (dynamic gmin stepping) |
+| `signoff sim signoff/humvert.toml read --corner ss_cold` | access_ns 3.127 and 3.065, read_errors 0, VDDP drop 3.82 and 3.89%, VSSA rise 2.35 mV; about 75 s of CPU a run |
+
+The read deck kept chgtol 1e-16, trtol 7 and KLU. The lowest VDDP falls 1.5 ns after ACLK rises, when
+precharge refills the bit lines. The sleep switch and capacitor were chosen on that deck at ss_cold,
+sample 1:
+
+| sleep switch | capacitor on VDDP | VDDP drop, % | access, ns |
+|---|---|---|---|
+| 400/0.45 um hv PMOS | 20/10 um lv NMOS | 5.30 (5.36 sample 2) | 3.155 |
+| 400/0.45 um hv PMOS | 40/10 um lv NMOS | 4.42 | 3.145 |
+| 800/0.45 um hv PMOS | 20/10 um lv NMOS | 3.42 | 3.122 |
+| 800/0.45 um hv PMOS | 40/10 um lv NMOS | 2.93 | 3.118 |
+| 800/0.45 um hv PMOS | none | 4.16 | 3.130 |
+| 800/0.45 um hv PMOS | 20/10 um hv NMOS (kept) | 3.82 | 3.127 |
+
+Devices of the kit, 1 um wide, from single-device operating points:
+
+| device | off current at ff_hot, 1.32 V across, nA | off current at ff_hot, 0.25 V across, nA | on resistance at ss_cold, ohm um |
+|---|---|---|---|
+| lv NMOS, 0.13 um | 4.45 | 1.66 | 876 |
+| lv PMOS, 0.13 um | 9.54 | 4.34 | 2,537 |
+| lv PMOS, 0.30 um | 1.41 | 1.24 | 4,654 |
+| hv PMOS, 0.45 um | 0.055 | 0.047 | 26,100 |
+
+The lv PMOS at 0.3 um needs about 60 um for the 78 ohm that gave a 6 to 11% drop in the lost first cut,
+and then leaks 85 nA with VDDP collapsed, so it cannot meet both targets. The hv PMOS gives 33 ohm at
+800 um for 29 nA. Thin lv gate oxide leaks about 9.5 nA/um2 at ff_hot with 1.32 V on it (0.15/0.13 um
+gate 0.012 nA, 0.15/10 um gate 14.2 nA, 20/10 um gate 896 nA), the hv NMOS gate nothing measurable.
+
+Further single runs:
+- One cell at ff_hot with VSSA at 0.23 V draws 1.97 nA from VDDA with its bit lines at VDD, and 2.81 nA
+  with them at 17 mV, where VDDP leaves them in the hold; 1.26 nA of that leaves through the access
+  devices into the bit lines.
+- per_hold_op at ss_cold, sample 1, with the footer's diode removed: VSSA 0.548 V and still rising by
+  32 mV over the last 5 ms, VDDA - VSSA 0.53 V, all cells kept at 20 ms.
+- per_hold_op as an operating point with the cell states as nodesets: every corner went through dynamic
+  gmin stepping and ended with q = qb in every cell (|q - qb| under 0.001 mV, 126 to 130 cells on the
+  expected side by chance, 40 uA at ff_hot).
