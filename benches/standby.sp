@@ -129,7 +129,7 @@ xdut aclk rd wr dis hdr_on sleep row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 
 .ic v(xdut.vssa)={vssa_hold} v(xdut.vddp)={vddp_hold} v(xdut.vdda)={vdd}
 
 * SOLVER
-* Sparse 1.3 took minutes over the operating point of the whole macro, KLU about 40 s.
+* A run took about 6 CPU-minutes under Sparse 1.3 and 40 s under KLU.
 .option klu
 
 .control

@@ -134,6 +134,8 @@ xdut aclk rd wr dis hdr_on sleep row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 
 .control
 set num_threads=1
 set numdgt=10
+
+* SAVES
 save i(vsupply) xdut.vdda xdut.vssa xdut.vddp
 let r = 0
 while r < 16
@@ -186,6 +188,7 @@ while r < 16
 end
 let split_min_mv = split_min * 1000
 
+* FIGURES
 echo "vdda_hold = $&vdda_hold"
 echo "vssa_hold = $&vssa_hold"
 echo "vddp_hold = $&vddp_hold"

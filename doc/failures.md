@@ -210,10 +210,10 @@ is 0.79 V or more. At ff_hot VSSA is 0.23 to 0.27 V, and at 0.25 V the switch an
 200 nA each.
 
 ## The bit lines follow VDDP down in the hold (open)
-Precharge is clamped on in the hold, but it sits on VDDP, which collapses to about 17 mV. The bit lines go
-with it, so the high-side access device of every cell has the whole of VDDA across it at zero gate
-voltage. One cell at ff_hot then draws 2.81 nA from VDDA, 1.26 nA of it into the bit lines, against 1.97
-nA with the bit lines at VDD. The 256 cells draw 595 to 666 nA against a budget of 360 nA. The macro
+Precharge is clamped on in the hold, but it sits on VDDP, which collapses to about 18 mV, and the bit
+lines settle near 46 mV. The high-side access device of every cell then has nearly the whole of VDDA
+across it at zero gate voltage. One cell at ff_hot with its bit lines at 17 mV draws 2.81 nA from VDDA, 1.26 nA of it into the bit
+lines, against 1.97 nA with the bit lines at VDD. The 256 cells draw 595 to 666 nA against a budget of 360 nA. The macro
 still meets the limit (0.82 and 0.84 uA), but with less margin than planned. Moving precharge to VDD
 would keep the bit lines up, but with VDDP off it would put VDD on the gates of the 32 sense amplifier
 inputs over channels near 0 V. That is 25.6 um2 of lv gate, about 240 nA at the 9.5 nA/um2 measured at

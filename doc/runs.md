@@ -293,8 +293,8 @@ gate 0.012 nA, 0.15/10 um gate 14.2 nA, 20/10 um gate 896 nA), the hv NMOS gate 
 
 Further single runs:
 - One cell at ff_hot with VSSA at 0.23 V draws 1.97 nA from VDDA with its bit lines at VDD, and 2.81 nA
-  with them at 17 mV, where VDDP leaves them in the hold; 1.26 nA of that leaves through the access
-  devices into the bit lines.
+  with them at 17 mV, near where they sit in the hold (46 mV in the standby deck, sample 1). 1.26 nA of
+  that leaves through the access devices into the bit lines.
 - per_hold_op at ss_cold, sample 1, with the footer's diode removed: VSSA 0.548 V and still rising by
   32 mV over the last 5 ms, VDDA - VSSA 0.53 V, all cells kept at 20 ms.
 - per_hold_op as an operating point with the cell states as nodesets: every corner went through dynamic
