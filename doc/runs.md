@@ -300,3 +300,5 @@ Further single runs:
 - per_hold_op as an operating point with the cell states as nodesets: every corner went through dynamic
   gmin stepping and ended with q = qb in every cell (|q - qb| under 0.001 mV, 126 to 130 cells on the
   expected side by chance, 40 uA at ff_hot).
+- The same cell with its pull-up at 0.15/0.20 um draws 1.44 nA with the bit lines at VDD and 2.28 nA
+  with them at 17 mV. Only both changes together bring the 256 cells near the 360 nA budget.
