@@ -101,20 +101,11 @@ tran 5n 2.0800e-06
 
 * RUN END
 * A stopped run keeps its vectors up to the last point and a failed measure its old value, so a
-* run that did not reach its end prints no figure. A ramp that stops is run once more at trtol 1,
-* as in the temperature deck.
-let retries = 0
+* run that did not reach its end prints no figure.
 let t_last = time[length(time)-1]
 if t_last < 2.079e-6
-  echo "run stopped at $&t_last s, run again at trtol 1"
-  option trtol=1
-  tran 5n 2.0800e-06
-  let t_last = time[length(time)-1]
-  if t_last < 2.079e-6
-    echo "run stopped again at $&t_last s"
-    quit 1
-  end
-  let retries = 1
+  echo "run stopped at $&t_last s"
+  quit 1
 end
 meas tran vdd_level find v(vdd) at=5n
 let half = vdd_level / 2
@@ -152,6 +143,5 @@ echo "hw = $&hw"
 echo "split_mv = $&split_mv"
 echo "vdda_first_wl = $&vdda_first_wl"
 echo "vdda_dip_mv = $&vdda_dip_mv"
-echo "retried_ramps = $&retries"
 .endc
 .end

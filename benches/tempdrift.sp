@@ -98,27 +98,17 @@ while r < 16
 end
 
 * RAMPS
-* A ramp that stops in ngspice is run once more at trtol 1, because which of the 256 resolving cells
-* leaves a NaN iterate depends on the step sequence (doc/failures.md); the deck says which ramps needed
-* it. A ramp that stops twice ends the run with no figure.
+* The plots of the ramps at -40, -5, 25, 60 and 110 C are named in ramp0 to ramp4. A stopped ramp keeps
+* its vectors up to the last point, so a run with one prints no figure.
 let k = 0
-let retries = 0
 foreach temperature -40 -5 25 60 110
   set kk = "$&k"
   option temp=$temperature
-  option trtol=3
   tran 5n 1.3400e-06
   let t_last = time[length(time)-1]
   if t_last < 1.339e-6
-    echo "ramp at $temperature C stopped at $&t_last s, run again at trtol 1"
-    option trtol=1
-    tran 5n 1.3400e-06
-    let t_last = time[length(time)-1]
-    if t_last < 1.339e-6
-      echo "ramp at $temperature C stopped again at $&t_last s"
-      quit 1
-    end
-    let retries = retries + 1
+    echo "ramp at $temperature C stopped at $&t_last s"
+    quit 1
   end
   set ramp{$kk} = "$curplot"
   let k = k + 1
@@ -182,6 +172,5 @@ echo "cold_pct = $&cold_pct"
 echo "hot_pct = $&hot_pct"
 echo "any_pct = $&any_pct"
 echo "split_mv = $&split_mv"
-echo "retried_ramps = $&retries"
 .endc
 .end

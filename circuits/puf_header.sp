@@ -10,11 +10,7 @@ xramp gate VDDA cap_cmim w=8u l=8u  ; 96 fF, sets the slew of VDDA together with
 xpullup gate HDR_ON VDD VDD sg13_lv_pmos w=2u l=0.2u
 
 * GATE PULL-DOWN
-xpulldown1 gate HDR_ON stack1 VSS sg13_lv_nmos w=0.15u l=10u  ; long stack limits the current to about 0.5 uA
-xpulldown2 stack1 HDR_ON stack2 VSS sg13_lv_nmos w=0.15u l=10u
-xpulldown3 stack2 HDR_ON stack3 VSS sg13_lv_nmos w=0.15u l=10u
-xpulldown4 stack3 HDR_ON stack4 VSS sg13_lv_nmos w=0.15u l=10u
-xpulldown5 stack4 HDR_ON VSS VSS sg13_lv_nmos w=0.15u l=10u
+xpulldown gate HDR_ON VSS VSS sg13_lv_nmos w=0.15u l=10u  ; about 2 uA, VDDA 10 to 90% in 30 to 35 ns at every corner
 
 * GATE FINISH
 * Hot at ss the limited current left the gate at 0.4 V 1.4 us after HDR_ON, so a row's read current
