@@ -1,7 +1,7 @@
 .subckt puf_header VDD VDDA HDR_ON VSS
 
 * POWER SWITCH
-xswitch VDDA gate VDD VDD sg13_lv_pmos w=40u l=0.3u ng=10  ; about 160 ohm at ss and 110 C (16 mV at 100 uA), l=0.3u cuts the off-state leakage to a sixth
+xswitch VDDA gate VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8  ; about 160 ohm at ss_cold (16 mV at 100 uA), l=0.3u cuts the off-state leakage to a sixth
 
 * RAMP CAPACITOR
 xramp gate VDDA cap_cmim w=8u l=8u  ; 96 fF, sets the slew of VDDA together with the pull-down current
@@ -10,13 +10,11 @@ xramp gate VDDA cap_cmim w=8u l=8u  ; 96 fF, sets the slew of VDDA together with
 xpullup gate HDR_ON VDD VDD sg13_lv_pmos w=2u l=0.2u
 
 * GATE PULL-DOWN
-xpulldown gate HDR_ON VSS VSS sg13_lv_nmos w=0.15u l=10u  ; about 2 uA, VDDA 10 to 90% in 30 to 35 ns at every corner
-
-* GATE FINISH
-* Hot at ss the limited current left the gate at 0.4 V 1.4 us after HDR_ON, so a row's read current
-* pulled VDDA 33 mV down. Once VDDA is high the gate is pulled fully down; the cells have decided by then.
-xrail_up rail_up VDDA VDDA HDR_ON VDD VSS sg13g2_and3_1  ; two stacked inputs on VDDA raise the trip point
-xfinish gate rail_up VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xpulldown1 gate HDR_ON stack1 VSS sg13_lv_nmos w=0.15u l=10u  ; long stack limits the current to about 0.5 uA
+xpulldown2 stack1 HDR_ON stack2 VSS sg13_lv_nmos w=0.15u l=10u
+xpulldown3 stack2 HDR_ON stack3 VSS sg13_lv_nmos w=0.15u l=10u
+xpulldown4 stack3 HDR_ON stack4 VSS sg13_lv_nmos w=0.15u l=10u
+xpulldown5 stack4 HDR_ON VSS VSS sg13_lv_nmos w=0.15u l=10u
 
 * RAIL CLAMP
 * The gate node is read by a NAND whose other input is low while the header is on, so the

@@ -231,3 +231,21 @@ The first standby deck built the cell names with a quoted string, so each of its
 and the count stayed at its start of 0, which it printed. The sign-off command voided the run on the
 ngspice errors, but the deck claimed full retention. The names are now built as in the read deck, and the
 case standby_nodes_lost checks a stand-in with three nodes on the wrong side.
+
+## The header leaves its switch half on when hot
+At ss and 110 C the header's current-limited pull-down still holds the switch gate at 0.39 V 1.4 us
+after HDR_ON, so a row's read current pulls VDDA 33 mV down against the 20 mV target (crossings run,
+doc/runs.md). A wider switch alone gave 27 mV. A gate finish (a 0.5 um NMOS that pulls the gate fully
+down once an AND3 with two stacked inputs on VDDA sees the rail high) with a 40 um switch gave 16 mV,
+and one long pull-down in place of five also ramped VDDA in 30 to 35 ns and halved the drift at tt.
+Neither is kept: with the finish, the power-up deck stopped in ngspice on three of ten runs (tt and both
+ss_cold samples) and gave 0.590 at fs_hot, and with the single pull-down one of ten (ss_cold) with the
+finish and two of ten (ss_cold, sf_cold) without it, where the landed header runs all ten through. The
+fast ramp also deepened the VDDA dip at its start to 97 to 145 mV. The header stays as it landed, and
+header_drop stands in signoff/pending for the two hot crossings.
+
+## A second try of a stopped ramp carries no value
+A ramp that stopped with 'timestep too small' ran through when the deck ran it once more at trtol 1,
+but the sign-off command voids every run whose log holds an ngspice error, which is right, because
+the figure must come from a run that the simulator completed as written. The retry was removed; the
+stops stay in signoff/pending with the runs that had them.

@@ -302,3 +302,89 @@ Further single runs:
   expected side by chance, 40 uA at ff_hot).
 - The same cell with its pull-up at 0.15/0.20 um draws 1.44 nA with the bit lines at VDD and 2.28 nA
   with them at 17 mV. Only both changes together bring the 256 cells near the 360 nA budget.
+
+## Crossings and the header ramp, third session of 2026-12-23
+`signoff run signoff/crossings.toml` runs the block benches, and the read deck without mismatch, at six
+crossings that the specification's ranges allow and its corners leave out: ss at 1.08 V and 110 C,
+ff at 1.32 V and -40 C, tt at 1.08 V and 110 C, tt at 1.32 V and -40 C, and ss cold and ff hot with the
+resistor and capacitor corners reversed. Its rows are the targets of the architecture's block table.
+Schematic with estimated wire loads; about 5 core-minutes for the blocks and 7 for the six reads.
+
+The first run, on the header as it landed, missed two rows:
+- header_drop: 32.9 mV at ss_hot and 23.1 mV at tt_low_hot against 20 mV. Hot, the current-limited
+  pull-down had left the switch gate at 0.39 V 1.4 us after HDR_ON (0.61 V at 1.09 us), so the switch
+  was not fully on when the 100 uA load came. Widening the switch from 32 to 56 um alone gave 26.7 mV.
+- the SAE window of 1.5 to 2.5 ns after the word line: 2.68 ns at ss_hot and 1.35 ns at ff_cold. The
+  window is the delay-chain budget at ss_cold and not a function; at every crossing the bit lines had
+  split by more than 1.1 V when SAE rose and the read met 4 ns (below), so the row was replaced by the
+  read rows.
+
+| crossing | header drop, mV | ramp to 98%, ns | read access, ns | split at SAE, mV | read errors |
+|---|---|---|---|---|---|
+| ss_hot | 16.2 | 583 | 3.56 | 1107 | 0 |
+| ff_cold | 8.4 | 184 | 1.51 | 1351 | 0 |
+| tt_low_hot | 14.8 | 456 | 3.01 | 1106 | 0 |
+| tt_high_cold | 9.0 | 226 | 1.72 | 1352 | 0 |
+| ss_cold_rc_fast | 12.1 | 352 | 3.02 | 1108 | 0 |
+| ff_hot_rc_slow | 11.0 | 336 | 1.98 | 1343 | 0 |
+
+The header figures are those of the header with a gate finish and a 40 um switch, before the faster
+pull-down below; the reads ran on the header and the macro before the hold was merged. Every other row
+of the configuration (decoder delay, non-overlap, precharge recovery, read beta, write time, sense
+delay) was met at every crossing in the first run.
+
+Three forms of the header were then tried; per_header_ramp gave:
+
+| header | corner | ramp to 98%, ns | dead time, ns | 10 to 90%, ns | drop, mV | rail dip, mV | gate above VDD, mV |
+|---|---|---|---|---|---|---|---|
+| five 0.15/10 um pull-downs, 32 um switch (landed) | tt | 429 | | | 11.5 | | |
+| five pull-downs, gate finish, 40 um switch | tt | 322 | 188 | 133 | 11.5 | 39.2 | 46.6 |
+| the same | ss_cold | 397 | 250 | 147 | 12.1 | 64.9 | 36.4 |
+| the same | ff_hot | 298 | 154 | 144 | 10.9 | 7.2 | 55.2 |
+| one 0.15/10 um pull-down, gate finish, 40 um switch | tt | 66 | 36 | 29.6 | 11.5 | 49.1 | 77.5 |
+| the same | ss_cold | 86 | 51 | 35.4 | 12.1 | 72.7 | 58.4 |
+| the same | ff_hot | 58 | 27 | 30.5 | 10.9 | 21.2 | 96.0 |
+| one pull-down, 40 um switch, no gate finish | ss_hot | 166 | 63 | 91.2 | 16.2 | | |
+| the same | ff_cold | 52 | 21 | 27.8 | 8.4 | | |
+
+per_header_leak at ff_hot: off 125.6 nA and on 73.8 nA with the gate finish and 32 um switch, 134.7 and
+75.3 nA with the 40 um switch, 123.8 and 46.6 nA without the finish. The finish was kept because the
+ramp with it lasts 30 to 35 ns (10 to 90%) at every corner, against 28 to 91 ns without.
+
+Power-up of the macro (`signoff sim signoff/humvert.toml powerup`, every corner, both samples), weight
+and VDDA dip at the start of the ramp:
+
+| header | runs through | weights | dip, mV |
+|---|---|---|---|
+| landed (last whole run) | 10 of 10 | 0.457 to 0.559 | |
+| one pull-down, gate finish, 40 um switch | 9 of 10 (ss_cold sample 1 stopped at 205 ns) | 0.457 to 0.520 | 32 (ff_hot) to 142 (ss_cold) |
+| five pull-downs, gate finish, 40 um switch | 7 of 10 (tt sample 2 and both ss_cold samples stopped at 436, 529 and 518 ns) | 0.488 to 0.590 | 25 (ff_hot) to 98 (sf_cold) |
+| one pull-down, no finish, 40 um switch | 8 of 10 (ss_cold and sf_cold sample 2 stopped at 207 and 180 ns) | 0.438 to 0.504 | 33 (ff_hot) to 145 (ss_cold) |
+
+No form that changes the ramp keeps every power-up run through, so the header stays as it landed and the
+crossings' header_drop stands in signoff/pending.
+
+Temperature sweeps of the macro (`signoff sim signoff/humvert.toml tempdrift`, both samples), cold, hot
+and any in %:
+
+| header | corner | sample 1 | sample 2 |
+|---|---|---|---|
+| landed, after the port change of the cell and core | tt | 11.3, 12.9, 25.4 | 8.6, 14.5, 23.4 |
+| gate finish, 40 um switch | tt | stopped at 110 C (464 ns) | 6.6, 14.8, 21.5 |
+| the same | ff_hot | stopped at 25 C (380 ns) | 8.2, 25.0, 30.5 |
+| one pull-down, gate finish, 40 um switch | tt | 2.3, 12.9, 15.2 | 2.0, 10.2, 12.5 |
+| the same | ff_hot | stopped at 25 C (169 ns) | stopped at -5 C (155 ns) |
+
+The faster ramp halves the drift at tt, but it is not kept (above). Two ways of carrying a stopped ramp were tried by hand on the
+deck of tt sample 1 with the 110 C ramp alone: trtol 1, and chgtol 1e-16 with trtol 7, both ran it
+through. A deck that ran a stopped ramp once more at trtol 1 then gave figures for every run: tt sample 1
+9.0, 15.6 and 25.8 and ff_hot sample 1 12.9, 20.3 and 29.7 with the five pull-downs, and ff_hot 8.6,
+12.1 and 19.5 (sample 1) and 6.3, 10.5 and 16.0 (sample 2) with the present header, still twice the
+limit of 8% there. The sign-off command voids every run in which ngspice printed an error, so those
+runs carry no value, and the retry was taken out of the decks.
+
+Bare cells (`benches/blocks/col_drift_cells.sp` with a 50 ns ramp through 10 ohm, seed 1) gave 2.3,
+3.9 and 6.3% at tt and 2.7, 11.7 and 14.1% at ff, so the cell alone, on an ideal ramp as fast as the
+header's, is already over 8% at ff. The same deck with VSSA held up by a 0.35/0.13 um diode during the
+ramp (which gives the pull-down and access devices reverse body bias while the pull-up pair decides)
+stopped in ngspice at tt and at ff and gave no figure.
