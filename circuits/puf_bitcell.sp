@@ -8,11 +8,6 @@ xpr qb q VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
 xnl q qb VSSA VSS sg13_lv_nmos w=0.30u l=0.13u    ; twice the access width, read beta 2
 xnr qb q VSSA VSS sg13_lv_nmos w=0.30u l=0.13u
 
-* STORAGE-NODE WIRING
-* About 1.5 um of Metal1 on each node.
-cwire_q q VSS 0.2f
-cwire_qb qb VSS 0.2f
-
 * ACCESS
 xal BL WL q VSS sg13_lv_nmos w=0.15u l=0.13u      ; minimum, writes against the minimum pull-up
 xar BLB WL qb VSS sg13_lv_nmos w=0.15u l=0.13u

@@ -264,10 +264,15 @@ def build(name, rows, columns, ring):
     for metal in (strip, upper_strip):
         for offset in (-0.21, 0.21):
             via(top, VIA1, bus_left + VSS_BUS / 2, (metal[0] + metal[1]) / 2 + offset)
+
+    # the pull-down sources share the row edges and reach VSSA on the right, apart from the taps
+    vssa_bus = tap_right + 0.30
+    box(top, METAL2, vssa_bus, -M3_LINE / 2, vssa_bus + VSS_BUS, rows * HEIGHT + M3_LINE / 2)
+    label(top, METAL2, "VSSA", vssa_bus + VSS_BUS / 2, rows * HEIGHT / 2)
     for row in range(rows + 1):
         y = row * HEIGHT
-        box(top, METAL3, bus_left, y - M3_LINE / 2, columns * WIDTH + M2_PAD[0] / 2, y + M3_LINE / 2)
-        via(top, VIA2, bus_left + VSS_BUS / 2, y)
+        box(top, METAL3, -M2_PAD[0] / 2, y - M3_LINE / 2, vssa_bus + VSS_BUS, y + M3_LINE / 2)
+        via(top, VIA2, vssa_bus + VSS_BUS / 2, y)
 
     # WORD AND BIT LINES
     for row in range(rows):
@@ -288,12 +293,9 @@ def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     folder = os.path.join(root, "build", "layout")
     os.makedirs(folder, exist_ok=True)
-    for name, rows, columns, ring in (("puf_pair", 2, 1, False), ("puf_array", 16, 16, True)):
-        if len(sys.argv) > 1 and name not in sys.argv[1:]:
-            continue
-        layout, top = build(name, rows, columns, ring)
-        layout.write(os.path.join(folder, f"{name}.gds"))
-        print(f"{name}: cell {WIDTH:.3f} x {HEIGHT:.3f} um, {top.dbbox().width():.3f} x {top.dbbox().height():.3f} um")
+    layout, top = build("puf_core", 16, 16, True)
+    layout.write(os.path.join(folder, "puf_core.gds"))
+    print(f"puf_core: cell {WIDTH:.3f} x {HEIGHT:.3f} um, {top.dbbox().width():.3f} x {top.dbbox().height():.3f} um")
 
 
 if __name__ == "__main__":
