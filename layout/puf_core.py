@@ -280,12 +280,13 @@ def build(name, rows, columns, ring):
         box(top, METAL3, left - PLATE - 0.30, y - M3_LINE / 2, columns * WIDTH + M2_PAD[0] / 2, y + M3_LINE / 2)
         label(top, METAL3, f"WL{row}", left - PLATE - 0.15, y)
     for column in range(columns):
-        for net, local_x in ((f"BL{column}", NMOS_X), (f"BLB{column}", WIDTH - NMOS_X)):
+        for local_x in (NMOS_X, WIDTH - NMOS_X):
             x = column_x(column, local_x)
-            # the lines leave the array at the bottom, where the column periphery will sit
             box(top, METAL2, x - M2_LINE / 2, ntap[0], x + M2_LINE / 2, rows * HEIGHT + M1_PAD / 2)
-            label(top, METAL2, net, x, ntap[0] + 0.1)
 
+    # COLUMN PERIPHERY
+    import puf_periphery
+    puf_periphery.draw(top, columns, ntap[0], bus_left, columns * WIDTH + 0.30)
     return layout, top
 
 
