@@ -98,6 +98,8 @@ set num_threads=1
 set numdgt=10
 
 * SAVES
+* The flat extracted netlist names a storage node xr3c4_q, as labelled in the layout, so the
+* probes below reach the drawn core only.
 save v(vdda)
 let r = 0
 while r < 16
@@ -105,7 +107,7 @@ while r < 16
   let c = 0
   while c < 16
     set cc = "$&c"
-    save xdut.xr{$rr}c{$cc}.q xdut.xr{$rr}c{$cc}.qb
+    save xdut.xr{$rr}c{$cc}_q xdut.xr{$rr}c{$cc}_qb
     let c = c + 1
   end
   let r = r + 1
@@ -134,10 +136,10 @@ while r < 16
   let c = 0
   while c < 16
     set cc = "$&c"
-    meas tran end_q find v(xdut.xr{$rr}c{$cc}.q) at=1u
-    meas tran end_qb find v(xdut.xr{$rr}c{$cc}.qb) at=1u
-    meas tran mid_q find v(xdut.xr{$rr}c{$cc}.q) at=300n
-    meas tran mid_qb find v(xdut.xr{$rr}c{$cc}.qb) at=300n
+    meas tran end_q find v(xdut.xr{$rr}c{$cc}_q) at=1u
+    meas tran end_qb find v(xdut.xr{$rr}c{$cc}_qb) at=1u
+    meas tran mid_q find v(xdut.xr{$rr}c{$cc}_q) at=300n
+    meas tran mid_qb find v(xdut.xr{$rr}c{$cc}_qb) at=300n
     if abs(end_q - end_qb) < 0.5 * vdda_end
       echo "xr$rr c$cc unresolved at the end: q $&end_q qb $&end_qb"
       quit 1

@@ -34,7 +34,7 @@ def main():
         view.zoom_box(db.DBox(*window))
     else:
         view.zoom_fit()
-    view.save_image_with_options(target, size[0], size[1], 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(target, size[0], size[1], 0, 0, 0, db.DBox(), False)
 
 
 if __name__ == "__main__":
