@@ -91,7 +91,9 @@ xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n
 * SOLVER
 * The cells' charges lie far below the default chgtol of 1e-14 C, so without the tight tolerance
 * they set no time step and the ramp stops where the 256 cells resolve. KLU keeps the fill-in low.
-.option method=trap chgtol=1e-18 trtol=3 klu
+* Under trap integration ss_cold sample 1 stopped with "timestep too small" on vdda near 630 ns
+* behind 2, 20 and 200 ohm, and ran through with gear.
+.option method=gear chgtol=1e-18 trtol=3 klu
 
 .control
 set num_threads=1
@@ -125,8 +127,9 @@ if t_last < 0.999e-6
 end
 
 * PROBES
-* The state is read at the end. The split is taken at 300 ns, with VDDA near 0.4 V, where the
-* cells are still resolving and the figure shows the mismatch of each sample.
+* The state is read at the end. The split is taken at 200 ns, with VDDA near a quarter of the
+* supply, where the cells are still resolving at every corner and the figure shows the mismatch
+* of each sample.
 meas tran vdda_end find v(vdda) at=1u
 let ones = 0
 let split_sum = 0
@@ -138,8 +141,8 @@ while r < 16
     set cc = "$&c"
     meas tran end_q find v(xdut.xr{$rr}c{$cc}_q) at=1u
     meas tran end_qb find v(xdut.xr{$rr}c{$cc}_qb) at=1u
-    meas tran mid_q find v(xdut.xr{$rr}c{$cc}_q) at=300n
-    meas tran mid_qb find v(xdut.xr{$rr}c{$cc}_qb) at=300n
+    meas tran mid_q find v(xdut.xr{$rr}c{$cc}_q) at=200n
+    meas tran mid_qb find v(xdut.xr{$rr}c{$cc}_qb) at=200n
     if abs(end_q - end_qb) < 0.5 * vdda_end
       echo "xr$rr c$cc unresolved at the end: q $&end_q qb $&end_qb"
       quit 1

@@ -14,7 +14,7 @@ def main():
     source = os.path.join(root, "build", "layout", "puf_core.gds")
     target = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "doc", "puf_core.png")
     window = [float(v) for v in sys.argv[2:6]] if len(sys.argv) > 5 else None
-    size = (int(sys.argv[6]), int(sys.argv[7])) if len(sys.argv) > 7 else (900, 900)
+    size = (int(sys.argv[6]), int(sys.argv[7])) if len(sys.argv) > 7 else (560, 530)
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
