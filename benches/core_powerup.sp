@@ -91,9 +91,9 @@ xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n
 * SOLVER
 * The cells' charges lie far below the default chgtol of 1e-14 C, so without the tight tolerance
 * they set no time step and the ramp stops where the 256 cells resolve. KLU keeps the fill-in low.
-* Under trap integration ss_cold sample 1 stopped with "timestep too small" on vdda near 630 ns
-* behind 2, 20 and 200 ohm, and ran through with gear.
-.option method=gear chgtol=1e-18 trtol=3 klu
+* At trtol=3 one ss_cold sample or the other stopped with "timestep too small" on vdda near
+* 600 ns, under trap and under gear, behind 2, 20 or 200 ohm; both ran through at trtol=1.
+.option method=trap chgtol=1e-18 trtol=1 klu
 
 .control
 set num_threads=1
