@@ -1,6 +1,5 @@
 import math
 import os
-import sys
 
 import klayout.db as db
 
@@ -285,6 +284,7 @@ def build(name, rows, columns, ring):
             box(top, METAL2, x - M2_LINE / 2, ntap[0], x + M2_LINE / 2, rows * HEIGHT + M1_PAD / 2)
 
     # COLUMN PERIPHERY
+    # imported here because the periphery takes the cell's constants from this module
     import puf_periphery
     puf_periphery.draw(top, columns, ntap[0], bus_left, columns * WIDTH + 0.30)
     return layout, top

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from puf_core import (ACTIV, CENTRE, CONT, CONTACT, GATPOLY, METAL1, METAL2, METAL3, NMOS_X, NWELL, PSD, VIA, VIA1, VIA2,
+from puf_core import (ACTIV, CENTRE, CONTACT, GATPOLY, METAL1, METAL2, METAL3, NMOS_X, NWELL, PSD, VIA, VIA1, VIA2,
                       WIDTH, box, contact, label, square)
 
 VIA3 = (49, 0)
@@ -157,7 +157,7 @@ TAP = 0.30  # Activ height of a tap row
 
 def column(layout, top):
     half = Half(layout.create_cell("puf_column_half"))
-    bands = {"ntap": [], "ptap": [], "rails": {}, "wells": [], "pins": {}}
+    bands = {"ntap": [], "ptap": [], "rails": {}, "wells": []}
     y = top
 
     def tap(kind, gap=0.45):
@@ -189,7 +189,7 @@ def column(layout, top):
 
     # PRECHARGE
     well_top = y
-    vddp_a = tap("ntap")
+    tap("ntap")
     y = half.chain("p", 0.70, y, [("t", "bl", T2, True), ("g", "PCH_N", 0.13, 1.0, T0), ("t", "VDDP", T3, True)])
     half.meet("PCH_N", T0, pch_rail)
     square(half.cell, VIA2, T0, pch_rail, VIA)
@@ -202,7 +202,6 @@ def column(layout, top):
     bands["wells"].append((y + 0.1, well_top))
 
     # WRITE DRIVER
-    wen_rail = None
     y -= 0.40
     vss_a = tap("ptap")
     strip = y
@@ -222,7 +221,7 @@ def column(layout, top):
     # SENSE AMPLIFIER INPUT PAIR
     finger = 0.67
     pair = []
-    for n in range(3):
+    for _ in range(3):
         pair += [("t", "tail", C), ("g", "bl", 0.40, finger, T0), ("t", "dl", T2), ("g", "outr", 0.50, finger, T1),
                  ("t", "outl", T3), ("g", "outr", 0.50, finger, T1), ("t", "dl", T2), ("g", "bl", 0.40, finger, T0)]
     pair = pair[:8] + pair[8:13]
@@ -233,7 +232,6 @@ def column(layout, top):
         half.meet("outl", T3, level)
         half.meet("outr", T1, level)
     y -= 0.90
-    tail_top = y
     y = half.chain("n", C - 0.40, y, [("t", "tail", C), ("g", "SAE", 0.13, 0.80, T0), ("t", "VSS", None)], both_sides=True)
     tail_bar = y + EDGE + CONTACT / 2
     vss_b = tap("ptap")

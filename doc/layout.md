@@ -48,14 +48,28 @@ The n-well of the precharge band lies 2.2 um from the array's, because the two w
 
 ## Sign-off
 
-The figures below come from the extracted layout (Magic, capacitance only) in a copy of this tree where the wire-load instance xwires was removed from circuits/puf_core.sp. With that instance in place, LVS stops at the schematic's ideal capacitors (see the open items).
+`signoff run signoff/puf_core.toml` in this tree passes lock, DRC and extraction and fails LVS, because circuits/puf_core.sp still instantiates the wire loads of puf_core_wires, whose capacitors LVS refuses as ideal elements. The planted fault then fails too, since LVS does not pass without it. The figures below come from `signoff run` in a copy of this tree where only the xwires line was removed from circuits/puf_core.sp.
 
 | check | result |
 |---|---|
 | DRC, kit deck | no violation |
 | LVS against circuits/puf_core.sp | 2080 devices and 71 ports match |
-| extraction | 1818 fF of wiring |
+| extraction (Magic, capacitance only) | 1818 fF of wiring |
 | area | 5412 um2 (75.92 x 71.28 um) |
+| fault sa_input_gate_track | caught by LVS (BL shorted to outr in every column) |
+
+The row core_powerup_hw (0.40 to 0.60) was run on the extracted core by benches/core_powerup.sp, seeds 1 and 2. The sign-off run judges the sampled row at tt only. ss_cold and ff_hot were run with `signoff sim signoff/puf_core.toml core_powerup --corner ss_cold,ff_hot --samples 2`. The minutes are wall time of one single-threaded run, two runs side by side.
+
+| corner | sample | hw | mean split at 200 ns (mV) | minutes |
+|---|---|---|---|---|
+| tt | 1 | 0.488 | 14.92 | 2.0 |
+| tt | 2 | 0.508 | 14.97 | 2.0 |
+| ss_cold | 1 | 0.492 | 21.73 | 5.6 |
+| ss_cold | 2 | 0.488 | 21.42 | 5.5 |
+| ff_hot | 1 | 0.496 | 295.82 | 0.5 |
+| ff_hot | 2 | 0.500 | 295.80 | 0.4 |
+
+At ff_hot the cells have resolved by 200 ns, so the split there is close to VDDA and differs between the samples by only 0.02 mV. At trtol=3 one ss_cold sample or the other stopped with "timestep too small" on vdda near 600 ns, under trap and gear integration and behind 2, 20 or 200 ohm, so the bench runs at trtol=1. That puts ss_cold over the 2-minute target of a run.
 
 Extracted wiring capacitance to all other nets, summed from the same netlist:
 
@@ -73,5 +87,5 @@ The column next to the ring sees about 0.8 fF less on its outer bit line than on
 
 - The periphery is 2,900 um2 against the 700 um2 planned, because each band holds one strip a half column. Two devices side by side in each half would need more tracks than the pitch gives.
 - The bitcell area is 4.57 um2 against the 3.5 um2 planned.
-- circuits/puf_core.sp still instantiates puf_core_wires, whose ideal capacitors LVS refuses. The two wiring capacitors of puf_bitcell were removed for the same reason.
+- circuits/puf_core.sp still instantiates puf_core_wires, whose ideal capacitors LVS refuses. The two wiring capacitors of puf_bitcell were removed for the same reason, so schematic runs of the cell now lack their 0.2 fF a node. The extraction finds 0.61 fF.
 - The core_powerup probes use the extracted names (xr3c4_q), so the bench does not run with `--schematic`.
