@@ -4,12 +4,12 @@ BUILD := build
 SIGNOFF := signoff
 CONFIG := signoff/humvert.toml
 # Every configuration in signoff/ runs in CI; one that fails does not stop the others.
-CONFIGS := signoff/crossings.toml $(CONFIG)
-GENERATED := circuits/puf_core.sp circuits/puf_core_wires.sp circuits/puf_macro.sp
+CONFIGS := signoff/puf_core.toml signoff/crossings.toml $(CONFIG)
+GENERATED := circuits/puf_core.sp circuits/puf_macro.sp
 
-.PHONY: all rtl generated check-generated test test-ctrl test-synth test-cosim test-measure signoff typical typical-long reset-hold pending clean
+.PHONY: all rtl layout generated check-generated test test-ctrl test-synth test-cosim test-measure signoff typical typical-long reset-hold pending clean
 
-all: rtl generated
+all: rtl generated layout
 
 # CONTROLLER
 rtl: $(BUILD)/rtl/puf_ctrl.vvp
@@ -21,6 +21,15 @@ $(BUILD)/rtl/puf_ctrl.vvp: rtl/puf_ctrl.sv
 $(BUILD)/rtl/puf_ctrl_tb.vvp: rtl/puf_ctrl.sv tests/puf_ctrl_tb.sv tests/puf_array_stub.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s puf_ctrl_tb $^
+
+# DRAWN CORE
+# The GDS is built, never committed. Any Python with the klayout module will do.
+PYTHON ?= python3
+
+layout: $(BUILD)/layout/puf_core.gds
+
+$(BUILD)/layout/puf_core.gds: layout/puf_core.py layout/puf_periphery.py
+	$(PYTHON) layout/puf_core.py
 
 # GENERATED NETLISTS
 generated:

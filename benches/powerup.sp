@@ -91,7 +91,7 @@ while r < 16
   let c = 0
   while c < 16
     set cc = "$&c"
-    save xdut.xcore.xr{$rr}c{$cc}.q xdut.xcore.xr{$rr}c{$cc}.qb
+    save xdut.xcore.xr{$rr}c{$cc}_q xdut.xcore.xr{$rr}c{$cc}_qb
     let c = c + 1
   end
   let r = r + 1
@@ -123,8 +123,8 @@ while r < 16
   let c = 0
   while c < 16
     set cc = "$&c"
-    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=$&t_probe1
-    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=$&t_probe1
+    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=$&t_probe1
+    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=$&t_probe1
     let p1 = p1_q gt p1_qb
     let p1_mv = abs(p1_q - p1_qb) * 1000
     let ones1 = ones1 + p1

@@ -19,7 +19,7 @@ while r < 16
   let c = 0
   while c < 16
     set cc = "$&c"
-    save xdut.xcore.xr{$rr}c{$cc}.q xdut.xcore.xr{$rr}c{$cc}.qb
+    save xdut.xcore.xr{$rr}c{$cc}_q xdut.xcore.xr{$rr}c{$cc}_qb
     let c = c + 1
   end
   let r = r + 1
@@ -54,8 +54,8 @@ while r < 16
   let c = 0
   while c < 16
     set cc = "$&c"
-    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=$&t_probe1
-    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=$&t_probe1
+    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=$&t_probe1
+    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=$&t_probe1
     let p1 = p1_q gt p1_qb
     let p1_mv = abs(p1_q - p1_qb) * 1000
     let ones1 = ones1 + p1
@@ -81,12 +81,12 @@ while r < 16
   let c = 0
   while c < 16
     set cc = "$&c"
-    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=$&t_probe1
-    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=$&t_probe1
+    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=$&t_probe1
+    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=$&t_probe1
     let p1 = p1_q gt p1_qb
     let p1_mv = abs(p1_q - p1_qb) * 1000
-    meas tran p2_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=$&t_probe2
-    meas tran p2_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=$&t_probe2
+    meas tran p2_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=$&t_probe2
+    meas tran p2_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=$&t_probe2
     let p2 = p2_q gt p2_qb
     let p2_mv = abs(p2_q - p2_qb) * 1000
     let powerup_diff_bits = powerup_diff_bits + (p1 ne p2)

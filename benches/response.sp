@@ -29,7 +29,7 @@ while r < 16
   let c = 0
   while c < 16
     set cc = "$&c"
-    save xdut.xcore.xr{$rr}c{$cc}.q xdut.xcore.xr{$rr}c{$cc}.qb
+    save xdut.xcore.xr{$rr}c{$cc}_q xdut.xcore.xr{$rr}c{$cc}_qb
     let c = c + 1
   end
   let r = r + 1
@@ -65,8 +65,8 @@ while r < 16
   let c = 0
   while c < 16
     set cc = "$&c"
-    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=$&t_probe1
-    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=$&t_probe1
+    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=$&t_probe1
+    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=$&t_probe1
     let p1 = p1_q gt p1_qb
     let ones1 = ones1 + p1
     let split_sum1 = split_sum1 + abs(p1_q - p1_qb) * 1000
@@ -91,8 +91,8 @@ while r < 16
     set cc = "$&c"
     let t_bit = t_row + (c + 0.5) * 20e-9
     meas tran bit find v(scan_out) at=$&t_bit
-    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=$&t_probe1
-    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=$&t_probe1
+    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=$&t_probe1
+    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=$&t_probe1
     let p1 = p1_q gt p1_qb
     let stream_errors = stream_errors + ((bit gt half) ne p1)
     let c = c + 1

@@ -19,7 +19,7 @@ while r < 16
   let c = 0
   while c < 16
     set cc = "$&c"
-    save xdut.xcore.xr{$rr}c{$cc}.q xdut.xcore.xr{$rr}c{$cc}.qb
+    save xdut.xcore.xr{$rr}c{$cc}_q xdut.xcore.xr{$rr}c{$cc}_qb
     let c = c + 1
   end
   let r = r + 1
@@ -55,8 +55,8 @@ while r < 16
   let c = 0
   while c < 16
     set cc = "$&c"
-    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=$&t_probe1
-    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=$&t_probe1
+    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=$&t_probe1
+    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=$&t_probe1
     let p1 = p1_q gt p1_qb
     let p1_mv = abs(p1_q - p1_qb) * 1000
     let ones1 = ones1 + p1
@@ -81,8 +81,8 @@ while r < 16
     set cc = "$&c"
     let t_bit = t_row + (c + 0.5) * 20e-9
     meas tran bit find v(scan_out) at=$&t_bit
-    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=$&t_probe1
-    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=$&t_probe1
+    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=$&t_probe1
+    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=$&t_probe1
     let p1 = p1_q gt p1_qb
     let p1_mv = abs(p1_q - p1_qb) * 1000
     let stream_errors = stream_errors + ((bit gt half) ne p1)
@@ -101,12 +101,12 @@ while r < 16
   let c = 0
   while c < 16
     set cc = "$&c"
-    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=$&t_probe1
-    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=$&t_probe1
+    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=$&t_probe1
+    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=$&t_probe1
     let p1 = p1_q gt p1_qb
     let p1_mv = abs(p1_q - p1_qb) * 1000
-    meas tran w_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=$&t_written
-    meas tran w_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=$&t_written
+    meas tran w_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=$&t_written
+    meas tran w_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=$&t_written
     let w = w_q gt w_qb
     let w_mv = abs(w_q - w_qb) * 1000
     let wrong_cells = wrong_cells + (w eq p1)
@@ -129,27 +129,27 @@ while r < 16
   let c = 0
   while c < 16
     set cc = "$&c"
-    meas tran node_start find v(xdut.xcore.xr{$rr}c{$cc}.q) at=$&t_discharge
-    meas tran node_end find v(xdut.xcore.xr{$rr}c{$cc}.q) at=$&t_check
+    meas tran node_start find v(xdut.xcore.xr{$rr}c{$cc}_q) at=$&t_discharge
+    meas tran node_end find v(xdut.xcore.xr{$rr}c{$cc}_q) at=$&t_check
     let discharge_max = max(discharge_max, abs(node_end))
     if node_end ge 0.05
       let stuck_nodes = stuck_nodes + 1
       let t_last = max(t_last, t_check)
     else
       if node_start gt 0.05
-        meas tran t_cross when v(xdut.xcore.xr{$rr}c{$cc}.q)=0.05 fall=1 td=$&t_discharge
+        meas tran t_cross when v(xdut.xcore.xr{$rr}c{$cc}_q)=0.05 fall=1 td=$&t_discharge
         let t_last = max(t_last, t_cross)
       end
     end
-    meas tran node_start find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=$&t_discharge
-    meas tran node_end find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=$&t_check
+    meas tran node_start find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=$&t_discharge
+    meas tran node_end find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=$&t_check
     let discharge_max = max(discharge_max, abs(node_end))
     if node_end ge 0.05
       let stuck_nodes = stuck_nodes + 1
       let t_last = max(t_last, t_check)
     else
       if node_start gt 0.05
-        meas tran t_cross when v(xdut.xcore.xr{$rr}c{$cc}.qb)=0.05 fall=1 td=$&t_discharge
+        meas tran t_cross when v(xdut.xcore.xr{$rr}c{$cc}_qb)=0.05 fall=1 td=$&t_discharge
         let t_last = max(t_last, t_cross)
       end
     end
@@ -174,12 +174,12 @@ while r < 16
   let c = 0
   while c < 16
     set cc = "$&c"
-    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=$&t_probe1
-    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=$&t_probe1
+    meas tran p1_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=$&t_probe1
+    meas tran p1_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=$&t_probe1
     let p1 = p1_q gt p1_qb
     let p1_mv = abs(p1_q - p1_qb) * 1000
-    meas tran p2_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=$&t_probe2
-    meas tran p2_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=$&t_probe2
+    meas tran p2_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=$&t_probe2
+    meas tran p2_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=$&t_probe2
     let p2 = p2_q gt p2_qb
     let p2_mv = abs(p2_q - p2_qb) * 1000
     let powerup_diff_bits = powerup_diff_bits + (p1 ne p2)

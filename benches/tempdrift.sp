@@ -91,7 +91,7 @@ while r < 16
   let c = 0
   while c < 16
     set cc = "$&c"
-    save xdut.xcore.xr{$rr}c{$cc}.q xdut.xcore.xr{$rr}c{$cc}.qb
+    save xdut.xcore.xr{$rr}c{$cc}_q xdut.xcore.xr{$rr}c{$cc}_qb
     let c = c + 1
   end
   let r = r + 1
@@ -125,34 +125,34 @@ while r < 16
   while c < 16
     set cc = "$&c"
     setplot $ramp2
-    meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=1.3200e-06
-    meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=1.3200e-06
+    meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=1.3200e-06
+    meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=1.3200e-06
     setplot const
     let reference = {$ramp2}.state_q gt {$ramp2}.state_qb
     let split_sum = split_sum + abs({$ramp2}.state_q - {$ramp2}.state_qb)
     let moved = 0
     setplot $ramp0
-    meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=1.3200e-06
-    meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=1.3200e-06
+    meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=1.3200e-06
+    meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=1.3200e-06
     setplot const
     let flipped = ({$ramp0}.state_q gt {$ramp0}.state_qb) ne reference
     let differ_cold = differ_cold + flipped
     let moved = moved + flipped
     setplot $ramp1
-    meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=1.3200e-06
-    meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=1.3200e-06
+    meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=1.3200e-06
+    meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=1.3200e-06
     setplot const
     let flipped = ({$ramp1}.state_q gt {$ramp1}.state_qb) ne reference
     let moved = moved + flipped
     setplot $ramp3
-    meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=1.3200e-06
-    meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=1.3200e-06
+    meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=1.3200e-06
+    meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=1.3200e-06
     setplot const
     let flipped = ({$ramp3}.state_q gt {$ramp3}.state_qb) ne reference
     let moved = moved + flipped
     setplot $ramp4
-    meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}.q) at=1.3200e-06
-    meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}.qb) at=1.3200e-06
+    meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=1.3200e-06
+    meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=1.3200e-06
     setplot const
     let flipped = ({$ramp4}.state_q gt {$ramp4}.state_qb) ne reference
     let differ_hot = differ_hot + flipped

@@ -153,22 +153,6 @@ proc termination_lines {} {
     return $lines
 }
 
-# The storage nodes must be inner nodes of each cell instance, so each is copied in through 1 ohm that
-# carries no current.
-proc cell_lines {} {
-    return [list \
-        ".subckt standin_cell a b" \
-        "rq a q 1   ; no current flows, so q follows a exactly" \
-        "rqb b qb 1" \
-        ".ends" \
-        ".subckt standin_cell_q a" \
-        "rq a q 1" \
-        ".ends" \
-        ".subckt standin_cell_qb b" \
-        "rqb b qb 1" \
-        ".ends"]
-}
-
 # nodes: macro-level node and its points; cells: dict r,c -> {q-points qb-points}, where an empty side
 # leaves that node out of the core.
 proc macro_lines {nodes cells load} {
@@ -186,20 +170,11 @@ proc macro_lines {nodes cells load} {
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
             lassign [dict get $cells $r,$c] q qb
-            set ports {}
-            if {$q ne ""} {
-                lappend lines "vq_r${r}c$c q_r${r}c$c vss [pwl $q]"
-                lappend ports q_r${r}c$c
-            }
-            if {$qb ne ""} {
-                lappend lines "vqb_r${r}c$c qb_r${r}c$c vss [pwl $qb]"
-                lappend ports qb_r${r}c$c
-            }
-            set kind [expr {$q eq "" ? "standin_cell_qb" : $qb eq "" ? "standin_cell_q" : "standin_cell"}]
-            lappend lines "xr${r}c$c [join $ports] $kind"
+            if {$q ne ""} { lappend lines "vq_r${r}c$c xr${r}c${c}_q vss [pwl $q]" }
+            if {$qb ne ""} { lappend lines "vqb_r${r}c$c xr${r}c${c}_qb vss [pwl $qb]" }
         }
     }
-    lappend lines ".ends" "" {*}[cell_lines]
+    lappend lines ".ends" ""
     return $lines
 }
 
@@ -289,21 +264,20 @@ proc tempdrift_standin {case} {
             set bit [dict get $bits $r,$c]
             if {[dict exists $drifting $r,$c]} {
                 lassign [drift_divider $bit [dict get $drifting $r,$c]] upper slope curve
-                lappend lines [format "xr%dc%d vdda vss standin_drift upper=%.9g slope=%.9g curve=%.9g" $r $c $upper $slope $curve]
+                lappend lines [format "xr%dc%d vdda vss xr%dc%d_q xr%dc%d_qb standin_drift upper=%.9g slope=%.9g curve=%.9g" $r $c $r $c $r $c $upper $slope $curve]
             } else {
                 lassign [dict get $probe_levels $bit] q qb
-                lappend lines "vq_r${r}c$c q_r${r}c$c vss $q" "vqb_r${r}c$c qb_r${r}c$c vss $qb"
-                lappend lines "xr${r}c$c q_r${r}c$c qb_r${r}c$c standin_cell"
+                lappend lines "vq_r${r}c$c xr${r}c${c}_q vss $q" "vqb_r${r}c$c xr${r}c${c}_qb vss $qb"
             }
         }
     }
     lappend lines ".ends" ""
-    lappend lines ".subckt standin_drift top vss upper=1k slope=0 curve=0"
+    lappend lines ".subckt standin_drift top vss q qb upper=1k slope=0 curve=0"
     lappend lines "rupper top q {upper} tc1={slope} tc2={curve}   ; equals rlower where the state turns"
     lappend lines "rlower q vss 1k"
     lappend lines "rtop top qb 1k   ; holds qb at half the rail at every temperature"
     lappend lines "rbottom qb vss 1k"
-    lappend lines ".ends" "" {*}[cell_lines]
+    lappend lines ".ends" ""
     return $lines
 }
 

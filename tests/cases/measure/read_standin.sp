@@ -101,262 +101,518 @@ vblb15 blb15 VSS 1.08
 
 * ngspice rejects an .ic line that names a missing node, so q of every cell and the latch node qb of
 * every column exist here for the deck's .ic lines.
-xr0c0 VSS standin_cell
-xr0c1 VSS standin_cell
-xr0c2 VSS standin_cell
-xr0c3 VSS standin_cell
-xr0c4 VSS standin_cell
-xr0c5 VSS standin_cell
-xr0c6 VSS standin_cell
-xr0c7 VSS standin_cell
-xr0c8 VSS standin_cell
-xr0c9 VSS standin_cell
-xr0c10 VSS standin_cell
-xr0c11 VSS standin_cell
-xr0c12 VSS standin_cell
-xr0c13 VSS standin_cell
-xr0c14 VSS standin_cell
-xr0c15 VSS standin_cell
-xr1c0 VSS standin_cell
-xr1c1 VSS standin_cell
-xr1c2 VSS standin_cell
-xr1c3 VSS standin_cell
-xr1c4 VSS standin_cell
-xr1c5 VSS standin_cell
-xr1c6 VSS standin_cell
-xr1c7 VSS standin_cell
-xr1c8 VSS standin_cell
-xr1c9 VSS standin_cell
-xr1c10 VSS standin_cell
-xr1c11 VSS standin_cell
-xr1c12 VSS standin_cell
-xr1c13 VSS standin_cell
-xr1c14 VSS standin_cell
-xr1c15 VSS standin_cell
-xr2c0 VSS standin_cell
-xr2c1 VSS standin_cell
-xr2c2 VSS standin_cell
-xr2c3 VSS standin_cell
-xr2c4 VSS standin_cell
-xr2c5 VSS standin_cell
-xr2c6 VSS standin_cell
-xr2c7 VSS standin_cell
-xr2c8 VSS standin_cell
-xr2c9 VSS standin_cell
-xr2c10 VSS standin_cell
-xr2c11 VSS standin_cell
-xr2c12 VSS standin_cell
-xr2c13 VSS standin_cell
-xr2c14 VSS standin_cell
-xr2c15 VSS standin_cell
-xr3c0 VSS standin_cell
-xr3c1 VSS standin_cell
-xr3c2 VSS standin_cell
-xr3c3 VSS standin_cell
-xr3c4 VSS standin_cell
-xr3c5 VSS standin_cell
-xr3c6 VSS standin_cell
-xr3c7 VSS standin_cell
-xr3c8 VSS standin_cell
-xr3c9 VSS standin_cell
-xr3c10 VSS standin_cell
-xr3c11 VSS standin_cell
-xr3c12 VSS standin_cell
-xr3c13 VSS standin_cell
-xr3c14 VSS standin_cell
-xr3c15 VSS standin_cell
-xr4c0 VSS standin_cell
-xr4c1 VSS standin_cell
-xr4c2 VSS standin_cell
-xr4c3 VSS standin_cell
-xr4c4 VSS standin_cell
-xr4c5 VSS standin_cell
-xr4c6 VSS standin_cell
-xr4c7 VSS standin_cell
-xr4c8 VSS standin_cell
-xr4c9 VSS standin_cell
-xr4c10 VSS standin_cell
-xr4c11 VSS standin_cell
-xr4c12 VSS standin_cell
-xr4c13 VSS standin_cell
-xr4c14 VSS standin_cell
-xr4c15 VSS standin_cell
-xr5c0 VSS standin_cell
-xr5c1 VSS standin_cell
-xr5c2 VSS standin_cell
-xr5c3 VSS standin_cell
-xr5c4 VSS standin_cell
-xr5c5 VSS standin_cell
-xr5c6 VSS standin_cell
-xr5c7 VSS standin_cell
-xr5c8 VSS standin_cell
-xr5c9 VSS standin_cell
-xr5c10 VSS standin_cell
-xr5c11 VSS standin_cell
-xr5c12 VSS standin_cell
-xr5c13 VSS standin_cell
-xr5c14 VSS standin_cell
-xr5c15 VSS standin_cell
-xr6c0 VSS standin_cell
-xr6c1 VSS standin_cell
-xr6c2 VSS standin_cell
-xr6c3 VSS standin_cell
-xr6c4 VSS standin_cell
-xr6c5 VSS standin_cell
-xr6c6 VSS standin_cell
-xr6c7 VSS standin_cell
-xr6c8 VSS standin_cell
-xr6c9 VSS standin_cell
-xr6c10 VSS standin_cell
-xr6c11 VSS standin_cell
-xr6c12 VSS standin_cell
-xr6c13 VSS standin_cell
-xr6c14 VSS standin_cell
-xr6c15 VSS standin_cell
-xr7c0 VSS standin_cell
-xr7c1 VSS standin_cell
-xr7c2 VSS standin_cell
-xr7c3 VSS standin_cell
-xr7c4 VSS standin_cell
-xr7c5 VSS standin_cell
-xr7c6 VSS standin_cell
-xr7c7 VSS standin_cell
-xr7c8 VSS standin_cell
-xr7c9 VSS standin_cell
-xr7c10 VSS standin_cell
-xr7c11 VSS standin_cell
-xr7c12 VSS standin_cell
-xr7c13 VSS standin_cell
-xr7c14 VSS standin_cell
-xr7c15 VSS standin_cell
-xr8c0 VSS standin_cell
-xr8c1 VSS standin_cell
-xr8c2 VSS standin_cell
-xr8c3 VSS standin_cell
-xr8c4 VSS standin_cell
-xr8c5 VSS standin_cell
-xr8c6 VSS standin_cell
-xr8c7 VSS standin_cell
-xr8c8 VSS standin_cell
-xr8c9 VSS standin_cell
-xr8c10 VSS standin_cell
-xr8c11 VSS standin_cell
-xr8c12 VSS standin_cell
-xr8c13 VSS standin_cell
-xr8c14 VSS standin_cell
-xr8c15 VSS standin_cell
-xr9c0 VSS standin_cell
-xr9c1 VSS standin_cell
-xr9c2 VSS standin_cell
-xr9c3 VSS standin_cell
-xr9c4 VSS standin_cell
-xr9c5 VSS standin_cell
-xr9c6 VSS standin_cell
-xr9c7 VSS standin_cell
-xr9c8 VSS standin_cell
-xr9c9 VSS standin_cell
-xr9c10 VSS standin_cell
-xr9c11 VSS standin_cell
-xr9c12 VSS standin_cell
-xr9c13 VSS standin_cell
-xr9c14 VSS standin_cell
-xr9c15 VSS standin_cell
-xr10c0 VSS standin_cell
-xr10c1 VSS standin_cell
-xr10c2 VSS standin_cell
-xr10c3 VSS standin_cell
-xr10c4 VSS standin_cell
-xr10c5 VSS standin_cell
-xr10c6 VSS standin_cell
-xr10c7 VSS standin_cell
-xr10c8 VSS standin_cell
-xr10c9 VSS standin_cell
-xr10c10 VSS standin_cell
-xr10c11 VSS standin_cell
-xr10c12 VSS standin_cell
-xr10c13 VSS standin_cell
-xr10c14 VSS standin_cell
-xr10c15 VSS standin_cell
-xr11c0 VSS standin_cell
-xr11c1 VSS standin_cell
-xr11c2 VSS standin_cell
-xr11c3 VSS standin_cell
-xr11c4 VSS standin_cell
-xr11c5 VSS standin_cell
-xr11c6 VSS standin_cell
-xr11c7 VSS standin_cell
-xr11c8 VSS standin_cell
-xr11c9 VSS standin_cell
-xr11c10 VSS standin_cell
-xr11c11 VSS standin_cell
-xr11c12 VSS standin_cell
-xr11c13 VSS standin_cell
-xr11c14 VSS standin_cell
-xr11c15 VSS standin_cell
-xr12c0 VSS standin_cell
-xr12c1 VSS standin_cell
-xr12c2 VSS standin_cell
-xr12c3 VSS standin_cell
-xr12c4 VSS standin_cell
-xr12c5 VSS standin_cell
-xr12c6 VSS standin_cell
-xr12c7 VSS standin_cell
-xr12c8 VSS standin_cell
-xr12c9 VSS standin_cell
-xr12c10 VSS standin_cell
-xr12c11 VSS standin_cell
-xr12c12 VSS standin_cell
-xr12c13 VSS standin_cell
-xr12c14 VSS standin_cell
-xr12c15 VSS standin_cell
-xr13c0 VSS standin_cell
-xr13c1 VSS standin_cell
-xr13c2 VSS standin_cell
-xr13c3 VSS standin_cell
-xr13c4 VSS standin_cell
-xr13c5 VSS standin_cell
-xr13c6 VSS standin_cell
-xr13c7 VSS standin_cell
-xr13c8 VSS standin_cell
-xr13c9 VSS standin_cell
-xr13c10 VSS standin_cell
-xr13c11 VSS standin_cell
-xr13c12 VSS standin_cell
-xr13c13 VSS standin_cell
-xr13c14 VSS standin_cell
-xr13c15 VSS standin_cell
-xr14c0 VSS standin_cell
-xr14c1 VSS standin_cell
-xr14c2 VSS standin_cell
-xr14c3 VSS standin_cell
-xr14c4 VSS standin_cell
-xr14c5 VSS standin_cell
-xr14c6 VSS standin_cell
-xr14c7 VSS standin_cell
-xr14c8 VSS standin_cell
-xr14c9 VSS standin_cell
-xr14c10 VSS standin_cell
-xr14c11 VSS standin_cell
-xr14c12 VSS standin_cell
-xr14c13 VSS standin_cell
-xr14c14 VSS standin_cell
-xr14c15 VSS standin_cell
-xr15c0 VSS standin_cell
-xr15c1 VSS standin_cell
-xr15c2 VSS standin_cell
-xr15c3 VSS standin_cell
-xr15c4 VSS standin_cell
-xr15c5 VSS standin_cell
-xr15c6 VSS standin_cell
-xr15c7 VSS standin_cell
-xr15c8 VSS standin_cell
-xr15c9 VSS standin_cell
-xr15c10 VSS standin_cell
-xr15c11 VSS standin_cell
-xr15c12 VSS standin_cell
-xr15c13 VSS standin_cell
-xr15c14 VSS standin_cell
-xr15c15 VSS standin_cell
+rq_r0c0 xr0c0_q VSS 1g
+rqb_r0c0 xr0c0_qb VSS 1g
+rq_r0c1 xr0c1_q VSS 1g
+rqb_r0c1 xr0c1_qb VSS 1g
+rq_r0c2 xr0c2_q VSS 1g
+rqb_r0c2 xr0c2_qb VSS 1g
+rq_r0c3 xr0c3_q VSS 1g
+rqb_r0c3 xr0c3_qb VSS 1g
+rq_r0c4 xr0c4_q VSS 1g
+rqb_r0c4 xr0c4_qb VSS 1g
+rq_r0c5 xr0c5_q VSS 1g
+rqb_r0c5 xr0c5_qb VSS 1g
+rq_r0c6 xr0c6_q VSS 1g
+rqb_r0c6 xr0c6_qb VSS 1g
+rq_r0c7 xr0c7_q VSS 1g
+rqb_r0c7 xr0c7_qb VSS 1g
+rq_r0c8 xr0c8_q VSS 1g
+rqb_r0c8 xr0c8_qb VSS 1g
+rq_r0c9 xr0c9_q VSS 1g
+rqb_r0c9 xr0c9_qb VSS 1g
+rq_r0c10 xr0c10_q VSS 1g
+rqb_r0c10 xr0c10_qb VSS 1g
+rq_r0c11 xr0c11_q VSS 1g
+rqb_r0c11 xr0c11_qb VSS 1g
+rq_r0c12 xr0c12_q VSS 1g
+rqb_r0c12 xr0c12_qb VSS 1g
+rq_r0c13 xr0c13_q VSS 1g
+rqb_r0c13 xr0c13_qb VSS 1g
+rq_r0c14 xr0c14_q VSS 1g
+rqb_r0c14 xr0c14_qb VSS 1g
+rq_r0c15 xr0c15_q VSS 1g
+rqb_r0c15 xr0c15_qb VSS 1g
+rq_r1c0 xr1c0_q VSS 1g
+rqb_r1c0 xr1c0_qb VSS 1g
+rq_r1c1 xr1c1_q VSS 1g
+rqb_r1c1 xr1c1_qb VSS 1g
+rq_r1c2 xr1c2_q VSS 1g
+rqb_r1c2 xr1c2_qb VSS 1g
+rq_r1c3 xr1c3_q VSS 1g
+rqb_r1c3 xr1c3_qb VSS 1g
+rq_r1c4 xr1c4_q VSS 1g
+rqb_r1c4 xr1c4_qb VSS 1g
+rq_r1c5 xr1c5_q VSS 1g
+rqb_r1c5 xr1c5_qb VSS 1g
+rq_r1c6 xr1c6_q VSS 1g
+rqb_r1c6 xr1c6_qb VSS 1g
+rq_r1c7 xr1c7_q VSS 1g
+rqb_r1c7 xr1c7_qb VSS 1g
+rq_r1c8 xr1c8_q VSS 1g
+rqb_r1c8 xr1c8_qb VSS 1g
+rq_r1c9 xr1c9_q VSS 1g
+rqb_r1c9 xr1c9_qb VSS 1g
+rq_r1c10 xr1c10_q VSS 1g
+rqb_r1c10 xr1c10_qb VSS 1g
+rq_r1c11 xr1c11_q VSS 1g
+rqb_r1c11 xr1c11_qb VSS 1g
+rq_r1c12 xr1c12_q VSS 1g
+rqb_r1c12 xr1c12_qb VSS 1g
+rq_r1c13 xr1c13_q VSS 1g
+rqb_r1c13 xr1c13_qb VSS 1g
+rq_r1c14 xr1c14_q VSS 1g
+rqb_r1c14 xr1c14_qb VSS 1g
+rq_r1c15 xr1c15_q VSS 1g
+rqb_r1c15 xr1c15_qb VSS 1g
+rq_r2c0 xr2c0_q VSS 1g
+rqb_r2c0 xr2c0_qb VSS 1g
+rq_r2c1 xr2c1_q VSS 1g
+rqb_r2c1 xr2c1_qb VSS 1g
+rq_r2c2 xr2c2_q VSS 1g
+rqb_r2c2 xr2c2_qb VSS 1g
+rq_r2c3 xr2c3_q VSS 1g
+rqb_r2c3 xr2c3_qb VSS 1g
+rq_r2c4 xr2c4_q VSS 1g
+rqb_r2c4 xr2c4_qb VSS 1g
+rq_r2c5 xr2c5_q VSS 1g
+rqb_r2c5 xr2c5_qb VSS 1g
+rq_r2c6 xr2c6_q VSS 1g
+rqb_r2c6 xr2c6_qb VSS 1g
+rq_r2c7 xr2c7_q VSS 1g
+rqb_r2c7 xr2c7_qb VSS 1g
+rq_r2c8 xr2c8_q VSS 1g
+rqb_r2c8 xr2c8_qb VSS 1g
+rq_r2c9 xr2c9_q VSS 1g
+rqb_r2c9 xr2c9_qb VSS 1g
+rq_r2c10 xr2c10_q VSS 1g
+rqb_r2c10 xr2c10_qb VSS 1g
+rq_r2c11 xr2c11_q VSS 1g
+rqb_r2c11 xr2c11_qb VSS 1g
+rq_r2c12 xr2c12_q VSS 1g
+rqb_r2c12 xr2c12_qb VSS 1g
+rq_r2c13 xr2c13_q VSS 1g
+rqb_r2c13 xr2c13_qb VSS 1g
+rq_r2c14 xr2c14_q VSS 1g
+rqb_r2c14 xr2c14_qb VSS 1g
+rq_r2c15 xr2c15_q VSS 1g
+rqb_r2c15 xr2c15_qb VSS 1g
+rq_r3c0 xr3c0_q VSS 1g
+rqb_r3c0 xr3c0_qb VSS 1g
+rq_r3c1 xr3c1_q VSS 1g
+rqb_r3c1 xr3c1_qb VSS 1g
+rq_r3c2 xr3c2_q VSS 1g
+rqb_r3c2 xr3c2_qb VSS 1g
+rq_r3c3 xr3c3_q VSS 1g
+rqb_r3c3 xr3c3_qb VSS 1g
+rq_r3c4 xr3c4_q VSS 1g
+rqb_r3c4 xr3c4_qb VSS 1g
+rq_r3c5 xr3c5_q VSS 1g
+rqb_r3c5 xr3c5_qb VSS 1g
+rq_r3c6 xr3c6_q VSS 1g
+rqb_r3c6 xr3c6_qb VSS 1g
+rq_r3c7 xr3c7_q VSS 1g
+rqb_r3c7 xr3c7_qb VSS 1g
+rq_r3c8 xr3c8_q VSS 1g
+rqb_r3c8 xr3c8_qb VSS 1g
+rq_r3c9 xr3c9_q VSS 1g
+rqb_r3c9 xr3c9_qb VSS 1g
+rq_r3c10 xr3c10_q VSS 1g
+rqb_r3c10 xr3c10_qb VSS 1g
+rq_r3c11 xr3c11_q VSS 1g
+rqb_r3c11 xr3c11_qb VSS 1g
+rq_r3c12 xr3c12_q VSS 1g
+rqb_r3c12 xr3c12_qb VSS 1g
+rq_r3c13 xr3c13_q VSS 1g
+rqb_r3c13 xr3c13_qb VSS 1g
+rq_r3c14 xr3c14_q VSS 1g
+rqb_r3c14 xr3c14_qb VSS 1g
+rq_r3c15 xr3c15_q VSS 1g
+rqb_r3c15 xr3c15_qb VSS 1g
+rq_r4c0 xr4c0_q VSS 1g
+rqb_r4c0 xr4c0_qb VSS 1g
+rq_r4c1 xr4c1_q VSS 1g
+rqb_r4c1 xr4c1_qb VSS 1g
+rq_r4c2 xr4c2_q VSS 1g
+rqb_r4c2 xr4c2_qb VSS 1g
+rq_r4c3 xr4c3_q VSS 1g
+rqb_r4c3 xr4c3_qb VSS 1g
+rq_r4c4 xr4c4_q VSS 1g
+rqb_r4c4 xr4c4_qb VSS 1g
+rq_r4c5 xr4c5_q VSS 1g
+rqb_r4c5 xr4c5_qb VSS 1g
+rq_r4c6 xr4c6_q VSS 1g
+rqb_r4c6 xr4c6_qb VSS 1g
+rq_r4c7 xr4c7_q VSS 1g
+rqb_r4c7 xr4c7_qb VSS 1g
+rq_r4c8 xr4c8_q VSS 1g
+rqb_r4c8 xr4c8_qb VSS 1g
+rq_r4c9 xr4c9_q VSS 1g
+rqb_r4c9 xr4c9_qb VSS 1g
+rq_r4c10 xr4c10_q VSS 1g
+rqb_r4c10 xr4c10_qb VSS 1g
+rq_r4c11 xr4c11_q VSS 1g
+rqb_r4c11 xr4c11_qb VSS 1g
+rq_r4c12 xr4c12_q VSS 1g
+rqb_r4c12 xr4c12_qb VSS 1g
+rq_r4c13 xr4c13_q VSS 1g
+rqb_r4c13 xr4c13_qb VSS 1g
+rq_r4c14 xr4c14_q VSS 1g
+rqb_r4c14 xr4c14_qb VSS 1g
+rq_r4c15 xr4c15_q VSS 1g
+rqb_r4c15 xr4c15_qb VSS 1g
+rq_r5c0 xr5c0_q VSS 1g
+rqb_r5c0 xr5c0_qb VSS 1g
+rq_r5c1 xr5c1_q VSS 1g
+rqb_r5c1 xr5c1_qb VSS 1g
+rq_r5c2 xr5c2_q VSS 1g
+rqb_r5c2 xr5c2_qb VSS 1g
+rq_r5c3 xr5c3_q VSS 1g
+rqb_r5c3 xr5c3_qb VSS 1g
+rq_r5c4 xr5c4_q VSS 1g
+rqb_r5c4 xr5c4_qb VSS 1g
+rq_r5c5 xr5c5_q VSS 1g
+rqb_r5c5 xr5c5_qb VSS 1g
+rq_r5c6 xr5c6_q VSS 1g
+rqb_r5c6 xr5c6_qb VSS 1g
+rq_r5c7 xr5c7_q VSS 1g
+rqb_r5c7 xr5c7_qb VSS 1g
+rq_r5c8 xr5c8_q VSS 1g
+rqb_r5c8 xr5c8_qb VSS 1g
+rq_r5c9 xr5c9_q VSS 1g
+rqb_r5c9 xr5c9_qb VSS 1g
+rq_r5c10 xr5c10_q VSS 1g
+rqb_r5c10 xr5c10_qb VSS 1g
+rq_r5c11 xr5c11_q VSS 1g
+rqb_r5c11 xr5c11_qb VSS 1g
+rq_r5c12 xr5c12_q VSS 1g
+rqb_r5c12 xr5c12_qb VSS 1g
+rq_r5c13 xr5c13_q VSS 1g
+rqb_r5c13 xr5c13_qb VSS 1g
+rq_r5c14 xr5c14_q VSS 1g
+rqb_r5c14 xr5c14_qb VSS 1g
+rq_r5c15 xr5c15_q VSS 1g
+rqb_r5c15 xr5c15_qb VSS 1g
+rq_r6c0 xr6c0_q VSS 1g
+rqb_r6c0 xr6c0_qb VSS 1g
+rq_r6c1 xr6c1_q VSS 1g
+rqb_r6c1 xr6c1_qb VSS 1g
+rq_r6c2 xr6c2_q VSS 1g
+rqb_r6c2 xr6c2_qb VSS 1g
+rq_r6c3 xr6c3_q VSS 1g
+rqb_r6c3 xr6c3_qb VSS 1g
+rq_r6c4 xr6c4_q VSS 1g
+rqb_r6c4 xr6c4_qb VSS 1g
+rq_r6c5 xr6c5_q VSS 1g
+rqb_r6c5 xr6c5_qb VSS 1g
+rq_r6c6 xr6c6_q VSS 1g
+rqb_r6c6 xr6c6_qb VSS 1g
+rq_r6c7 xr6c7_q VSS 1g
+rqb_r6c7 xr6c7_qb VSS 1g
+rq_r6c8 xr6c8_q VSS 1g
+rqb_r6c8 xr6c8_qb VSS 1g
+rq_r6c9 xr6c9_q VSS 1g
+rqb_r6c9 xr6c9_qb VSS 1g
+rq_r6c10 xr6c10_q VSS 1g
+rqb_r6c10 xr6c10_qb VSS 1g
+rq_r6c11 xr6c11_q VSS 1g
+rqb_r6c11 xr6c11_qb VSS 1g
+rq_r6c12 xr6c12_q VSS 1g
+rqb_r6c12 xr6c12_qb VSS 1g
+rq_r6c13 xr6c13_q VSS 1g
+rqb_r6c13 xr6c13_qb VSS 1g
+rq_r6c14 xr6c14_q VSS 1g
+rqb_r6c14 xr6c14_qb VSS 1g
+rq_r6c15 xr6c15_q VSS 1g
+rqb_r6c15 xr6c15_qb VSS 1g
+rq_r7c0 xr7c0_q VSS 1g
+rqb_r7c0 xr7c0_qb VSS 1g
+rq_r7c1 xr7c1_q VSS 1g
+rqb_r7c1 xr7c1_qb VSS 1g
+rq_r7c2 xr7c2_q VSS 1g
+rqb_r7c2 xr7c2_qb VSS 1g
+rq_r7c3 xr7c3_q VSS 1g
+rqb_r7c3 xr7c3_qb VSS 1g
+rq_r7c4 xr7c4_q VSS 1g
+rqb_r7c4 xr7c4_qb VSS 1g
+rq_r7c5 xr7c5_q VSS 1g
+rqb_r7c5 xr7c5_qb VSS 1g
+rq_r7c6 xr7c6_q VSS 1g
+rqb_r7c6 xr7c6_qb VSS 1g
+rq_r7c7 xr7c7_q VSS 1g
+rqb_r7c7 xr7c7_qb VSS 1g
+rq_r7c8 xr7c8_q VSS 1g
+rqb_r7c8 xr7c8_qb VSS 1g
+rq_r7c9 xr7c9_q VSS 1g
+rqb_r7c9 xr7c9_qb VSS 1g
+rq_r7c10 xr7c10_q VSS 1g
+rqb_r7c10 xr7c10_qb VSS 1g
+rq_r7c11 xr7c11_q VSS 1g
+rqb_r7c11 xr7c11_qb VSS 1g
+rq_r7c12 xr7c12_q VSS 1g
+rqb_r7c12 xr7c12_qb VSS 1g
+rq_r7c13 xr7c13_q VSS 1g
+rqb_r7c13 xr7c13_qb VSS 1g
+rq_r7c14 xr7c14_q VSS 1g
+rqb_r7c14 xr7c14_qb VSS 1g
+rq_r7c15 xr7c15_q VSS 1g
+rqb_r7c15 xr7c15_qb VSS 1g
+rq_r8c0 xr8c0_q VSS 1g
+rqb_r8c0 xr8c0_qb VSS 1g
+rq_r8c1 xr8c1_q VSS 1g
+rqb_r8c1 xr8c1_qb VSS 1g
+rq_r8c2 xr8c2_q VSS 1g
+rqb_r8c2 xr8c2_qb VSS 1g
+rq_r8c3 xr8c3_q VSS 1g
+rqb_r8c3 xr8c3_qb VSS 1g
+rq_r8c4 xr8c4_q VSS 1g
+rqb_r8c4 xr8c4_qb VSS 1g
+rq_r8c5 xr8c5_q VSS 1g
+rqb_r8c5 xr8c5_qb VSS 1g
+rq_r8c6 xr8c6_q VSS 1g
+rqb_r8c6 xr8c6_qb VSS 1g
+rq_r8c7 xr8c7_q VSS 1g
+rqb_r8c7 xr8c7_qb VSS 1g
+rq_r8c8 xr8c8_q VSS 1g
+rqb_r8c8 xr8c8_qb VSS 1g
+rq_r8c9 xr8c9_q VSS 1g
+rqb_r8c9 xr8c9_qb VSS 1g
+rq_r8c10 xr8c10_q VSS 1g
+rqb_r8c10 xr8c10_qb VSS 1g
+rq_r8c11 xr8c11_q VSS 1g
+rqb_r8c11 xr8c11_qb VSS 1g
+rq_r8c12 xr8c12_q VSS 1g
+rqb_r8c12 xr8c12_qb VSS 1g
+rq_r8c13 xr8c13_q VSS 1g
+rqb_r8c13 xr8c13_qb VSS 1g
+rq_r8c14 xr8c14_q VSS 1g
+rqb_r8c14 xr8c14_qb VSS 1g
+rq_r8c15 xr8c15_q VSS 1g
+rqb_r8c15 xr8c15_qb VSS 1g
+rq_r9c0 xr9c0_q VSS 1g
+rqb_r9c0 xr9c0_qb VSS 1g
+rq_r9c1 xr9c1_q VSS 1g
+rqb_r9c1 xr9c1_qb VSS 1g
+rq_r9c2 xr9c2_q VSS 1g
+rqb_r9c2 xr9c2_qb VSS 1g
+rq_r9c3 xr9c3_q VSS 1g
+rqb_r9c3 xr9c3_qb VSS 1g
+rq_r9c4 xr9c4_q VSS 1g
+rqb_r9c4 xr9c4_qb VSS 1g
+rq_r9c5 xr9c5_q VSS 1g
+rqb_r9c5 xr9c5_qb VSS 1g
+rq_r9c6 xr9c6_q VSS 1g
+rqb_r9c6 xr9c6_qb VSS 1g
+rq_r9c7 xr9c7_q VSS 1g
+rqb_r9c7 xr9c7_qb VSS 1g
+rq_r9c8 xr9c8_q VSS 1g
+rqb_r9c8 xr9c8_qb VSS 1g
+rq_r9c9 xr9c9_q VSS 1g
+rqb_r9c9 xr9c9_qb VSS 1g
+rq_r9c10 xr9c10_q VSS 1g
+rqb_r9c10 xr9c10_qb VSS 1g
+rq_r9c11 xr9c11_q VSS 1g
+rqb_r9c11 xr9c11_qb VSS 1g
+rq_r9c12 xr9c12_q VSS 1g
+rqb_r9c12 xr9c12_qb VSS 1g
+rq_r9c13 xr9c13_q VSS 1g
+rqb_r9c13 xr9c13_qb VSS 1g
+rq_r9c14 xr9c14_q VSS 1g
+rqb_r9c14 xr9c14_qb VSS 1g
+rq_r9c15 xr9c15_q VSS 1g
+rqb_r9c15 xr9c15_qb VSS 1g
+rq_r10c0 xr10c0_q VSS 1g
+rqb_r10c0 xr10c0_qb VSS 1g
+rq_r10c1 xr10c1_q VSS 1g
+rqb_r10c1 xr10c1_qb VSS 1g
+rq_r10c2 xr10c2_q VSS 1g
+rqb_r10c2 xr10c2_qb VSS 1g
+rq_r10c3 xr10c3_q VSS 1g
+rqb_r10c3 xr10c3_qb VSS 1g
+rq_r10c4 xr10c4_q VSS 1g
+rqb_r10c4 xr10c4_qb VSS 1g
+rq_r10c5 xr10c5_q VSS 1g
+rqb_r10c5 xr10c5_qb VSS 1g
+rq_r10c6 xr10c6_q VSS 1g
+rqb_r10c6 xr10c6_qb VSS 1g
+rq_r10c7 xr10c7_q VSS 1g
+rqb_r10c7 xr10c7_qb VSS 1g
+rq_r10c8 xr10c8_q VSS 1g
+rqb_r10c8 xr10c8_qb VSS 1g
+rq_r10c9 xr10c9_q VSS 1g
+rqb_r10c9 xr10c9_qb VSS 1g
+rq_r10c10 xr10c10_q VSS 1g
+rqb_r10c10 xr10c10_qb VSS 1g
+rq_r10c11 xr10c11_q VSS 1g
+rqb_r10c11 xr10c11_qb VSS 1g
+rq_r10c12 xr10c12_q VSS 1g
+rqb_r10c12 xr10c12_qb VSS 1g
+rq_r10c13 xr10c13_q VSS 1g
+rqb_r10c13 xr10c13_qb VSS 1g
+rq_r10c14 xr10c14_q VSS 1g
+rqb_r10c14 xr10c14_qb VSS 1g
+rq_r10c15 xr10c15_q VSS 1g
+rqb_r10c15 xr10c15_qb VSS 1g
+rq_r11c0 xr11c0_q VSS 1g
+rqb_r11c0 xr11c0_qb VSS 1g
+rq_r11c1 xr11c1_q VSS 1g
+rqb_r11c1 xr11c1_qb VSS 1g
+rq_r11c2 xr11c2_q VSS 1g
+rqb_r11c2 xr11c2_qb VSS 1g
+rq_r11c3 xr11c3_q VSS 1g
+rqb_r11c3 xr11c3_qb VSS 1g
+rq_r11c4 xr11c4_q VSS 1g
+rqb_r11c4 xr11c4_qb VSS 1g
+rq_r11c5 xr11c5_q VSS 1g
+rqb_r11c5 xr11c5_qb VSS 1g
+rq_r11c6 xr11c6_q VSS 1g
+rqb_r11c6 xr11c6_qb VSS 1g
+rq_r11c7 xr11c7_q VSS 1g
+rqb_r11c7 xr11c7_qb VSS 1g
+rq_r11c8 xr11c8_q VSS 1g
+rqb_r11c8 xr11c8_qb VSS 1g
+rq_r11c9 xr11c9_q VSS 1g
+rqb_r11c9 xr11c9_qb VSS 1g
+rq_r11c10 xr11c10_q VSS 1g
+rqb_r11c10 xr11c10_qb VSS 1g
+rq_r11c11 xr11c11_q VSS 1g
+rqb_r11c11 xr11c11_qb VSS 1g
+rq_r11c12 xr11c12_q VSS 1g
+rqb_r11c12 xr11c12_qb VSS 1g
+rq_r11c13 xr11c13_q VSS 1g
+rqb_r11c13 xr11c13_qb VSS 1g
+rq_r11c14 xr11c14_q VSS 1g
+rqb_r11c14 xr11c14_qb VSS 1g
+rq_r11c15 xr11c15_q VSS 1g
+rqb_r11c15 xr11c15_qb VSS 1g
+rq_r12c0 xr12c0_q VSS 1g
+rqb_r12c0 xr12c0_qb VSS 1g
+rq_r12c1 xr12c1_q VSS 1g
+rqb_r12c1 xr12c1_qb VSS 1g
+rq_r12c2 xr12c2_q VSS 1g
+rqb_r12c2 xr12c2_qb VSS 1g
+rq_r12c3 xr12c3_q VSS 1g
+rqb_r12c3 xr12c3_qb VSS 1g
+rq_r12c4 xr12c4_q VSS 1g
+rqb_r12c4 xr12c4_qb VSS 1g
+rq_r12c5 xr12c5_q VSS 1g
+rqb_r12c5 xr12c5_qb VSS 1g
+rq_r12c6 xr12c6_q VSS 1g
+rqb_r12c6 xr12c6_qb VSS 1g
+rq_r12c7 xr12c7_q VSS 1g
+rqb_r12c7 xr12c7_qb VSS 1g
+rq_r12c8 xr12c8_q VSS 1g
+rqb_r12c8 xr12c8_qb VSS 1g
+rq_r12c9 xr12c9_q VSS 1g
+rqb_r12c9 xr12c9_qb VSS 1g
+rq_r12c10 xr12c10_q VSS 1g
+rqb_r12c10 xr12c10_qb VSS 1g
+rq_r12c11 xr12c11_q VSS 1g
+rqb_r12c11 xr12c11_qb VSS 1g
+rq_r12c12 xr12c12_q VSS 1g
+rqb_r12c12 xr12c12_qb VSS 1g
+rq_r12c13 xr12c13_q VSS 1g
+rqb_r12c13 xr12c13_qb VSS 1g
+rq_r12c14 xr12c14_q VSS 1g
+rqb_r12c14 xr12c14_qb VSS 1g
+rq_r12c15 xr12c15_q VSS 1g
+rqb_r12c15 xr12c15_qb VSS 1g
+rq_r13c0 xr13c0_q VSS 1g
+rqb_r13c0 xr13c0_qb VSS 1g
+rq_r13c1 xr13c1_q VSS 1g
+rqb_r13c1 xr13c1_qb VSS 1g
+rq_r13c2 xr13c2_q VSS 1g
+rqb_r13c2 xr13c2_qb VSS 1g
+rq_r13c3 xr13c3_q VSS 1g
+rqb_r13c3 xr13c3_qb VSS 1g
+rq_r13c4 xr13c4_q VSS 1g
+rqb_r13c4 xr13c4_qb VSS 1g
+rq_r13c5 xr13c5_q VSS 1g
+rqb_r13c5 xr13c5_qb VSS 1g
+rq_r13c6 xr13c6_q VSS 1g
+rqb_r13c6 xr13c6_qb VSS 1g
+rq_r13c7 xr13c7_q VSS 1g
+rqb_r13c7 xr13c7_qb VSS 1g
+rq_r13c8 xr13c8_q VSS 1g
+rqb_r13c8 xr13c8_qb VSS 1g
+rq_r13c9 xr13c9_q VSS 1g
+rqb_r13c9 xr13c9_qb VSS 1g
+rq_r13c10 xr13c10_q VSS 1g
+rqb_r13c10 xr13c10_qb VSS 1g
+rq_r13c11 xr13c11_q VSS 1g
+rqb_r13c11 xr13c11_qb VSS 1g
+rq_r13c12 xr13c12_q VSS 1g
+rqb_r13c12 xr13c12_qb VSS 1g
+rq_r13c13 xr13c13_q VSS 1g
+rqb_r13c13 xr13c13_qb VSS 1g
+rq_r13c14 xr13c14_q VSS 1g
+rqb_r13c14 xr13c14_qb VSS 1g
+rq_r13c15 xr13c15_q VSS 1g
+rqb_r13c15 xr13c15_qb VSS 1g
+rq_r14c0 xr14c0_q VSS 1g
+rqb_r14c0 xr14c0_qb VSS 1g
+rq_r14c1 xr14c1_q VSS 1g
+rqb_r14c1 xr14c1_qb VSS 1g
+rq_r14c2 xr14c2_q VSS 1g
+rqb_r14c2 xr14c2_qb VSS 1g
+rq_r14c3 xr14c3_q VSS 1g
+rqb_r14c3 xr14c3_qb VSS 1g
+rq_r14c4 xr14c4_q VSS 1g
+rqb_r14c4 xr14c4_qb VSS 1g
+rq_r14c5 xr14c5_q VSS 1g
+rqb_r14c5 xr14c5_qb VSS 1g
+rq_r14c6 xr14c6_q VSS 1g
+rqb_r14c6 xr14c6_qb VSS 1g
+rq_r14c7 xr14c7_q VSS 1g
+rqb_r14c7 xr14c7_qb VSS 1g
+rq_r14c8 xr14c8_q VSS 1g
+rqb_r14c8 xr14c8_qb VSS 1g
+rq_r14c9 xr14c9_q VSS 1g
+rqb_r14c9 xr14c9_qb VSS 1g
+rq_r14c10 xr14c10_q VSS 1g
+rqb_r14c10 xr14c10_qb VSS 1g
+rq_r14c11 xr14c11_q VSS 1g
+rqb_r14c11 xr14c11_qb VSS 1g
+rq_r14c12 xr14c12_q VSS 1g
+rqb_r14c12 xr14c12_qb VSS 1g
+rq_r14c13 xr14c13_q VSS 1g
+rqb_r14c13 xr14c13_qb VSS 1g
+rq_r14c14 xr14c14_q VSS 1g
+rqb_r14c14 xr14c14_qb VSS 1g
+rq_r14c15 xr14c15_q VSS 1g
+rqb_r14c15 xr14c15_qb VSS 1g
+rq_r15c0 xr15c0_q VSS 1g
+rqb_r15c0 xr15c0_qb VSS 1g
+rq_r15c1 xr15c1_q VSS 1g
+rqb_r15c1 xr15c1_qb VSS 1g
+rq_r15c2 xr15c2_q VSS 1g
+rqb_r15c2 xr15c2_qb VSS 1g
+rq_r15c3 xr15c3_q VSS 1g
+rqb_r15c3 xr15c3_qb VSS 1g
+rq_r15c4 xr15c4_q VSS 1g
+rqb_r15c4 xr15c4_qb VSS 1g
+rq_r15c5 xr15c5_q VSS 1g
+rqb_r15c5 xr15c5_qb VSS 1g
+rq_r15c6 xr15c6_q VSS 1g
+rqb_r15c6 xr15c6_qb VSS 1g
+rq_r15c7 xr15c7_q VSS 1g
+rqb_r15c7 xr15c7_qb VSS 1g
+rq_r15c8 xr15c8_q VSS 1g
+rqb_r15c8 xr15c8_qb VSS 1g
+rq_r15c9 xr15c9_q VSS 1g
+rqb_r15c9 xr15c9_qb VSS 1g
+rq_r15c10 xr15c10_q VSS 1g
+rqb_r15c10 xr15c10_qb VSS 1g
+rq_r15c11 xr15c11_q VSS 1g
+rqb_r15c11 xr15c11_qb VSS 1g
+rq_r15c12 xr15c12_q VSS 1g
+rqb_r15c12 xr15c12_qb VSS 1g
+rq_r15c13 xr15c13_q VSS 1g
+rqb_r15c13 xr15c13_qb VSS 1g
+rq_r15c14 xr15c14_q VSS 1g
+rqb_r15c14 xr15c14_qb VSS 1g
+rq_r15c15 xr15c15_q VSS 1g
+rqb_r15c15 xr15c15_qb VSS 1g
 rt_qb0 qb0 VSS 1g
 rt_qb1 qb1 VSS 1g
 rt_qb2 qb2 VSS 1g
@@ -528,9 +784,6 @@ vvddp VDDP VSS pwl(0 1.2 11e-9 1.2 11.1e-9 1.164 12e-9 1.164 12.1e-9 1.2)
 .ends
 
 * CELL
-.subckt standin_cell vss
-rq q vss 1g
-.ends
 
 * OUTPUT BUFFER
 .subckt sg13g2_buf_1 X A VDD VSS
