@@ -76,8 +76,9 @@ cq15 q15 0 5f
 xdut aclk rd wr dis hdr_on sleep row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_macro
 * SOLVER
 * The default charge tolerance (1e-14 C) lies above every charge of a cell, so the cells set no step
-* until they resolve, and a Newton failure there never recovers (doc/failures.md).
-.option chgtol=1e-18 trtol=3 klu
+* until they resolve, and a Newton failure there never recovers (doc/failures.md). On the extracted
+* core both ss_cold ramps stopped at trtol 3, as the core's own power-up bench did.
+.option chgtol=1e-18 trtol=1 klu
 
 .control
 set num_threads=1

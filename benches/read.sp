@@ -142,7 +142,9 @@ cq15 q15 0 5f
 * At the default charge tolerance (1e-14 C) the step does not follow the bit lines and the sense
 * amplifiers, and the access came out 18% long at ss_cold. chgtol 1e-16 with trtol 7 lands within
 * 5 ps of chgtol 1e-18 with trtol 1 in two thirds of the time of chgtol 1e-18 with trtol 3.
-.option chgtol=1e-16 trtol=7 klu
+* On the extracted core the operating point at ss_cold found a singular matrix at a storage node
+* without rshunt, whose 1 pA a volt is nothing against the read currents.
+.option chgtol=1e-16 trtol=7 klu rshunt=1e12
 
 .control
 set num_threads=1
