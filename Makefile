@@ -7,7 +7,7 @@ CONFIG := signoff/humvert.toml
 CONFIGS := signoff/crossings.toml $(CONFIG)
 GENERATED := circuits/puf_core.sp circuits/puf_core_wires.sp circuits/puf_macro.sp
 
-.PHONY: all rtl generated check-generated test test-ctrl test-synth test-cosim test-measure signoff typical typical-long reset-hold pending clean
+.PHONY: all rtl generated check-generated test test-ctrl test-synth test-cosim test-measure signoff typical typical-long reset-hold reset-under-hold pending clean
 
 all: rtl generated
 
@@ -82,6 +82,15 @@ typical-long: all
 # A reset in the hold followed by a power-up, on transistors at typical.
 reset-hold: all
 	$(SIGNOFF) sim $(CONFIG) reset_hold --corner tt --samples 2
+
+# A reset under the hold on transistors, SLEEP, DIS and HDR_ON switched together, at three corners.
+# Each corner gets its own folder, because a run of the sign-off command empties its folder first.
+reset-under-hold: all
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) reset_under_hold --corner tt --samples 2 -j 2 --out $(BUILD)/signoff/reset_under_hold.tt || status=1; \
+	for corner in ss_cold ff_hot; do \
+	    $(SIGNOFF) sim $(CONFIG) reset_under_hold --corner $$corner --out $(BUILD)/signoff/reset_under_hold.$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)
