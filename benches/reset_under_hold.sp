@@ -137,7 +137,10 @@ xdut aclk rd wr dis hdr_on sleep row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 
 .ic v(xdut.vssa)={vssa_hold} v(xdut.vddp)={vddp_hold} v(xdut.vdda)={vdd}
 
 * SOLVER
-.option klu
+* All 256 cells collapse together about 2 ns after SLEEP falls, once VDDP has brought the drivers
+* and word lines up. With the default charge tolerance the cells set no step until then, and the
+* runs at tt (sample 2) and ss_cold stopped there with 'timestep too small'.
+.option chgtol=1e-18 trtol=3 klu
 
 .control
 set num_threads=1
