@@ -302,3 +302,51 @@ Further single runs:
   expected side by chance, 40 uA at ff_hot).
 - The same cell with its pull-up at 0.15/0.20 um draws 1.44 nA with the bit lines at VDD and 2.28 nA
   with them at 17 mV. Only both changes together bring the 256 cells near the 360 nA budget.
+
+## Reset under the hold
+Under RST_N the controller drops SLEEP, raises DIS and pulls HDR_ON low on the same edge, so VDDP comes
+back through puf_sleep while the drivers and the all-rows word lines are already asked for and
+precharge is still clamped on (DR18). The reset_under_hold deck starts from the standby deck's hold
+state (checkerboard by .ic, VSSA and VDDP at their hold guesses, ACLK high) and switches the three pins
+together at 50 ns through 200 ohm with 100 ps edges, without the controller. DIS falls 1.28 us later,
+SLEEP rises one 20 ns cycle after that, and the run ends at 1.6 us. Every figure is from the schematic
+with estimated wire loads. `make reset-under-hold` makes the runs below: tt with two mismatch samples
+(seeds 1 and 2), ss_cold and ff_hot without mismatch.
+
+| figure | tt, sample 1 | tt, sample 2 | ss_cold | ff_hot |
+|---|---|---|---|---|
+| largest \|V\| of the 512 storage nodes as DIS falls, mV (discharge_max_mv) | 0.011 | 0.010 | 0.010 | 0.0035 |
+| last node below 50 mV after DIS rises, ns (t_last_node_ns) | 3.16 | 3.10 | 5.15 | 2.27 |
+| nodes still above 50 mV as DIS falls (stuck_nodes) | 0 | 0 | 0 | 0 |
+| SLEEP fall to VDDP at 95% of VDD, ns (vddp_up_ns) | 2.86 | 2.89 | 4.67 | 2.20 |
+| SLEEP fall to PCH_N at 95% of VDD, precharge off, ns (precharge_off_ns) | 2.96 | 2.96 | 4.95 | 2.26 |
+| highest bit line while DIS is high, mV (bitline_max_mv) | 331 | 337 | 269 | 447 |
+| peak current of the sleep switch, first 100 ns, mA (switch_peak_ma) | 3.48 | 3.44 | 1.73 | 4.69 |
+| charge through the sleep switch, first 100 ns, pC (switch_charge_pc) | 4.33 | 4.24 | 3.37 | 5.42 |
+| peak current from VDD, first 100 ns, mA (supply_peak_ma) | 3.67 | 3.64 | 1.87 | 4.91 |
+| charge from VDD, first 100 ns, pC (supply_charge_pc) | 5.59 | 5.50 | 4.45 | 6.96 |
+| VDDA as DIS falls, mV (vdda_end_mv) | -0.003 | -0.003 | -0.003 | 0.063 |
+| run, wall seconds on a shared machine, one thread | 177 | 177 | 175 | 139 |
+
+The nodes still discharge. Once VDDP has brought the word lines and drivers up, the whole array
+collapses within about 0.4 ns (every node of both tt samples crossed 50 mV between 52.83 and 53.21 ns),
+and every node is within 0.011 mV of VSS as DIS falls. The crossover is real but short. Precharge stays
+on until PCH_N follows VDDP up, 2.3 to 5 ns after SLEEP falls, and until then precharge and the drivers
+conduct together and the bit lines rise to 0.27 to 0.45 V. That is far shorter than the 100 ns
+that DR18 allowed for, because VDDP reaches 95% in 2.2 to 4.7 ns here. The charge drawn in the first
+100 ns (3.4 to 7.0 pC) includes the recharge of VDDP and its decoupling capacitor, and it was not split
+further.
+
+The first version of the deck had only KLU, as in the standby deck. Its runs at tt sample 2 and at
+ss_cold stopped with 'timestep too small' at 52.1 and 53.2 ns, where the array collapses, and the deck
+now sets chgtol 1e-18 and trtol 3. The runs of that version that went through (tt sample 1, ff_hot)
+put the switch charge 56% and 7% away from the figures above and the ff_hot bit-line peak at 356 mV,
+so they are not kept.
+
+The ff_hot run of the first version was rerun by hand with its waveforms written out. It showed three
+things that no figure above covers:
+- As HDR_ON falls, the header gate rises and lifts VDDA through the ramp capacitor to 1.42 V, 100 mV
+  above VDD, for about 1.5 ns before the array collapses.
+- As DIS falls, WEN drops while the word lines are still high, and the bit lines and storage nodes
+  are pulled to about -0.10 and -0.14 V. The nodes recover to within 10 mV of VSS in about 15 ns.
+- When SLEEP rises again, VDDP is lifted to 1.367 V, 47 mV above VDD, and then decays with the switch off.
