@@ -133,9 +133,12 @@ Findings of the review of the first landing
      - The array alone draws 1.12 uA at ff_hot (4.4 nA a cell with its bit lines at VDD), so no trim of
        the periphery closes the standby row.
      - Serious
-     - VSSA raised to about 0.25 V in the hold by puf_footer, a longer pull-up, and VDDP switched off by
-       puf_sleep.
-     - Not built: standby_current stands in signoff/pending at 4.15 uA.
+     - VSSA raised to about 0.25 V in the hold by puf_footer, and VDDP switched off by puf_sleep.
+     - puf_footer raises VSSA to 0.23 to 0.27 V in the hold and puf_sleep switches VDDP off; the pull-up
+       keeps its 0.13 um length because a longer one worsens the drift (doc/drift_study.md). standby
+       at ff_hot on the extracted core 0.844 and 0.825 uA with no storage node lost; the cells draw
+       651 to 671 nA against the 360 nA of the plan's table, because the bit lines settle near VDDP in
+       the hold (doc/runs.md, Hold).
    * - DR12
      - The default charge tolerance lies above every charge of a cell, so the whole-macro ramp reached
        the cells' resolution in 5 ns steps and stopped.
@@ -155,13 +158,17 @@ Findings of the review of the first landing
        array.
      - Serious
      - SLEEP, HDR_ON and the footer's control are buffered on VDD.
-     - Not built: the hold stands in signoff/pending.
+     - puf_macro buffers SLEEP and HDR_ON with sg13g2_buf_2 on VDD, and the footer's gate runs on VDD;
+       the standby run holds every cell with VDDP at 18 mV.
    * - DR15
      - The hold voltage came from a transient at ff_hot, which never reaches the hold point at a cold
        corner.
      - Serious
      - An operating point of the array in the hold at every corner, with the cell states as nodesets.
-     - Not built: the hold and the model stand in signoff/pending.
+     - With nodesets the operating point went through gmin stepping and left every cell at q = qb, so
+       per_hold_op sets the states by .ic and runs 20 ms until VSSA moves less than 0.001 mV in 5 ms:
+       VDDA - VSSA 0.79 to 1.22 V over the five corners, every cell kept (doc/runs.md, Hold). The model,
+       which reads it, is not built.
    * - DR16
      - A 25 C reference makes the write-back row fail on cells that flip with temperature.
      - Serious
@@ -178,7 +185,12 @@ Findings of the review of the first landing
      - Minor
      - SLEEP falls WAKE_CYCLES = 8 cycles before DIS or HDR_ON rises; under RST_N a transistor run must
        show the discharge and the crossover.
-     - Not built: the hold stands in signoff/pending.
+     - Controller testbench cases sleep_leads_discharge_from_hold, sleep_leads_header_from_idle,
+       sleep_leads_discharge_from_idle, reset_in_hold_drops_sleep_with_dis, pwrup_rise_during_wake,
+       sleep_only_in_idle_and_hold and no_driver_change_asleep_or_waking (pass). make
+       reset-under-hold, schematic at tt (two samples), ss_cold and ff_hot: every node under 0.011 mV
+       when DIS falls; precharge and the drivers overlap for 2.3 to 5 ns while VDDP returns, lifting the
+       bit lines to 0.27 to 0.45 V (doc/runs.md, Reset under the hold).
    * - DR19
      - No mode reads the array after a hold, so the hold cannot be tested in production.
      - Minor
@@ -192,8 +204,11 @@ Findings of the review of the first landing
        -79 mV at the first controller edge of a use came from the word lines rising with DIS before
        precharge was off. The decoder now raises them only with WLE, after precharge is off and the
        drivers are on, and the swing is +20 and -8 mV at tt (doc/failures.md).
-     - per_timer and per_rowdec (discharge order), doc/failures.md; the ramp dip is open in
-       signoff/pending.
+     - per_timer and per_rowdec (discharge order), doc/failures.md. The ramp dip is measured and not
+       removed: the power-up deck prints it, 111 to 145 mV on the extracted core, and per_header_ramp
+       prints 39 mV with the gate 47 mV above VDD at tt on a 0.5 pF load. A faster header ramp made it
+       deeper, and a form that removes it is not found yet, so it stays in signoff/pending. The reset
+       run also shows VDDA lifted about 100 mV above VDD for 1.5 ns as the header gate rises.
 
 Reset in the hold on transistors
 --------------------------------

@@ -35,9 +35,9 @@ set timelines {
 set controller_benches [dict keys $timelines]
 set output_delay 0.3e-9
 
-# Circuit includes each deck must have. The read bench instantiates the core, decoder and timer
-# without the macro.
-set circuit_includes {default {macro core} read {core}}
+# Circuit includes each deck must have. The read and powerup benches instantiate the core and its
+# neighbours without the macro.
+set circuit_includes {default {macro core} read {core} powerup {core}}
 
 # CASE FILES
 proc read_text {path} {
@@ -189,24 +189,56 @@ proc drop_omitted {case cells} {
 }
 
 # POWERUP STAND-IN
-# The rail ramps from the deck's header edge (120 ns) to 1.19 V at 1 us. The first word line rises
-# 0.2 ns after ACLK falls at 2.05 us, and 0.5 ns later every cell turns to the other state, so a probe
-# taken after the access has started reads the inverse.
+# HDR_ON rises at 30 ns and the rail ramps to 1.19 V at 1 us. The controller's first word line would rise
+# 1.92 us after HDR_ON, and 0.5 ns later every cell turns to the other state, so a probe taken after it
+# reads the inverse.
 proc powerup_standin {case} {
+    global probe_levels rows columns
+    set core_ports {}
+    foreach prefix {WL} { for {set i 0} {$i < 16} {incr i} { lappend core_ports $prefix$i } }
+    lappend core_ports PCH_N WEN SAE
+    foreach prefix {DT DC Q} { for {set i 0} {$i < 16} {incr i} { lappend core_ports $prefix$i } }
+    lappend core_ports VDDA VSSA VDDP VSS
+    set sleep_ports {SLEEP VDDP}
+    for {set i 0} {$i < 16} {incr i} { lappend sleep_ports WL$i }
+    lappend sleep_ports WEN SAE PCH_N
+    for {set i 0} {$i < 16} {incr i} { lappend sleep_ports Q$i }
+    lappend sleep_ports VDD VSS
+
+    set lines [list "* HEADER" ".subckt puf_header VDD VDDA HDR_ON VSS" "rt_vdd VDD VSS 1g" "rt_hdr_on HDR_ON VSS 1g"]
+    lappend lines "vvdda VDDA VSS [pwl {0 0 30e-9 0 1.0e-6 1.19}]" ".ends" ""
+    lappend lines "* FOOTER" ".subckt puf_footer VSSA SLEEP VDD VSS" "rt_sleep SLEEP VSS 1g" "rt_vdd VDD VSS 1g" "vvssa VSSA VSS 0" ".ends" ""
+    lappend lines "* SLEEP SWITCH" ".subckt puf_sleep [join $sleep_ports]"
+    foreach port [lrange $sleep_ports 2 end-2] { lappend lines "rt_[string tolower $port] $port VSS 1g" }
+    lappend lines "rt_sleep SLEEP VSS 1g" "rt_vdd VDD VSS 1g" "vvddp VDDP VSS 1.2" ".ends" ""
+    foreach cell {sg13g2_buf_1 sg13g2_buf_2} {
+        lappend lines ".subckt $cell X A VDD VSS" "rt_a A VSS 1g" "rt_vdd VDD VSS 1g" "rt_x X VSS 1g" ".ends"
+    }
+    lappend lines "" "* CORE" ".subckt puf_core [join $core_ports]"
+    foreach port [lrange $core_ports 0 end-4] { lappend lines "rt_[string tolower $port] $port VSS 1g" }
+    set cells [drop_omitted $case [powerup_waves $case]]
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            lassign [dict get $cells $r,$c] q qb
+            if {$q ne ""} { lappend lines "vq_r${r}c$c xr${r}c${c}_q VSS [pwl $q]" }
+            if {$qb ne ""} { lappend lines "vqb_r${r}c$c xr${r}c${c}_qb VSS [pwl $qb]" }
+        }
+    }
+    lappend lines ".ends"
+    return $lines
+}
+
+proc powerup_waves {case} {
     global probe_levels
     set cells [dict create]
     dict for {key bit} [pattern_bits $case pattern] {
         set waves {}
         foreach level [dict get $probe_levels $bit] late [dict get $probe_levels [expr {1 - $bit}]] {
-            lappend waves [list 0 0 120e-9 0 1.0e-6 $level 2.0505e-6 $level 2.0506e-6 $late]
+            lappend waves [list 0 0 30e-9 0 1.0e-6 $level 1.9505e-6 $level 1.9506e-6 $late]
         }
         dict set cells $key $waves
     }
-    set nodes [list \
-        vdda {0 0 120e-9 0 1.0e-6 1.19} \
-        wl0 [steps 0 {{2.0502e-6 1.2} {2.0598e-6 0}}] \
-        wl1 {0 0} sae {0 0}]
-    return [macro_lines $nodes [drop_omitted $case $cells] {}]
+    return $cells
 }
 
 # TEMPDRIFT STAND-IN
