@@ -1,62 +1,108 @@
 Humvert power-up state against temperature
-.include ../circuits/puf_macro.sp
 .include ../circuits/puf_core.sp
-* PINS
-* The source feeds VDD directly. Behind 0.2 to 2 ohm, with or without decoupling, the first
-* rail ramp of the whole macro stopped with 'timestep too small' on node vdd.
+
+* SUPPLY
 vsupply vdd 0 {vdd}
-vaclk aclk_source 0 pwl(0 {1*vdd})
-raclk aclk_source aclk 200
-vrd rd_source 0 pwl(0 {0*vdd})
-rrd rd_source rd 200
-vwr wr_source 0 pwl(0 {0*vdd})
-rwr wr_source wr 200
-vdis dis_source 0 pwl(0 {1*vdd} 1.0000e-07 {1*vdd} 1.0010e-07 {0*vdd})
-rdis dis_source dis 200
-vhdr_on hdr_on_source 0 pwl(0 {0*vdd} 1.2000e-07 {0*vdd} 1.2010e-07 {1*vdd})
+
+* DISCHARGE AND RAMP
+* The deck starts in the discharge that the controller ends before a use: word lines up, both drivers of
+* every column on and precharge off, with the rail clamped. It ends in the controller's order (word lines
+* down, then the drivers, then precharge on), and HDR_ON rises 20 ns later, as in the macro.
+vwl wl_source 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+vdrive drive_source 0 pwl(0 {vdd} 11n {vdd} 11.1n 0)
+vpch_n pch_n_source 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
+vhdr_on hdr_on_source 0 pwl(0 0 30n 0 30.1n {vdd})
 rhdr_on hdr_on_source hdr_on 200
 vsleep sleep_source 0 0
 rsleep sleep_source sleep 200
-vrow0 row0_source 0 pwl(0 {0*vdd})
-rrow0 row0_source row0 200
-vrow1 row1_source 0 pwl(0 {0*vdd})
-rrow1 row1_source row1 200
-vrow2 row2_source 0 pwl(0 {0*vdd})
-rrow2 row2_source row2 200
-vrow3 row3_source 0 pwl(0 {0*vdd})
-rrow3 row3_source row3 200
-vd0 d0_source 0 pwl(0 {0*vdd})
-rd0 d0_source d0 200
-vd1 d1_source 0 pwl(0 {0*vdd})
-rd1 d1_source d1 200
-vd2 d2_source 0 pwl(0 {0*vdd})
-rd2 d2_source d2 200
-vd3 d3_source 0 pwl(0 {0*vdd})
-rd3 d3_source d3 200
-vd4 d4_source 0 pwl(0 {0*vdd})
-rd4 d4_source d4 200
-vd5 d5_source 0 pwl(0 {0*vdd})
-rd5 d5_source d5 200
-vd6 d6_source 0 pwl(0 {0*vdd})
-rd6 d6_source d6 200
-vd7 d7_source 0 pwl(0 {0*vdd})
-rd7 d7_source d7 200
-vd8 d8_source 0 pwl(0 {0*vdd})
-rd8 d8_source d8 200
-vd9 d9_source 0 pwl(0 {0*vdd})
-rd9 d9_source d9 200
-vd10 d10_source 0 pwl(0 {0*vdd})
-rd10 d10_source d10 200
-vd11 d11_source 0 pwl(0 {0*vdd})
-rd11 d11_source d11 200
-vd12 d12_source 0 pwl(0 {0*vdd})
-rd12 d12_source d12 200
-vd13 d13_source 0 pwl(0 {0*vdd})
-rd13 d13_source d13 200
-vd14 d14_source 0 pwl(0 {0*vdd})
-rd14 d14_source d14 200
-vd15 d15_source 0 pwl(0 {0*vdd})
-rd15 d15_source d15 200
+
+* ALWAYS-ON BUFFERS
+xib_hdr_on hdr_on_buf hdr_on vdd 0 sg13g2_buf_2
+xib_sleep sleep_buf sleep vdd 0 sg13g2_buf_2
+
+* CONTROLS
+* Each control is driven through 200 ohm, about the output resistance of the decoder's and timer's cells.
+rpch_n pch_n_source pch_n 200
+rwen drive_source wen 200
+rsae sae 0 200
+rwl0 wl_source wl0 200
+rwl1 wl_source wl1 200
+rwl2 wl_source wl2 200
+rwl3 wl_source wl3 200
+rwl4 wl_source wl4 200
+rwl5 wl_source wl5 200
+rwl6 wl_source wl6 200
+rwl7 wl_source wl7 200
+rwl8 wl_source wl8 200
+rwl9 wl_source wl9 200
+rwl10 wl_source wl10 200
+rwl11 wl_source wl11 200
+rwl12 wl_source wl12 200
+rwl13 wl_source wl13 200
+rwl14 wl_source wl14 200
+rwl15 wl_source wl15 200
+rdt0 drive_source dt0 200
+rdt1 drive_source dt1 200
+rdt2 drive_source dt2 200
+rdt3 drive_source dt3 200
+rdt4 drive_source dt4 200
+rdt5 drive_source dt5 200
+rdt6 drive_source dt6 200
+rdt7 drive_source dt7 200
+rdt8 drive_source dt8 200
+rdt9 drive_source dt9 200
+rdt10 drive_source dt10 200
+rdt11 drive_source dt11 200
+rdt12 drive_source dt12 200
+rdt13 drive_source dt13 200
+rdt14 drive_source dt14 200
+rdt15 drive_source dt15 200
+rdc0 drive_source dc0 200
+rdc1 drive_source dc1 200
+rdc2 drive_source dc2 200
+rdc3 drive_source dc3 200
+rdc4 drive_source dc4 200
+rdc5 drive_source dc5 200
+rdc6 drive_source dc6 200
+rdc7 drive_source dc7 200
+rdc8 drive_source dc8 200
+rdc9 drive_source dc9 200
+rdc10 drive_source dc10 200
+rdc11 drive_source dc11 200
+rdc12 drive_source dc12 200
+rdc13 drive_source dc13 200
+rdc14 drive_source dc14 200
+rdc15 drive_source dc15 200
+
+* BLOCKS
+xheader vdd vdda hdr_on_buf 0 puf_header
+xfooter vssa sleep_buf vdd 0 puf_footer
+xsleep sleep_buf vddp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wen sae pch_n
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_sleep
+xcore wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen sae
++ dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15
++ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15
++ sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 sense8 sense9 sense10 sense11 sense12 sense13 sense14 sense15
++ vdda vssa vddp 0
++ puf_core
+
+* OUTPUT BUFFERS
+xob_q0 q0 sense0 vddp 0 sg13g2_buf_1
+xob_q1 q1 sense1 vddp 0 sg13g2_buf_1
+xob_q2 q2 sense2 vddp 0 sg13g2_buf_1
+xob_q3 q3 sense3 vddp 0 sg13g2_buf_1
+xob_q4 q4 sense4 vddp 0 sg13g2_buf_1
+xob_q5 q5 sense5 vddp 0 sg13g2_buf_1
+xob_q6 q6 sense6 vddp 0 sg13g2_buf_1
+xob_q7 q7 sense7 vddp 0 sg13g2_buf_1
+xob_q8 q8 sense8 vddp 0 sg13g2_buf_1
+xob_q9 q9 sense9 vddp 0 sg13g2_buf_1
+xob_q10 q10 sense10 vddp 0 sg13g2_buf_1
+xob_q11 q11 sense11 vddp 0 sg13g2_buf_1
+xob_q12 q12 sense12 vddp 0 sg13g2_buf_1
+xob_q13 q13 sense13 vddp 0 sg13g2_buf_1
+xob_q14 q14 sense14 vddp 0 sg13g2_buf_1
+xob_q15 q15 sense15 vddp 0 sg13g2_buf_1
 cq0 q0 0 5f
 cq1 q1 0 5f
 cq2 q2 0 5f
@@ -73,10 +119,11 @@ cq12 q12 0 5f
 cq13 q13 0 5f
 cq14 q14 0 5f
 cq15 q15 0 5f
-xdut aclk rd wr dis hdr_on sleep row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_macro
+
 * SOLVER
 * The default charge tolerance (1e-14 C) lies above every charge of a cell, so the cells set no step
-* until they resolve, and a Newton failure there never recovers (doc/failures.md).
+* until they resolve, and a Newton failure there never recovers (doc/failures.md). trtol 1, which the
+* power-up deck takes, would put five ramps over the run limit at ss_cold.
 .option chgtol=1e-18 trtol=3 klu
 
 .control
@@ -84,14 +131,14 @@ set num_threads=1
 set numdgt=10
 
 * SAVES
-save v(vdd) i(vsupply) aclk dis hdr_on xdut.vdda xdut.wl0 xdut.wl1
+save v(vdd) i(vsupply) hdr_on vdda
 let r = 0
 while r < 16
   set rr = "$&r"
   let c = 0
   while c < 16
     set cc = "$&c"
-    save xdut.xcore.xr{$rr}c{$cc}_q xdut.xcore.xr{$rr}c{$cc}_qb
+    save xcore.xr{$rr}c{$cc}_q xcore.xr{$rr}c{$cc}_qb
     let c = c + 1
   end
   let r = r + 1
@@ -125,34 +172,34 @@ while r < 16
   while c < 16
     set cc = "$&c"
     setplot $ramp2
-    meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=1.3200e-06
-    meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=1.3200e-06
+    meas tran state_q find v(xcore.xr{$rr}c{$cc}_q) at=1.3200e-06
+    meas tran state_qb find v(xcore.xr{$rr}c{$cc}_qb) at=1.3200e-06
     setplot const
     let reference = {$ramp2}.state_q gt {$ramp2}.state_qb
     let split_sum = split_sum + abs({$ramp2}.state_q - {$ramp2}.state_qb)
     let moved = 0
     setplot $ramp0
-    meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=1.3200e-06
-    meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=1.3200e-06
+    meas tran state_q find v(xcore.xr{$rr}c{$cc}_q) at=1.3200e-06
+    meas tran state_qb find v(xcore.xr{$rr}c{$cc}_qb) at=1.3200e-06
     setplot const
     let flipped = ({$ramp0}.state_q gt {$ramp0}.state_qb) ne reference
     let differ_cold = differ_cold + flipped
     let moved = moved + flipped
     setplot $ramp1
-    meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=1.3200e-06
-    meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=1.3200e-06
+    meas tran state_q find v(xcore.xr{$rr}c{$cc}_q) at=1.3200e-06
+    meas tran state_qb find v(xcore.xr{$rr}c{$cc}_qb) at=1.3200e-06
     setplot const
     let flipped = ({$ramp1}.state_q gt {$ramp1}.state_qb) ne reference
     let moved = moved + flipped
     setplot $ramp3
-    meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=1.3200e-06
-    meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=1.3200e-06
+    meas tran state_q find v(xcore.xr{$rr}c{$cc}_q) at=1.3200e-06
+    meas tran state_qb find v(xcore.xr{$rr}c{$cc}_qb) at=1.3200e-06
     setplot const
     let flipped = ({$ramp3}.state_q gt {$ramp3}.state_qb) ne reference
     let moved = moved + flipped
     setplot $ramp4
-    meas tran state_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=1.3200e-06
-    meas tran state_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=1.3200e-06
+    meas tran state_q find v(xcore.xr{$rr}c{$cc}_q) at=1.3200e-06
+    meas tran state_qb find v(xcore.xr{$rr}c{$cc}_qb) at=1.3200e-06
     setplot const
     let flipped = ({$ramp4}.state_q gt {$ramp4}.state_qb) ne reference
     let differ_hot = differ_hot + flipped

@@ -35,9 +35,9 @@ set timelines {
 set controller_benches [dict keys $timelines]
 set output_delay 0.3e-9
 
-# Circuit includes each deck must have. The read and powerup benches instantiate the core and its
-# neighbours without the macro.
-set circuit_includes {default {macro core} read {core} powerup {core}}
+# Circuit includes each deck must have. The read, powerup and tempdrift benches instantiate the core
+# and its neighbours without the macro.
+set circuit_includes {default {macro core} read {core} powerup {core} tempdrift {core}}
 
 # CASE FILES
 proc read_text {path} {
@@ -193,29 +193,9 @@ proc drop_omitted {case cells} {
 # 1.92 us after HDR_ON, and 0.5 ns later every cell turns to the other state, so a probe taken after it
 # reads the inverse.
 proc powerup_standin {case} {
-    global probe_levels rows columns
-    set core_ports {}
-    foreach prefix {WL} { for {set i 0} {$i < 16} {incr i} { lappend core_ports $prefix$i } }
-    lappend core_ports PCH_N WEN SAE
-    foreach prefix {DT DC Q} { for {set i 0} {$i < 16} {incr i} { lappend core_ports $prefix$i } }
-    lappend core_ports VDDA VSSA VDDP VSS
-    set sleep_ports {SLEEP VDDP}
-    for {set i 0} {$i < 16} {incr i} { lappend sleep_ports WL$i }
-    lappend sleep_ports WEN SAE PCH_N
-    for {set i 0} {$i < 16} {incr i} { lappend sleep_ports Q$i }
-    lappend sleep_ports VDD VSS
-
-    set lines [list "* HEADER" ".subckt puf_header VDD VDDA HDR_ON VSS" "rt_vdd VDD VSS 1g" "rt_hdr_on HDR_ON VSS 1g"]
-    lappend lines "vvdda VDDA VSS [pwl {0 0 30e-9 0 1.0e-6 1.19}]" ".ends" ""
-    lappend lines "* FOOTER" ".subckt puf_footer VSSA SLEEP VDD VSS" "rt_sleep SLEEP VSS 1g" "rt_vdd VDD VSS 1g" "vvssa VSSA VSS 0" ".ends" ""
-    lappend lines "* SLEEP SWITCH" ".subckt puf_sleep [join $sleep_ports]"
-    foreach port [lrange $sleep_ports 2 end-2] { lappend lines "rt_[string tolower $port] $port VSS 1g" }
-    lappend lines "rt_sleep SLEEP VSS 1g" "rt_vdd VDD VSS 1g" "vvddp VDDP VSS 1.2" ".ends" ""
-    foreach cell {sg13g2_buf_1 sg13g2_buf_2} {
-        lappend lines ".subckt $cell X A VDD VSS" "rt_a A VSS 1g" "rt_vdd VDD VSS 1g" "rt_x X VSS 1g" ".ends"
-    }
-    lappend lines "" "* CORE" ".subckt puf_core [join $core_ports]"
-    foreach port [lrange $core_ports 0 end-4] { lappend lines "rt_[string tolower $port] $port VSS 1g" }
+    global rows columns
+    set lines [core_neighbours [pwl {0 0 30e-9 0 1.0e-6 1.19}]]
+    lappend lines {*}[core_header]
     set cells [drop_omitted $case [powerup_waves $case]]
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
@@ -225,6 +205,37 @@ proc powerup_standin {case} {
         }
     }
     lappend lines ".ends"
+    return $lines
+}
+
+# Stand-ins of the blocks around the core in the power-up and temperature decks: the header drives VDDA
+# with the given source, VSSA and VDDP sit at 0 and 1.2 V, and the buffers only terminate their pins.
+proc core_neighbours {vdda_source} {
+    set sleep_ports {SLEEP VDDP}
+    for {set i 0} {$i < 16} {incr i} { lappend sleep_ports WL$i }
+    lappend sleep_ports WEN SAE PCH_N
+    for {set i 0} {$i < 16} {incr i} { lappend sleep_ports Q$i }
+    lappend sleep_ports VDD VSS
+    set lines [list "* HEADER" ".subckt puf_header VDD VDDA HDR_ON VSS" "rt_vdd VDD VSS 1g" "rt_hdr_on HDR_ON VSS 1g"]
+    lappend lines "vvdda VDDA VSS $vdda_source" ".ends" ""
+    lappend lines "* FOOTER" ".subckt puf_footer VSSA SLEEP VDD VSS" "rt_sleep SLEEP VSS 1g" "rt_vdd VDD VSS 1g" "vvssa VSSA VSS 0" ".ends" ""
+    lappend lines "* SLEEP SWITCH" ".subckt puf_sleep [join $sleep_ports]"
+    foreach port [lrange $sleep_ports 2 end-2] { lappend lines "rt_[string tolower $port] $port VSS 1g" }
+    lappend lines "rt_sleep SLEEP VSS 1g" "rt_vdd VDD VSS 1g" "vvddp VDDP VSS 1.2" ".ends" ""
+    foreach cell {sg13g2_buf_1 sg13g2_buf_2} {
+        lappend lines ".subckt $cell X A VDD VSS" "rt_a A VSS 1g" "rt_vdd VDD VSS 1g" "rt_x X VSS 1g" ".ends"
+    }
+    return $lines
+}
+
+# The first line of the core stand-in, with a termination on every input; the caller adds the cells.
+proc core_header {} {
+    set ports {}
+    for {set i 0} {$i < 16} {incr i} { lappend ports WL$i }
+    lappend ports PCH_N WEN SAE
+    foreach prefix {DT DC Q} { for {set i 0} {$i < 16} {incr i} { lappend ports $prefix$i } }
+    set lines [list "" "* CORE" ".subckt puf_core [join $ports] VDDA VSSA VDDP VSS"]
+    foreach port $ports { lappend lines "rt_[string tolower $port] $port VSS 1g" }
     return $lines
 }
 
@@ -285,21 +296,17 @@ proc tempdrift_standin {case} {
         lassign $entry r c flips
         dict set drifting $r,$c $flips
     }
-    set lines {}
-    lappend lines ".subckt puf_macro [join [macro_ports]] vdd vss"
-    lappend lines {*}[termination_lines]
-    lappend lines "" "* MACRO NODES" "vvdda vdda vss 1.2" "vwl0 wl0 vss 0" "vwl1 wl1 vss 0" "vsae sae vss 0"
-    lappend lines "" "* CORE" "xcore vdda vss standin_core" ".ends" ""
-    lappend lines ".subckt standin_core vdda vss"
+    set lines [core_neighbours 1.2]
+    lappend lines {*}[core_header]
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
             set bit [dict get $bits $r,$c]
             if {[dict exists $drifting $r,$c]} {
                 lassign [drift_divider $bit [dict get $drifting $r,$c]] upper slope curve
-                lappend lines [format "xr%dc%d vdda vss xr%dc%d_q xr%dc%d_qb standin_drift upper=%.9g slope=%.9g curve=%.9g" $r $c $r $c $r $c $upper $slope $curve]
+                lappend lines [format "xr%dc%d VDDA VSS xr%dc%d_q xr%dc%d_qb standin_drift upper=%.9g slope=%.9g curve=%.9g" $r $c $r $c $r $c $upper $slope $curve]
             } else {
                 lassign [dict get $probe_levels $bit] q qb
-                lappend lines "vq_r${r}c$c xr${r}c${c}_q vss $q" "vqb_r${r}c$c xr${r}c${c}_qb vss $qb"
+                lappend lines "vq_r${r}c$c xr${r}c${c}_q VSS $q" "vqb_r${r}c$c xr${r}c${c}_qb VSS $qb"
             }
         }
     }
