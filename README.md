@@ -17,61 +17,76 @@ Everything right of the controller is transistors on sg13_lv devices and sg13g2_
 controller is synthesisable SystemVerilog and runs beside ngspice through d_cosim with Icarus.
 
 ```
- VDD ─┬──────────────────────────────────────────────────────────────────┐
-      │  ┌────────────┐  VDDA (switched array rail)                       │
-      ├──│ puf_header │─────────────────────────────┐                    │
-      │  └─────▲──────┘                             ▼                    │
-      │        │ HDR_ON                     ┌──────────────────────┐     │
- CLK ─┤  ┌─────┴─────┐ ROW[3:0]  ┌────────────┐ WL[15:0]│ puf_core             │
- RST_N┤  │ puf_ctrl  │──latch───▶│ puf_rowdec │────────▶│  16x16 puf_bitcell   │
- PWRUP┤  │ (RTL)     │ ACLK RD WR└─────▲──────┘         │  puf_precharge x16   │
- TM ──┤  │           │ DIS   ┌─────────┴──┐ PCH_N WEN   │  puf_wdrv x16        │
- SCAN_IN │           │──────▶│ puf_timer  │────────────▶│  puf_sa x16          │
-      │  │           │       └────────────┘ SAE DT DC   │                      │
-      │  │           │ D[15:0] ──latch──────────────────▶│                      │
-      │  │           │◀──────────────────────────────────│ Q[15:0]              │
-      │  └───────────┘                                   └──────────────────────┘
-      │    SCAN_OUT SCAN_VALID DONE FAIL
+ VDD ─┬───────────────────────────────────────────────────────────────────┐
+      │  ┌────────────┐  VDDA (switched array rail)                        │
+      ├──│ puf_header │──────────────────────────────┐                     │
+      │  └─────▲──────┘                              ▼                     │
+      │        │ HDR_ON                      ┌──────────────────────┐      │
+      │  ┌─────┴─────┐ SLEEP ┌───────────┐   │ puf_core (drawn)     │      │
+ CLK ─┤  │ puf_ctrl  │──────▶│ puf_sleep │   │  16x16 puf_bitcell   │      │
+ RST_N┤  │ (RTL)     │       └─────┬─────┘   │  puf_precharge x16   │      │
+ PWRUP┤  │           │  VDDP, clamps│        │  puf_wdrv x16        │      │
+ TM ──┤  │           │ ROW RD WR ┌───▼────────┐ WL[15:0] puf_sa x16  │      │
+ SCAN_IN │           │──latch───▶│ puf_rowdec │─────────▶│           │      │
+      │  │           │ ACLK DIS  ├────────────┤ PCH_N WEN│           │      │
+      │  │           │──────────▶│ puf_timer  │─────────▶│           │      │
+      │  │           │ D[15:0]   └────────────┘ SAE DT DC│           │      │
+      │  │           │◀─────────────────────────────────── Q[15:0]   │      │
+      │  └───────────┘                              └───────┬────────┘      │
+      │    SCAN_OUT SCAN_VALID DONE FAIL            VSSA ┌──▼────────┐      │
+      │                                                  │ puf_footer│── VSS│
+      │                                                  └───────────┘      │
 ```
+
+In the hold the header stays on, puf_footer lets VSSA rise to about 0.25 V, and puf_sleep switches the
+periphery's rail VDDP off with the word lines, WEN and SAE clamped low and precharge clamped on. SLEEP,
+HDR_ON and the footer's control are buffered on VDD.
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads (no layout is extracted and no model is
-built yet), from the whole sign-off run that CI makes with `make test` (`signoff run
-signoff/humvert.toml`, two mismatch samples at every corner of a row), as run on a clean clone on
-2026-12-23, unless the table says otherwise. "Stops" means that ngspice ended the run with "timestep
-too small" while the 256 cells resolved on a rail ramp (doc/failures.md), so the run gave no value.
+Figures of `signoff sim` runs of 2026-12-23 on the present decks (doc/runs.md, "Macro benches on the
+extracted core"), which the whole sign-off run of `make test` repeats with the same seeds. The macro
+benches run on the extracted core (puf_core drawn by layout/puf_core.py, capacitance extracted by the
+sign-off command) with every other block as a schematic. "Stops" means that ngspice ended the run with
+"timestep too small" while the 256 cells resolved on a rail ramp (doc/failures.md), so the run gave no
+value.
 
 | row | limit | value | where | source | status |
 |---|---|---|---|---|---|
-| powerup_hw, Hamming weight of the power-up state | 0.40 to 0.60 | 0.457 to 0.559 | all five corners, both samples | schematic, sign-off run | met on the schematic; owes the extracted core |
-| drift_cold, cells that differ between -40 and 25 C | at most 8% | 10.5 and 7.8% (ff_hot), 12.9% (fs_hot), 2.3% (ss_cold), 3.9 and 3.5% (sf_cold) | both tt runs, ss_cold sample 1 and fs_hot sample 2 stop in one ramp | schematic, sign-off run | not met, open |
-| drift_hot, between 110 and 25 C | at most 8% | 25.8 and 21.9% (ff_hot), 20.3% (fs_hot), 13.7% (ss_cold), 6.6 and 7.4% (sf_cold) | as above | schematic, sign-off run | not met, open |
-| drift_any, anywhere from -40 to 110 C | at most 8% | 10.2 to 33.2% | as above | schematic, sign-off run | not met, open |
-| drift_any_stretch (stretch) | at most 4% | 10.2 to 33.2% | as above | schematic, sign-off run | stretch, unmet |
-| noise_unstable (stretch, estimate from .noise) | at most 5% | 11.2 to 15.1% | all five corners | .noise estimate, sign-off run | stretch, unmet |
-| function_typical, serial response errors | 0 | 0 and 0, FAIL low | tt, both samples, 82 CPU-minutes each | schematic, the response deck run by hand without the 12-minute limit (doc/runs.md); both sign-off runs stop at the limit | not met within the run limit, open |
-| function_corners, readback_errors, discharge_nodes, second_powerup | 0, 0, 50 mV, 2 bits | no value | every sequence run stops at its first ramp | | open |
-| sequence_energy | at most 350 pJ | no value | tt, both samples stop | | open |
-| read_access | at most 4 ns | 3.059 and 3.069 ns | ss_cold, both samples | schematic, sign-off run (the read deck from .ic states, header, timer, decoder and core) | met on the schematic; owes the extracted core |
-| standby_current | at most 1 uA | 4.13 and 4.16 uA | ff_hot | schematic, sign-off run | not met, open |
+| powerup_hw, Hamming weight of the power-up state | 0.40 to 0.60 | 0.449 to 0.512 | all five corners, both samples | extracted core | met |
+| core_powerup_hw, the drawn core alone on a ramped rail | 0.40 to 0.60 | 0.488 and 0.508 | tt, both samples | extracted core, signoff/puf_core.toml | met |
+| read_access | at most 4 ns | 3.43 and 3.37 ns | ss_cold, both samples | extracted core | met |
+| standby_current | at most 1 uA | 0.844 and 0.825 uA, no storage node lost | ff_hot, both samples | extracted core | met |
+| drift_cold, drift_hot, drift_any | at most 8% | tt sample 2: 6.6, 18.8 and 25.0% | most runs stop in a cold ramp | extracted core | not met, open |
+| drift_any_stretch (stretch) | at most 4% | 25.0% where a run finished | as above | extracted core | stretch, unmet |
+| noise_unstable (stretch, estimate from .noise) | at most 5% | 11.2 to 15.1% | all five corners | .noise estimate of one cell | stretch, unmet |
+| function_typical, serial response errors | 0 | 0 and 0, FAIL low, 82 CPU-minutes each | tt, both samples | schematic before the hold and the extraction, the response deck run by hand without the 12-minute limit; the sign-off runs stop at the limit | not met within the run limit, open |
+| function_corners, readback_errors, discharge_nodes, second_powerup | 0, 0, 50 mV, 2 bits | no value | every sequence run stops or reaches its limit | | open |
+| sequence_energy | at most 350 pJ | no value | as above | | open |
 | model_agreement and the six aging rows | | not built | | | open |
 | logic_bench, logic_reset, the five flow rows | | not built as sign-off benches | | | open |
 
-Outside the sign-off rows, on every `make test`: the controller testbench passes 16 of 16 cases, the
+The drawn core (signoff/puf_core.toml) is DRC clean and matches its schematic in LVS, and the planted
+layout fault is caught by LVS. The blocks also run at six crossings of process, supply and temperature
+outside the specification's corners (signoff/crossings.toml); there the header's drop at a row's read
+current misses its 20 mV target hot (32.9 mV at ss and 110 C), and the read at ss and 110 C takes
+3.87 ns on the extracted core.
+
+Outside the sign-off rows, on every `make test`: the controller testbench passes 23 of 23 cases, the
 controller synthesises with its one clock-gate latch, the co-simulation harness gives the controller's
-cycle counts (6 of 6), and the measurement code of the benches passes 17 of 17 cases. Block figures per
-corner are in doc/datasheet.md and doc/runs.md. The drawn array (layout/puf_core.py) passes DRC and LVS
-in a scratch configuration of kind analog; the column periphery is not drawn yet.
+cycle counts and SLEEP edges (22 of 22), and the measurement code of the benches passes 19 of 19 cases.
+Block figures per corner are in doc/datasheet.md and doc/runs.md.
 
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off command that the project needs and does not contain: it
 runs the benches of signoff/humvert.toml over the corners and mismatch samples of the locked limits file
 and holds each figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-The verdict of the last whole run was SIGNOFF OPEN: every item that fails stands in signoff/pending
-with its reason, which CI prints. Two rows of 26 are met, on the schematic. The project's own open items (layout, model, flow, planted faults) are listed there
-under keys without a colon.
+CI runs three configurations: puf_core.toml (the drawn core), crossings.toml (the blocks at the
+crossings) and humvert.toml (every row of the specification). Every item that fails stands in
+signoff/pending with its reason, which CI prints, so the verdict is SIGNOFF OPEN until it is empty. The
+project's own open items (model, flow, planted faults, review findings) are listed there under keys
+without a colon.
 
 ## Use
 
@@ -79,23 +94,26 @@ Two commands do all the set-up and work on a fresh machine of this kind, from th
 
 | command | what it does |
 |---|---|
-| `make typical` | builds the controller and the generated netlists, then runs the macro with its controller on transistors at tt for both mismatch samples and prints the serial response's errors, the Hamming weight and VDDA at the first word-line rise; under the sign-off limit of 12 minutes a run both runs stop, and `make typical-long` runs the decks that signoff wrote again without the limit, about 80 CPU-minutes each (the recorded figures come from the same deck run by hand, doc/runs.md) |
+| `make typical` | builds the controller, the generated netlists and the core's layout, then runs the macro with its controller on transistors at tt for both mismatch samples and prints the serial response's errors, the Hamming weight and VDDA at the first word-line rise; under the sign-off limit of 12 minutes a run both runs stop, and `make typical-long` runs the decks that signoff wrote again without the limit, about 80 CPU-minutes each (the recorded figures come from the same deck run by hand on the schematic before the hold, doc/runs.md) |
 | `make test` | the controller testbench, the tests of the bench measurements, a check that generated files are current, and the whole sign-off run, then the open items |
 
 `bash .ci/run` installs the Debian packages that the project uses (make, tcl, git) and runs
-`make test`. Icarus Verilog, ngspice 45, the IHP SG13G2 kit and `signoff` are part of the machine's
-image. Every package named here is served.
+`make test`. Icarus Verilog, Yosys, ngspice 45, Python with KLayout's module, the IHP SG13G2 kit and
+`signoff` are part of the machine's image. Every package named here is served.
 
 Other targets: `make reset-hold` (a reset in the hold followed by a power-up, on transistors),
+`make reset-under-hold` (a reset from the hold, the discharge and VDDP's return, on transistors),
+`make layout` (writes build/layout/puf_core.gds),
 `make test-ctrl`, `make test-measure`, `make generated`.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| circuits/ | one block a file, hand-written SPICE; puf_core, puf_core_wires and puf_macro are generated by tools/gen_netlists.tcl |
+| circuits/ | one block a file, hand-written SPICE; puf_core and puf_macro are generated by tools/gen_netlists.tcl |
 | rtl/ | the controller, puf_ctrl.sv |
 | benches/ | the sign-off decks, written by hand, with the pin sources and controller harness of the co-simulated decks in macro_harness.inc; block benches under benches/blocks/ |
 | signoff/ | the configuration, the exact copies of the locked limits files, and the list of open items |
 | tests/ | the controller testbench with its stand-in array, the tests of the bench measurements, and their cases |
-| doc/ | datasheet, design review, design failures, recorded runs and CPU time |
+| layout/ | the drawn core in KLayout Python, and the generator of its picture doc/puf_core.png |
+| doc/ | datasheet, design review, design failures, recorded runs, CPU time, the drift study and the layout note |

@@ -2,14 +2,14 @@
 
 Humvert is a 256-bit SRAM PUF macro on IHP SG13G2 with anti-aging inverse write-back. This page gives
 what a user of the macro needs. Every figure names the run that made it and whether it comes from the
-schematic, the model or an extracted layout; today all are from the schematic, with estimated wire
-loads, because the core is not drawn yet.
+schematic, the model or an extracted layout. The core is drawn, and the macro figures come from its
+extraction with the other blocks as schematics; block figures come from the schematics.
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| CLK | input | 50 MHz clock; must run during a use and from every fall of PWRUP until the discharge has ended (DIS_CYCLES + 4 cycles); may stop once DONE is high |
+| CLK | input | 50 MHz clock; must run during a use and from every fall of PWRUP until the discharge has ended (DIS_CYCLES + WAKE_CYCLES + 4 cycles); may stop once DONE is high |
 | RST_N | input | asynchronous reset, active low; the macro is held in the discharge state while it is low, and completes DIS_CYCLES of discharge after its release |
 | PWRUP | input | high starts a use and keeps the array powered; low discharges the array and turns it off; must stay low for at least 4 CLK cycles |
 | TM | input | test mode, sampled when PWRUP rises |
@@ -22,12 +22,15 @@ loads, because the core is not drawn yet.
 
 ## Operation
 
-After PWRUP rises the controller releases the discharge, turns the header on one cycle later and waits
-96 cycles for the rail. It then reads each row, writes its inverse and reads it back (48 access cycles),
+After PWRUP rises the controller lowers SLEEP, so the footer ties VSSA to VSS and the periphery's rail
+VDDP comes up, turns the header on WAKE_CYCLES = 8 cycles later and waits 96 cycles for the rail. It then reads each row, writes its inverse and reads it back (48 access cycles),
 and shifts the response out from the inverted copy, 17 cycles a row. DONE rises 416 cycles after the
-header turns on. In the hold the header stays on and no transistor sees CLK, so CLK may stop.
+header turns on. In the hold the controller raises SLEEP with DONE: the header stays on, VSSA rises to
+about 0.25 V behind the footer's diode, VDDP is switched off with the word lines, WEN and SAE clamped low
+and precharge clamped on, and no transistor sees CLK, so CLK may stop.
 
-When PWRUP falls, or while RST_N is low, the header turns off and its clamp holds the rail at 0 V once
+When PWRUP falls from the hold, SLEEP falls first and the discharge starts WAKE_CYCLES later; under
+RST_N both change at once. In the discharge the header turns off and its clamp holds the rail at 0 V once
 the switch gate is high, while every word line is raised and both bit lines of every column are held
 low for 64 cycles, so the cell nodes drain as well as the rail.
 
@@ -41,8 +44,9 @@ down, so a controller edge that arrives early cannot open a second row.
 
 ## Electrical figures
 
-All from the schematic with estimated wire loads; the runs are listed in doc/runs.md. Block figures come
-from the block benches (signoff sim, one bench at each corner), the rest from the macro benches.
+The runs are listed in doc/runs.md. Block figures come from the block benches on their schematics
+(signoff sim, one bench at each corner); the power-up, read, temperature and standby figures come from
+the macro benches on the extracted core.
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | source |
 |---|---|---|---|---|---|---|
@@ -55,13 +59,23 @@ from the block benches (signoff sim, one bench at each corner), the rest from th
 | cell flip in a write, ns | 0.21 | 0.34 | 0.16 | 0.32 | 0.16 | col_write |
 | sense amplifier resolves 100 mV, ns | 0.43 to 0.48 | 0.63 to 0.72 | 0.37 to 0.41 | 0.50 to 0.58 | 0.42 to 0.46 | col_sa_offset |
 | sense amplifier offset, mV | -3.0 mean, 13.2 sigma (30 samples) | | | | | col_sa_offset |
-| power-up Hamming weight (two samples) | 0.473, 0.539 | 0.488, 0.555 | 0.477, 0.480 | 0.480, 0.559 | 0.457, 0.480 | powerup |
-| read access, word line to sense output, ns (two samples) | | 3.059, 3.069 | | | | read (from .ic states, last whole sign-off run) |
-| cells that change from 25 C to -40 C / to 110 C, % (two samples) | 9.4, 9.8 / 14.8, 12.9 | 1.6 / 13.7 (one sample) | 10.5, 7.8 / 25.8, 21.9 | 4.7, 3.5 / 6.6, 7.4 | | tempdrift |
-| standby current, macro holding data, uA | | | 4.15 and 4.16 (two samples) | | | standby |
+| power-up Hamming weight (two samples) | 0.484, 0.512 | 0.449, 0.504 | 0.488, 0.508 | 0.457, 0.500 | 0.496, 0.508 | powerup, extracted core |
+| VDDA dip at the start of the ramp, mV (two samples) | 57, 56 | 93, 93 | none | 70, 70 | 16, 16 | powerup, extracted core |
+| read access, word line to sense output, ns (two samples) | | 3.43, 3.37 | | | | read from .ic states, extracted core |
+| cells that change from 25 C to -40 C / to 110 C, % | 6.6 / 18.8 (sample 2; sample 1 stops) | both samples stop | | | | tempdrift, extracted core |
+| standby current, macro holding data, uA | | | 0.844, 0.825 (two samples) | | | standby, extracted core |
+| VDDA - VSSA in the hold, V | 1.045 | 0.789 | 1.060 | 0.791 | 1.224 | per_hold_op, schematic |
+| VDDP drop in a read, % | | 3.28 | | | | read, extracted core |
 | power-up noise-unstable fraction, % (estimate from .noise) | 13.2 | | | | | noise |
 
-The power-up, read and temperature figures are from the whole sign-off run of 2026-12-23 (doc/runs.md);
-the fs_hot temperature runs and one ss_cold run stopped in ngspice. The energy of a use has no figure
-yet, and a whole use does not fit the 12-minute limit of a run: see the README's table and the
-sign-off's open items.
+The temperature figures at the other corners are not given because their runs stop in ngspice on the
+extracted core (doc/failures.md). The energy of a use has no figure yet, and a whole use does not fit the
+12-minute limit of a run: see the README's table and the sign-off's open items.
+
+## Layout
+
+![puf_core layout](puf_core.png)
+
+The core is 75.9 by 71.3 um (5,412 um2): the 16 by 16 array of mirrored cells (3.94 by 1.16 um) inside a
+ring of dummy cells, and below it the column periphery on the cell pitch. It is DRC clean and matches its
+schematic in LVS (`signoff run signoff/puf_core.toml`); doc/layout.md describes it.

@@ -249,3 +249,12 @@ A ramp that stopped with 'timestep too small' ran through when the deck ran it o
 but the sign-off command voids every run whose log holds an ngspice error, which is right, because
 the figure must come from a run that the simulator completed as written. The retry was removed; the
 stops stay in signoff/pending with the runs that had them.
+
+## The extracted core stops where the schematic ran
+With the extracted core in place of the schematic, the power-up deck stopped in both ss_cold ramps at
+trtol 3, as the core's own power-up bench had, and the read deck's operating point at ss_cold found a
+singular matrix at a storage node. The power-up deck now holds only the header, footer, sleep switch and
+core, as the architecture's bench table says, and runs at trtol 1; all ten runs go through. The read
+deck carries rshunt 1e12, whose 1 pA a volt is nothing against a read. The temperature deck still stops
+in its cold ramps at trtol 3 (and at chgtol 1e-16 with trtol 3 or 7), and at trtol 1 its five ramps
+would not fit 12 minutes, so the drift rows have few values on the extracted core (doc/runs.md).

@@ -436,3 +436,31 @@ things that no figure above covers:
 - As DIS falls, WEN drops while the word lines are still high, and the bit lines and storage nodes
   are pulled to about -0.10 and -0.14 V. The nodes recover to within 10 mV of VSS in about 15 ns.
 - When SLEEP rises again, VDDP is lifted to 1.367 V, 47 mV above VDD, and then decays with the switch off.
+
+## Macro benches on the extracted core, 2026-12-23
+puf_core is a layout leaf of signoff/humvert.toml, so these runs take the core's extraction (capacitance
+only, Magic, through the sign-off command) with the other blocks as schematics. The estimated wire loads
+are gone, and so are the two 0.2 fF storage-node capacitors of the cell schematic, which LVS cannot
+match. The storage nodes are probed by their layout names (xr3c4_q). `signoff sim signoff/humvert.toml
+BENCH --corner C`, both samples, about ten runs side by side on eight cores.
+
+| run | result |
+|---|---|
+| powerup, the macro deck (macro pins, whole periphery) at trtol 3 | tt 0.422 and 0.465, ff_hot 0.457 and 0.492; both ss_cold runs stopped at 548 ns; VDDA dip 119 to 145 mV |
+| the same at trtol 1 | sf_cold 0.453 and 0.496, fs_hot 0.508 and 0.500; ss_cold ran past 11.5 minutes and was stopped by hand |
+| the same at trtol 3 with rshunt 1e12 | sample 1 stopped at ss_cold (564 ns) and at sf_cold (409 ns) |
+| powerup on the header, footer, sleep switch and core alone, from the controller's discharge, trtol 1 (present deck) | tt 0.484 and 0.512, ss_cold 0.449 and 0.504, ff_hot 0.488 and 0.508, sf_cold 0.457 and 0.500, fs_hot 0.496 and 0.508; all ten through; VDDA dip 57, 93, none, 70 and 16 mV; about 3.5 minutes a run at tt and 5.5 at ss_cold |
+| tempdrift on the same blocks at trtol 3 (present deck) | tt sample 2: 6.6, 18.8 and 25.0% (cold, hot, any); tt sample 1 and ss_cold sample 2 stopped in the -40 C ramp, ss_cold sample 1 in the -5 C ramp |
+| the stopped tt sample 1 and ss_cold sample 2 by hand at chgtol 1e-16 with trtol 7, and at chgtol 1e-16 with trtol 3 | every one stopped again in the -40 C ramp, except tt at trtol 3, which was still running after 5 CPU-minutes and was stopped |
+| read at ss_cold, chgtol 1e-16, trtol 7 | both operating points failed (singular matrix at a storage node, through gmin and source stepping) |
+| the same with rshunt 1e12 (present deck) | access_ns 3.43 and 3.37, no read error, VDDP drop 3.28% (sample 1), VSSA rise 1.93 mV |
+| read at ss_hot, no mismatch (`signoff sim signoff/crossings.toml read`) | access_ns 3.87 |
+| standby at ff_hot | idd_ua 0.844 and 0.825; array 671 and 651 nA, periphery 28.5 and 28.2 nA, the rest 145 nA; VSSA 0.229 and 0.269 V; no storage node lost |
+| noise at tt | 13.2% noise-unstable (estimate from .noise, one cell, unchanged by the extraction) |
+| `signoff run signoff/puf_core.toml` | SIGNOFF PASS: DRC clean, LVS match (2,080 devices, 71 ports), core_powerup_hw 0.488 and 0.508 at tt, layout fault sa_input_gate_track caught by LVS, area 5,411.6 um2 |
+
+The scoped power-up deck starts in the discharge state (word lines up, both drivers on, precharge off,
+rail clamped), ends it in the controller's order and raises HDR_ON 20 ns later, and reads the states
+1 ns before the controller's first word line would rise, 1.92 us after HDR_ON. Five ramps of the
+temperature deck at trtol 1 would take about five times a power-up run, over the 12-minute limit at
+every corner, so it keeps trtol 3 and its stops.
