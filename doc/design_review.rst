@@ -145,8 +145,9 @@ Findings of the review of the first landing
      - Serious
      - chgtol 1e-18 with trtol 3 in the powerup, tempdrift, read and response decks. Newton failures
        in the resolution never recover, which is why the step must stay short there.
-     - doc/failures.md and doc/runs.md: power-up runs through at all five corners on both samples;
-       three of the ten tempdrift runs still stop in one of their ramps; a use does not fit 12 minutes.
+     - doc/failures.md and doc/runs.md: on the extracted core power-up runs through at all five
+       corners on both samples at trtol 1; six of the ten tempdrift runs stop in one of their ramps at
+       trtol 3; a use does not fit 12 minutes.
    * - DR13
      - At ss_cold Sparse 1.3 spent most of a ramp re-pivoting to 63,344 fill-ins.
      - Serious

@@ -44,8 +44,9 @@ HDR_ON and the footer's control are buffered on VDD.
 
 ## Results
 
-Figures of `signoff sim` runs of 2026-12-23 on the present decks (doc/runs.md, "Macro benches on the
-extracted core"), which the whole sign-off run of `make test` repeats with the same seeds. The macro
+Figures of the whole sign-off run that `bash .ci/run` made on a clean clone on 2026-12-23 (three of 26
+rows met, verdict SIGNOFF OPEN, 216 core-minutes, doc/cpu.md); the `signoff sim` runs of the same decks
+in doc/runs.md gave the same figures with the same seeds. The macro
 benches run on the extracted core (puf_core drawn by layout/puf_core.py, capacitance extracted by the
 sign-off command) with every other block as a schematic. "Stops" means that ngspice ended the run with
 "timestep too small" while the 256 cells resolved on a rail ramp (doc/failures.md), so the run gave no
@@ -57,8 +58,8 @@ value.
 | core_powerup_hw, the drawn core alone on a ramped rail | 0.40 to 0.60 | 0.488 and 0.508 | tt, both samples | extracted core, signoff/puf_core.toml | met |
 | read_access | at most 4 ns | 3.43 and 3.37 ns | ss_cold, both samples | extracted core | met |
 | standby_current | at most 1 uA | 0.844 and 0.825 uA, no storage node lost | ff_hot, both samples | extracted core | met |
-| drift_cold, drift_hot, drift_any | at most 8% | tt sample 2: 6.6, 18.8 and 25.0% | most runs stop in a cold ramp | extracted core | not met, open |
-| drift_any_stretch (stretch) | at most 4% | 25.0% where a run finished | as above | extracted core | stretch, unmet |
+| drift_cold, drift_hot, drift_any | at most 8% | 6.6, 18.8 and 25.0% (tt sample 2); 10.9, 19.5 and 31.6% and 9.4, 20.3 and 28.9% (ff_hot); 14.8, 14.5 and 29.3% (fs_hot sample 1) | six of ten runs stop in a ramp | extracted core | not met, open |
+| drift_any_stretch (stretch) | at most 4% | 25.0 to 31.6% where a run finished | as above | extracted core | stretch, unmet |
 | noise_unstable (stretch, estimate from .noise) | at most 5% | 11.2 to 15.1% | all five corners | .noise estimate of one cell | stretch, unmet |
 | function_typical, serial response errors | 0 | 0 and 0, FAIL low, 82 CPU-minutes each | tt, both samples | schematic before the hold and the extraction, the response deck run by hand without the 12-minute limit; the sign-off runs stop at the limit | not met within the run limit, open |
 | function_corners, readback_errors, discharge_nodes, second_powerup | 0, 0, 50 mV, 2 bits | no value | every sequence run stops or reaches its limit | | open |

@@ -12,25 +12,25 @@ spend about 800 time points an access. A use therefore costs far more than its 1
 response and sequence benches cannot fit with the circuit as drawn (doc/failures.md).
 
 ## Measured minutes a run
-Wall time of one run with six to eight runs side by side on eight cores, at the worst corner that was
-run, from `signoff sim` on 2026-12-23 unless said.
+Wall time of one run from the whole sign-off run of 2026-12-23 on a clean clone (0f7ff16, eight cores,
+eight to ten runs side by side), at the worst corner, on the extracted core. A run that reached its limit
+counts 12 minutes; the sums are of wall time, about the CPU time of single-threaded runs.
 
-| bench | runs in sign-off | options | minutes a run | corner |
-|---|---|---|---|---|
-| powerup | 10 | chgtol 1e-18, trtol 3, KLU | 3.8 | ss_cold |
-| tempdrift | 10 | chgtol 1e-18, trtol 3, KLU | 9 (sample 1; three of the ten runs stop in a ramp) | ss_cold |
-| read | 2 | chgtol 1e-18, trtol 3, KLU | 7 | ss_cold |
-| response | 2 | chgtol 1e-18, trtol 3, KLU | stops at the 12-minute limit; 82.1 and 82.6 CPU-minutes without it, after the fix of the discharge order (77.7 and 77.9 before) | tt |
-| sequence | 10 | defaults | stops in ngspice at its first ramp | all |
-| standby | 2 | defaults | 1 | ff_hot |
-| noise | 5 | Sparse 1.3 | under 1 | all |
+| bench | runs in sign-off | options | longest run, minutes | corner | all runs, core-minutes |
+|---|---|---|---|---|---|
+| powerup (header, footer, sleep switch and core) | 10 | chgtol 1e-18, trtol 1, KLU | 5.5 | ss_cold | 28 |
+| tempdrift (the same blocks, five ramps) | 10 | chgtol 1e-18, trtol 3, KLU | 8.7 (six runs stop in a ramp) | tt | 49 |
+| sequence | 10 | defaults | 11.9 (every run stops or reaches the limit) | ff_hot | 63 |
+| response | 2 | chgtol 1e-18, trtol 3, xtrtol 3, KLU | 12, at the limit (82 CPU-minutes without it, on the schematic before the hold) | tt | 24 |
+| read | 2 (and 2 in the planted fault) | chgtol 1e-16, trtol 7, KLU, rshunt 1e12 | 1.6 | ss_cold | 6 |
+| standby | 2 | KLU | 0.8 | ff_hot | 1.5 |
+| noise | 5 | Sparse 1.3 | under 0.1 | all | under 1 |
+| core_powerup (signoff/puf_core.toml, with DRC, LVS and extraction) | 2 | chgtol 1e-18, trtol 1, KLU | 1.8 | tt | about 5 |
+| crossings (signoff/crossings.toml, block benches and six reads) | 48 | as each deck | 1.6 | tt_high_cold | about 11 |
 
 ## Whole sign-off run
-Two `bash .ci/run` on clean clones with HOME unset, on eight cores, 2026-12-23: 28 minutes of wall time
-and 197 core-minutes of user and system time on 081facc, and 29 minutes and 211 core-minutes on 31d323e,
-whose decks are the same, against the target of 200, so the run sits at or over the target. That figure holds only
-because the runs that cannot finish end early: both response runs stop at their 12-minute limit, and
-every sequence run stops in ngspice at its first ramp. A sequence deck that ran through would cost a use
-and a second ramp, over 80 CPU-minutes a run at the tolerances that carry the ramp, and no fault is
-planted yet. On two cores
-the same run would take about 100 minutes.
+`env -u HOME bash .ci/run` on a clean clone of 0f7ff16, 2026-12-23: exit 0, 37.4 minutes of wall time and
+216 core-minutes of user and system time on eight cores, against the target of 200. The run is over the
+target although no row gets a value from the sequence and response benches: their 12 runs spend 87
+core-minutes stopping or reaching the limit. On two cores the same run would take about 110 minutes.
+Every row stays in the run; the attempts to make a use fit are in doc/failures.md.

@@ -62,14 +62,13 @@ the macro benches on the extracted core.
 | power-up Hamming weight (two samples) | 0.484, 0.512 | 0.449, 0.504 | 0.488, 0.508 | 0.457, 0.500 | 0.496, 0.508 | powerup, extracted core |
 | VDDA dip at the start of the ramp, mV (two samples) | 57, 56 | 93, 93 | none | 70, 70 | 16, 16 | powerup, extracted core |
 | read access, word line to sense output, ns (two samples) | | 3.43, 3.37 | | | | read from .ic states, extracted core |
-| cells that change from 25 C to -40 C / to 110 C, % | 6.6 / 18.8 (sample 2; sample 1 stops) | both samples stop | | | | tempdrift, extracted core |
+| cells that change from 25 C to -40 C / to 110 C, % | 6.6 / 18.8 (sample 2; sample 1 stops) | both samples stop | 10.9, 9.4 / 19.5, 20.3 | both samples stop | 14.8 / 14.5 (sample 1; sample 2 stops) | tempdrift, extracted core, whole sign-off run |
 | standby current, macro holding data, uA | | | 0.844, 0.825 (two samples) | | | standby, extracted core |
 | VDDA - VSSA in the hold, V | 1.045 | 0.789 | 1.060 | 0.791 | 1.224 | per_hold_op, schematic |
 | VDDP drop in a read, % | | 3.28 | | | | read, extracted core |
 | power-up noise-unstable fraction, % (estimate from .noise) | 13.2 | | | | | noise |
 
-The temperature figures at the other corners are not given because their runs stop in ngspice on the
-extracted core (doc/failures.md). The energy of a use has no figure yet, and a whole use does not fit the
+The missing temperature figures are runs that stopped in ngspice on the extracted core (doc/failures.md). The energy of a use has no figure yet, and a whole use does not fit the
 12-minute limit of a run: see the README's table and the sign-off's open items.
 
 ## Layout

@@ -464,3 +464,11 @@ rail clamped), ends it in the controller's order and raises HDR_ON 20 ns later, 
 1 ns before the controller's first word line would rise, 1.92 us after HDR_ON. Five ramps of the
 temperature deck at trtol 1 would take about five times a power-up run, over the 12-minute limit at
 every corner, so it keeps trtol 3 and its stops.
+
+The whole sign-off run on a clean clone of 0f7ff16 (`env -u HOME bash .ci/run`, exit 0, 37.4 minutes,
+216 core-minutes) repeated these figures: powerup 0.449 to 0.512 at every corner, read 3.43 and 3.37 ns,
+standby 0.844 and 0.825 uA, core_powerup 0.488 and 0.508, the planted read and layout faults caught.
+Four of its ten temperature runs finished: tt sample 2 6.6, 18.8 and 25.0%, ff_hot 10.9, 19.5 and 31.6%
+and 9.4, 20.3 and 28.9%, fs_hot sample 1 14.8, 14.5 and 29.3% (cold, hot, any). Every sequence run
+stopped in ngspice between 1.37 and 3.66 us or reached its limit, and both response runs reached theirs.
+In signoff/crossings.toml every row but header_drop was met at every crossing.
