@@ -128,8 +128,8 @@ end
 
 * PROBES
 * The state is read at the end. The split is taken at 200 ns, with VDDA near a quarter of the
-* supply, where the cells are still resolving at every corner and the figure shows the mismatch
-* of each sample.
+* supply, where the cells are still resolving at tt and ss_cold; at ff_hot they have resolved by then,
+* and the two samples' splits differ by only 0.02 mV.
 meas tran vdda_end find v(vdda) at=1u
 let ones = 0
 let split_sum = 0

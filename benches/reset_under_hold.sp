@@ -267,12 +267,12 @@ while r < 16
     set cc = "$&c"
     foreach side q qb
       let node_end = unset
-      meas tran node_end find v(xdut.xcore.xr{$rr}c{$cc}.{$side}) at=$&t_dis_fall
+      meas tran node_end find v(xdut.xcore.xr{$rr}c{$cc}_{$side}) at=$&t_dis_fall
       let missing = missing + (node_end eq unset)
       let discharge_max = max(discharge_max, abs(node_end))
       if node_end lt 0.05
         let t_cross = unset
-        meas tran t_cross when v(xdut.xcore.xr{$rr}c{$cc}.{$side})=0.05 fall=last td=$&t_dis_rise to=$&t_dis_fall
+        meas tran t_cross when v(xdut.xcore.xr{$rr}c{$cc}_{$side})=0.05 fall=last td=$&t_dis_rise to=$&t_dis_fall
         let missing = missing + (t_cross eq unset)
         let t_last_node = max(t_last_node, t_cross)
       else

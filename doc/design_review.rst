@@ -209,7 +209,10 @@ Findings of the review of the first landing
        removed: the power-up deck prints it on the extracted core, 57 mV at tt, 93 mV at ss_cold,
        70 mV at sf_cold, 16 mV at fs_hot and none at ff_hot, and per_header_ramp prints 39 mV with the
        gate 47 mV above VDD at tt on a 0.5 pF load. It forward-biases the array's n-well by at most
-       93 mV, for the header's dead time, and the power-up weight stays between 0.449 and 0.512. A faster header ramp made it
+       93 mV, for the header's dead time, and the power-up weight stays between 0.449 and 0.512. The
+       waveform of the tt run shows the cause: HDR_ON couples through the gate capacitance of the long
+       pull-down and lifts the switch gate 53 mV above VDD, and as the gate then falls towards
+       VDD - |Vtp| the ramp capacitor carries that fall onto the floating rail. A faster header ramp made it
        deeper, and a form that removes it is not found yet, so it stays in signoff/pending. The reset
        run also shows VDDA lifted about 100 mV above VDD for 1.5 ns as the header gate rises.
 

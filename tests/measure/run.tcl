@@ -502,6 +502,7 @@ proc case_deck {name case} {
             ".include ../circuits/puf_macro.sp" { set include macro }
             ".include ../circuits/puf_core.sp" { set include core }
             ".include macro_harness.inc" { lappend replaced harness; continue }
+            ".include core_ramp.inc" { lappend deck {*}[split [read_text benches/core_ramp.inc] \n]; continue }
             default { lappend deck $line; continue }
         }
         if {"macro" ni $replaced && "core" ni $replaced} {

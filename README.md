@@ -48,7 +48,9 @@ Figures of the whole sign-off run that `bash .ci/run` made on a clean clone on 2
 rows met, verdict SIGNOFF OPEN, 216 core-minutes, doc/cpu.md); the `signoff sim` runs of the same decks
 in doc/runs.md gave the same figures with the same seeds. The macro
 benches run on the extracted core (puf_core drawn by layout/puf_core.py, capacitance extracted by the
-sign-off command) with every other block as a schematic. "Stops" means that ngspice ended the run with
+sign-off command) with every other block as a schematic. The sign-off command's table calls these rows "met on the
+schematic"; the netlists it wrote for them hold the extracted core (read in the run folders'
+cells.spice) beside the schematics of the other blocks. "Stops" means that ngspice ended the run with
 "timestep too small" while the 256 cells resolved on a rail ramp (doc/failures.md), so the run gave no
 value.
 

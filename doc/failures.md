@@ -258,3 +258,13 @@ core, as the architecture's bench table says, and runs at trtol 1; all ten runs 
 deck carries rshunt 1e12, whose 1 pA a volt is nothing against a read. The temperature deck still stops
 in its cold ramps at trtol 3 (and at chgtol 1e-16 with trtol 3 or 7), and at trtol 1 its five ramps
 would not fit 12 minutes, so the drift rows have few values on the extracted core (doc/runs.md).
+
+## LVS rejected the estimated wiring
+The first LVS of the drawn core failed on the schematic's ideal capacitors: the 0.2 fF storage-node
+wires inside puf_bitcell and every capacitor of puf_core_wires. Both estimates are replaced by the
+extraction, so they were removed from the schematic, and LVS matches 2,080 devices and 71 ports.
+
+## The reset deck stopped as the array collapsed
+The first reset-under-hold deck ran at KLU alone, as the standby deck does, and stopped with 'timestep
+too small' at tt sample 2 and at ss_cold about 2 ns after SLEEP fell, when VDDP returns and the cells
+empty at once. With chgtol 1e-18 and trtol 3 every run goes through (doc/runs.md, Reset under the hold).

@@ -472,3 +472,13 @@ Four of its ten temperature runs finished: tt sample 2 6.6, 18.8 and 25.0%, ff_h
 and 9.4, 20.3 and 28.9%, fs_hot sample 1 14.8, 14.5 and 29.3% (cold, hot, any). Every sequence run
 stopped in ngspice between 1.37 and 3.66 us or reached its limit, and both response runs reached theirs.
 In signoff/crossings.toml every row but header_drop was met at every crossing.
+
+Waveforms read for the review of these decks (the sign-off run's decks rerun by hand with wrdata):
+- powerup at tt, sample 1: the word lines fall at 10 ns and pull every storage node to about -0.125 V
+  through the access devices, with the bit lines still held at 0 V by the drivers; the nodes recover to
+  about -0.05 V once precharge is on. VDDA reaches -138 mV at that edge, while the clamp holds it. After
+  HDR_ON rises at 30 ns the switch gate rises to 1.253 V (53 mV above VDD, coupled through the long
+  pull-down's gate), then falls, and VDDA dips to -57 mV at 150 ns before the switch conducts. VDDA
+  rises from 200 to 600 ns and the cells resolve near 300 ns; the gate is at 8 mV by 1.9 us.
+- standby at ff_hot, sample 1: VDDA 1.320 V, VSSA from its 0.230 V start to 0.2286 V, VDDP from 20 to
+  18 mV, the word line and PCH_N under 20 uV, and the supply current 844 nA from 10 ns to the end.
