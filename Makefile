@@ -28,7 +28,7 @@ PYTHON ?= python3
 
 layout: $(BUILD)/layout/puf_core.gds
 
-$(BUILD)/layout/puf_core.gds: layout/puf_core.py layout/puf_periphery.py
+$(BUILD)/layout/puf_core.gds: layout/puf_core.py layout/puf_periphery.py layout/puf_drawing.py
 	$(PYTHON) layout/puf_core.py
 
 # GENERATED NETLISTS

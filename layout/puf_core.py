@@ -3,40 +3,17 @@ import os
 
 import klayout.db as db
 
-# LAYERS
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+import puf_periphery
+from puf_drawing import (ACTIV, CONTACT_ENCLOSURE, CONTACT_PITCH, CONTACT_REGION, ENDCAP, GATPOLY, M1_CAP, M1_PAD, M1_WIRE,
+                         M2_LINE, M2_PAD, M3_LINE, METAL1, METAL2, METAL3, NWELL, POLY_PAD, POLY_SPACE, PSD, VIA1, VIA2,
+                         WELL_SPACE, CONTACT, box, contact, label, square, via)
 
 # DEVICE SIZES (um)
 PULL_UP_WIDTH = 0.15
 PULL_UP_LENGTH = 0.13
-PULL_DOWN_WIDTH = 0.30
-ACCESS_WIDTH = 0.15
+PULL_DOWN_WIDTH = 1.50
+ACCESS_WIDTH = 0.30
 GATE_LENGTH = 0.13
-
-# RULES (um)
-CONTACT = 0.16
-CONTACT_PITCH = 0.36
-CONTACT_ENCLOSURE = 0.07  # Activ and GatPoly around Cont
-CONTACT_REGION = CONTACT + 2 * CONTACT_ENCLOSURE
-POLY_PAD = CONTACT + 2 * CONTACT_ENCLOSURE
-ENDCAP = 0.18
-VIA = 0.19
-M1_PAD = 0.30
-M1_WIRE = 0.16
-M1_CAP = 0.26  # contact with 0.05 endcap on every side
-M2_PAD = (0.48, 0.30)  # 0.144 um2, long across the column boundary
-M2_LINE = 0.20
-M3_LINE = 0.24
 
 # CELL GRID
 # The gate pitch lets a gate pass the end of the neighbouring strip and keeps 0.07 between the
@@ -45,12 +22,28 @@ HALF_PITCH = math.ceil((CONTACT_REGION / 2 + 0.07 + max(GATE_LENGTH, PULL_UP_LEN
 HEIGHT = 4 * HALF_PITCH
 GATE_LOW, MIDDLE, GATE_HIGH = HALF_PITCH, 2 * HALF_PITCH, 3 * HALF_PITCH
 NMOS_X = 0.55  # clears the BL line from the word-line and VSS pads on the column boundary
-PMOS_X = NMOS_X + 0.92  # 0.31 from N+ to the well and 0.31 from the well to P+
+NMOS_LEFT = NMOS_X - max(ACCESS_WIDTH, CONTACT_REGION) / 2
+
+# The pull-down is two fingers: a wide one above the storage contacts and a narrow one beside the
+# access device, in the room the access device leaves below them. The narrow finger's gate keeps
+# an endcap, the poly space and another endcap from the word-line gate.
+FINGER_LEFT = NMOS_LEFT + max(ACCESS_WIDTH, CONTACT_REGION) + 2 * ENDCAP + POLY_SPACE
+NMOS_RIGHT = round((PULL_DOWN_WIDTH + NMOS_LEFT + FINGER_LEFT) / 2, 3)
+FINGERS = (NMOS_RIGHT - NMOS_LEFT, NMOS_RIGHT - FINGER_LEFT)
+assert abs(sum(FINGERS) - PULL_DOWN_WIDTH) < 1e-6 and FINGERS[1] >= CONTACT_REGION
+FINGER_X = (FINGER_LEFT + NMOS_RIGHT) / 2
+JOG = NMOS_RIGHT + 0.10  # poly from the narrow finger up to the inverter gate
+
+PMOS_X = NMOS_RIGHT + 2 * WELL_SPACE + CONTACT_REGION / 2
 CENTRE = PMOS_X + 0.50
 WIDTH = 2 * CENTRE
-WELL_EDGE = PMOS_X - CONTACT_REGION / 2 - 0.31
+WELL_EDGE = PMOS_X - CONTACT_REGION / 2 - WELL_SPACE
 PSD_EDGE = PMOS_X - PULL_UP_WIDTH / 2 - 0.30
 VDDA_STRIPE = (PMOS_X - 0.25, WIDTH - PMOS_X + 0.25)
+
+# contacts along the pull-down, from the access device to the narrow finger, on the 5 nm grid
+CONTACT_COUNT = int((FINGERS[0] - 2 * CONTACT_ENCLOSURE - CONTACT) / CONTACT_PITCH + 1e-6) + 1
+NMOS_CONTACTS = [round((NMOS_X + n * (FINGER_X - NMOS_X) / (CONTACT_COUNT - 1)) / 0.005) * 0.005 for n in range(CONTACT_COUNT)]
 
 # RING AND TAPS
 DUMMY_GAP = 0.70  # the ring shares no contact with the array, so its nets stay apart
@@ -59,69 +52,58 @@ TAP_CLEARANCE = 0.40  # extra room to the array's own pads when there is no ring
 VSS_BUS = 0.50
 
 
-def box(cell, layer, x0, y0, x1, y1):
-    cell.shapes(cell.layout().layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
-
-
-def square(cell, layer, x, y, size):
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def contact(cell, x, y):
-    square(cell, CONT, x, y, CONTACT)
-
-
-def via(cell, layer, x, y):
-    square(cell, layer, x, y, VIA)
-
-
-def label(cell, layer, text, x, y):
-    cell.shapes(cell.layout().layer(*LABEL[layer])).insert(db.DText(text, x, y))
-
-
 # HALF CELL
 # The right half is the left half turned by 180 degrees about the cell centre, so q and qb
 # see the same devices and the same wires.
 def half_devices(cell):
-    access, pull_up = ACCESS_WIDTH / 2, PULL_UP_WIDTH / 2
-    box(cell, ACTIV, NMOS_X - CONTACT_REGION / 2, -CONTACT_REGION / 2, NMOS_X + CONTACT_REGION / 2, CONTACT_REGION / 2)
-    box(cell, ACTIV, NMOS_X - access, CONTACT_REGION / 2, NMOS_X + access, MIDDLE - CONTACT_REGION / 2)
-    pull_down = max(PULL_DOWN_WIDTH, CONTACT_REGION) / 2
-    box(cell, ACTIV, NMOS_X - pull_down, MIDDLE - CONTACT_REGION / 2, NMOS_X + pull_down, HEIGHT + CONTACT_REGION / 2)
-    box(cell, ACTIV, PMOS_X - CONTACT_REGION / 2, MIDDLE - CONTACT_REGION / 2, PMOS_X + CONTACT_REGION / 2, MIDDLE + CONTACT_REGION / 2)
-    box(cell, ACTIV, PMOS_X - pull_up, MIDDLE + CONTACT_REGION / 2, PMOS_X + pull_up, HEIGHT - CONTACT_REGION / 2)
-    box(cell, ACTIV, PMOS_X - CONTACT_REGION / 2, HEIGHT - CONTACT_REGION / 2, PMOS_X + CONTACT_REGION / 2, HEIGHT + CONTACT_REGION / 2)
+    region, pull_up = CONTACT_REGION / 2, PULL_UP_WIDTH / 2
+    nmos = db.Region()
+    nmos.insert(db.DBox(NMOS_LEFT, -region, NMOS_LEFT + max(ACCESS_WIDTH, CONTACT_REGION), MIDDLE).to_itype(0.001))
+    nmos.insert(db.DBox(FINGER_LEFT, -region, NMOS_RIGHT, MIDDLE).to_itype(0.001))
+    nmos.insert(db.DBox(NMOS_LEFT, MIDDLE - region, NMOS_RIGHT, HEIGHT + region).to_itype(0.001))
+    cell.shapes(cell.layout().layer(*ACTIV)).insert(nmos.merged())
+    box(cell, ACTIV, PMOS_X - region, MIDDLE - region, PMOS_X + region, MIDDLE + region)
+    box(cell, ACTIV, PMOS_X - pull_up, MIDDLE + region, PMOS_X + pull_up, HEIGHT - region)
+    box(cell, ACTIV, PMOS_X - region, HEIGHT - region, PMOS_X + region, HEIGHT + region)
 
     # word line and access gate
-    box(cell, GATPOLY, -POLY_PAD / 2, GATE_LOW - GATE_LENGTH / 2, NMOS_X + access + ENDCAP, GATE_LOW + GATE_LENGTH / 2)
+    access_right = NMOS_LEFT + max(ACCESS_WIDTH, CONTACT_REGION)
+    box(cell, GATPOLY, -POLY_PAD / 2, GATE_LOW - GATE_LENGTH / 2, access_right + ENDCAP, GATE_LOW + GATE_LENGTH / 2)
     square(cell, GATPOLY, 0, GATE_LOW, POLY_PAD)
 
-    # inverter gate, pull-down and pull-up
-    box(cell, GATPOLY, NMOS_X - pull_down - ENDCAP, GATE_HIGH - GATE_LENGTH / 2, CENTRE + POLY_PAD / 2, GATE_HIGH + GATE_LENGTH / 2)
+    # inverter gate: both pull-down fingers and the pull-up
+    box(cell, GATPOLY, NMOS_LEFT - ENDCAP, GATE_HIGH - GATE_LENGTH / 2, CENTRE + POLY_PAD / 2, GATE_HIGH + GATE_LENGTH / 2)
     box(cell, GATPOLY, PMOS_X - pull_up - ENDCAP, GATE_HIGH - PULL_UP_LENGTH / 2, CENTRE, GATE_HIGH + PULL_UP_LENGTH / 2)
+    box(cell, GATPOLY, FINGER_LEFT - ENDCAP, GATE_LOW - GATE_LENGTH / 2, JOG + GATE_LENGTH, GATE_LOW + GATE_LENGTH / 2)
+    box(cell, GATPOLY, JOG, GATE_LOW - GATE_LENGTH / 2, JOG + GATE_LENGTH, GATE_HIGH + GATE_LENGTH / 2)
     square(cell, GATPOLY, CENTRE, GATE_HIGH, POLY_PAD)
 
-    for x, y in ((NMOS_X, 0), (NMOS_X, MIDDLE), (NMOS_X, HEIGHT), (PMOS_X, MIDDLE), (PMOS_X, HEIGHT), (0, GATE_LOW), (CENTRE, GATE_HIGH)):
+    for x in NMOS_CONTACTS:
+        contact(cell, x, MIDDLE)
+        contact(cell, x, HEIGHT)
+    for x, y in ((NMOS_X, 0), (FINGER_X, 0), (PMOS_X, MIDDLE), (PMOS_X, HEIGHT), (0, GATE_LOW), (CENTRE, GATE_HIGH)):
         contact(cell, x, y)
 
 
 def half_wiring(cell):
+    cap = M1_CAP / 2
     square(cell, METAL1, NMOS_X, 0, M1_PAD)
+    square(cell, METAL1, FINGER_X, 0, M1_PAD)
     square(cell, METAL1, PMOS_X, HEIGHT, M1_PAD)
-    box(cell, METAL1, -M2_PAD[0] / 2, HEIGHT - M1_PAD / 2, NMOS_X + M1_PAD / 2, HEIGHT + M1_PAD / 2)
+    box(cell, METAL1, -M2_PAD[0] / 2, HEIGHT - M1_PAD / 2, NMOS_CONTACTS[-1] + cap, HEIGHT + M1_PAD / 2)
     box(cell, METAL1, -M1_PAD / 2, GATE_LOW - M1_PAD / 2, M1_PAD / 2, MIDDLE + M1_PAD / 2)
 
     # storage node
-    cap = M1_CAP / 2
     box(cell, METAL1, NMOS_X - cap, MIDDLE - M1_WIRE / 2, PMOS_X + M1_WIRE / 2, MIDDLE + M1_WIRE / 2)
     box(cell, METAL1, PMOS_X - M1_WIRE / 2, GATE_LOW - M1_WIRE / 2, PMOS_X + M1_WIRE / 2, MIDDLE + cap)
     box(cell, METAL1, PMOS_X - M1_WIRE / 2, GATE_LOW - M1_WIRE / 2, CENTRE + cap, GATE_LOW + M1_WIRE / 2)
 
-    for x, y in ((NMOS_X, 0), (PMOS_X, HEIGHT), (0, MIDDLE), (0, HEIGHT)):
+    # the narrow finger's source reaches the VSSA rail on the row edge through its own stack
+    for x, y in ((NMOS_X, 0), (PMOS_X, HEIGHT), (0, MIDDLE), (0, HEIGHT), (FINGER_X, 0)):
         via(cell, VIA1, x, y)
-    for y in (MIDDLE, HEIGHT):
-        box(cell, METAL2, -M2_PAD[0] / 2, y - M2_PAD[1] / 2, M2_PAD[0] / 2, y + M2_PAD[1] / 2)
-        via(cell, VIA2, 0, y)
+    for x, y in ((0, MIDDLE), (0, HEIGHT), (FINGER_X, 0)):
+        box(cell, METAL2, x - M2_PAD[0] / 2, y - M2_PAD[1] / 2, x + M2_PAD[0] / 2, y + M2_PAD[1] / 2)
+        via(cell, VIA2, x, y)
 
 
 STORAGE_LABEL = (PMOS_X, (GATE_LOW + MIDDLE) / 2)
@@ -194,6 +176,22 @@ def build(name, rows, columns, ring):
         left, right = -WIDTH - DUMMY_GAP, right + WIDTH + DUMMY_GAP
         bottom, top_y = -HEIGHT - DUMMY_GAP, top_y + HEIGHT + DUMMY_GAP
         stripes = [-1] + stripes + [columns]
+
+        # the side columns' plates stop at the gap to the corners, so a bar joins them to the tap rows
+        box(top, METAL1, left - PLATE, bottom, left + PLATE, top_y)
+        box(top, METAL1, right - PLATE, bottom, right + PLATE, top_y)
+
+        # STORAGE-NODE GUARDS
+        # The node whose wire runs along the top or bottom edge of the array would miss the wire of
+        # the neighbouring row, so that wire is drawn in the gap and run into the ring's plate.
+        reach = DUMMY_GAP - PLATE + M1_WIRE
+        for row in (-1, rows):
+            for column in range(columns):
+                trans = placement(row, column)
+                for shape in (db.DBox(PMOS_X - M1_WIRE / 2, GATE_LOW - M1_WIRE / 2, CENTRE + M1_CAP / 2, GATE_LOW + M1_WIRE / 2),
+                              db.DBox(PMOS_X - M1_WIRE / 2, GATE_LOW - M1_WIRE / 2, PMOS_X + M1_WIRE / 2, reach)):
+                    placed = trans * shape
+                    box(top, METAL1, placed.left, placed.bottom, placed.right, placed.top)
 
     def stripe_x(column):
         shift = -DUMMY_GAP if column < 0 else DUMMY_GAP if column >= columns else 0
@@ -283,10 +281,20 @@ def build(name, rows, columns, ring):
             x = column_x(column, local_x)
             box(top, METAL2, x - M2_LINE / 2, ntap[0], x + M2_LINE / 2, rows * HEIGHT + M1_PAD / 2)
 
+    # BIT-LINE GUARDS
+    # An outer bit line has no neighbour's line beside it, so it carried less than its partner. A
+    # copy of the neighbour's line and pads stands on either side, on the ring's plate (VSS), and
+    # the periphery adds the rest of that line.
+    if ring:
+        for column in (-1, columns):
+            x = column_x(column, NMOS_X)
+            box(top, METAL2, x - M2_LINE / 2, ntap[0], x + M2_LINE / 2, rows * HEIGHT + M1_PAD / 2)
+            for row in range(0, rows + 1, 2):
+                square(top, METAL1, x, row * HEIGHT, M1_PAD)
+                via(top, VIA1, x, row * HEIGHT)
+
     # COLUMN PERIPHERY
-    # imported here because the periphery takes the cell's constants from this module
-    import puf_periphery
-    puf_periphery.draw(top, columns, ntap[0], bus_left, columns * WIDTH + 0.30)
+    puf_periphery.draw(top, columns, WIDTH, NMOS_X, ntap[0], bus_left, columns * WIDTH + 0.30, ring)
     return layout, top
 
 

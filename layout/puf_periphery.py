@@ -1,11 +1,7 @@
 import klayout.db as db
 
-from puf_core import (ACTIV, CENTRE, CONTACT, GATPOLY, METAL1, METAL2, METAL3, NMOS_X, NWELL, PSD, VIA, VIA1, VIA2,
-                      WIDTH, box, contact, label, square)
-
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-LABEL4 = (50, 25)
+from puf_drawing import (ACTIV, CONTACT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, VIA, VIA1, VIA2, VIA3,
+                         box, contact, label, square)
 
 # TRACKS
 # Metal2 columns of one half, counted from the column edge. Gates reach the two outer ones from
@@ -15,7 +11,6 @@ GATE_TRACKS = (0.29, 0.70)
 BAR_TRACKS = (1.15, 1.56)
 T0, T1 = GATE_TRACKS
 T2, T3 = BAR_TRACKS
-C = CENTRE
 
 # DEVICE GRID (um)
 EDGE = 0.07  # Activ beyond a contact at a strip end
@@ -28,32 +23,36 @@ VIA_HALF = VIA / 2 + 0.05
 M2_LENGTH = 0.72  # minimum area at 0.2 um width
 
 
-def metal_box(cell, layer, x0, y0, x1, y1):
-    box(cell, layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-
-
 class Half:
     """Shapes of the left half of a column, and the points where each net meets its track."""
 
-    def __init__(self, cell):
+    def __init__(self, cell, centre):
         self.cell = cell
+        self.centre = centre
         self.points = {}  # (net, track): [y of via1 or via2]; a suffix after a dot parts two pieces of one net
-        self.via2 = []
         self.active = {"n": [], "p": []}
+        self.metal = {}  # net: [(layer, box)] of its metal and vias
 
     def meet(self, net, track, y):
         self.points.setdefault((net, track), []).append(y)
 
+    def draw(self, net, layer, x0, y0, x1, y1):
+        box(self.cell, layer, x0, y0, x1, y1)
+        self.metal.setdefault(net.split(".")[0], []).append((layer, db.DBox(x0, y0, x1, y1)))
+
+    def via(self, net, layer, x, y):
+        self.draw(net, layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
     def bar(self, net, track, y, x0, x1):
         if track is None:
-            metal_box(self.cell, METAL1, x0, y - BAR / 2, max(x1, x0 + 0.45), y + BAR / 2)
+            self.draw(net, METAL1, x0, y - BAR / 2, max(x1, x0 + 0.45), y + BAR / 2)
             return
-        metal_box(self.cell, METAL1, min(x0, track - VIA_HALF), y - BAR / 2, max(x1, track + VIA_HALF, min(x0, track - VIA_HALF) + 0.45), y + BAR / 2)
-        square(self.cell, VIA1, track, y, VIA)
+        self.draw(net, METAL1, min(x0, track - VIA_HALF), y - BAR / 2, max(x1, track + VIA_HALF, min(x0, track - VIA_HALF) + 0.45), y + BAR / 2)
+        self.via(net, VIA1, track, y)
         self.meet(net, track, y)
 
     def tie(self, net, track, y):
-        square(self.cell, VIA1, track, y, VIA)
+        self.via(net, VIA1, track, y)
         self.meet(net, track, y)
 
     def gate_pad(self, net, track, x, y):
@@ -64,8 +63,8 @@ class Half:
         x0, x1 = min(x - 0.13, track - VIA_HALF), max(x + 0.13, track + VIA_HALF)
         if x1 - x0 < 0.45:
             x0, x1 = (x0, x0 + 0.45) if x1 - 0.45 < 0.14 else (x1 - 0.45, x1)
-        box(self.cell, METAL1, x0, y - BAR / 2, x1, y + BAR / 2)
-        square(self.cell, VIA1, track, y, VIA)
+        self.draw(net, METAL1, x0, y - BAR / 2, x1, y + BAR / 2)
+        self.via(net, VIA1, track, y)
         self.meet(net, track, y)
 
     def chain(self, kind, xs, top, items, both_sides=False):
@@ -120,23 +119,23 @@ class Half:
             box(self.cell, GATPOLY, xs - PAD_OFFSET, y1, right, y0)
             self.gate_pad(net, track, xs - PAD_OFFSET, centre)
             if both_sides:
-                self.gate_pad(net, 2 * C - track, xs + width + PAD_OFFSET, centre)
+                self.gate_pad(net, 2 * self.centre - track, xs + width + PAD_OFFSET, centre)
         return y
 
     def jumper(self, net, y, first, second):
         x0, x1 = min(first, second) - VIA_HALF, max(first, second) + VIA_HALF
         if x1 - x0 < M2_LENGTH:
             x1 = x0 + M2_LENGTH
-        box(self.cell, METAL3, x0, y - 0.1, x1, y + 0.1)
+        self.draw(net, METAL3, x0, y - 0.1, x1, y + 0.1)
         for track in (first, second):
-            square(self.cell, VIA2, track, y, VIA)
+            self.via(net, VIA2, track, y)
             self.meet(net, track, y)
 
     def riser(self, net, track, y):
         """Via2 and Via3 on a track, up to the Metal4 line of a pin."""
-        square(self.cell, VIA2, track, y, VIA)
-        box(self.cell, METAL3, track - 0.1, y - 0.36, track + 0.1, y + 0.36)
-        square(self.cell, VIA3, track, y, VIA)
+        self.via(net, VIA2, track, y)
+        self.draw(net, METAL3, track - 0.1, y - 0.36, track + 0.1, y + 0.36)
+        self.via(net, VIA3, track, y)
         self.meet(net, track, y)
 
     def wires(self):
@@ -145,7 +144,7 @@ class Half:
             if high - low < M2_LENGTH:
                 middle = (low + high) / 2
                 low, high = middle - M2_LENGTH / 2, middle + M2_LENGTH / 2
-            box(self.cell, METAL2, track - 0.1, low, track + 0.1, high)
+            self.draw(net, METAL2, track - 0.1, low, track + 0.1, high)
 
 
 # COLUMN
@@ -155,8 +154,9 @@ class Half:
 TAP = 0.30  # Activ height of a tap row
 
 
-def column(layout, top):
-    half = Half(layout.create_cell("puf_column_half"))
+def column(layout, top, pitch, bit_line_x):
+    axis = pitch / 2
+    half = Half(layout.create_cell("puf_column_half"), axis)
     bands = {"ntap": [], "ptap": [], "rails": {}, "wells": []}
     y = top
 
@@ -180,8 +180,8 @@ def column(layout, top):
 
     # array bit line moves over the bar track
     jog = y - 0.60
-    box(half.cell, METAL2, NMOS_X - 0.1, jog - 0.1, NMOS_X + 0.1, top + 0.3)
-    box(half.cell, METAL2, NMOS_X - 0.1, jog - 0.1, T2 + 0.1, jog + 0.1)
+    half.draw("bl", METAL2, bit_line_x - 0.1, jog - 0.1, bit_line_x + 0.1, top + 0.3)
+    half.draw("bl", METAL2, bit_line_x - 0.1, jog - 0.1, T2 + 0.1, jog + 0.1)
     half.meet("bl", T2, jog)
     y = jog - 0.35
     pch_rail = rail("PCH_N")
@@ -195,8 +195,8 @@ def column(layout, top):
     square(half.cell, VIA2, T0, pch_rail, VIA)
     y -= 0.50
     y = equalizer(half, y)
-    half.meet("PCH_N", C, pch_rail)
-    square(half.cell, VIA2, C, pch_rail, VIA)
+    half.meet("PCH_N", axis, pch_rail)
+    square(half.cell, VIA2, axis, pch_rail, VIA)
     vddp_b = tap("ntap")
     half.tie("VDDP", T3, vddp_b)
     bands["wells"].append((y + 0.1, well_top))
@@ -219,12 +219,10 @@ def column(layout, top):
     y -= 0.60
 
     # SENSE AMPLIFIER INPUT PAIR
-    finger = 0.67
-    pair = []
-    for _ in range(3):
-        pair += [("t", "tail", C), ("g", "bl", 0.40, finger, T0), ("t", "dl", T2), ("g", "outr", 0.50, finger, T1),
-                 ("t", "outl", T3), ("g", "outr", 0.50, finger, T1), ("t", "dl", T2), ("g", "bl", 0.40, finger, T0)]
-    pair = pair[:8] + pair[8:13]
+    finger = 1.00
+    pair = [("t", "tail", axis), ("g", "bl", 0.40, finger, T0), ("t", "dl", T2), ("g", "outr", 0.50, finger, T1),
+            ("t", "outl", T3), ("g", "outr", 0.50, finger, T1), ("t", "dl", T2), ("g", "bl", 0.40, finger, T0),
+            ("t", "tail", axis)]
     y = half.chain("n", 1.03, y, pair)
     y -= 0.40
     cross = (y, y - 0.50)
@@ -232,10 +230,10 @@ def column(layout, top):
         half.meet("outl", T3, level)
         half.meet("outr", T1, level)
     y -= 0.90
-    y = half.chain("n", C - 0.40, y, [("t", "tail", C), ("g", "SAE", 0.13, 0.80, T0), ("t", "VSS", None)], both_sides=True)
+    y = half.chain("n", axis - 0.40, y, [("t", "tail", axis), ("g", "SAE", 0.13, 0.80, T0), ("t", "VSS", None)], both_sides=True)
     tail_bar = y + EDGE + CONTACT / 2
     vss_b = tap("ptap")
-    drop("VSS", C, tail_bar, vss_b)
+    drop("VSS", axis, tail_bar, vss_b)
     sae_rail = rail("SAE")
     half.meet("SAE", T0, sae_rail)
     square(half.cell, VIA2, T0, sae_rail, VIA)
@@ -243,9 +241,8 @@ def column(layout, top):
     # SENSE AMPLIFIER PMOS
     y -= 0.30
     well_top = y
-    y = half.chain("p", 0.95, y - 0.55, [("t", "dl", T2), ("g", "SAE", 0.13, 0.40, T0), ("t", "VDDP", T2), ("g", "outr", 0.30, 0.75, T1),
-                                         ("t", "outl", T3), ("g", "outr", 0.30, 0.75, T1), ("t", "VDDP", T2), ("g", "SAE", 0.13, 0.40, T0),
-                                         ("t", "outl", T3)])
+    y = half.chain("p", 0.95, y - 0.55, [("t", "dl", T2), ("g", "SAE", 0.13, 0.40, T0), ("t", "VDDP", T2), ("g", "outr", 0.30, 1.50, T1),
+                                         ("t", "outl", T3), ("g", "SAE", 0.13, 0.40, T0), ("t", "VDDP", T2)])
     vddp_c = tap("ntap")
     half.tie("VDDP", T2, vddp_c)
     bands["wells"].append((y + 0.1, well_top))
@@ -295,18 +292,19 @@ def column(layout, top):
 
     # WHOLE COLUMN
     cell = layout.create_cell("puf_column")
-    for trans in (db.DCplxTrans(), db.DCplxTrans(1, 180, True, WIDTH, 0)):
+    for trans in (db.DCplxTrans(), db.DCplxTrans(1, 180, True, pitch, 0)):
         cell.insert(db.DCellInstArray(half.cell.cell_index(), trans))
-    link(cell, cross[0], T3, 2 * C - T1)
-    link(cell, cross[1], T1, 2 * C - T3)
-    link(cell, latch_cross[0], T2, 2 * C - T1)
-    link(cell, latch_cross[1], T1, 2 * C - T2)
+    link(cell, cross[0], T3, 2 * axis - T1)
+    link(cell, cross[1], T1, 2 * axis - T3)
+    link(cell, latch_cross[0], T2, 2 * axis - T1)
+    link(cell, latch_cross[1], T1, 2 * axis - T2)
     square(cell, VIA2, T2, q_riser, VIA)
     box(cell, METAL3, T2 - 0.1, q_riser - 0.36, T2 + 0.1, q_riser + 0.36)
     square(cell, VIA3, T2, q_riser, VIA)
     box(cell, METAL4, T2 - 0.1, y, T2 + 0.1, q_riser + VIA_HALF)
     bands["active_p"] = half.active["p"]
     bands["bottom"] = y
+    bands["bit_line"] = half.metal["bl"]
     return cell, bands
 
 
@@ -318,39 +316,51 @@ def link(cell, y, first, second):
 
 def equalizer(half, y):
     """The equalizing PMOS across the centre, gate upright, so BL and BLB reach it alike."""
-    cell, width, length = half.cell, 0.50, 0.13
+    cell, width, length, axis = half.cell, 0.50, 0.13, half.centre
     reach = length / 2 + NEAR + CONTACT / 2
     pad = y - 0.30
-    box(cell, GATPOLY, C - 0.15, pad - 0.15, C + 0.15, pad + 0.15)
-    contact(cell, C, pad)
-    box(cell, METAL1, C - 0.225, pad - BAR / 2, C + 0.225, pad + BAR / 2)
-    square(cell, VIA1, C, pad, VIA)
-    half.meet("PCH_N", C, pad)
+    box(cell, GATPOLY, axis - 0.15, pad - 0.15, axis + 0.15, pad + 0.15)
+    contact(cell, axis, pad)
+    box(cell, METAL1, axis - 0.225, pad - BAR / 2, axis + 0.225, pad + BAR / 2)
+    square(cell, VIA1, axis, pad, VIA)
+    half.meet("PCH_N", axis, pad)
     top = pad - 0.15 - 0.07
     centre = top - width / 2
-    box(cell, ACTIV, C - reach - CONTACT / 2 - EDGE, top - width, C + reach + CONTACT / 2 + EDGE, top)
-    box(cell, GATPOLY, C - length / 2, top - width - 0.18, C + length / 2, pad)
-    contact(cell, C - reach, centre)
-    half.bar("bl", T2, centre, C - reach - 0.13, C - reach + 0.13)
-    half.active["p"].append(db.DBox(C - reach - 0.15, top - width, C + reach + 0.15, top))
+    box(cell, ACTIV, axis - reach - CONTACT / 2 - EDGE, top - width, axis + reach + CONTACT / 2 + EDGE, top)
+    box(cell, GATPOLY, axis - length / 2, top - width - 0.18, axis + length / 2, pad)
+    contact(cell, axis - reach, centre)
+    half.bar("bl", T2, centre, axis - reach - 0.13, axis - reach + 0.13)
+    half.active["p"].append(db.DBox(axis - reach - 0.15, top - width, axis + reach + 0.15, top))
     return top - width - 0.18
 
 
 # PERIPHERY
-def draw(top, columns, y_top, bus_left, right):
+def placement(index, pitch):
+    x = index * pitch
+    return db.DCplxTrans(1, 180, True, x + pitch, 0) if index % 2 else db.DCplxTrans(x, 0)
+
+
+def draw(top, columns, pitch, bit_line_x, y_top, bus_left, right, guards):
     layout = top.layout()
-    cell, bands = column(layout, y_top)
+    cell, bands = column(layout, y_top, pitch, bit_line_x)
     bottom = bands["bottom"]
     for index in range(columns):
-        x = index * WIDTH
-        trans = db.DCplxTrans(1, 180, True, x + WIDTH, 0) if index % 2 else db.DCplxTrans(x, 0)
+        trans = placement(index, pitch)
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        for net, local_x in ((f"DC{index}", T0), (f"DT{index}", WIDTH - T0), (f"Q{index}", T2)):
+        for net, local_x in ((f"DC{index}", T0), (f"DT{index}", pitch - T0), (f"Q{index}", T2)):
             at = trans * db.DPoint(local_x, bottom + 0.1)
-            top.shapes(layout.layer(*LABEL4)).insert(db.DText(net, at.x, at.y))
+            label(top, METAL4, net, at.x, at.y)
+
+    # the metal of the bit line that a neighbouring column would put beside each outer one
+    if guards:
+        guard = layout.create_cell("puf_column_guard")
+        for layer, shape in bands["bit_line"]:
+            box(guard, layer, shape.left, shape.bottom, shape.right, shape.top)
+        for index in (-1, columns):
+            top.insert(db.DCellInstArray(guard.cell_index(), placement(index, pitch)))
 
     # wells, implants and tap rows over the whole width
-    span = (-0.40, columns * WIDTH + 0.40)
+    span = (-0.40, columns * pitch + 0.40)
     vddp_bus = bus_left - 1.00
     wells = db.Region()
     for low, high in bands["wells"]:
