@@ -14,7 +14,7 @@ def main():
     source = os.path.join(root, "build", "layout", "puf_core.gds")
     target = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "doc", "puf_core.png")
     window = [float(v) for v in sys.argv[2:6]] if len(sys.argv) > 5 else None
-    size = (int(sys.argv[6]), int(sys.argv[7])) if len(sys.argv) > 7 else (560, 530)
+    size = (int(sys.argv[6]), int(sys.argv[7])) if len(sys.argv) > 7 else None
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -30,6 +30,9 @@ def main():
         node.transparent = False
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
+    if size is None:
+        extent = view.active_cellview().cell.dbbox()
+        size = (560, round(560 * extent.height() / extent.width()))
     if window:
         view.zoom_box(db.DBox(*window))
     else:
