@@ -1,24 +1,28 @@
-* Supply, discharge, HDR_ON and SLEEP sources, and the header, footer, sleep switch and core of the
+* Supply, idle, HDR_ON and SLEEP sources, and the header, footer, sleep switch and core of the
 * power-up and temperature decks, which include puf_core.sp before this file.
 
 * SUPPLY
 vsupply vdd 0 {vdd}
 
-* DISCHARGE AND RAMP
-* The deck starts in the discharge that the controller ends before a use: word lines up, both drivers of
-* every column on and precharge off, with the rail clamped. It ends in the controller's order (word lines
-* down, then the drivers, then precharge on), and HDR_ON rises 20 ns later, as in the macro.
-vwl wl_source 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
-vdrive drive_source 0 pwl(0 {vdd} 11n {vdd} 11.1n 0)
-vpch_n pch_n_source 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
-vhdr_on hdr_on_source 0 pwl(0 0 30n 0 30.1n {vdd})
+* IDLE AND RAMP
+* The deck starts from the operating point of idle: SLEEP high with VDDP off and its clamps on, the
+* rail clamped, word lines and drivers low, precharge clamped on and the footer on. HDR_ON rises at
+* 10 ns with the periphery still asleep, and SLEEP falls 87 cycles later, WAKE_CYCLES and one cycle
+* before the first access, as the controller does.
+vhdr_on hdr_on_source 0 pwl(0 0 10n 0 10.1n {vdd})
 rhdr_on hdr_on_source hdr_on 200
-vsleep sleep_source 0 0
+vsleep sleep_source 0 pwl(0 {vdd} 1750n {vdd} 1750.1n 0)
 rsleep sleep_source sleep 200
+vhold_en hold_en_source 0 0
+rhold_en hold_en_source hold_en 200
+vwl wl_source 0 0
+vdrive drive_source 0 0
+vpch_n pch_n_source 0 0
 
 * ALWAYS-ON BUFFERS
 xib_hdr_on hdr_on_buf hdr_on vdd 0 sg13g2_buf_2
 xib_sleep sleep_buf sleep vdd 0 sg13g2_buf_2
+xib_hold_en hold_en_buf hold_en vdd 0 sg13g2_buf_2
 
 * CONTROLS
 * Each control is driven through 200 ohm, about the output resistance of the decoder's and timer's cells.
@@ -76,7 +80,7 @@ rdc15 drive_source dc15 200
 
 * BLOCKS
 xheader vdd vdda hdr_on_buf 0 puf_header
-xfooter vssa sleep_buf vdd 0 puf_footer
+xfooter vssa hold_en_buf vdd 0 puf_footer
 xsleep sleep_buf vddp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wen sae pch_n
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_sleep
 xcore wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen sae

@@ -14,7 +14,7 @@ set num_threads=1
 set numdgt=10
 
 * SAVES
-save v(vdd) i(vsupply) hdr_on vdda vssa vddp wl0
+save v(vdd) i(vsupply) hdr_on vdda vssa vddp wl0 xcore.bl0 xcore.blb0
 let r = 0
 while r < 16
   set rr = "$&r"
@@ -27,28 +27,65 @@ while r < 16
   let r = r + 1
 end
 
-tran 5n 1.9600e-06
+tran 5n 1.94u
 
 * RUN END
 * A stopped run keeps its vectors up to the last point and a failed measure its old value, so a
 * run that did not reach its end prints no figure.
 let t_last = time[length(time)-1]
-if t_last < 1.959e-6
+if t_last < 1.939e-6
   echo "run stopped at $&t_last s"
   quit 1
 end
 
+* RAMP
+meas tran vdd_level find v(vdd) at=5n
+let half = vdd_level / 2
+let level10 = vdd_level / 10
+let level90 = vdd_level * 0.9
+let level98 = vdd_level * 0.98
+meas tran t_header when v(hdr_on)=$&half rise=1
+meas tran t_rail10 when v(vdda)=$&level10 rise=1
+meas tran t_rail90 when v(vdda)=$&level90 rise=1
+meas tran t_rail98 when v(vdda)=$&level98 rise=1
+let ramp_ns = (t_rail90 - t_rail10) * 1e9
+let ramp98_ns = (t_rail98 - t_header) * 1e9
+meas tran vdda_lowest min v(vdda) from=$&t_header to=1u
+let vdda_dip_mv = -vdda_lowest * 1000
+
+* START
+* Every storage node should sit within 20 mV of VSS when HDR_ON rises, with no split between q and qb.
+let node_max = 0
+let start_split_sum = 0
+let r = 0
+while r < 16
+  set rr = "$&r"
+  let c = 0
+  while c < 16
+    set cc = "$&c"
+    meas tran s_q find v(xcore.xr{$rr}c{$cc}_q) at=$&t_header
+    meas tran s_qb find v(xcore.xr{$rr}c{$cc}_qb) at=$&t_header
+    if abs(s_q) > node_max
+      let node_max = abs(s_q)
+    end
+    if abs(s_qb) > node_max
+      let node_max = abs(s_qb)
+    end
+    let start_split_sum = start_split_sum + abs(s_q - s_qb)
+    let c = c + 1
+  end
+  let r = r + 1
+end
+let start_node_max_mv = node_max * 1000
+let start_split_uv = start_split_sum / 256 * 1e6
+meas tran bl_start find v(xcore.bl0) at=$&t_header
+
 * FIRST ACCESS
 * The controller's first word line rises 1.92 us after HDR_ON; the states are probed 1 ns before it,
 * and VDDA is read where it would rise.
-meas tran vdd_level find v(vdd) at=5n
-let half = vdd_level / 2
-meas tran t_header when v(hdr_on)=$&half rise=1
 let t_first_wl = t_header + 1.92e-6
 let t_probe1 = t_first_wl - 1n
 meas tran vdda_first_wl find v(vdda) at=$&t_first_wl
-meas tran vdda_lowest min v(vdda) from=$&t_header to=1u
-let vdda_dip_mv = -vdda_lowest * 1000
 let ones1 = 0
 let split_sum1 = 0
 let r = 0
@@ -75,5 +112,10 @@ echo "hw = $&hw"
 echo "split_mv = $&split_mv"
 echo "vdda_first_wl = $&vdda_first_wl"
 echo "vdda_dip_mv = $&vdda_dip_mv"
+echo "ramp_ns = $&ramp_ns"
+echo "ramp98_ns = $&ramp98_ns"
+echo "start_node_max_mv = $&start_node_max_mv"
+echo "start_split_uv = $&start_split_uv"
+echo "bl_start = $&bl_start"
 .endc
 .end

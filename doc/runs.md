@@ -482,3 +482,44 @@ Waveforms read for the review of these decks (the sign-off run's decks rerun by 
   rises from 200 to 600 ns and the cells resolve near 300 ns; the gate is at 8 mV by 1.9 us.
 - standby at ff_hot, sample 1: VDDA 1.320 V, VSSA from its 0.230 V start to 0.2286 V, VDDP from 20 to
   18 mV, the word line and PCH_N under 20 uV, and the supply current 844 nA from 10 ns to the end.
+
+## The cell that its pull-ups decide, 2026-12-24
+The bitcell became pull-up 0.15/0.13 um, pull-down 1.50/0.13 um and access 0.30/0.13 um. These runs are
+of the schematic.
+
+### Bare cells
+benches/blocks/col_drift_cells.sp (256 cells, ideal ramp through 10 ohm from 0 to 1.2 V in the time
+given, so 25 ns is 20 ns from 10 to 90%), run by ngspice alone in a scratch folder with the corner's
+mismatch library, trtol 1, cold, hot and any drift in %:
+
+| pull-down / access, um | bit lines | ramp | seed | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| 1.50 / 0.30 | VDD | 25 ns | 1 | 1.6, 2.3, 3.9 | 1.2, 2.0, 3.1 | 3.9, 3.1, 6.6 | 2.3, 2.3, 4.7 | 2.0, 3.1, 4.3 |
+| 1.50 / 0.30 | VDD | 25 ns | 2 | 1.2, 0.8, 1.6 | 0.4, 1.6, 2.0 | 0.8, 1.6, 2.3 | 0.8, 1.2, 2.0 | 0.8, 1.2, 2.0 |
+| 1.50 / 0.30 | VDD | 15 ns | 1 and 2 | | | 2.7, 3.1, 6.3 and 2.3, 0.8, 3.1 | | |
+| 1.50 / 0.45 | VDD | 15 and 25 ns | 1 | | | 2.0, 4.3, 6.3 and 3.9, 2.7, 6.3 | | |
+| 1.00 / 0.30 | VDD | 15 ns | 1 and 2 | | | 3.5, 3.1, 6.3 and 2.0, 2.0, 3.5 | | |
+| 1.50 / 0.30 | VSS | 25 ns | 1 | 1.6, 3.1, 4.7 | 1.2, 2.0, 3.1 | 3.5, 2.3, 5.9 | 2.3, 2.3, 4.7 | 2.0, 3.1, 5.1 |
+
+A wider access device again changed no figure at ff, and at 15 ns the 1.00 um pull-down did as well as
+the 1.50 um one. The 1.50 um pull-down was kept because it holds 6.6% at ff on the slower 25 ns ramp,
+where the 1.00 um one had given 7.4% on a 20 ns ramp and 8.2% on 25 ns. ff on seed 1 stays near 6% at
+every ramp tried, about 1% above the design target of 5%, with a cold share (2.7 to 3.9%) that the
+pull-ups carry alone. Bit lines at VSS instead of VDD during the ramp gave about the same drift.
+
+### Column benches on the new cell
+`signoff sim signoff/humvert.toml BENCH --corner C --schematic`, no mismatch:
+
+| bench | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| col_read | read beta | 5 | 5 | 5 | 5 | 5 |
+| col_read | access with SAE fixed, ns (1 / 0) | 1.83 / 1.88 | 2.02 / 2.10 | 1.77 / 1.81 | 1.91 / 1.98 | 1.82 / 1.85 |
+| col_write | cell flip, ns | 0.31 | 0.49 | 0.26 | 0.48 | 0.25 |
+| col_write | read bump, mV (no flips) | 46 | 31 | 68 | 34 | 62 |
+| col_precharge | recovery to 50 mV of VDD, ns | 0.28 | 0.41 | 0.21 | 0.29 | 0.29 |
+| col_sa_offset | kick-back, mV | 175 | 140 | 207 | 144 | 205 |
+| noise (stretch, estimate from .noise) | unstable % | 10.2 | 8.7 | 11.7 | 9.0 | 11.6 |
+
+The write at sf_cold flips the cell in 0.48 ns against 2 ns, and the read bump fell from 118 to 220 mV to
+31 to 68 mV with read beta 5. The noise deck repeated the first cut's sizes in its half cell and gave
+the first cut's figures until its sizes were brought to the new cell.
