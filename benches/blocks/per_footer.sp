@@ -44,36 +44,42 @@ ion vss on_vssa 100u
 xon on_vssa low on_vdd vss puf_footer
 
 * HOLD SINK
-* VSSA held at 0.25 V with SLEEP high: the current that the array must leak to hold it there, and the
-* footer's own draw from VDD.
+* VSSA held at 0.3 V and at 0.6 V with SLEEP high, near where the hold leaves it cold and at ff_hot:
+* the current that the array must leak to hold it there, and the footer's own draw from VDD.
 vhold_vdd hold_vdd 0 {vdd}
-vhold_vssa hold_vssa 0 0.25
+vhold_vssa hold_vssa 0 0.3
 xhold hold_vssa high hold_vdd vss puf_footer
+vhot_vdd hot_vdd 0 {vdd}
+vhot_vssa hot_vssa 0 0.6
+xhot hot_vssa high hot_vdd vss puf_footer
 
 * WAKE
-* VSSA starts at its hold level on the array's 0.5 pF and SLEEP falls at 5 ns.
+* VSSA starts at 0.6 V on 1 pF, the array's pull-down sources and wiring rounded up, and SLEEP falls
+* at 5 ns.
 vwake_vdd wake_vdd 0 {vdd}
 vwake_sleep wake_sleep 0 pwl 0 {vdd} 5n {vdd} 5.1n 0
 xwake wake_vssa wake_sleep wake_vdd vss puf_footer
-cwake wake_vssa vss 0.5p
-.ic v(wake_vssa)=0.25
+cwake wake_vssa vss 1p
+.ic v(wake_vssa)=0.6
 
 .control
 set num_threads=1
-save v(read_vssa) i(vread_vdda) v(on_vssa) i(vhold_vssa) i(vhold_vdd) v(wake_vssa)
-tran 0.05n 40n
+save v(read_vssa) i(vread_vdda) v(on_vssa) i(vhold_vssa) i(vhold_vdd) i(vhot_vssa) v(wake_vssa)
+tran 0.05n 100n
 meas tran read_vssa find v(read_vssa) at=4n
 meas tran read_current find i(vread_vdda) at=4n
 meas tran on_vssa find v(on_vssa) at=4n
 meas tran hold_sink find i(vhold_vssa) at=4n
+meas tran hot_sink find i(vhot_vssa) at=4n
 meas tran hold_supply find i(vhold_vdd) at=4n
 meas tran wake_settled when v(wake_vssa)=10m fall=1
 let read_vssa_mv = read_vssa * 1e3
 let read_row_ua = -read_current * 1e6
 let on_ohm = on_vssa / 100u
 let hold_sink_na = -hold_sink * 1e9
+let hot_sink_na = -hot_sink * 1e9
 let footer_na = -hold_supply * 1e9
 let wake_ns = (wake_settled - 5n) * 1e9
-print read_vssa_mv read_row_ua on_ohm hold_sink_na footer_na wake_ns
+print read_vssa_mv read_row_ua on_ohm hold_sink_na hot_sink_na footer_na wake_ns
 .endc
 .end
