@@ -3,7 +3,8 @@ Standby current part by part in the hold
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * The blocks of puf_macro, connected as there, with one supply for each part of the standby budget.
-.param vssa_hold=0.23 vddp_hold=0.02
+* The rails start at the hold point that per_hold_op reaches at ff_hot.
+.param vssa_hold=0.64 vddp_hold=0.02
 
 * SUPPLIES
 vheader vdd_header 0 {vdd}
@@ -146,8 +147,14 @@ cq13 q13 0 5f
 cq14 q14 0 5f
 cq15 q15 0 5f
 
+* CORE NETLIST
+* The extracted core names a storage node by its layout label (xr0c0_q) and the schematic by its
+* instance (xr0c0.q). Set extracted to 1 for a run on the extraction.
+.param extracted=0
+
 * HELD PATTERN
 * Checkerboard, a 1 where row and column add up to an even number. Low nodes start at VSSA.
+.if (extracted == 1)
 .ic v(xcore.xr0c0_q)={vdd} v(xcore.xr0c0_qb)={vssa_hold} v(xcore.xr0c1_q)={vssa_hold} v(xcore.xr0c1_qb)={vdd} v(xcore.xr0c2_q)={vdd} v(xcore.xr0c2_qb)={vssa_hold} v(xcore.xr0c3_q)={vssa_hold} v(xcore.xr0c3_qb)={vdd}
 + v(xcore.xr0c4_q)={vdd} v(xcore.xr0c4_qb)={vssa_hold} v(xcore.xr0c5_q)={vssa_hold} v(xcore.xr0c5_qb)={vdd} v(xcore.xr0c6_q)={vdd} v(xcore.xr0c6_qb)={vssa_hold} v(xcore.xr0c7_q)={vssa_hold} v(xcore.xr0c7_qb)={vdd}
 + v(xcore.xr0c8_q)={vdd} v(xcore.xr0c8_qb)={vssa_hold} v(xcore.xr0c9_q)={vssa_hold} v(xcore.xr0c9_qb)={vdd} v(xcore.xr0c10_q)={vdd} v(xcore.xr0c10_qb)={vssa_hold} v(xcore.xr0c11_q)={vssa_hold} v(xcore.xr0c11_qb)={vdd}
@@ -212,6 +219,72 @@ cq15 q15 0 5f
 + v(xcore.xr15c4_q)={vssa_hold} v(xcore.xr15c4_qb)={vdd} v(xcore.xr15c5_q)={vdd} v(xcore.xr15c5_qb)={vssa_hold} v(xcore.xr15c6_q)={vssa_hold} v(xcore.xr15c6_qb)={vdd} v(xcore.xr15c7_q)={vdd} v(xcore.xr15c7_qb)={vssa_hold}
 + v(xcore.xr15c8_q)={vssa_hold} v(xcore.xr15c8_qb)={vdd} v(xcore.xr15c9_q)={vdd} v(xcore.xr15c9_qb)={vssa_hold} v(xcore.xr15c10_q)={vssa_hold} v(xcore.xr15c10_qb)={vdd} v(xcore.xr15c11_q)={vdd} v(xcore.xr15c11_qb)={vssa_hold}
 + v(xcore.xr15c12_q)={vssa_hold} v(xcore.xr15c12_qb)={vdd} v(xcore.xr15c13_q)={vdd} v(xcore.xr15c13_qb)={vssa_hold} v(xcore.xr15c14_q)={vssa_hold} v(xcore.xr15c14_qb)={vdd} v(xcore.xr15c15_q)={vdd} v(xcore.xr15c15_qb)={vssa_hold}
+.else
+.ic v(xcore.xr0c0.q)={vdd} v(xcore.xr0c0.qb)={vssa_hold} v(xcore.xr0c1.q)={vssa_hold} v(xcore.xr0c1.qb)={vdd} v(xcore.xr0c2.q)={vdd} v(xcore.xr0c2.qb)={vssa_hold} v(xcore.xr0c3.q)={vssa_hold} v(xcore.xr0c3.qb)={vdd}
++ v(xcore.xr0c4.q)={vdd} v(xcore.xr0c4.qb)={vssa_hold} v(xcore.xr0c5.q)={vssa_hold} v(xcore.xr0c5.qb)={vdd} v(xcore.xr0c6.q)={vdd} v(xcore.xr0c6.qb)={vssa_hold} v(xcore.xr0c7.q)={vssa_hold} v(xcore.xr0c7.qb)={vdd}
++ v(xcore.xr0c8.q)={vdd} v(xcore.xr0c8.qb)={vssa_hold} v(xcore.xr0c9.q)={vssa_hold} v(xcore.xr0c9.qb)={vdd} v(xcore.xr0c10.q)={vdd} v(xcore.xr0c10.qb)={vssa_hold} v(xcore.xr0c11.q)={vssa_hold} v(xcore.xr0c11.qb)={vdd}
++ v(xcore.xr0c12.q)={vdd} v(xcore.xr0c12.qb)={vssa_hold} v(xcore.xr0c13.q)={vssa_hold} v(xcore.xr0c13.qb)={vdd} v(xcore.xr0c14.q)={vdd} v(xcore.xr0c14.qb)={vssa_hold} v(xcore.xr0c15.q)={vssa_hold} v(xcore.xr0c15.qb)={vdd}
+.ic v(xcore.xr1c0.q)={vssa_hold} v(xcore.xr1c0.qb)={vdd} v(xcore.xr1c1.q)={vdd} v(xcore.xr1c1.qb)={vssa_hold} v(xcore.xr1c2.q)={vssa_hold} v(xcore.xr1c2.qb)={vdd} v(xcore.xr1c3.q)={vdd} v(xcore.xr1c3.qb)={vssa_hold}
++ v(xcore.xr1c4.q)={vssa_hold} v(xcore.xr1c4.qb)={vdd} v(xcore.xr1c5.q)={vdd} v(xcore.xr1c5.qb)={vssa_hold} v(xcore.xr1c6.q)={vssa_hold} v(xcore.xr1c6.qb)={vdd} v(xcore.xr1c7.q)={vdd} v(xcore.xr1c7.qb)={vssa_hold}
++ v(xcore.xr1c8.q)={vssa_hold} v(xcore.xr1c8.qb)={vdd} v(xcore.xr1c9.q)={vdd} v(xcore.xr1c9.qb)={vssa_hold} v(xcore.xr1c10.q)={vssa_hold} v(xcore.xr1c10.qb)={vdd} v(xcore.xr1c11.q)={vdd} v(xcore.xr1c11.qb)={vssa_hold}
++ v(xcore.xr1c12.q)={vssa_hold} v(xcore.xr1c12.qb)={vdd} v(xcore.xr1c13.q)={vdd} v(xcore.xr1c13.qb)={vssa_hold} v(xcore.xr1c14.q)={vssa_hold} v(xcore.xr1c14.qb)={vdd} v(xcore.xr1c15.q)={vdd} v(xcore.xr1c15.qb)={vssa_hold}
+.ic v(xcore.xr2c0.q)={vdd} v(xcore.xr2c0.qb)={vssa_hold} v(xcore.xr2c1.q)={vssa_hold} v(xcore.xr2c1.qb)={vdd} v(xcore.xr2c2.q)={vdd} v(xcore.xr2c2.qb)={vssa_hold} v(xcore.xr2c3.q)={vssa_hold} v(xcore.xr2c3.qb)={vdd}
++ v(xcore.xr2c4.q)={vdd} v(xcore.xr2c4.qb)={vssa_hold} v(xcore.xr2c5.q)={vssa_hold} v(xcore.xr2c5.qb)={vdd} v(xcore.xr2c6.q)={vdd} v(xcore.xr2c6.qb)={vssa_hold} v(xcore.xr2c7.q)={vssa_hold} v(xcore.xr2c7.qb)={vdd}
++ v(xcore.xr2c8.q)={vdd} v(xcore.xr2c8.qb)={vssa_hold} v(xcore.xr2c9.q)={vssa_hold} v(xcore.xr2c9.qb)={vdd} v(xcore.xr2c10.q)={vdd} v(xcore.xr2c10.qb)={vssa_hold} v(xcore.xr2c11.q)={vssa_hold} v(xcore.xr2c11.qb)={vdd}
++ v(xcore.xr2c12.q)={vdd} v(xcore.xr2c12.qb)={vssa_hold} v(xcore.xr2c13.q)={vssa_hold} v(xcore.xr2c13.qb)={vdd} v(xcore.xr2c14.q)={vdd} v(xcore.xr2c14.qb)={vssa_hold} v(xcore.xr2c15.q)={vssa_hold} v(xcore.xr2c15.qb)={vdd}
+.ic v(xcore.xr3c0.q)={vssa_hold} v(xcore.xr3c0.qb)={vdd} v(xcore.xr3c1.q)={vdd} v(xcore.xr3c1.qb)={vssa_hold} v(xcore.xr3c2.q)={vssa_hold} v(xcore.xr3c2.qb)={vdd} v(xcore.xr3c3.q)={vdd} v(xcore.xr3c3.qb)={vssa_hold}
++ v(xcore.xr3c4.q)={vssa_hold} v(xcore.xr3c4.qb)={vdd} v(xcore.xr3c5.q)={vdd} v(xcore.xr3c5.qb)={vssa_hold} v(xcore.xr3c6.q)={vssa_hold} v(xcore.xr3c6.qb)={vdd} v(xcore.xr3c7.q)={vdd} v(xcore.xr3c7.qb)={vssa_hold}
++ v(xcore.xr3c8.q)={vssa_hold} v(xcore.xr3c8.qb)={vdd} v(xcore.xr3c9.q)={vdd} v(xcore.xr3c9.qb)={vssa_hold} v(xcore.xr3c10.q)={vssa_hold} v(xcore.xr3c10.qb)={vdd} v(xcore.xr3c11.q)={vdd} v(xcore.xr3c11.qb)={vssa_hold}
++ v(xcore.xr3c12.q)={vssa_hold} v(xcore.xr3c12.qb)={vdd} v(xcore.xr3c13.q)={vdd} v(xcore.xr3c13.qb)={vssa_hold} v(xcore.xr3c14.q)={vssa_hold} v(xcore.xr3c14.qb)={vdd} v(xcore.xr3c15.q)={vdd} v(xcore.xr3c15.qb)={vssa_hold}
+.ic v(xcore.xr4c0.q)={vdd} v(xcore.xr4c0.qb)={vssa_hold} v(xcore.xr4c1.q)={vssa_hold} v(xcore.xr4c1.qb)={vdd} v(xcore.xr4c2.q)={vdd} v(xcore.xr4c2.qb)={vssa_hold} v(xcore.xr4c3.q)={vssa_hold} v(xcore.xr4c3.qb)={vdd}
++ v(xcore.xr4c4.q)={vdd} v(xcore.xr4c4.qb)={vssa_hold} v(xcore.xr4c5.q)={vssa_hold} v(xcore.xr4c5.qb)={vdd} v(xcore.xr4c6.q)={vdd} v(xcore.xr4c6.qb)={vssa_hold} v(xcore.xr4c7.q)={vssa_hold} v(xcore.xr4c7.qb)={vdd}
++ v(xcore.xr4c8.q)={vdd} v(xcore.xr4c8.qb)={vssa_hold} v(xcore.xr4c9.q)={vssa_hold} v(xcore.xr4c9.qb)={vdd} v(xcore.xr4c10.q)={vdd} v(xcore.xr4c10.qb)={vssa_hold} v(xcore.xr4c11.q)={vssa_hold} v(xcore.xr4c11.qb)={vdd}
++ v(xcore.xr4c12.q)={vdd} v(xcore.xr4c12.qb)={vssa_hold} v(xcore.xr4c13.q)={vssa_hold} v(xcore.xr4c13.qb)={vdd} v(xcore.xr4c14.q)={vdd} v(xcore.xr4c14.qb)={vssa_hold} v(xcore.xr4c15.q)={vssa_hold} v(xcore.xr4c15.qb)={vdd}
+.ic v(xcore.xr5c0.q)={vssa_hold} v(xcore.xr5c0.qb)={vdd} v(xcore.xr5c1.q)={vdd} v(xcore.xr5c1.qb)={vssa_hold} v(xcore.xr5c2.q)={vssa_hold} v(xcore.xr5c2.qb)={vdd} v(xcore.xr5c3.q)={vdd} v(xcore.xr5c3.qb)={vssa_hold}
++ v(xcore.xr5c4.q)={vssa_hold} v(xcore.xr5c4.qb)={vdd} v(xcore.xr5c5.q)={vdd} v(xcore.xr5c5.qb)={vssa_hold} v(xcore.xr5c6.q)={vssa_hold} v(xcore.xr5c6.qb)={vdd} v(xcore.xr5c7.q)={vdd} v(xcore.xr5c7.qb)={vssa_hold}
++ v(xcore.xr5c8.q)={vssa_hold} v(xcore.xr5c8.qb)={vdd} v(xcore.xr5c9.q)={vdd} v(xcore.xr5c9.qb)={vssa_hold} v(xcore.xr5c10.q)={vssa_hold} v(xcore.xr5c10.qb)={vdd} v(xcore.xr5c11.q)={vdd} v(xcore.xr5c11.qb)={vssa_hold}
++ v(xcore.xr5c12.q)={vssa_hold} v(xcore.xr5c12.qb)={vdd} v(xcore.xr5c13.q)={vdd} v(xcore.xr5c13.qb)={vssa_hold} v(xcore.xr5c14.q)={vssa_hold} v(xcore.xr5c14.qb)={vdd} v(xcore.xr5c15.q)={vdd} v(xcore.xr5c15.qb)={vssa_hold}
+.ic v(xcore.xr6c0.q)={vdd} v(xcore.xr6c0.qb)={vssa_hold} v(xcore.xr6c1.q)={vssa_hold} v(xcore.xr6c1.qb)={vdd} v(xcore.xr6c2.q)={vdd} v(xcore.xr6c2.qb)={vssa_hold} v(xcore.xr6c3.q)={vssa_hold} v(xcore.xr6c3.qb)={vdd}
++ v(xcore.xr6c4.q)={vdd} v(xcore.xr6c4.qb)={vssa_hold} v(xcore.xr6c5.q)={vssa_hold} v(xcore.xr6c5.qb)={vdd} v(xcore.xr6c6.q)={vdd} v(xcore.xr6c6.qb)={vssa_hold} v(xcore.xr6c7.q)={vssa_hold} v(xcore.xr6c7.qb)={vdd}
++ v(xcore.xr6c8.q)={vdd} v(xcore.xr6c8.qb)={vssa_hold} v(xcore.xr6c9.q)={vssa_hold} v(xcore.xr6c9.qb)={vdd} v(xcore.xr6c10.q)={vdd} v(xcore.xr6c10.qb)={vssa_hold} v(xcore.xr6c11.q)={vssa_hold} v(xcore.xr6c11.qb)={vdd}
++ v(xcore.xr6c12.q)={vdd} v(xcore.xr6c12.qb)={vssa_hold} v(xcore.xr6c13.q)={vssa_hold} v(xcore.xr6c13.qb)={vdd} v(xcore.xr6c14.q)={vdd} v(xcore.xr6c14.qb)={vssa_hold} v(xcore.xr6c15.q)={vssa_hold} v(xcore.xr6c15.qb)={vdd}
+.ic v(xcore.xr7c0.q)={vssa_hold} v(xcore.xr7c0.qb)={vdd} v(xcore.xr7c1.q)={vdd} v(xcore.xr7c1.qb)={vssa_hold} v(xcore.xr7c2.q)={vssa_hold} v(xcore.xr7c2.qb)={vdd} v(xcore.xr7c3.q)={vdd} v(xcore.xr7c3.qb)={vssa_hold}
++ v(xcore.xr7c4.q)={vssa_hold} v(xcore.xr7c4.qb)={vdd} v(xcore.xr7c5.q)={vdd} v(xcore.xr7c5.qb)={vssa_hold} v(xcore.xr7c6.q)={vssa_hold} v(xcore.xr7c6.qb)={vdd} v(xcore.xr7c7.q)={vdd} v(xcore.xr7c7.qb)={vssa_hold}
++ v(xcore.xr7c8.q)={vssa_hold} v(xcore.xr7c8.qb)={vdd} v(xcore.xr7c9.q)={vdd} v(xcore.xr7c9.qb)={vssa_hold} v(xcore.xr7c10.q)={vssa_hold} v(xcore.xr7c10.qb)={vdd} v(xcore.xr7c11.q)={vdd} v(xcore.xr7c11.qb)={vssa_hold}
++ v(xcore.xr7c12.q)={vssa_hold} v(xcore.xr7c12.qb)={vdd} v(xcore.xr7c13.q)={vdd} v(xcore.xr7c13.qb)={vssa_hold} v(xcore.xr7c14.q)={vssa_hold} v(xcore.xr7c14.qb)={vdd} v(xcore.xr7c15.q)={vdd} v(xcore.xr7c15.qb)={vssa_hold}
+.ic v(xcore.xr8c0.q)={vdd} v(xcore.xr8c0.qb)={vssa_hold} v(xcore.xr8c1.q)={vssa_hold} v(xcore.xr8c1.qb)={vdd} v(xcore.xr8c2.q)={vdd} v(xcore.xr8c2.qb)={vssa_hold} v(xcore.xr8c3.q)={vssa_hold} v(xcore.xr8c3.qb)={vdd}
++ v(xcore.xr8c4.q)={vdd} v(xcore.xr8c4.qb)={vssa_hold} v(xcore.xr8c5.q)={vssa_hold} v(xcore.xr8c5.qb)={vdd} v(xcore.xr8c6.q)={vdd} v(xcore.xr8c6.qb)={vssa_hold} v(xcore.xr8c7.q)={vssa_hold} v(xcore.xr8c7.qb)={vdd}
++ v(xcore.xr8c8.q)={vdd} v(xcore.xr8c8.qb)={vssa_hold} v(xcore.xr8c9.q)={vssa_hold} v(xcore.xr8c9.qb)={vdd} v(xcore.xr8c10.q)={vdd} v(xcore.xr8c10.qb)={vssa_hold} v(xcore.xr8c11.q)={vssa_hold} v(xcore.xr8c11.qb)={vdd}
++ v(xcore.xr8c12.q)={vdd} v(xcore.xr8c12.qb)={vssa_hold} v(xcore.xr8c13.q)={vssa_hold} v(xcore.xr8c13.qb)={vdd} v(xcore.xr8c14.q)={vdd} v(xcore.xr8c14.qb)={vssa_hold} v(xcore.xr8c15.q)={vssa_hold} v(xcore.xr8c15.qb)={vdd}
+.ic v(xcore.xr9c0.q)={vssa_hold} v(xcore.xr9c0.qb)={vdd} v(xcore.xr9c1.q)={vdd} v(xcore.xr9c1.qb)={vssa_hold} v(xcore.xr9c2.q)={vssa_hold} v(xcore.xr9c2.qb)={vdd} v(xcore.xr9c3.q)={vdd} v(xcore.xr9c3.qb)={vssa_hold}
++ v(xcore.xr9c4.q)={vssa_hold} v(xcore.xr9c4.qb)={vdd} v(xcore.xr9c5.q)={vdd} v(xcore.xr9c5.qb)={vssa_hold} v(xcore.xr9c6.q)={vssa_hold} v(xcore.xr9c6.qb)={vdd} v(xcore.xr9c7.q)={vdd} v(xcore.xr9c7.qb)={vssa_hold}
++ v(xcore.xr9c8.q)={vssa_hold} v(xcore.xr9c8.qb)={vdd} v(xcore.xr9c9.q)={vdd} v(xcore.xr9c9.qb)={vssa_hold} v(xcore.xr9c10.q)={vssa_hold} v(xcore.xr9c10.qb)={vdd} v(xcore.xr9c11.q)={vdd} v(xcore.xr9c11.qb)={vssa_hold}
++ v(xcore.xr9c12.q)={vssa_hold} v(xcore.xr9c12.qb)={vdd} v(xcore.xr9c13.q)={vdd} v(xcore.xr9c13.qb)={vssa_hold} v(xcore.xr9c14.q)={vssa_hold} v(xcore.xr9c14.qb)={vdd} v(xcore.xr9c15.q)={vdd} v(xcore.xr9c15.qb)={vssa_hold}
+.ic v(xcore.xr10c0.q)={vdd} v(xcore.xr10c0.qb)={vssa_hold} v(xcore.xr10c1.q)={vssa_hold} v(xcore.xr10c1.qb)={vdd} v(xcore.xr10c2.q)={vdd} v(xcore.xr10c2.qb)={vssa_hold} v(xcore.xr10c3.q)={vssa_hold} v(xcore.xr10c3.qb)={vdd}
++ v(xcore.xr10c4.q)={vdd} v(xcore.xr10c4.qb)={vssa_hold} v(xcore.xr10c5.q)={vssa_hold} v(xcore.xr10c5.qb)={vdd} v(xcore.xr10c6.q)={vdd} v(xcore.xr10c6.qb)={vssa_hold} v(xcore.xr10c7.q)={vssa_hold} v(xcore.xr10c7.qb)={vdd}
++ v(xcore.xr10c8.q)={vdd} v(xcore.xr10c8.qb)={vssa_hold} v(xcore.xr10c9.q)={vssa_hold} v(xcore.xr10c9.qb)={vdd} v(xcore.xr10c10.q)={vdd} v(xcore.xr10c10.qb)={vssa_hold} v(xcore.xr10c11.q)={vssa_hold} v(xcore.xr10c11.qb)={vdd}
++ v(xcore.xr10c12.q)={vdd} v(xcore.xr10c12.qb)={vssa_hold} v(xcore.xr10c13.q)={vssa_hold} v(xcore.xr10c13.qb)={vdd} v(xcore.xr10c14.q)={vdd} v(xcore.xr10c14.qb)={vssa_hold} v(xcore.xr10c15.q)={vssa_hold} v(xcore.xr10c15.qb)={vdd}
+.ic v(xcore.xr11c0.q)={vssa_hold} v(xcore.xr11c0.qb)={vdd} v(xcore.xr11c1.q)={vdd} v(xcore.xr11c1.qb)={vssa_hold} v(xcore.xr11c2.q)={vssa_hold} v(xcore.xr11c2.qb)={vdd} v(xcore.xr11c3.q)={vdd} v(xcore.xr11c3.qb)={vssa_hold}
++ v(xcore.xr11c4.q)={vssa_hold} v(xcore.xr11c4.qb)={vdd} v(xcore.xr11c5.q)={vdd} v(xcore.xr11c5.qb)={vssa_hold} v(xcore.xr11c6.q)={vssa_hold} v(xcore.xr11c6.qb)={vdd} v(xcore.xr11c7.q)={vdd} v(xcore.xr11c7.qb)={vssa_hold}
++ v(xcore.xr11c8.q)={vssa_hold} v(xcore.xr11c8.qb)={vdd} v(xcore.xr11c9.q)={vdd} v(xcore.xr11c9.qb)={vssa_hold} v(xcore.xr11c10.q)={vssa_hold} v(xcore.xr11c10.qb)={vdd} v(xcore.xr11c11.q)={vdd} v(xcore.xr11c11.qb)={vssa_hold}
++ v(xcore.xr11c12.q)={vssa_hold} v(xcore.xr11c12.qb)={vdd} v(xcore.xr11c13.q)={vdd} v(xcore.xr11c13.qb)={vssa_hold} v(xcore.xr11c14.q)={vssa_hold} v(xcore.xr11c14.qb)={vdd} v(xcore.xr11c15.q)={vdd} v(xcore.xr11c15.qb)={vssa_hold}
+.ic v(xcore.xr12c0.q)={vdd} v(xcore.xr12c0.qb)={vssa_hold} v(xcore.xr12c1.q)={vssa_hold} v(xcore.xr12c1.qb)={vdd} v(xcore.xr12c2.q)={vdd} v(xcore.xr12c2.qb)={vssa_hold} v(xcore.xr12c3.q)={vssa_hold} v(xcore.xr12c3.qb)={vdd}
++ v(xcore.xr12c4.q)={vdd} v(xcore.xr12c4.qb)={vssa_hold} v(xcore.xr12c5.q)={vssa_hold} v(xcore.xr12c5.qb)={vdd} v(xcore.xr12c6.q)={vdd} v(xcore.xr12c6.qb)={vssa_hold} v(xcore.xr12c7.q)={vssa_hold} v(xcore.xr12c7.qb)={vdd}
++ v(xcore.xr12c8.q)={vdd} v(xcore.xr12c8.qb)={vssa_hold} v(xcore.xr12c9.q)={vssa_hold} v(xcore.xr12c9.qb)={vdd} v(xcore.xr12c10.q)={vdd} v(xcore.xr12c10.qb)={vssa_hold} v(xcore.xr12c11.q)={vssa_hold} v(xcore.xr12c11.qb)={vdd}
++ v(xcore.xr12c12.q)={vdd} v(xcore.xr12c12.qb)={vssa_hold} v(xcore.xr12c13.q)={vssa_hold} v(xcore.xr12c13.qb)={vdd} v(xcore.xr12c14.q)={vdd} v(xcore.xr12c14.qb)={vssa_hold} v(xcore.xr12c15.q)={vssa_hold} v(xcore.xr12c15.qb)={vdd}
+.ic v(xcore.xr13c0.q)={vssa_hold} v(xcore.xr13c0.qb)={vdd} v(xcore.xr13c1.q)={vdd} v(xcore.xr13c1.qb)={vssa_hold} v(xcore.xr13c2.q)={vssa_hold} v(xcore.xr13c2.qb)={vdd} v(xcore.xr13c3.q)={vdd} v(xcore.xr13c3.qb)={vssa_hold}
++ v(xcore.xr13c4.q)={vssa_hold} v(xcore.xr13c4.qb)={vdd} v(xcore.xr13c5.q)={vdd} v(xcore.xr13c5.qb)={vssa_hold} v(xcore.xr13c6.q)={vssa_hold} v(xcore.xr13c6.qb)={vdd} v(xcore.xr13c7.q)={vdd} v(xcore.xr13c7.qb)={vssa_hold}
++ v(xcore.xr13c8.q)={vssa_hold} v(xcore.xr13c8.qb)={vdd} v(xcore.xr13c9.q)={vdd} v(xcore.xr13c9.qb)={vssa_hold} v(xcore.xr13c10.q)={vssa_hold} v(xcore.xr13c10.qb)={vdd} v(xcore.xr13c11.q)={vdd} v(xcore.xr13c11.qb)={vssa_hold}
++ v(xcore.xr13c12.q)={vssa_hold} v(xcore.xr13c12.qb)={vdd} v(xcore.xr13c13.q)={vdd} v(xcore.xr13c13.qb)={vssa_hold} v(xcore.xr13c14.q)={vssa_hold} v(xcore.xr13c14.qb)={vdd} v(xcore.xr13c15.q)={vdd} v(xcore.xr13c15.qb)={vssa_hold}
+.ic v(xcore.xr14c0.q)={vdd} v(xcore.xr14c0.qb)={vssa_hold} v(xcore.xr14c1.q)={vssa_hold} v(xcore.xr14c1.qb)={vdd} v(xcore.xr14c2.q)={vdd} v(xcore.xr14c2.qb)={vssa_hold} v(xcore.xr14c3.q)={vssa_hold} v(xcore.xr14c3.qb)={vdd}
++ v(xcore.xr14c4.q)={vdd} v(xcore.xr14c4.qb)={vssa_hold} v(xcore.xr14c5.q)={vssa_hold} v(xcore.xr14c5.qb)={vdd} v(xcore.xr14c6.q)={vdd} v(xcore.xr14c6.qb)={vssa_hold} v(xcore.xr14c7.q)={vssa_hold} v(xcore.xr14c7.qb)={vdd}
++ v(xcore.xr14c8.q)={vdd} v(xcore.xr14c8.qb)={vssa_hold} v(xcore.xr14c9.q)={vssa_hold} v(xcore.xr14c9.qb)={vdd} v(xcore.xr14c10.q)={vdd} v(xcore.xr14c10.qb)={vssa_hold} v(xcore.xr14c11.q)={vssa_hold} v(xcore.xr14c11.qb)={vdd}
++ v(xcore.xr14c12.q)={vdd} v(xcore.xr14c12.qb)={vssa_hold} v(xcore.xr14c13.q)={vssa_hold} v(xcore.xr14c13.qb)={vdd} v(xcore.xr14c14.q)={vdd} v(xcore.xr14c14.qb)={vssa_hold} v(xcore.xr14c15.q)={vssa_hold} v(xcore.xr14c15.qb)={vdd}
+.ic v(xcore.xr15c0.q)={vssa_hold} v(xcore.xr15c0.qb)={vdd} v(xcore.xr15c1.q)={vdd} v(xcore.xr15c1.qb)={vssa_hold} v(xcore.xr15c2.q)={vssa_hold} v(xcore.xr15c2.qb)={vdd} v(xcore.xr15c3.q)={vdd} v(xcore.xr15c3.qb)={vssa_hold}
++ v(xcore.xr15c4.q)={vssa_hold} v(xcore.xr15c4.qb)={vdd} v(xcore.xr15c5.q)={vdd} v(xcore.xr15c5.qb)={vssa_hold} v(xcore.xr15c6.q)={vssa_hold} v(xcore.xr15c6.qb)={vdd} v(xcore.xr15c7.q)={vdd} v(xcore.xr15c7.qb)={vssa_hold}
++ v(xcore.xr15c8.q)={vssa_hold} v(xcore.xr15c8.qb)={vdd} v(xcore.xr15c9.q)={vdd} v(xcore.xr15c9.qb)={vssa_hold} v(xcore.xr15c10.q)={vssa_hold} v(xcore.xr15c10.qb)={vdd} v(xcore.xr15c11.q)={vdd} v(xcore.xr15c11.qb)={vssa_hold}
++ v(xcore.xr15c12.q)={vssa_hold} v(xcore.xr15c12.qb)={vdd} v(xcore.xr15c13.q)={vdd} v(xcore.xr15c13.qb)={vssa_hold} v(xcore.xr15c14.q)={vssa_hold} v(xcore.xr15c14.qb)={vdd} v(xcore.xr15c15.q)={vdd} v(xcore.xr15c15.qb)={vssa_hold}
+.endif
 .ic v(vssa)={vssa_hold} v(vddp)={vddp_hold} v(vdda)={vdd}
 .option klu
 
@@ -224,7 +297,9 @@ let c = 0
 while c < 16
   set cc = "$&c"
   save @n.xcore.xwd{$cc}.xsl.nsg13_lv_nmos[ids] @n.xcore.xwd{$cc}.xsr.nsg13_lv_nmos[ids]
-  save @n.xcore.xsa{$cc}.xinl.nsg13_lv_nmos[ids] @n.xcore.xsa{$cc}.xinr.nsg13_lv_nmos[ids]
+  save @n.xcore.xsa{$cc}.xinl.nsg13_lv_nmos[igs] @n.xcore.xsa{$cc}.xinl.nsg13_lv_nmos[igd] @n.xcore.xsa{$cc}.xinl.nsg13_lv_nmos[igb]
+  save @n.xcore.xsa{$cc}.xinr.nsg13_lv_nmos[igs] @n.xcore.xsa{$cc}.xinr.nsg13_lv_nmos[igd] @n.xcore.xsa{$cc}.xinr.nsg13_lv_nmos[igb]
+  save @n.xcore.xpc{$cc}.xpbl.nsg13_lv_pmos[ids] @n.xcore.xpc{$cc}.xpblb.nsg13_lv_pmos[ids]
   let c = c + 1
 end
 tran 10n 3u
@@ -237,24 +312,36 @@ if t_last < 2.999e-6
 end
 
 * PARTS
-* The header's switch carries the cells' current; the header's own share is the rest of its supply.
-* Write drivers and sense amplifiers draw from VDDP, inside the sleep switch's figure.
+* The header's switch carries the cells' current, and the header's own share is the rest of its
+* supply. The bit-line loads are the write drivers' select devices and the gate current of the sense
+* amplifiers' inputs. They draw from the bit lines, which the precharge ties to VDDP, so they sit
+* inside the cells' and the sleep switch's figures and are not added to the total. The precharge
+* current is what the cells leak into the bit lines through their access devices.
 meas tran header_current avg i(vheader) from=2u to=3u
 meas tran cell_current avg @n.xheader.xswitch.nsg13_lv_pmos[ids] from=2u to=3u
 meas tran footer_current avg i(vfooter) from=2u to=3u
 meas tran sleep_current avg i(vsleep_switch) from=2u to=3u
 meas tran buffer_current avg i(vbuffers) from=2u to=3u
-let columns_na = 0
+let drivers_na = 0
+let inputs_na = 0
+let precharge_na = 0
 let c = 0
 while c < 16
   set cc = "$&c"
   meas tran driver_bl avg @n.xcore.xwd{$cc}.xsl.nsg13_lv_nmos[ids] from=2u to=3u
   meas tran driver_blb avg @n.xcore.xwd{$cc}.xsr.nsg13_lv_nmos[ids] from=2u to=3u
-  meas tran input_bl avg @n.xcore.xsa{$cc}.xinl.nsg13_lv_nmos[ids] from=2u to=3u
-  meas tran input_blb avg @n.xcore.xsa{$cc}.xinr.nsg13_lv_nmos[ids] from=2u to=3u
-  let columns_na = columns_na + (abs(driver_bl) + abs(driver_blb) + abs(input_bl) + abs(input_blb)) * 1e9
+  let gate_bl = @n.xcore.xsa{$cc}.xinl.nsg13_lv_nmos[igs] + @n.xcore.xsa{$cc}.xinl.nsg13_lv_nmos[igd] + @n.xcore.xsa{$cc}.xinl.nsg13_lv_nmos[igb]
+  let gate_blb = @n.xcore.xsa{$cc}.xinr.nsg13_lv_nmos[igs] + @n.xcore.xsa{$cc}.xinr.nsg13_lv_nmos[igd] + @n.xcore.xsa{$cc}.xinr.nsg13_lv_nmos[igb]
+  meas tran input_bl avg gate_bl from=2u to=3u
+  meas tran input_blb avg gate_blb from=2u to=3u
+  meas tran precharge_bl avg @n.xcore.xpc{$cc}.xpbl.nsg13_lv_pmos[ids] from=2u to=3u
+  meas tran precharge_blb avg @n.xcore.xpc{$cc}.xpblb.nsg13_lv_pmos[ids] from=2u to=3u
+  let drivers_na = drivers_na + (abs(driver_bl) + abs(driver_blb)) * 1e9
+  let inputs_na = inputs_na + (abs(input_bl) + abs(input_blb)) * 1e9
+  let precharge_na = precharge_na + (abs(precharge_bl) + abs(precharge_blb)) * 1e9
   let c = c + 1
 end
+let bitline_loads_na = drivers_na + inputs_na
 let cells_na = abs(cell_current) * 1e9
 let header_na = -header_current * 1e9 - cells_na
 let footer_na = -footer_current * 1e9
@@ -267,8 +354,11 @@ let vssa_end = v(vssa)[last]
 let vddp_end = v(vddp)[last]
 
 echo "cells_na = $&cells_na"
+echo "cells_into_bitlines_na = $&precharge_na"
+echo "bitline_loads_na = $&bitline_loads_na"
+echo "drivers_na = $&drivers_na"
+echo "sa_inputs_na = $&inputs_na"
 echo "sleep_na = $&sleep_na"
-echo "columns_na = $&columns_na"
 echo "header_na = $&header_na"
 echo "buffers_na = $&buffers_na"
 echo "header_buffers_na = $&header_buffers_na"
