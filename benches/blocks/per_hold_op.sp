@@ -63,8 +63,8 @@ xdut aclk rd wr dis hdr_on sleep row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 
 
 * CORE NETLIST
 * The extracted core names a storage node by its layout label (xr0c0_q) and the schematic by its
-* instance (xr0c0.q). Set extracted to 1 for a run on the extraction.
-.param extracted=0
+* instance (xr0c0.q). Set extracted to 0 for a run on the schematic.
+.param extracted=1
 .csparam extracted={extracted}
 
 * HELD PATTERN

@@ -149,8 +149,8 @@ cq15 q15 0 5f
 
 * CORE NETLIST
 * The extracted core names a storage node by its layout label (xr0c0_q) and the schematic by its
-* instance (xr0c0.q). Set extracted to 1 for a run on the extraction.
-.param extracted=0
+* instance (xr0c0.q). Set extracted to 0 for a run on the schematic.
+.param extracted=1
 
 * HELD PATTERN
 * Checkerboard, a 1 where row and column add up to an even number. Low nodes start at VSSA.
