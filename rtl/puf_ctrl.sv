@@ -19,6 +19,7 @@ module puf_ctrl #(
   output logic        HDR_ON,
   output logic        DIS,
   output logic        SLEEP,
+  output logic        HOLD_EN,
   output logic        ACLK,
   output logic        RD,
   output logic        WR,
@@ -94,6 +95,7 @@ module puf_ctrl #(
       shift_data <= '0;
       DIS        <= 1'b1;
       SLEEP      <= 1'b0;
+      HOLD_EN    <= 1'b0;
       HDR_ON     <= 1'b0;
       RD         <= 1'b0;
       WR         <= 1'b0;
@@ -103,6 +105,11 @@ module puf_ctrl #(
       SCAN_VALID <= 1'b0;
       DONE       <= 1'b0;
       FAIL       <= 1'b0;
+    end else if (!pwrup && state == RAMP) begin
+      // The periphery sleeps through most of the ramp, so the discharge waits for a whole wake-up
+      state      <= WAKE;
+      count      <= '0;
+      SLEEP      <= 1'b0;
     end else if (!pwrup && state != DISCHARGE && state != IDLE && state != HOLD && state != WAKE) begin
       // PWRUP low leaves an awake use for the discharge window at once
       state      <= DISCHARGE;
@@ -132,41 +139,31 @@ module puf_ctrl #(
             count <= count + 8'd1;
           end
 
-        // Idle sleeps from the cycle after the discharge. A PWRUP already high at the end of
-        // the discharge turns the header on at once, because VDDP never went down.
-        IDLE:
+        // Idle sleeps from the cycle after the discharge. The rail ramps with the periphery
+        // still asleep, so no bit line, word line or driver moves while the cells resolve.
+        IDLE: begin
+          SLEEP <= 1'b1;
           if (pwrup) begin
+            state     <= RAMP;
             count     <= '0;
             test_mode <= tm;
-            if (SLEEP) begin
-              state <= WAKE;
-              SLEEP <= 1'b0;
-            end else begin
-              state  <= RAMP;
-              HDR_ON <= 1'b1;
-            end
-          end else begin
-            SLEEP <= 1'b1;
+            HDR_ON    <= 1'b1;
           end
+        end
 
-        // VDDP comes up before any driver moves. A wake-up from the hold always ends in the
-        // discharge, even if PWRUP is high again by then; the header still on marks that case.
+        // VDDP comes up before any driver moves. A wake-up always ends in the discharge, even
+        // if PWRUP is high again by then.
         WAKE:
           if (count == 8'(WAKE_CYCLES - 1)) begin
-            count <= '0;
-            if (HDR_ON || !pwrup) begin
-              state  <= DISCHARGE;
-              DIS    <= 1'b1;
-              HDR_ON <= 1'b0;
-            end else begin
-              state  <= RAMP;
-              HDR_ON <= 1'b1;
-            end
+            state  <= DISCHARGE;
+            count  <= '0;
+            DIS    <= 1'b1;
+            HDR_ON <= 1'b0;
           end else begin
             count <= count + 8'd1;
           end
 
-        // rail ramp
+        // rail ramp, then the periphery wakes WAKE_CYCLES before the first access
         RAMP:
           if (count == 8'(WAIT_RAMP - 1)) begin
             if (test_mode) state <= OUT_READ;
@@ -176,6 +173,8 @@ module puf_ctrl #(
             RD    <= 1'b1;
           end else begin
             count <= count + 8'd1;
+            if (count == 8'(WAIT_RAMP - WAKE_CYCLES - 2))
+              SLEEP <= 1'b0;
           end
 
         // write-back of the inverse
@@ -229,6 +228,7 @@ module puf_ctrl #(
               shift_data <= '0;
               DONE       <= 1'b1;
               SLEEP      <= 1'b1;
+              HOLD_EN    <= 1'b1;
             end else begin
               state      <= OUT_READ;
               shift_data <= '0;
@@ -268,6 +268,7 @@ module puf_ctrl #(
             state <= WAKE;
             count <= '0;
             SLEEP <= 1'b0;
+            HOLD_EN <= 1'b0;
             DONE  <= 1'b0;
             FAIL  <= 1'b0;
           end
