@@ -37,9 +37,11 @@ if {![regexp {^(\d+) passed, (\d+) failed$} $summary -> passed failed]} {
 # CASES
 set failed_cases {}
 set passed_cases {}
+# A case line is 'PASS name', 'FAIL name: reason' or either with a note in brackets after the name,
+# so the name ends at the first space or colon.
 foreach line $lines {
-    if {[regexp {^FAIL\s+(\S+)} $line -> name]} { lappend failed_cases $name }
-    if {[regexp {^PASS\s+(\S+)} $line -> name]} { lappend passed_cases $name }
+    if {[regexp {^FAIL\s+([^\s:]+)} $line -> name]} { lappend failed_cases $name }
+    if {[regexp {^PASS\s+([^\s:]+)} $line -> name]} { lappend passed_cases $name }
 }
 if {[llength $failed_cases] != $failed} {
     puts stderr "check_testbench: the summary counts $failed failures but [llength $failed_cases] FAIL lines were printed"
