@@ -6,6 +6,7 @@ module puf_array_stub #(
   input  logic        HDR_ON,
   input  logic        DIS,
   input  logic        SLEEP,
+  input  logic        HOLD_EN,
   input  logic        ACLK,
   input  logic        RD,
   input  logic        WR,
@@ -22,6 +23,7 @@ module puf_array_stub #(
   localparam real CLAMP_TAU_NS = 20.0;
   localparam real DRAIN_NS     = 400.0;   // cell nodes drained after this much full discharge
   localparam real VDDP_RISE_NS = 100.0;   // periphery rail up after SLEEP falls
+  localparam real VSSA_FALL_NS = 10.0;    // VSSA back at VSS after HOLD_EN falls
 
   // ARRAY STATE
   logic [15:0] powerup_pattern [16];
@@ -44,6 +46,9 @@ module puf_array_stub #(
   bit gate_low_seen = 1'b0;
   int powerups = 0;
   int asleep_accesses = 0;
+  int vssa_ramp_errors = 0;
+  int vssa_access_errors = 0;
+  int raised_holds = 0;
 
   // PATTERNS
   task automatic load_seed(input int seed);
@@ -68,6 +73,16 @@ module puf_array_stub #(
   logic vddp_up;
 
   assign #(VDDP_RISE_NS, 0) vddp_up = (SLEEP === 1'b0);
+
+  // ARRAY GROUND
+  // The footer lets VSSA rise while HOLD_EN is high, and pulls it back to VSS within a few ns of its
+  // fall. An unknown HOLD_EN counts as raised.
+  logic vssa_raised;
+
+  assign #(0, VSSA_FALL_NS) vssa_raised = (HOLD_EN !== 1'b0);
+
+  always @(posedge vssa_raised)
+    raised_holds++;
 
   // TIMER
   logic a, a_delayed, dis_delayed, pch_n, wle, wle_delayed, wen, sae, le;
@@ -144,6 +159,10 @@ module puf_array_stub #(
     if (clamp && switch_on)
       clamp_errors++;
 
+    // the cells must resolve and settle with VSSA at VSS
+    if (switch_on && vdda < 0.98 * VDD && vssa_raised)
+      vssa_ramp_errors++;
+
     // drain of the cell nodes in discharge
     if (DIS && wl == 16'hffff && wen && dt == 16'hffff && dc == 16'hffff && vdda < 0.05)
       drain_ns += 1.0;
@@ -184,6 +203,15 @@ module puf_array_stub #(
     if (vdda < 0.98 * VDD)
       rail_errors++;
   end
+
+  // A word line, a driver or an access clock with VSSA raised reads or writes against a lifted ground.
+  always @(posedge wle or posedge wen)
+    if (vssa_raised)
+      vssa_access_errors++;
+
+  always @(negedge ACLK)
+    if (ACLK === 1'b0 && vssa_raised)
+      vssa_access_errors++;
 
   always @(posedge pch_n)
     precharge_cuts++;

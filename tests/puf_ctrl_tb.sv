@@ -6,7 +6,7 @@ module puf_ctrl_tb;
   localparam int  DIS_CYCLES  = 64;
   localparam int  WAKE_CYCLES = 8;
   localparam int  STATES      = 12;
-  localparam int  TRIGGERS    = 15;
+  localparam int  TRIGGERS    = 16;
   localparam real PERIOD      = 20.0;
 
   // DUT AND ARRAY
@@ -18,7 +18,7 @@ module puf_ctrl_tb;
   logic        loopback = 1'b0;
   wire         SCAN_IN;
   wire  [15:0] Q;
-  wire         SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, ACLK, RD, WR;
+  wire         SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, HOLD_EN, ACLK, RD, WR;
   wire  [3:0]  ROW;
   wire  [15:0] D;
 
@@ -27,12 +27,13 @@ module puf_ctrl_tb;
   puf_ctrl #(.WAIT_RAMP(WAIT_RAMP), .DIS_CYCLES(DIS_CYCLES), .WAKE_CYCLES(WAKE_CYCLES)) dut (
     .CLK(CLK), .RST_N(RST_N), .PWRUP(PWRUP), .TM(TM), .SCAN_IN(SCAN_IN), .Q(Q),
     .SCAN_OUT(SCAN_OUT), .SCAN_VALID(SCAN_VALID), .DONE(DONE), .FAIL(FAIL),
-    .HDR_ON(HDR_ON), .DIS(DIS), .SLEEP(SLEEP), .ACLK(ACLK), .RD(RD), .WR(WR), .ROW(ROW), .D(D)
+    .HDR_ON(HDR_ON), .DIS(DIS), .SLEEP(SLEEP), .HOLD_EN(HOLD_EN), .ACLK(ACLK), .RD(RD), .WR(WR),
+    .ROW(ROW), .D(D)
   );
 
   puf_array_stub array (
-    .HDR_ON(HDR_ON), .DIS(DIS), .SLEEP(SLEEP), .ACLK(ACLK), .RD(RD), .WR(WR), .ROW(ROW), .D(D),
-    .Q(Q)
+    .HDR_ON(HDR_ON), .DIS(DIS), .SLEEP(SLEEP), .HOLD_EN(HOLD_EN), .ACLK(ACLK), .RD(RD), .WR(WR),
+    .ROW(ROW), .D(D), .Q(Q)
   );
 
   // CLOCK
@@ -114,25 +115,33 @@ module puf_ctrl_tb;
   end
 
   // SLEEP RULES
-  // Word lines, drivers and precharge may move only with VDDP up, so an ACLK pulse, a DIS rise
-  // and an HDR_ON rise each need SLEEP low for WAKE_CYCLES. Under reset DIS rises as SLEEP falls.
+  // Word lines, drivers and precharge may move only with VDDP up, so every ACLK fall and every DIS
+  // rise needs SLEEP low for WAKE_CYCLES. Under reset DIS rises as SLEEP falls. The rail ramps with
+  // the periphery asleep, so HDR_ON rises with SLEEP high. SLEEP may be high in idle, in the ramp
+  // and in the hold, never with DIS, an access or a driver on.
   localparam int STATE_IDLE = 1;
+  localparam int STATE_RAMP = 2;
   localparam int STATE_HOLD = 10;
+  localparam int STATE_WAKE = 11;
 
   bit      rules_armed = 1'b0;
   realtime sleep_fall_time = 0.0;
   realtime sleep_rise_time = 0.0;
   realtime done_rise_time = 0.0;
   realtime header_rise_time = 0.0;
+  realtime wake_entry_time = 0.0;
   int      sleep_falls = 0;
   int      sleep_rises = 0;
   int      header_rises = 0;
   int      reset_wakes = 0;
   int      wake_errors = 0;
   string   wake_first = "";
+  int      awake_ramp_errors = 0;
+  string   awake_ramp_first = "";
   int      sleep_state_errors = 0;
   string   sleep_state_first = "";
   int      idle_cycles = 0;
+  int      ramp_sleep_samples = 0;
 
   always @(negedge SLEEP)
     if (SLEEP === 1'b0) begin
@@ -151,6 +160,18 @@ module puf_ctrl_tb;
   always @(posedge HDR_ON) begin
     header_rise_time = $realtime;
     header_rises++;
+  end
+
+  // The clock edge at which the controller starts a wake-up, from the ramp or from the hold.
+  int previous_state = 0;
+
+  always @(posedge CLK) begin
+    realtime edge_time;
+    edge_time = $realtime;
+    #0.01;
+    if (int'(dut.state) == STATE_WAKE && previous_state != STATE_WAKE)
+      wake_entry_time = edge_time;
+    previous_state = int'(dut.state);
   end
 
   task automatic wake_rule(input string change);
@@ -174,7 +195,17 @@ module puf_ctrl_tb;
 
   always @(negedge ACLK) if (ACLK === 1'b0) wake_rule("ACLK fall");
   always @(posedge DIS) if (DIS === 1'b1) wake_rule("DIS rise");
-  always @(posedge HDR_ON) if (HDR_ON === 1'b1) wake_rule("HDR_ON rise");
+
+  // The ramp starts with the periphery asleep: SLEEP is high when HDR_ON rises, or rises with it.
+  always @(posedge HDR_ON)
+    if (HDR_ON === 1'b1) begin
+      #0.01;
+      if (rules_armed && SLEEP !== 1'b1) begin
+        if (awake_ramp_errors == 0)
+          awake_ramp_first = $sformatf("HDR_ON rose at %0.1f ns with SLEEP %b", $realtime, SLEEP);
+        awake_ramp_errors++;
+      end
+    end
 
   task automatic sleep_error(input string why);
     if (sleep_state_errors == 0)
@@ -185,11 +216,14 @@ module puf_ctrl_tb;
   always @(CLK) begin
     #1;
     if (rules_armed) begin
-      if (SLEEP === 1'b1 && !((int'(dut.state) == STATE_IDLE || int'(dut.state) == STATE_HOLD) &&
+      if (SLEEP === 1'b1 && !((int'(dut.state) == STATE_IDLE || int'(dut.state) == STATE_RAMP ||
+                               int'(dut.state) == STATE_HOLD) &&
                              DIS === 1'b0 && ACLK === 1'b1 && RD === 1'b0 && WR === 1'b0))
-        sleep_error("SLEEP high outside idle and hold, or with a driver on");
+        sleep_error("SLEEP high outside idle, the ramp and the hold, or with a driver on");
       if (SLEEP !== 1'b1 && int'(dut.state) == STATE_HOLD)
         sleep_error("awake in the hold");
+      if (SLEEP === 1'b1 && int'(dut.state) == STATE_RAMP)
+        ramp_sleep_samples++;
     end
   end
 
@@ -199,6 +233,55 @@ module puf_ctrl_tb;
     idle_cycles = (int'(dut.state) == STATE_IDLE) ? idle_cycles + 1 : 0;
     if (rules_armed && idle_cycles >= 2 && SLEEP !== 1'b1)
       sleep_error("awake in idle");
+  end
+
+  // HOLD_EN RULES
+  // HOLD_EN turns the footer off, so that VSSA rises. It is high in the hold alone, never with SLEEP
+  // low, and high through the whole hold; the array stub counts ramps and accesses with VSSA raised.
+  realtime hold_en_rise_time = 0.0;
+  realtime hold_en_fall_time = 0.0;
+  int      hold_en_rises = 0;
+  int      hold_en_falls = 0;
+  int      hold_en_errors = 0;
+  string   hold_en_first = "";
+
+  task automatic hold_en_error(input string why);
+    if (hold_en_errors == 0)
+      hold_en_first = $sformatf("%s at %0.1f ns (state %0d, SLEEP %b, HOLD_EN %b)", why, $realtime,
+                                int'(dut.state), SLEEP, HOLD_EN);
+    hold_en_errors++;
+  endtask
+
+  always @(posedge HOLD_EN)
+    if (HOLD_EN === 1'b1) begin
+      hold_en_rise_time = $realtime;
+      hold_en_rises++;
+      #0.01;
+      if (rules_armed && (SLEEP !== 1'b1 || int'(dut.state) != STATE_HOLD))
+        hold_en_error("HOLD_EN rose outside the hold or with SLEEP low");
+    end
+
+  always @(negedge HOLD_EN)
+    if (HOLD_EN === 1'b0) begin
+      hold_en_fall_time = $realtime;
+      hold_en_falls++;
+    end
+
+  always @(negedge SLEEP)
+    if (SLEEP === 1'b0) begin
+      #0.01;
+      if (rules_armed && HOLD_EN !== 1'b0)
+        hold_en_error("SLEEP fell with HOLD_EN high");
+    end
+
+  always @(CLK) begin
+    #1;
+    if (rules_armed) begin
+      if (HOLD_EN === 1'b1 && !(int'(dut.state) == STATE_HOLD && SLEEP === 1'b1))
+        hold_en_error("HOLD_EN high outside the hold or with SLEEP low");
+      if (HOLD_EN !== 1'b1 && int'(dut.state) == STATE_HOLD)
+        hold_en_error("VSSA not raised in the hold");
+    end
   end
 
   // UNKNOWN OUTPUTS
@@ -215,10 +298,10 @@ module puf_ctrl_tb;
   // A reduction XOR is used because $isunknown on this concatenation misreports in Icarus 13.
   always @(CLK or RST_N) begin
     #0.5;
-    if (x_armed && (^{SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, ACLK, RD, WR, ROW, D}) === 1'bx) begin
+    if (x_armed && (^{SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, HOLD_EN, ACLK, RD, WR, ROW, D}) === 1'bx) begin
       if (x_errors == 0)
         x_first = $sformatf("unknown output at %0.1f ns: %b", $realtime,
-                            {SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, ACLK, RD, WR, ROW, D});
+                            {SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, HOLD_EN, ACLK, RD, WR, ROW, D});
       x_errors++;
     end
   end
@@ -227,7 +310,7 @@ module puf_ctrl_tb;
   bit          trace_on = 1'b0;
   int          trace_slot = 0;
   int          trace_count [2];
-  logic [28:0] trace [2][0:4095];
+  logic [29:0] trace [2][0:4095];
 
   // D is masked in write cycles, the only cycles in which it may carry data.
   always @(CLK) begin
@@ -235,7 +318,7 @@ module puf_ctrl_tb;
     if (trace_on) begin
       if (trace_count[trace_slot] < 4096)
         trace[trace_slot][trace_count[trace_slot]] =
-          {SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, ACLK, RD, WR, ROW, (WR === 1'b1) ? 16'h0000 : D};
+          {SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, HOLD_EN, ACLK, RD, WR, ROW, (WR === 1'b1) ? 16'h0000 : D};
       trace_count[trace_slot]++;
     end
   end
@@ -316,7 +399,8 @@ module puf_ctrl_tb;
   endfunction
 
   function automatic bit outputs_in_reset();
-    return DIS === 1'b1 && SLEEP === 1'b0 && HDR_ON === 1'b0 && ACLK === 1'b1 && RD === 1'b0 && WR === 1'b0 &&
+    return DIS === 1'b1 && SLEEP === 1'b0 && HOLD_EN === 1'b0 && HDR_ON === 1'b0 && ACLK === 1'b1 &&
+           RD === 1'b0 && WR === 1'b0 &&
            DONE === 1'b0 && FAIL === 1'b0 && SCAN_VALID === 1'b0 && SCAN_OUT === 1'b0;
   endfunction
 
@@ -375,17 +459,21 @@ module puf_ctrl_tb;
           $sformatf("%s: discharge lasted %0.1f cycles", label, (dis_fall_time - dis_rise_time) / PERIOD));
     check(array.discharged === 1'b1, {label, ": array not drained"});
     clocks(3);
-    check(HDR_ON === 1'b0 && DIS === 1'b0 && SLEEP === 1'b1, {label, ": not idle and asleep after the discharge"});
+    check(HDR_ON === 1'b0 && DIS === 1'b0 && SLEEP === 1'b1 && HOLD_EN === 1'b0,
+          {label, ": not idle and asleep with VSSA at VSS after the discharge"});
   endtask
 
   // STATE TRIGGERS
   string state_names [TRIGGERS] = '{"discharge", "idle", "ramp", "wb_read", "wb_write", "wb_verify",
                                    "out_read", "out_shift", "hold", "test_read", "test_shift",
-                                   "test_write", "pass_end", "wake", "wake_from_hold"};
+                                   "test_write", "pass_end", "wake_from_ramp", "wake_from_hold",
+                                   "ramp_awake"};
 
   // From a fresh start, drive the controller into one state with PWRUP high, 1 ns after a
   // falling edge, which is inside the access window of an access cycle. Idle and the wake-up
-  // from the hold are reached with PWRUP low.
+  // from the hold are reached with PWRUP low. The wake-up from the ramp follows a 4-cycle low of
+  // PWRUP early in the ramp, and PWRUP is high again inside it. The ramp is reached asleep (ramp)
+  // and after SLEEP fell, before the first access (ramp_awake).
   task automatic go_to_state(input int index, input int seed);
     fresh_start(seed);
     clear_counts();
@@ -421,14 +509,24 @@ module puf_ctrl_tb;
       11: `WAIT_UNTIL(writes == 4, 300, "no test_write trigger")
       12: `WAIT_UNTIL(DONE === 1'b1, 500, "no DONE pulse")
       13: begin
+        `WAIT_UNTIL(HDR_ON === 1'b1, 4, "HDR_ON did not rise")
+        clocks(5);
+        PWRUP = 1'b0;
         `WAIT_UNTIL(SLEEP === 1'b0, 4, "SLEEP did not fall")
-        clocks(3);
+        clocks(1);
+        PWRUP = 1'b1;
+        clocks(2);
       end
       14: begin
         `WAIT_UNTIL(DONE === 1'b1, 500, "no DONE before the wake-up trigger")
         clocks(5);
         PWRUP = 1'b0;
         `WAIT_UNTIL(SLEEP === 1'b0, 4, "SLEEP did not fall")
+        clocks(3);
+      end
+      15: begin
+        `WAIT_UNTIL(HDR_ON === 1'b1, 4, "HDR_ON did not rise")
+        `WAIT_UNTIL(SLEEP === 1'b0, WAIT_RAMP, "SLEEP did not fall in the ramp")
         clocks(3);
       end
       default: ;
@@ -465,8 +563,8 @@ module puf_ctrl_tb;
     @(negedge CLK);
     #1 clock_run = 1'b0;
     #2000;
-    check(DONE === 1'b1 && HDR_ON === 1'b1 && DIS === 1'b0 && ACLK === 1'b1 && FAIL === 1'b0,
-          "outputs changed in the hold");
+    check(DONE === 1'b1 && HDR_ON === 1'b1 && DIS === 1'b0 && ACLK === 1'b1 && FAIL === 1'b0 &&
+          SLEEP === 1'b1 && HOLD_EN === 1'b1, "outputs changed in the hold");
     clock_run = 1'b1;
     clocks(20);
     check(aclk_falls == falls, "ACLK toggled in the hold");
@@ -644,7 +742,8 @@ module puf_ctrl_tb;
       go_to_state(index, 40 + index);
       covered[int'(dut.state)] = 1'b1;
       window_start = dis_rise_time;
-      limit = (SLEEP === 1'b1 || index == 13) ? WAKE_CYCLES + 4 : 4;
+      // asleep, waking, or in the ramp after SLEEP fell: the discharge follows a whole wake-up
+      limit = (SLEEP === 1'b1 || index == 13 || index == 15) ? WAKE_CYCLES + 4 : 4;
       PWRUP = 1'b0;
       `WAIT_UNTIL(DIS === 1'b1, limit, $sformatf("%s: DIS did not rise within %0d cycles", state_names[index], limit))
       check(HDR_ON === 1'b0 && RD === 1'b0 && WR === 1'b0 && DONE === 1'b0 && FAIL === 1'b0 &&
@@ -687,7 +786,7 @@ module puf_ctrl_tb;
     check(dis_fall_time - dis_rise_time > (DIS_CYCLES - 0.5) * PERIOD &&
           dis_fall_time - dis_rise_time < (DIS_CYCLES + 0.5) * PERIOD, "discharge window cut short");
     clocks(1);
-    check(HDR_ON === 1'b1, "HDR_ON not high one cycle after DIS fell");
+    check(HDR_ON === 1'b1 && SLEEP === 1'b1, "HDR_ON not high one cycle after DIS fell, or awake");
     `WAIT_UNTIL(DONE === 1'b1, WAIT_RAMP + 48 + 272 + 4, "DONE did not rise")
     check(stream_errors(0, 1'b0) == 0 && FAIL === 1'b0, "use after the window gave a wrong stream");
     power_down("power-down");
@@ -794,19 +893,22 @@ module puf_ctrl_tb;
     fresh_start(90);
     normal_use("use");
     check(SLEEP === 1'b1 && sleep_rise_time == done_rise_time, "SLEEP did not rise with DONE");
-    check(array.vddp_up === 1'b0, "VDDP still up in the hold");
+    check(HOLD_EN === 1'b1 && hold_en_rise_time == done_rise_time, "HOLD_EN did not rise with DONE");
+    check(array.vddp_up === 1'b0 && array.vssa_raised === 1'b1, "VDDP still up or VSSA not raised in the hold");
 
     // CLK stops in the hold
     @(negedge CLK);
     #1 clock_run = 1'b0;
     #3000;
-    check(SLEEP === 1'b1 && DONE === 1'b1 && HDR_ON === 1'b1 && DIS === 1'b0, "hold left with CLK stopped");
+    check(SLEEP === 1'b1 && HOLD_EN === 1'b1 && DONE === 1'b1 && HDR_ON === 1'b1 && DIS === 1'b0,
+          "hold left with CLK stopped");
     clock_run = 1'b1;
     clocks(5);
     check(array_errors(1'b1) == 0 && array.rail_up, "array lost the inverse in the hold");
 
     PWRUP = 1'b0;
     `WAIT_UNTIL(SLEEP === 1'b0, 4, "SLEEP did not fall within 4 cycles of PWRUP low")
+    check(HOLD_EN === 1'b0 && hold_en_fall_time == sleep_fall_time, "HOLD_EN did not fall with SLEEP");
     check(DIS === 1'b0 && HDR_ON === 1'b1, "DIS or the header changed with SLEEP");
     check(DONE === 1'b0 && FAIL === 1'b0, "DONE or FAIL not cleared when PWRUP fell");
     `WAIT_UNTIL(DIS === 1'b1, WAKE_CYCLES + 1, "DIS did not rise after the wake-up")
@@ -820,59 +922,164 @@ module puf_ctrl_tb;
     `WAIT_UNTIL(SLEEP === 1'b1, 2, "SLEEP did not rise after the discharge")
     check(cycles_near(dis_fall_time, sleep_rise_time, 1),
           {"SLEEP rose ", cycles_text(dis_fall_time, sleep_rise_time), " after DIS fell"});
+    check(HOLD_EN === 1'b0, "VSSA raised in idle");
     end_case("sleep_leads_discharge_from_hold");
   endtask
 
+  // From idle the rail ramps with the periphery asleep: HDR_ON rises with SLEEP high, SLEEP falls
+  // late in the ramp, and the first access comes more than WAKE_CYCLES after it.
   task automatic case_sleep_to_header();
     int falls;
+    int sleeps;
     start_case();
     fresh_start(91);
-    check(SLEEP === 1'b1 && array.vddp_up === 1'b0, "not asleep in idle");
+    check(SLEEP === 1'b1 && array.vddp_up === 1'b0 && HOLD_EN === 1'b0,
+          "not asleep in idle, or VSSA raised");
+    clear_counts();
+    falls = aclk_falls;
+    sleeps = sleep_falls;
+    @(posedge CLK);
+    #3;
+    PWRUP = 1'b1;
+    `WAIT_UNTIL(HDR_ON === 1'b1, 4, "HDR_ON did not rise within 4 cycles of PWRUP")
+    check(sleep_falls == sleeps && SLEEP === 1'b1 && array.vddp_up === 1'b0,
+          "the periphery woke before the ramp");
+    check(DIS === 1'b0 && HOLD_EN === 1'b0, "DIS or HOLD_EN high as the ramp starts");
+    `WAIT_UNTIL(SLEEP === 1'b0, WAIT_RAMP, "SLEEP did not fall in the ramp")
+    check(cycles_near(header_rise_time, sleep_fall_time, WAIT_RAMP - WAKE_CYCLES - 1),
+          {"SLEEP fell ", cycles_text(header_rise_time, sleep_fall_time), " after HDR_ON"});
+    check(array.rail_up && array.vdda > 0.98 * 1.2, "rail not up when the periphery woke");
+    check(aclk_falls == falls && reads == 0 && writes == 0, "access before the periphery woke");
+    `WAIT_UNTIL(aclk_falls > falls, WAKE_CYCLES + 3, "no first access")
+    check(cycles_near(sleep_fall_time, aclk_fall_time, WAKE_CYCLES + 1.5),
+          {"first access ", cycles_text(sleep_fall_time, aclk_fall_time), " after SLEEP fell"});
+    check(cycles_near(header_rise_time, aclk_fall_time, WAIT_RAMP + 0.5),
+          {"first access ", cycles_text(header_rise_time, aclk_fall_time), " after HDR_ON"});
+    check(array.vddp_up === 1'b1, "VDDP not up at the first access");
+    `WAIT_UNTIL(DONE === 1'b1, 48 + 272 + 4, "DONE did not rise")
+    check(stream_errors(0, 1'b0) == 0 && capture_count == 256 && FAIL === 1'b0, "wrong stream");
+    check(sleep_falls == sleeps + 1, $sformatf("SLEEP fell %0d times in the use", sleep_falls - sleeps));
+    power_down("power-down");
+    end_case("ramp_asleep_then_wake_before_access");
+  endtask
+
+  // PWRUP low early in the ramp: the periphery wakes with the header still on, and the discharge
+  // follows a whole wake-up, with the header off as DIS rises.
+  task automatic case_sleep_to_discharge();
+    int falls;
+    start_case();
+    fresh_start(92);
     clear_counts();
     falls = aclk_falls;
     @(posedge CLK);
     #3;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(SLEEP === 1'b0, 4, "SLEEP did not fall within 4 cycles of PWRUP")
-    check(HDR_ON === 1'b0 && DIS === 1'b0, "header or DIS changed with SLEEP");
-    `WAIT_UNTIL(HDR_ON === 1'b1, WAKE_CYCLES + 1, "HDR_ON did not rise after the wake-up")
-    check(cycles_near(sleep_fall_time, header_rise_time, WAKE_CYCLES),
-          {"HDR_ON rose ", cycles_text(sleep_fall_time, header_rise_time), " after SLEEP fell"});
-    `WAIT_UNTIL(aclk_falls > falls, WAIT_RAMP + 2, "no first access")
-    check(cycles_near(sleep_fall_time, aclk_fall_time, WAKE_CYCLES + WAIT_RAMP + 0.5) &&
-          aclk_fall_time - sleep_fall_time > WAIT_RAMP * PERIOD,
-          {"first access ", cycles_text(sleep_fall_time, aclk_fall_time), " after SLEEP fell"});
-    `WAIT_UNTIL(DONE === 1'b1, 48 + 272 + 4, "DONE did not rise")
-    check(stream_errors(0, 1'b0) == 0 && capture_count == 256 && FAIL === 1'b0, "wrong stream");
-    power_down("power-down");
-    end_case("sleep_leads_header_from_idle");
-  endtask
-
-  task automatic case_sleep_to_discharge();
-    int rises;
-    start_case();
-    fresh_start(92);
-    clear_counts();
-    rises = header_rises;
-    @(posedge CLK);
-    #3;
-    PWRUP = 1'b1;
-    `WAIT_UNTIL(SLEEP === 1'b0, 4, "SLEEP did not fall within 4 cycles of PWRUP")
+    `WAIT_UNTIL(HDR_ON === 1'b1, 4, "HDR_ON did not rise within 4 cycles of PWRUP")
     clocks(2);
     PWRUP = 1'b0;
+    `WAIT_UNTIL(SLEEP === 1'b0, 4, "SLEEP did not fall within 4 cycles of PWRUP low")
+    check(HDR_ON === 1'b1 && DIS === 1'b0 && HOLD_EN === 1'b0, "header, DIS or HOLD_EN changed with SLEEP");
     `WAIT_UNTIL(DIS === 1'b1, WAKE_CYCLES, "DIS did not rise after the wake-up")
     check(cycles_near(sleep_fall_time, dis_rise_time, WAKE_CYCLES),
           {"DIS rose ", cycles_text(sleep_fall_time, dis_rise_time), " after SLEEP fell"});
-    check(header_rises == rises, "header turned on in a wake-up that PWRUP left");
+    check(HDR_ON === 1'b0, "header not off with DIS");
     `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 2, "discharge did not end")
     check(cycles_near(dis_rise_time, dis_fall_time, DIS_CYCLES),
           {"discharge lasted ", cycles_text(dis_rise_time, dis_fall_time)});
-    check(array.discharged === 1'b1 && reads == 0 && writes == 0, "array not drained, or accessed");
+    check(array.discharged === 1'b1 && aclk_falls == falls && reads == 0 && writes == 0,
+          "array not drained, or accessed");
     `WAIT_UNTIL(SLEEP === 1'b1, 2, "SLEEP did not rise after the discharge")
+    check(cycles_near(dis_fall_time, sleep_rise_time, 1),
+          {"SLEEP rose ", cycles_text(dis_fall_time, sleep_rise_time), " after DIS fell"});
     clocks(4);
     normal_use("use after the wake-up");
     power_down("power-down");
-    end_case("sleep_leads_discharge_from_idle");
+    end_case("discharge_follows_wake_from_ramp");
+  endtask
+
+  // One PWRUP low in the ramp, offset cycles after the cycle of the HDR_ON rise; returns the SLEEP
+  // level seen one cycle before the controller started the wake-up (1: early, 0: late).
+  task automatic ramp_low(input int offset, input string label, output bit early);
+    int falls;
+    int sleeps;
+    int rises;
+    falls = aclk_falls;
+    sleeps = sleep_falls;
+    rises = sleep_rises;
+    clear_counts();
+    @(posedge CLK);
+    #3;
+    PWRUP = 1'b1;
+    `WAIT_UNTIL(HDR_ON === 1'b1, 4, {label, ": HDR_ON did not rise"})
+    // the poll ends 1 ns after the falling edge in the cycle that HDR_ON rose in
+    @(posedge CLK);
+    repeat (offset) @(posedge CLK);
+    #3;
+    PWRUP = 1'b0;
+    // the synchroniser passes the low to the sequencer at the third rising edge
+    repeat (2) @(posedge CLK);
+    #1;
+    early = (SLEEP === 1'b1);
+    `WAIT_UNTIL(SLEEP === 1'b0 && int'(dut.state) == STATE_WAKE, 3, {label, ": no wake-up after PWRUP low"})
+    check(cycles_near(header_rise_time, wake_entry_time, offset + 4),
+          {label, ": wake-up began ", cycles_text(header_rise_time, wake_entry_time), " after HDR_ON"});
+    if (early)
+      check(sleep_falls == sleeps + 1 && sleep_fall_time == wake_entry_time,
+            {label, ": SLEEP did not fall as the wake-up began"});
+    else
+      check(sleep_falls == sleeps + 1 && sleep_fall_time < wake_entry_time - PERIOD / 2,
+            {label, ": SLEEP did not fall before the wake-up"});
+    `WAIT_UNTIL(DIS === 1'b1, WAKE_CYCLES + 1, {label, ": DIS did not rise"})
+    check(cycles_near(wake_entry_time, dis_rise_time, WAKE_CYCLES),
+          {label, ": DIS rose ", cycles_text(wake_entry_time, dis_rise_time), " after the wake-up began"});
+    check(dis_rise_time - sleep_fall_time > WAKE_CYCLES * PERIOD - 0.5 && sleep_falls == sleeps + 1,
+          {label, ": DIS rose ", cycles_text(sleep_fall_time, dis_rise_time), " after SLEEP fell"});
+    check(HDR_ON === 1'b0 && HOLD_EN === 1'b0, {label, ": header not off with DIS, or VSSA raised"});
+    check(aclk_falls == falls && reads == 0 && writes == 0, {label, ": access in a ramp that PWRUP left"});
+    `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 2, {label, ": discharge did not end"})
+    check(cycles_near(dis_rise_time, dis_fall_time, DIS_CYCLES),
+          {label, ": discharge lasted ", cycles_text(dis_rise_time, dis_fall_time)});
+    check(array.discharged === 1'b1 && sleep_rises == rises, {label, ": array not drained, or SLEEP rose"});
+    `WAIT_UNTIL(SLEEP === 1'b1, 2, {label, ": SLEEP did not rise after the discharge"})
+    clocks(2);
+  endtask
+
+  // PWRUP falls while SLEEP is still high (early) and after SLEEP fell (late), then in every cycle
+  // of the ramp in which the sequencer still sees it in the ramp.
+  task automatic case_pwrup_fall_in_ramp();
+    bit early;
+    int early_runs;
+    int late_runs;
+    int first_late;
+    start_case();
+    fresh_start(97);
+
+    ramp_low(40, "early", early);
+    check(early, "early: SLEEP had already fallen");
+    // PWRUP falls one cycle after the ramp's own SLEEP fall
+    ramp_low(WAIT_RAMP - WAKE_CYCLES - 1, "late", early);
+    check(!early, "late: SLEEP had not fallen");
+
+    early_runs = 0;
+    late_runs = 0;
+    first_late = -1;
+    for (int offset = 0; offset <= WAIT_RAMP - 4; offset++) begin
+      ramp_low(offset, $sformatf("offset %0d", offset), early);
+      if (early) begin
+        early_runs++;
+        check(first_late < 0, $sformatf("offset %0d: SLEEP high after a late offset", offset));
+      end else begin
+        late_runs++;
+        if (first_late < 0) first_late = offset;
+      end
+    end
+    check(early_runs > 0 && late_runs > 0 && early_runs + late_runs == WAIT_RAMP - 3,
+          $sformatf("%0d early and %0d late offsets", early_runs, late_runs));
+    check(first_late == WAIT_RAMP - WAKE_CYCLES - 4,
+          $sformatf("first offset with SLEEP already low is %0d", first_late));
+    normal_use("use after the ramps");
+    power_down("power-down");
+    end_case("pwrup_fall_early_and_late_in_ramp");
   endtask
 
   task automatic case_reset_in_hold();
@@ -891,8 +1098,8 @@ module puf_ctrl_tb;
     reset_time = $realtime;
     #0.5;
     check(outputs_in_reset(), "outputs not in discharge at reset");
-    check(sleep_fall_time == reset_time && dis_rise_time == reset_time,
-          "SLEEP and DIS did not change together at reset");
+    check(sleep_fall_time == reset_time && dis_rise_time == reset_time && hold_en_fall_time == reset_time,
+          "SLEEP, HOLD_EN and DIS did not change together at reset");
     #1000;
     clock_run = 1'b1;
     clocks(3);
@@ -906,7 +1113,7 @@ module puf_ctrl_tb;
           {"DIS fell ", cycles_text(release_time, dis_fall_time), " after release"});
     check(array.discharged === 1'b1, "array not drained");
     `WAIT_UNTIL(SLEEP === 1'b1, 2, "SLEEP did not rise after the discharge")
-    check(HDR_ON === 1'b0, "header on in idle");
+    check(HDR_ON === 1'b0 && HOLD_EN === 1'b0, "header on or VSSA raised in idle");
 
     // reset with PWRUP high through it
     clocks(4);
@@ -922,7 +1129,8 @@ module puf_ctrl_tb;
     `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 5, "second reset: discharge did not end")
     check(array.discharged === 1'b1, "second reset: array not drained");
     clocks(1);
-    check(HDR_ON === 1'b1 && SLEEP === 1'b0, "second reset: header not on one cycle after DIS fell, awake");
+    check(HDR_ON === 1'b1 && SLEEP === 1'b1 && sleep_rise_time == header_rise_time,
+          "second reset: header not on one cycle after DIS fell, or not with SLEEP rising");
     `WAIT_UNTIL(DONE === 1'b1, WAIT_RAMP + 48 + 272 + 4, "second reset: DONE did not rise")
     check(stream_errors(0, 1'b0) == 0 && capture_count == 256 && FAIL === 1'b0,
           "second reset: wrong stream after the reset");
@@ -931,7 +1139,7 @@ module puf_ctrl_tb;
   endtask
 
   task automatic case_pwrup_rise_in_wake();
-    realtime window_start;
+    int falls;
     start_case();
 
     // from the hold: the discharge must still come
@@ -952,27 +1160,33 @@ module puf_ctrl_tb;
           {"discharge lasted ", cycles_text(dis_rise_time, dis_fall_time)});
     check(array.discharged === 1'b1, "array not drained");
     clocks(1);
-    check(HDR_ON === 1'b1 && SLEEP === 1'b0, "header not on one cycle after DIS fell, awake");
+    check(HDR_ON === 1'b1 && SLEEP === 1'b1, "header not on one cycle after DIS fell, or awake");
     `WAIT_UNTIL(DONE === 1'b1, WAIT_RAMP + 48 + 272 + 4, "DONE did not rise")
     check(stream_errors(0, 1'b0) == 0 && capture_count == 256 && FAIL === 1'b0, "wrong stream after the wake-up");
     power_down("first power-down");
 
-    // from idle: a 4-cycle low inside the wake-up leaves the header to follow
+    // from the ramp: a 4-cycle low early in the ramp still ends in the discharge, and the header
+    // follows it asleep
     clocks(4);
     array.load_seed(96);
     clear_counts();
-    window_start = dis_rise_time;
+    falls = aclk_falls;
     @(posedge CLK);
     #3;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(SLEEP === 1'b0, 4, "SLEEP did not fall within 4 cycles of PWRUP")
+    `WAIT_UNTIL(HDR_ON === 1'b1, 4, "HDR_ON did not rise within 4 cycles of PWRUP")
+    clocks(10);
     PWRUP = 1'b0;
     #(4 * PERIOD);
     PWRUP = 1'b1;
-    `WAIT_UNTIL(HDR_ON === 1'b1, WAKE_CYCLES, "HDR_ON did not rise after the wake-up")
-    check(cycles_near(sleep_fall_time, header_rise_time, WAKE_CYCLES),
-          {"HDR_ON rose ", cycles_text(sleep_fall_time, header_rise_time), " after SLEEP fell"});
-    check(dis_rise_time == window_start, "discharge in a wake-up from idle that PWRUP returned to");
+    `WAIT_UNTIL(DIS === 1'b1, WAKE_CYCLES + 2, "no discharge after PWRUP rose in the wake-up from the ramp")
+    check(cycles_near(sleep_fall_time, dis_rise_time, WAKE_CYCLES),
+          {"DIS rose ", cycles_text(sleep_fall_time, dis_rise_time), " after SLEEP fell"});
+    check(HDR_ON === 1'b0 && aclk_falls == falls, "header not off with DIS, or an access in the ramp");
+    `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 2, "discharge did not end after the ramp")
+    check(array.discharged === 1'b1, "array not drained after the ramp");
+    clocks(1);
+    check(HDR_ON === 1'b1 && SLEEP === 1'b1, "header not on one cycle after DIS fell, or awake");
     `WAIT_UNTIL(DONE === 1'b1, WAIT_RAMP + 48 + 272 + 4, "DONE did not rise")
     check(stream_errors(0, 1'b0) == 0 && capture_count == 256 && FAIL === 1'b0, "wrong stream");
     power_down("second power-down");
@@ -1010,14 +1224,29 @@ module puf_ctrl_tb;
 
     start_case();
     check(sleep_state_errors == 0, $sformatf("%0d samples: %s", sleep_state_errors, sleep_state_first));
-    check(sleep_rises > 20 && sleep_falls > 20, "too little sleep for the check to mean anything");
-    end_case("sleep_only_in_idle_and_hold");
+    check(sleep_rises > 20 && sleep_falls > 20 && ramp_sleep_samples > 1000,
+          "too little sleep for the check to mean anything");
+    end_case("sleep_only_in_idle_ramp_and_hold");
 
     start_case();
     check(wake_errors == 0, $sformatf("%0d changes: %s", wake_errors, wake_first));
     check(array.asleep_accesses == 0, $sformatf("%0d access cycles with VDDP down", array.asleep_accesses));
     check(reset_wakes > 10 && header_rises > 20, "too few resets or power-ups for the check to mean anything");
     end_case("no_driver_change_asleep_or_waking");
+
+    start_case();
+    check(awake_ramp_errors == 0, $sformatf("%0d header rises: %s", awake_ramp_errors, awake_ramp_first));
+    check(header_rises > 100, "too few power-ups for the check to mean anything");
+    end_case("header_rises_asleep");
+
+    start_case();
+    check(hold_en_errors == 0, $sformatf("%0d errors: %s", hold_en_errors, hold_en_first));
+    check(array.vssa_ramp_errors == 0, $sformatf("%0d ns of ramp with VSSA raised", array.vssa_ramp_errors));
+    check(array.vssa_access_errors == 0,
+          $sformatf("%0d accesses or drives with VSSA raised", array.vssa_access_errors));
+    check(hold_en_rises > 20 && hold_en_falls > 20 && array.raised_holds > 20,
+          "too few holds for the check to mean anything");
+    end_case("vssa_raised_only_in_the_hold");
   endtask
 
   // WATCHDOG
@@ -1047,6 +1276,7 @@ module puf_ctrl_tb;
     case_sleep_from_hold();
     case_sleep_to_header();
     case_sleep_to_discharge();
+    case_pwrup_fall_in_ramp();
     case_reset_in_hold();
     case_pwrup_rise_in_wake();
     case_continuous_checks();
