@@ -44,6 +44,13 @@ module puf_ctrl #(
 
   state_t      state;
   logic [7:0]  count;       // WAIT_RAMP, DIS_CYCLES and WAKE_CYCLES must stay below 256
+
+  // The periphery wakes inside the ramp, at count WAIT_RAMP - WAKE_CYCLES - 2, so the ramp must be
+  // longer than the wake-up; a count outside 8 bits would wrap and leave SLEEP high at the first access.
+  if (WAKE_CYCLES < 1 || DIS_CYCLES < 1 || WAIT_RAMP > 255 || DIS_CYCLES > 255 ||
+      WAIT_RAMP < WAKE_CYCLES + 2) begin : g_parameters
+    $error("puf_ctrl: need 1 <= WAKE_CYCLES, WAKE_CYCLES + 2 <= WAIT_RAMP <= 255 and 1 <= DIS_CYCLES <= 255");
+  end
   logic        test_mode;
   logic [15:0] row_data;
   logic [15:0] shift_data;
