@@ -28,7 +28,7 @@ foreach name {WAIT_RAMP DIS_CYCLES WAKE_CYCLES} {
 
 # STUB MACRO
 # Resistors only: the sense outputs read 0, so the controller sees a verify error, which is not judged here.
-set ports [list ACLK RD WR DIS HDR_ON SLEEP ROW0 ROW1 ROW2 ROW3]
+set ports [list ACLK RD WR DIS HDR_ON SLEEP HOLD_EN ROW0 ROW1 ROW2 ROW3]
 for {set i 0} {$i < 16} {incr i} { lappend ports D$i }
 for {set i 0} {$i < 16} {incr i} { lappend ports Q$i }
 set stub [list ".subckt puf_macro [join $ports] VDD VSS"]
@@ -41,23 +41,27 @@ close $file
 
 # DECK
 # A use from idle, PWRUP low in the hold, a second use from idle, and a reset in its hold with PWRUP
-# high through it. Controller edges are counted from 100 ns on, past its unknown outputs before the
-# first clock.
+# high through it, followed by a third ramp up to its first access. Controller edges are counted from
+# 100 ns on, past its unknown outputs before the first clock. The rail ramps with the periphery
+# asleep: SLEEP rises a cycle after each discharge, or with HDR_ON, and falls late in the ramp.
 set deck [list "Controller cycle counts through the macro harness" ".param vdd=1.2"]
 lappend deck ".param t_reset=40e-9 t_up1=1.5e-6 t_down1=10.5e-6 t_up2=12.5e-6 t_reset_low=21.5e-6 t_reset_high=21.7e-6 tm_level=0"
 lappend deck {*}$stub $harness
-lappend deck ".control" "set num_threads=1" "tran 5n 23.3u"
+lappend deck ".control" "set num_threads=1" "tran 5n 25.2u"
 foreach {name edge} {
     reset "rst_n rise=1" discharge_end "dis fall=1" sleep_idle "sleep rise=1"
-    pwrup "pwrup rise=1" wake "sleep fall=1" header "hdr_on rise=1" first_access "aclk fall=1"
+    pwrup "pwrup rise=1" header "hdr_on rise=1" wake "sleep fall=1" first_access "aclk fall=1"
     valid_rise1 "scan_valid rise=1" valid_fall1 "scan_valid fall=1" valid_rise2 "scan_valid rise=2"
-    done "done rise=1" sleep_hold "sleep rise=2"
-    pwrdown "pwrup fall=1" wake_hold "sleep fall=2" discharge "dis rise=1" header_off "hdr_on fall=1"
+    done "done rise=1" sleep_hold "sleep rise=2" hold_en "hold_en rise=1"
+    pwrdown "pwrup fall=1" wake_hold "sleep fall=2" hold_en_off "hold_en fall=1"
+    discharge "dis rise=1" header_off "hdr_on fall=1"
     discharge_end2 "dis fall=2" sleep_idle2 "sleep rise=3"
-    wake2 "sleep fall=3" header2 "hdr_on rise=2" done2 "done rise=2" sleep_hold2 "sleep rise=4"
-    reset_low "rst_n fall=1" reset_sleep "sleep fall=4" reset_discharge "dis rise=2"
-    reset_header_off "hdr_on fall=2" reset_high "rst_n rise=2" discharge_end3 "dis fall=3"
-    header3 "hdr_on rise=3"
+    pwrup2 "pwrup rise=2" header2 "hdr_on rise=2" wake2 "sleep fall=3" first_access2 "aclk fall=65"
+    done2 "done rise=2" sleep_hold2 "sleep rise=4" hold_en2 "hold_en rise=2"
+    reset_low "rst_n fall=1" reset_sleep "sleep fall=4" reset_hold_en_off "hold_en fall=2"
+    reset_discharge "dis rise=2" reset_header_off "hdr_on fall=2" reset_high "rst_n rise=2"
+    discharge_end3 "dis fall=3" header3 "hdr_on rise=3" sleep_idle3 "sleep rise=5" wake3 "sleep fall=5"
+    first_access3 "aclk fall=129"
 } {
     lassign $edge node count
     set delay [expr {$node in {rst_n pwrup} ? 0 : 100e-9}]
@@ -95,32 +99,47 @@ foreach line [split $output \n] {
 
 # CHECKS
 # name, from, to, expected cycles and tolerance in cycles (synchronisers and bridges add up to two)
+# The first SLEEP fall after a header rise comes WAIT_RAMP - WAKE_CYCLES - 1 cycles later, so SLEEP
+# stays high from idle through that part of the ramp; the first access follows WAKE_CYCLES + 1.5
+# cycles after it. A use makes 48 access cycles in its write-back and 16 in its shift-out, so the
+# first accesses of the second and third uses are the 65th and 129th ACLK falls.
 set wait_ramp $parameter(WAIT_RAMP)
 set dis_cycles $parameter(DIS_CYCLES)
 set wake_cycles $parameter(WAKE_CYCLES)
+set asleep [expr {$wait_ramp - $wake_cycles - 1}]
+set awake [expr {$wake_cycles + 1.5}]
 set checks [list \
     discharge_after_reset t_reset t_discharge_end $dis_cycles 3 \
     sleep_after_discharge t_discharge_end t_sleep_idle 1 0.2 \
-    sleep_after_pwrup t_pwrup t_wake 3 1 \
-    wake_before_header t_wake t_header $wake_cycles 0.2 \
-    header_after_pwrup t_pwrup t_header [expr {3 + $wake_cycles}] 1 \
+    header_after_pwrup t_pwrup t_header 3 1 \
+    ramp_asleep t_header t_wake $asleep 0.2 \
+    wake_before_access t_wake t_first_access $awake 0.2 \
     wait_ramp t_header t_first_access [expr {$wait_ramp + 0.5}] 0.6 \
     bits_per_row t_valid_rise1 t_valid_fall1 16 0.2 \
     cycles_per_row t_valid_rise1 t_valid_rise2 17 0.2 \
     done_after_header t_header t_done [expr {$wait_ramp + 48 + 272}] 0.6 \
     sleep_with_done t_done t_sleep_hold 0 0.2 \
+    hold_en_with_done t_done t_hold_en 0 0.2 \
     sleep_after_pwrdown t_pwrdown t_wake_hold 3 1 \
+    hold_en_off_with_wake t_wake_hold t_hold_en_off 0 0.2 \
     wake_before_discharge t_wake_hold t_discharge $wake_cycles 0.2 \
     header_off_with_discharge t_discharge t_header_off 0 0.2 \
     discharge_window t_discharge t_discharge_end2 $dis_cycles 0.2 \
     sleep_after_discharge2 t_discharge_end2 t_sleep_idle2 1 0.2 \
-    wake_before_header2 t_wake2 t_header2 $wake_cycles 0.2 \
+    header_after_pwrup2 t_pwrup2 t_header2 3 1 \
+    ramp_asleep2 t_header2 t_wake2 $asleep 0.2 \
+    wake_before_access2 t_wake2 t_first_access2 $awake 0.2 \
     sleep_with_done2 t_done2 t_sleep_hold2 0 0.2 \
+    hold_en_with_done2 t_done2 t_hold_en2 0 0.2 \
     sleep_with_reset t_reset_low t_reset_sleep 0 0.1 \
+    hold_en_off_with_reset t_reset_low t_reset_hold_en_off 0 0.1 \
     discharge_with_reset t_reset_low t_reset_discharge 0 0.1 \
     header_off_with_reset t_reset_low t_reset_header_off 0 0.1 \
     discharge_after_release t_reset_high t_discharge_end3 [expr {$dis_cycles + 1.5}] 1 \
-    header_after_release t_discharge_end3 t_header3 1 0.2]
+    header_after_release t_discharge_end3 t_header3 1 0.2 \
+    sleep_with_header3 t_header3 t_sleep_idle3 0 0.2 \
+    ramp_asleep3 t_header3 t_wake3 $asleep 0.2 \
+    wake_before_access3 t_wake3 t_first_access3 $awake 0.2]
 
 set passed 0
 set failed 0
