@@ -17,23 +17,38 @@ set probe_levels {1 {0.9 0.3} 0 {0.2 1.0}}
 
 # CONTROLLER TIMELINES
 # Clock rises at 10 ns + k * 20 ns. Controller outputs follow a rising edge by 0.3 ns, and ACLK falls
-# half a cycle after the start of an access. The times follow puf_ctrl for the deck's PWRUP and RST_N edges.
+# half a cycle after the start of an access. The times follow puf_ctrl through the harness for the
+# deck's PWRUP and RST_N edges, as the co-simulation gives them: the discharge after the reset at
+# 40 ns ends at 1.35 us and SLEEP rises a cycle later; HDR_ON rises 2.5 cycles after PWRUP with SLEEP
+# already high, and SLEEP falls WAKE_CYCLES + 1 cycles before the start of the first access (first).
+# wake is when SLEEP and HOLD_EN fall to leave the hold, by PWRUP low or by reset; DIS rises
+# WAKE_CYCLES later, or with them under reset. sleep2 is when SLEEP rises after that discharge: a
+# cycle after DIS falls, or with HDR_ON where PWRUP was already high.
 set timelines {
     sequence {
-        pwrup {1.5e-6 10.1e-6 11.6e-6} reset {} header 1.57e-6 first 3.49e-6
-        discharge {10.17e-6 11.45e-6} header2 11.67e-6 first2 13.59e-6
+        pwrup {1.5e-6 10.1e-6 11.6e-6} reset {} header 1.55e-6 first 3.47e-6
+        wake 10.15e-6 discharge {10.31e-6 11.59e-6} sleep2 11.61e-6 header2 11.65e-6 first2 13.57e-6
     }
     response {
-        pwrup {1.5e-6} reset {} header 1.57e-6 first 3.49e-6
-        discharge {} header2 {} first2 {}
+        pwrup {1.5e-6} reset {} header 1.55e-6 first 3.47e-6
+        wake {} discharge {} sleep2 {} header2 {} first2 {}
     }
     reset_hold {
-        pwrup {1.5e-6} reset {10.1e-6 10.3e-6} header 1.57e-6 first 3.49e-6
-        discharge {10.1e-6 11.59e-6} header2 11.61e-6 first2 13.53e-6
+        pwrup {1.5e-6} reset {10.1e-6 10.3e-6} header 1.55e-6 first 3.47e-6
+        wake 10.1e-6 discharge {10.1e-6 11.61e-6} sleep2 11.63e-6 header2 11.63e-6 first2 13.55e-6
     }
 }
 set controller_benches [dict keys $timelines]
 set output_delay 0.3e-9
+set reset_discharge_end 1.35e-6
+
+# The controller's wake-up in cycles, from its default in the RTL.
+set file [open rtl/puf_ctrl.sv]
+set rtl [read $file]
+close $file
+if {![regexp {parameter\s+int\s+WAKE_CYCLES\s*=\s*(\d+)} $rtl -> wake_cycles]} {
+    error "no default for WAKE_CYCLES in rtl/puf_ctrl.sv"
+}
 
 # Circuit includes each deck must have. The read, powerup and tempdrift benches instantiate the core
 # and its neighbours without the macro.
@@ -140,7 +155,7 @@ proc load_lines {pulses} {
 
 # STAND-IN MACRO
 proc macro_ports {} {
-    set ports {aclk rd wr dis hdr_on sleep row0 row1 row2 row3}
+    set ports {aclk rd wr dis hdr_on sleep hold_en row0 row1 row2 row3}
     for {set i 0} {$i < 16} {incr i} { lappend ports d$i }
     for {set i 0} {$i < 16} {incr i} { lappend ports q$i }
     return $ports
@@ -355,7 +370,7 @@ proc pin_source {pin start changes} {
 }
 
 proc controller_standin {case bench} {
-    global timelines rows columns period probe_levels vdd ramp output_delay
+    global timelines rows columns period probe_levels vdd ramp output_delay reset_discharge_end wake_cycles
     set timeline [dict get $timelines $bench]
     set first_bits [pattern_bits $case pattern]
     set second_bits [flip_cells $first_bits [case_value $case second_flips]]
@@ -440,13 +455,25 @@ proc controller_standin {case bench} {
     set reset_changes {{40e-9 1}}
     set reset [dict get $timeline reset]
     if {[llength $reset]} { lappend reset_changes [list [lindex $reset 0] 0] [list [lindex $reset 1] 1] }
-    set dis_changes [list [list [expr {40e-9 + 65 * $period + $output_delay}] 0]]
+    set dis_changes [list [list [expr {$reset_discharge_end + $output_delay}] 0]]
     set header_changes [list [list [expr {$header + $output_delay}] 1]]
+    set t_done [lindex $done_changes 0 0]
+    set sleep_changes [list [list [expr {$reset_discharge_end + $period + $output_delay}] 1] \
+        [list [expr {[access_start $timeline 0] - ($wake_cycles + 1) * $period + $output_delay}] 0] [list $t_done 1]]
+    set hold_en_changes [list [list $t_done 1]]
+    set wake [dict get $timeline wake]
+    if {$wake ne ""} {
+        set t_wake [expr {$wake + $output_delay}]
+        lappend sleep_changes [list $t_wake 0]
+        lappend hold_en_changes [list $t_wake 0]
+        lappend done_changes [list $t_wake 0]
+        if {[llength $fail_changes]} { lappend fail_changes [list $t_wake 0] }
+    }
     if {$t_dis ne ""} {
         lappend dis_changes [list $t_dis 1] [list [expr {[lindex $discharge 1] + $output_delay}] 0]
         lappend header_changes [list $t_dis 0] [list [expr {$header2 + $output_delay}] 1]
-        lappend done_changes [list $t_dis 0]
-        if {[llength $fail_changes]} { lappend fail_changes [list $t_dis 0] }
+        lappend sleep_changes [list [expr {[dict get $timeline sleep2] + $output_delay}] 1] \
+            [list [expr {[dict get $timeline first2] - ($wake_cycles + 1) * $period + $output_delay}] 0]
     }
 
     set lines {}
@@ -458,6 +485,7 @@ proc controller_standin {case bench} {
     lappend lines [pin_source aclk 1 $aclk_changes] [pin_source scan_valid 0 $valid_changes]
     lappend lines [pin_source scan_out 0 $out_changes] [pin_source done 0 $done_changes]
     lappend lines [pin_source fail 0 $fail_changes]
+    lappend lines [pin_source sleep 0 $sleep_changes] [pin_source hold_en 0 $hold_en_changes]
     lappend lines "" "* MACRO"
     lappend lines "xdut [join [macro_ports]] vdd 0 puf_macro" ""
     set nodes [list vdda $vdda wl0 [steps 0 $wl_changes] wl1 {0 0} sae {0 0}]
