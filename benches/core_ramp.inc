@@ -22,7 +22,7 @@ vpch_n pch_n_source 0 0
 * ALWAYS-ON BUFFERS
 xib_hdr_on hdr_on_buf hdr_on vdd 0 sg13g2_buf_2
 xib_sleep sleep_buf sleep vdd 0 sg13g2_buf_2
-xib_hold_en hold_en_buf hold_en vdd 0 sg13g2_buf_2
+xib_hold_en hold_en_buf hold_en vdd 0 sg13g2_buf_1
 
 * CONTROLS
 * Each control is driven through 200 ohm, about the output resistance of the decoder's and timer's cells.

@@ -17,6 +17,7 @@ vhdr_on hdr_on_source 0 {vdd}
 rhdr_on hdr_on_source hdr_on 200
 vsleep sleep_source 0 0
 rsleep sleep_source sleep 200
+rhold_en sleep_source hold_en 200
 
 * IDLE PINS
 rwr wr 0 200
@@ -45,7 +46,7 @@ rd15 d15 0 200
 * The header, footer and sleep switch are on from the start, so VDDA, VSSA and VDDP carry their drop at
 * the read current and there is no ramp.
 xheader vdd vdda hdr_on 0 puf_header
-xfooter vssa sleep vdd 0 puf_footer
+xfooter vssa hold_en vdd 0 puf_footer
 xsleep sleep vddp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wen sae pch_n
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_sleep
 xtimer aclk rd wr dis d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15

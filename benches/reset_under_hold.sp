@@ -18,6 +18,8 @@ vsupply vdd 0 {vdd}
 * stays high. Every other control and all data stay low.
 vsleep sleep_source 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+100p} 0 {t_sleep_up} 0 {t_sleep_up+100p} {vdd})
 rsleep sleep_source sleep 200
+vhold_en hold_en_source 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+100p} 0)
+rhold_en hold_en_source hold_en 200
 vdis dis_source 0 pwl(0 0 {t_reset} 0 {t_reset+100p} {vdd} {t_dis_end} {vdd} {t_dis_end+100p} 0)
 rdis dis_source dis 200
 vhdr_on hdr_on_source 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+100p} 0)
@@ -64,7 +66,7 @@ cq13 q13 0 5f
 cq14 q14 0 5f
 cq15 q15 0 5f
 
-xdut aclk rd wr dis hdr_on sleep row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+xdut aclk rd wr dis hdr_on sleep hold_en row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_macro
 
 * HELD PATTERN

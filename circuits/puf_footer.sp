@@ -1,7 +1,7 @@
-.subckt puf_footer VSSA SLEEP VDD VSS
+.subckt puf_footer VSSA HOLD_EN VDD VSS
 
 * SWITCH DRIVE
-xgate on SLEEP SLEEP VDD VSS sg13g2_nor2_1  ; tied-input NOR inverts with a stacked pull-up, lower leakage than inv_1
+xgate on HOLD_EN HOLD_EN VDD VSS sg13g2_nor2_1  ; tied-input NOR inverts with a stacked pull-up, lower leakage than inv_1
 
 * SWITCH
 * Thick oxide, because an lv switch of the same resistance leaks about 700 nA at ff_hot with 0.5 V

@@ -44,7 +44,7 @@ ion vss on_vssa 100u
 xon on_vssa low on_vdd vss puf_footer
 
 * HOLD SINK
-* VSSA held at 0.3 V and at 0.6 V with SLEEP high, near where the hold leaves it cold and at ff_hot:
+* VSSA held at 0.3 V and at 0.6 V with HOLD_EN high, near where the hold leaves it cold and at ff_hot:
 * the current that the array must leak to hold it there, and the footer's own draw from VDD.
 vhold_vdd hold_vdd 0 {vdd}
 vhold_vssa hold_vssa 0 0.3
@@ -54,11 +54,11 @@ vhot_vssa hot_vssa 0 0.6
 xhot hot_vssa high hot_vdd vss puf_footer
 
 * WAKE
-* VSSA starts at 0.6 V on 1 pF, the array's pull-down sources and wiring rounded up, and SLEEP falls
+* VSSA starts at 0.6 V on 1 pF, the array's pull-down sources and wiring rounded up, and HOLD_EN falls
 * at 5 ns.
 vwake_vdd wake_vdd 0 {vdd}
-vwake_sleep wake_sleep 0 pwl 0 {vdd} 5n {vdd} 5.1n 0
-xwake wake_vssa wake_sleep wake_vdd vss puf_footer
+vwake_hold_en wake_hold_en 0 pwl 0 {vdd} 5n {vdd} 5.1n 0
+xwake wake_vssa wake_hold_en wake_vdd vss puf_footer
 cwake wake_vssa vss 1p
 .ic v(wake_vssa)=0.6
 

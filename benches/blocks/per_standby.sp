@@ -17,6 +17,7 @@ vbuffers vdd_buffers 0 {vdd}
 vhigh high 0 {vdd}
 vlow low 0 0
 rsleep high sleep 200
+rhold_en high hold_en 200
 rhdr_on high hdr_on 200
 raclk high aclk 200
 rrd low rd 200
@@ -46,6 +47,7 @@ rd15 low d15 200
 * ALWAYS-ON BUFFERS
 xib_hdr_on hdr_on_buf hdr_on vdd_buffers 0 sg13g2_buf_2
 xib_sleep sleep_buf sleep vdd_buffers 0 sg13g2_buf_2
+xib_hold_en hold_en_buf hold_en vdd_buffers 0 sg13g2_buf_1
 
 * INPUT BUFFERS AND LATCHES
 xib_aclk aclk_buf aclk vddp 0 sg13g2_buf_2
@@ -97,7 +99,7 @@ xil_d15 d15_held d15_buf le vddp 0 sg13g2_dlhq_1
 
 * RAIL SWITCHES
 xheader vdd_header vdda hdr_on_buf 0 puf_header
-xfooter vssa sleep_buf vdd_footer 0 puf_footer
+xfooter vssa hold_en_buf vdd_footer 0 puf_footer
 xsleep sleep_buf vddp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wen sae pch_n
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd_sleep 0 puf_sleep
 

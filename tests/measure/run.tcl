@@ -204,12 +204,12 @@ proc drop_omitted {case cells} {
 }
 
 # POWERUP STAND-IN
-# HDR_ON rises at 30 ns and the rail ramps to 1.19 V at 1 us. The controller's first word line would rise
+# HDR_ON rises at 10 ns and the rail ramps to 1.19 V at 1 us. The controller's first word line would rise
 # 1.92 us after HDR_ON, and 0.5 ns later every cell turns to the other state, so a probe taken after it
 # reads the inverse.
 proc powerup_standin {case} {
     global rows columns
-    set lines [core_neighbours [pwl {0 0 30e-9 0 1.0e-6 1.19}]]
+    set lines [core_neighbours [pwl {0 0 10e-9 0 1.0e-6 1.19}]]
     lappend lines {*}[core_header]
     set cells [drop_omitted $case [powerup_waves $case]]
     for {set r 0} {$r < $rows} {incr r} {
@@ -233,7 +233,7 @@ proc core_neighbours {vdda_source} {
     lappend sleep_ports VDD VSS
     set lines [list "* HEADER" ".subckt puf_header VDD VDDA HDR_ON VSS" "rt_vdd VDD VSS 1g" "rt_hdr_on HDR_ON VSS 1g"]
     lappend lines "vvdda VDDA VSS $vdda_source" ".ends" ""
-    lappend lines "* FOOTER" ".subckt puf_footer VSSA SLEEP VDD VSS" "rt_sleep SLEEP VSS 1g" "rt_vdd VDD VSS 1g" "vvssa VSSA VSS 0" ".ends" ""
+    lappend lines "* FOOTER" ".subckt puf_footer VSSA HOLD_EN VDD VSS" "rt_hold_en HOLD_EN VSS 1g" "rt_vdd VDD VSS 1g" "vvssa VSSA VSS 0" ".ends" ""
     lappend lines "* SLEEP SWITCH" ".subckt puf_sleep [join $sleep_ports]"
     foreach port [lrange $sleep_ports 2 end-2] { lappend lines "rt_[string tolower $port] $port VSS 1g" }
     lappend lines "rt_sleep SLEEP VSS 1g" "rt_vdd VDD VSS 1g" "vvddp VDDP VSS 1.2" ".ends" ""
@@ -251,6 +251,7 @@ proc core_header {} {
     foreach prefix {DT DC Q} { for {set i 0} {$i < 16} {incr i} { lappend ports $prefix$i } }
     set lines [list "" "* CORE" ".subckt puf_core [join $ports] VDDA VSSA VDDP VSS"]
     foreach port $ports { lappend lines "rt_[string tolower $port] $port VSS 1g" }
+    lappend lines "rt_bl0 bl0 VSS 1g" "rt_blb0 blb0 VSS 1g"
     return $lines
 }
 
@@ -260,7 +261,7 @@ proc powerup_waves {case} {
     dict for {key bit} [pattern_bits $case pattern] {
         set waves {}
         foreach level [dict get $probe_levels $bit] late [dict get $probe_levels [expr {1 - $bit}]] {
-            lappend waves [list 0 0 30e-9 0 1.0e-6 $level 1.9505e-6 $level 1.9506e-6 $late]
+            lappend waves [list 0 0 10e-9 0 1.0e-6 $level 1.9305e-6 $level 1.9306e-6 $late]
         }
         dict set cells $key $waves
     }
@@ -268,8 +269,9 @@ proc powerup_waves {case} {
 }
 
 # TEMPDRIFT STAND-IN
-# A drifting cell holds qb at half the rail and sets q with a divider whose upper resistor has tc1 and
-# tc2, chosen so that its state at each of the five temperatures is the one the case asks for. State 1
+# A drifting cell compares a divider with half the rail and drives q and qb to opposite rails. The
+# divider's upper resistor has tc1 and tc2, chosen so that the cell's state at each of the five
+# temperatures is the one the case asks for. State 1
 # (q above qb) needs the upper resistor below 1 kohm. Its relative change h is a polynomial in T - 27 C
 # with a root between each pair of temperatures where the state turns, scaled to 20% at its largest.
 set drift_temperatures {-40 -5 25 60 110}
@@ -311,12 +313,14 @@ proc tempdrift_standin {case} {
         lassign $entry r c flips
         dict set drifting $r,$c $flips
     }
-    set lines [core_neighbours 1.2]
+    set lines [core_neighbours [pwl {0 0 10e-9 0 100e-9 1.2}]]
     lappend lines {*}[core_header]
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
             set bit [dict get $bits $r,$c]
-            if {[dict exists $drifting $r,$c]} {
+            if {[list $r $c] in [case_value $case unresolved]} {
+                lappend lines "vq_r${r}c$c xr${r}c${c}_q VSS 0.62" "vqb_r${r}c$c xr${r}c${c}_qb VSS 0.58"
+            } elseif {[dict exists $drifting $r,$c]} {
                 lassign [drift_divider $bit [dict get $drifting $r,$c]] upper slope curve
                 lappend lines [format "xr%dc%d VDDA VSS xr%dc%d_q xr%dc%d_qb standin_drift upper=%.9g slope=%.9g curve=%.9g" $r $c $r $c $r $c $upper $slope $curve]
             } else {
@@ -327,10 +331,12 @@ proc tempdrift_standin {case} {
     }
     lappend lines ".ends" ""
     lappend lines ".subckt standin_drift top vss q qb upper=1k slope=0 curve=0"
-    lappend lines "rupper top q {upper} tc1={slope} tc2={curve}   ; equals rlower where the state turns"
-    lappend lines "rlower q vss 1k"
-    lappend lines "rtop top qb 1k   ; holds qb at half the rail at every temperature"
-    lappend lines "rbottom qb vss 1k"
+    lappend lines "rupper top divided {upper} tc1={slope} tc2={curve}   ; equals rlower where the state turns"
+    lappend lines "rlower divided vss 1k"
+    lappend lines "rtop top half 1k   ; half the rail at every temperature"
+    lappend lines "rbottom half vss 1k"
+    lappend lines "bq q vss v=v(top)*(0.5+0.5*tanh(1000*(v(divided)-v(half))))   ; resolved to the rail, as a cell"
+    lappend lines "bqb qb vss v=v(top)-v(q)"
     lappend lines ".ends" ""
     return $lines
 }
