@@ -268,3 +268,65 @@ extraction, so they were removed from the schematic, and LVS matches 2,080 devic
 The first reset-under-hold deck ran at KLU alone, as the standby deck does, and stopped with 'timestep
 too small' at tt sample 2 and at ss_cold about 2 ns after SLEEP fell, when VDDP returns and the cells
 empty at once. With chgtol 1e-18 and trtol 3 every run goes through (doc/runs.md, Reset under the hold).
+
+## The bit lines charged the storage nodes before the ramp
+With the cell of 1.50/0.13 um pull-downs, the power-up deck started from the idle operating point and
+followed the controller of the time: SLEEP fell 8 cycles before HDR_ON, so precharge held every bit
+line at VDD for 160 ns while the rail was still clamped. At ff_hot (schematic, seed 1) the access
+devices' leakage charged the storage nodes to 38 mV, with a mean |q - qb| of 5.1 mV set by NMOS mismatch,
+when HDR_ON rose; at ss_cold the nodes stayed under 0.1 mV. A split that grows with temperature feeds
+the drift. The rail now ramps with the periphery asleep (VDDP off, word lines, WEN and SAE clamped), and
+SLEEP falls 87 cycles after HDR_ON, WAKE_CYCLES and one cycle before the first access. The footer had
+followed SLEEP, so it gets its own control, HOLD_EN, high only in the hold. The same deck then gave
+0.71 mV and 0.12 mV at ff_hot.
+
+## VDDP floats high after SLEEP rises (open)
+The sleep switch opens VDDP but nothing discharges it, and precharge, clamped on in sleep, keeps the bit
+lines with it. In a block run of the controller's real timing (schematic, no mismatch), VDDP and the bit
+lines were still at 1.26 V 250 ns after SLEEP rose at tt and ff_hot, and the storage nodes reached a mean
+of about 12 mV at ff_hot within 100 ns. A ramp that follows a discharge closely, as the second power-up of
+the sequence bench does, therefore starts from charged nodes. The fix under way keeps precharge off
+while SLEEP is high and raises SLEEP as the discharge ends, so the bit lines stay at 0 V from the
+discharge to the wake before the first access.
+
+## Word lines kick the storage nodes below VSS (open)
+At the end of a discharge the word lines fall in about 80 ps while the drivers hold the bit lines at
+0 V. Every storage node follows to about -127 mV at ss_cold (schematic, new cell) and stays there, since
+nothing conducts at a node below VSS when cold. The kick is common to q and qb (mean split 0.6 mV), so
+it acts as a small fixed offset, but it breaks the rule that every node starts within 20 mV of VSS for a
+ramp that follows a discharge closely. Not mended yet.
+
+## The old footer with the new cell
+With the 0.30 um access device a row draws about twice the read current, and the 120 um lv footer left
+VSSA at 12.3 mV at ff_hot against 10 mV. The same switch leaked about 400 nA at ff_hot with 0.5 V across
+it in the hold, which held VSSA near 0.5 V whatever the clamp did. The switch is now a thick-oxide
+1200/0.45 um NMOS (3.6 to 5.2 ohm, VSSA 4.6 to 8.2 mV at a row's read current), and the hold clamp a
+long-channel diode (0.15/10 and 0.15/5 um in series), whose current moves about threefold from -40 to
+110 C while the array's moves by four decades. VSSA now sits near 0.22 V cold and 0.64 V at ff_hot.
+
+## Hold decks probed the extraction's names only
+The standby, per_standby and hold-point decks named the storage nodes as the extracted core labels them
+(xr0c0_q), so they could not run on the schematic (ngspice stopped at the .ic lines). They now take a
+parameter `extracted`, 1 by default as CI runs them, with the schematic's names (xr0c0.q) at 0.
+
+## Stale sizes in the noise deck
+benches/noise.sp builds its half cell from its own devices, and still held the first cut's sizes after
+the cell changed, so it printed the first cut's figures. It now carries the new sizes and says that it
+must follow puf_bitcell.
+
+## Dummy ring sides floating in the drawn core
+The plates of the side columns of the dummy ring stopped at the 0.7 um gap to the corner cells, so only
+the top and bottom ring rows reached the VSS tap rows, and the extraction showed one floating net of
+about 8.7 fF. The first drawn core was laid out the same way (read in its script, not extracted). A
+Metal1 bar on each side now joins the plates to the tap rows, and all 544 dummy devices extract on VSS.
+
+## Edge columns and edge rows unbalanced
+The bit lines of columns 0 and 15 had no neighbouring column's bit line beside them and carried about
+0.83 fF less than their partners (9.55 against 10.39 fF in the first extraction of the new cell), and q
+in the top and bottom rows carried 26 aF less than qb. A VSS copy of the neighbour's metal now stands
+beside the edge columns and rows, and the edge columns match the inner ones within 0.006 fF. Every BL
+still carries 0.040 fF more than its BLB, because mirrored rows give BL one more contact edge than BLB.
+
+## Listed misses of the controller testbench never matched
+tools/check_testbench.tcl took a failed case's name with its colon (FAIL name: reason), so a case in
+tests/known_misses.txt could never match its FAIL line. The name now ends at the colon.
