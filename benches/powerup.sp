@@ -49,6 +49,16 @@ let t_probe1 = t_first_wl - 1n
 meas tran vdda_first_wl find v(vdda) at=$&t_first_wl
 meas tran vdda_lowest min v(vdda) from=$&t_header to=1u
 let vdda_dip_mv = -vdda_lowest * 1000
+
+* RAMP
+let rail10 = 0.1 * vdd_level
+let rail90 = 0.9 * vdd_level
+meas tran t_rail10 when v(vdda)=$&rail10 rise=1
+meas tran t_rail90 when v(vdda)=$&rail90 rise=1
+meas tran supply_lowest min i(vsupply) from=$&t_header to=1u
+let ramp_ns = (t_rail90 - t_rail10) * 1e9
+let inrush_ma = -supply_lowest * 1000
+
 let ones1 = 0
 let split_sum1 = 0
 let r = 0
@@ -75,5 +85,7 @@ echo "hw = $&hw"
 echo "split_mv = $&split_mv"
 echo "vdda_first_wl = $&vdda_first_wl"
 echo "vdda_dip_mv = $&vdda_dip_mv"
+echo "ramp_ns = $&ramp_ns"
+echo "inrush_ma = $&inrush_ma"
 .endc
 .end

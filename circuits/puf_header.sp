@@ -1,29 +1,38 @@
 .subckt puf_header VDD VDDA HDR_ON VSS
 
 * POWER SWITCH
-xswitch VDDA gate VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8  ; about 160 ohm at ss_cold (16 mV at 100 uA), l=0.3u cuts the off-state leakage to a sixth
+xswitch VDDA gate VDD VDD sg13_lv_pmos w=32u l=0.2u ng=8  ; 14 mV at 100 uA at ss and 110 C; l=0.2u halves the off leakage of l=0.13u
 
 * RAMP CAPACITOR
-xramp gate VDDA cap_cmim w=8u l=8u  ; 96 fF, sets the slew of VDDA together with the pull-down current
+xramp gate VDDA cap_cmim w=12.1u l=12.1u  ; 220 fF, VDDA slews at the ramp current over this capacitor
 
 * GATE PULL-UP
-xpullup gate HDR_ON VDD VDD sg13_lv_pmos w=2u l=0.2u
+xpullup gate HDR_ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; gate back to VDD within a few ns when HDR_ON falls
 
-* GATE PULL-DOWN
-xpulldown1 gate HDR_ON stack1 VSS sg13_lv_nmos w=0.15u l=10u  ; long stack limits the current to about 0.5 uA
-xpulldown2 stack1 HDR_ON stack2 VSS sg13_lv_nmos w=0.15u l=10u
-xpulldown3 stack2 HDR_ON stack3 VSS sg13_lv_nmos w=0.15u l=10u
-xpulldown4 stack3 HDR_ON stack4 VSS sg13_lv_nmos w=0.15u l=10u
-xpulldown5 stack4 HDR_ON VSS VSS sg13_lv_nmos w=0.15u l=10u
+* RAMP CURRENT
+* The current source's gate sits on VDD and the enable is below it, so the HDR_ON edge does not
+* couple onto the switch gate. The same source takes the gate to VSS after the ramp.
+xsource gate VDD tail VSS sg13_lv_nmos w=0.3u l=2u  ; about 15 uA, long so that it stays near saturation on the low gate plateau at ss
+xenable tail HDR_ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* HEADER OFF
+xoffp off HDR_ON VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xoffn off HDR_ON VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* SWITCH SENSE
+* A small copy of the switch pulls ON up once the switch starts to conduct, against a weak pull-down
+* that holds while the clamp is on (start) or while the header is off (discharge). The weak device
+* sits between ON and the short devices so that their gate edges do not reach ON.
+xsense on gate VDD VDD sg13_lv_pmos w=3u l=0.2u  ; a tenth of the switch, so ON rises soon after the switch starts to conduct
+xweak on VDD weak VSS sg13_lv_nmos w=0.15u l=10u  ; about 2 uA
+xreset weak off VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xhold weak clamp VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * RAIL CLAMP
-* The gate node is read by a NAND whose other input is low while the header is on, so the
-* slow gate ramp never sees an open path through the logic. The clamp rises only after the
-* delayed copy agrees, which leaves time for the gate to pass VDD - |Vtp| first.
-xoff header_off HDR_ON HDR_ON VDD VSS sg13g2_nor2_1  ; tied-input NOR inverts with a stacked pull-up, lower leakage than inv_1
-xhigh gate_high_n gate gate header_off VDD VSS sg13g2_nand3_1  ; two stacked inputs on the gate raise the trip point
-xdelay gate_high_late_n gate_high_n VDD VSS sg13g2_dlygate4sd3_1
-xenable clamp gate_high_n gate_high_late_n VDD VSS sg13g2_nor2_1
-xclamp VDDA clamp VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; empties the rail well inside 200 ns, 2 nA off at ff_hot
+* The clamp holds VDDA through the first fall of the gate, which the ramp capacitor would otherwise
+* carry onto the floating rail, and lets go once the switch conducts.
+xclampp clamp on VDD VDD sg13_lv_pmos w=0.15u l=2u  ; slow rise, so the clamp comes on after the gate is back at VDD
+xclampn clamp on VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xclamp VDDA clamp VSS VSS sg13_lv_nmos w=1.5u l=0.13u  ; holds the rail within 10 mV of VSS against the ramp current
 
 .ends

@@ -13,13 +13,16 @@ xdrive hdr_on on_res vdd vss sg13g2_buf_2
 xdut vdd vdda hdr_on vss puf_header
 
 * ARRAY LOAD
-* A plain 0.5 pF capacitor stands for the 256 cells, their n-well and the VDDA wiring.
-carray vdda vss 0.5p
+* The array draws 1.53 pC from VDDA in a ramp at tt, 1.33 pC at ss_cold and 2.27 pC at ff_hot (the
+* power-up deck with an ideal 20 ns ramp), so 1.28, 1.23 and 1.72 pF. The capacitor takes the largest.
+* The array's own charge is small below 0.2 V and peaks near 3 pF while the cells resolve, and its ramp
+* reads 5 to 9% longer in the power-up deck than here.
+carray vdda vss 1.7p
 iload vdda vss pwl 0 0 1200n 0 1210n 100u 1600n 100u 1610n 0
 
 .control
 set num_threads=1
-save v(vdd) v(vdda) v(hdr_on) v(xdut.gate) v(xdut.clamp)
+save v(vdd) i(vdd) v(vdda) v(hdr_on) v(xdut.gate) v(xdut.clamp)
 tran 0.1n 2100n
 
 meas tran supply find v(vdd) at=50n
@@ -38,6 +41,9 @@ meas tran t_gate_high when v(xdut.gate)=$&level90 rise=last
 meas tran t_clamp_on when v(xdut.clamp)=$&level50 rise=last
 meas tran rail_lowest min v(vdda) from=100n to=1000n
 meas tran gate_highest max v(xdut.gate) from=0 to=2100n
+meas tran gate_at_clamp find v(xdut.gate) when v(xdut.clamp)=$&level50 rise=last
+meas tran rail_highest max v(vdda) from=1800n to=2100n
+meas tran supply_lowest min i(vdd) from=100n to=300n
 
 let ramp98_ns = (t_98 - t_on)*1e9
 let dead_ns = (t_start - t_on)*1e9
@@ -46,12 +52,15 @@ let drop_mv = (supply - rail_loaded)*1e3
 let rail_200ns_mv = rail_after_off*1e3
 let clamp_after_gate_ns = (t_clamp_on - t_gate_high)*1e9
 let clamp_after_off_ns = (t_clamp_on - t_off)*1e9
+let gate_at_clamp_mv = (supply - gate_at_clamp)*1e3
+let inrush_ua = -supply_lowest*1e6
 
 * DR20
-* The gate falls by about |Vtp| before the switch conducts, and the ramp capacitor carries that step
-* onto the floating rail; the dip and the gate's rise above VDD are printed to judge the junctions.
+* The gate falls by about |Vtp| before the switch conducts, while the clamp still holds the rail. The dip,
+* the gate's rise above VDD, and the rail's rise above VDD as HDR_ON falls are printed to judge the junctions.
 let rail_dip_mv = -rail_lowest*1e3
 let gate_over_vdd_mv = (gate_highest - supply)*1e3
-print ramp98_ns dead_ns ramp_10_90_ns drop_mv rail_200ns_mv clamp_after_gate_ns clamp_after_off_ns rail_dip_mv gate_over_vdd_mv
+let rail_over_vdd_mv = (rail_highest - supply)*1e3
+print ramp98_ns dead_ns ramp_10_90_ns drop_mv rail_200ns_mv clamp_after_gate_ns clamp_after_off_ns gate_at_clamp_mv rail_dip_mv gate_over_vdd_mv rail_over_vdd_mv inrush_ua
 .endc
 .end
