@@ -7,7 +7,7 @@ xswitch VDDA gate VDD VDD sg13_lv_pmos w=32u l=0.2u ng=8  ; 14 mV at 100 uA at s
 xramp gate VDDA cap_cmim w=12.1u l=12.1u  ; 220 fF, VDDA slews at the ramp current over this capacitor
 
 * GATE PULL-UP
-xpullup gate HDR_ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; gate back to VDD within a few ns when HDR_ON falls
+xpullup gate HDR_ON VDD VDD sg13_lv_pmos w=1.5u l=0.2u  ; holds the gate within about 100 mV of VDD while the clamp empties the rail through the ramp capacitor
 
 * RAMP CURRENT
 * The current source's gate sits on VDD and the enable is below it, so the HDR_ON edge does not
@@ -31,7 +31,7 @@ xhold weak clamp VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * RAIL CLAMP
 * The clamp holds VDDA through the first fall of the gate, which the ramp capacitor would otherwise
 * carry onto the floating rail, and lets go once the switch conducts.
-xclampp clamp on VDD VDD sg13_lv_pmos w=0.15u l=2u  ; slow rise, so the clamp comes on after the gate is back at VDD
+xclampp clamp on VDD VDD sg13_lv_pmos w=0.15u l=6u  ; slow rise, so the clamp comes on after the gate is back at VDD and empties the rail gently
 xclampn clamp on VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xclamp VDDA clamp VSS VSS sg13_lv_nmos w=1.5u l=0.13u  ; holds the rail within 10 mV of VSS against the ramp current
 

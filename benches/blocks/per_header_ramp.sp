@@ -37,11 +37,12 @@ meas tran t_98 trig at=0 targ v(vdda) val=$&level98 rise=1
 meas tran rail_loaded find v(vdda) at=1500n
 meas tran t_off trig at=0 targ v(hdr_on) val=$&level50 fall=1
 meas tran rail_after_off find v(vdda) at=2000n
-meas tran t_gate_high when v(xdut.gate)=$&level90 rise=last
+meas tran t_gate_high when v(xdut.gate)=$&level90 td=1700n rise=1
 meas tran t_clamp_on when v(xdut.clamp)=$&level50 rise=last
 meas tran rail_lowest min v(vdda) from=100n to=1000n
 meas tran gate_highest max v(xdut.gate) from=0 to=2100n
 meas tran gate_at_clamp find v(xdut.gate) when v(xdut.clamp)=$&level50 rise=last
+meas tran gate_lowest_clamped min v(xdut.gate) from=$&t_clamp_on to=2100n
 meas tran rail_highest max v(vdda) from=1800n to=2100n
 meas tran supply_lowest min i(vdd) from=100n to=300n
 
@@ -53,6 +54,11 @@ let rail_200ns_mv = rail_after_off*1e3
 let clamp_after_gate_ns = (t_clamp_on - t_gate_high)*1e9
 let clamp_after_off_ns = (t_clamp_on - t_off)*1e9
 let gate_at_clamp_mv = (supply - gate_at_clamp)*1e3
+
+* CLAMP AGAINST THE SWITCH
+* The clamp pulls VDDA down through the ramp capacitor's other plate, so the gate sags below VDD while the
+* clamp is on; the sag must stay well inside the switch's threshold.
+let gate_sag_mv = (supply - gate_lowest_clamped)*1e3
 let inrush_ua = -supply_lowest*1e6
 
 * DR20
@@ -61,6 +67,6 @@ let inrush_ua = -supply_lowest*1e6
 let rail_dip_mv = -rail_lowest*1e3
 let gate_over_vdd_mv = (gate_highest - supply)*1e3
 let rail_over_vdd_mv = (rail_highest - supply)*1e3
-print ramp98_ns dead_ns ramp_10_90_ns drop_mv rail_200ns_mv clamp_after_gate_ns clamp_after_off_ns gate_at_clamp_mv rail_dip_mv gate_over_vdd_mv rail_over_vdd_mv inrush_ua
+print ramp98_ns dead_ns ramp_10_90_ns drop_mv rail_200ns_mv clamp_after_gate_ns clamp_after_off_ns gate_at_clamp_mv gate_sag_mv rail_dip_mv gate_over_vdd_mv rail_over_vdd_mv inrush_ua
 .endc
 .end
