@@ -50,6 +50,8 @@ meas tran t_rail90 when v(vdda)=$&level90 rise=1
 meas tran t_rail98 when v(vdda)=$&level98 rise=1
 let ramp_ns = (t_rail90 - t_rail10) * 1e9
 let ramp98_ns = (t_rail98 - t_header) * 1e9
+meas tran supply_lowest min i(vsupply) from=$&t_header to=1u
+let inrush_ma = -supply_lowest * 1000
 meas tran vdda_lowest min v(vdda) from=$&t_header to=1u
 let vdda_dip_mv = -vdda_lowest * 1000
 
@@ -114,6 +116,7 @@ echo "vdda_first_wl = $&vdda_first_wl"
 echo "vdda_dip_mv = $&vdda_dip_mv"
 echo "ramp_ns = $&ramp_ns"
 echo "ramp98_ns = $&ramp98_ns"
+echo "inrush_ma = $&inrush_ma"
 echo "start_node_max_mv = $&start_node_max_mv"
 echo "start_split_uv = $&start_split_uv"
 echo "bl_start = $&bl_start"
