@@ -215,6 +215,81 @@ Findings of the review of the first landing
        VDD - |Vtp| the ramp capacitor carries that fall onto the floating rail. A faster header ramp made it
        deeper, and a form that removes it is not found yet, so it stays in signoff/pending. The reset
        run also shows VDDA lifted about 100 mV above VDD for 1.5 ns as the header gate rises.
+       Closed by the header of the third round: the rail clamp now holds VDDA through the gate's first
+       fall and lets go once a copy of the switch conducts, and the gate's current source sits below an
+       enable, so the HDR_ON edge no longer reaches the gate. The power-up deck on the extracted core
+       gives a dip of 7.8 to 8.5 mV at the five corners, and per_header_ramp 5.7 to 10.1 mV at every
+       corner and crossing, with the gate 8.7 to 16.6 mV above VDD.
+
+Findings of the third reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR21
+     - The cell let its NMOS decide when hot: 13 to 31% of the bits moved between 25 and 110 C.
+     - Serious
+     - Pull-down 1.50/0.13 um and access 0.30/0.13 um with the pull-up at 0.15/0.13 um, a rail ramp of
+       12.5 to 18 ns, and a start with the periphery asleep.
+     - tempdrift on the extracted core at five corners and two seeds (doc/runs.md): cold at most 3.9%,
+       hot at most 5.1%, any 2.0 to 7.4% on nine runs and 8.6% at ff_hot sample 2, so drift_any stays
+       in signoff/pending with three recorded attempts. Bare cells: col_drift_cells at five corners
+       and two seeds, at most 6.6% any.
+   * - DR22
+     - Idle with the bit lines at VDD and the rail clamped would charge the storage nodes.
+     - Serious
+     - The rail ramps with the periphery asleep: HDR_ON rises with SLEEP high, SLEEP falls 87 cycles
+       later, and the footer has its own control, HOLD_EN. The power-up benches start from the idle
+       operating point. Open: VDDP floats after SLEEP rises, so a ramp that follows a discharge closely
+       still sees bit lines near VDD.
+     - powerup prints the start of the 512 nodes: the largest 0.03 to 0.87 mV, mean split 3 to 121 uV
+       (extracted, five corners). Controller testbench cases header_rises_asleep and
+       ramp_asleep_then_wake_before_access. vddp_float_after_sleep in signoff/pending.
+   * - DR23
+     - A cell chosen on a 16 ns ramp had no margin on the header's slower ramp.
+     - Serious
+     - The header ramps in 12.5 to 18 ns at the five corners with the array as load, and the cell was
+       chosen on a 20 ns ramp (10 to 90%).
+     - powerup (ramp_ns) on the extracted core, per_header_ramp at every corner and crossing; three
+       crossings leave the window (header_ramp_window_crossings in signoff/pending).
+   * - DR24
+     - The drift's NMOS break the standby row.
+     - Serious
+     - Thick-oxide footer switch and a long-channel clamp, so VSSA rises to about 0.64 V at ff_hot and
+       stays near 0.22 V cold; the header's always-on part falls to 24 nA; the bit lines stay low in
+       the hold.
+     - standby on the extracted core at ff_hot: 0.78 and 0.79 uA, no node lost; per_standby splits it
+       (cells 614 nA, bit-line loads 15 nA, sleep switch 29 nA, header and buffers 141 nA before the
+       new header, footer 3 nA, schematic).
+   * - DR25
+     - An operating point left every cell at q = qb, so it could not give the hold point.
+     - Serious
+     - per_hold_op runs a 20 ms transient, counts a cell as kept only while its split stays above half
+       of VDDA - VSSA, and prints VDDA - VSSA.
+     - The rows hold_cells_kept and hold_voltage of signoff/humvert.toml at five corners with two seeds.
+   * - DR26
+     - The accesses, not the ramp, make a use long.
+     - Serious
+     - Not built yet: the cost of an access is the next work.
+     - function_typical and the sequence rows in signoff/pending.
+   * - DR27
+     - The drawn core's row was judged at tt only.
+     - Minor
+     - The locked row names tt, ss_cold and ff_hot.
+     - signoff/puf_core.toml: core_powerup_hw 0.477 to 0.555 at the three corners, both seeds.
+   * - DR28
+     - The CPU table exceeded its own bound.
+     - Minor
+     - Each bench's minutes come from its measured time (doc/cpu.md); the sequence line stays the one to
+       cut.
+     - doc/cpu.md.
 
 Reset in the hold on transistors
 --------------------------------

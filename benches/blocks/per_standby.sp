@@ -151,8 +151,9 @@ cq15 q15 0 5f
 
 * CORE NETLIST
 * The extracted core names a storage node by its layout label (xr0c0_q) and the schematic by its
-* instance (xr0c0.q). Set extracted to 0 for a run on the schematic.
-.param extracted=1
+* instance (xr0c0.q). The deck reads device currents, which only the schematic names (signoff sim
+* --schematic), so it runs on the schematic by default.
+.param extracted=0
 
 * HELD PATTERN
 * Checkerboard, a 1 where row and column add up to an even number. Low nodes start at VSSA.

@@ -32,53 +32,55 @@ controller is synthesisable SystemVerilog and runs beside ngspice through d_cosi
       │  │           │──────────▶│ puf_timer  │─────────▶│           │      │
       │  │           │ D[15:0]   └────────────┘ SAE DT DC│           │      │
       │  │           │◀─────────────────────────────────── Q[15:0]   │      │
-      │  └───────────┘                              └───────┬────────┘      │
-      │    SCAN_OUT SCAN_VALID DONE FAIL            VSSA ┌──▼────────┐      │
-      │                                                  │ puf_footer│── VSS│
-      │                                                  └───────────┘      │
+      │  └─────┬─────┘                              └───────┬────────┘      │
+      │        │ HOLD_EN                            VSSA ┌──▼────────┐      │
+      │        └────────────────────────────────────────▶│ puf_footer│── VSS│
+      │    SCAN_OUT SCAN_VALID DONE FAIL                 └───────────┘      │
 ```
 
-In the hold the header stays on, puf_footer lets VSSA rise to about 0.25 V, and puf_sleep switches the
-periphery's rail VDDP off with the word lines, WEN and SAE clamped low and precharge clamped on. SLEEP,
-HDR_ON and the footer's control are buffered on VDD.
+The rail ramps in 12.5 to 18 ns while the periphery is still asleep, so nothing but the cells moves
+while they resolve, and the periphery wakes before the first access. In the hold the header stays on,
+puf_footer lets VSSA rise (about 0.22 V cold, 0.64 V at ff_hot) under HOLD_EN, and puf_sleep switches
+the periphery's rail VDDP off with the word lines, WEN and SAE clamped low and precharge clamped on.
+SLEEP, HDR_ON and HOLD_EN are buffered on VDD.
 
 ## Results
 
-Figures of the whole sign-off run that `bash .ci/run` made on a clean clone on 2026-12-23 (three of 26
-rows met, verdict SIGNOFF OPEN, 216 core-minutes, doc/cpu.md); the `signoff sim` runs of the same decks
-in doc/runs.md gave the same figures with the same seeds. The macro
-benches run on the extracted core (puf_core drawn by layout/puf_core.py, capacitance extracted by the
-sign-off command) with every other block as a schematic. The sign-off command's table calls these rows "met on the
-schematic"; the netlists it wrote for them hold the extracted core (read in the run folders'
-cells.spice) beside the schematics of the other blocks. "Stops" means that ngspice ended the run with
-"timestep too small" while the 256 cells resolved on a rail ramp (doc/failures.md), so the run gave no
-value.
+Figures of `signoff sim` runs of 2026-12-24 on the decks of this commit (doc/runs.md), not yet of a whole
+sign-off run; the last whole run is recorded in doc/cpu.md. The bitcell is pull-up 0.15/0.13 um,
+pull-down 1.50/0.13 um and access 0.30/0.13 um. The macro benches run on the extracted core (puf_core
+drawn by layout/puf_core.py, capacitance extracted by the sign-off command) with every other block as a
+schematic; the sign-off command's table calls these rows "met on the schematic", while the netlists it
+writes for them hold the extracted core (read in the run folders' cells.spice).
 
 | row | limit | value | where | source | status |
 |---|---|---|---|---|---|
-| powerup_hw, Hamming weight of the power-up state | 0.40 to 0.60 | 0.449 to 0.512 | all five corners, both samples | extracted core | met |
-| core_powerup_hw, the drawn core alone on a ramped rail | 0.40 to 0.60 | 0.488 and 0.508 | tt, both samples | extracted core, signoff/puf_core.toml | met |
-| read_access | at most 4 ns | 3.43 and 3.37 ns | ss_cold, both samples | extracted core | met |
-| standby_current | at most 1 uA | 0.844 and 0.825 uA, no storage node lost | ff_hot, both samples | extracted core | met |
-| drift_cold, drift_hot, drift_any | at most 8% | 6.6, 18.8 and 25.0% (tt sample 2); 10.9, 19.5 and 31.6% and 9.4, 20.3 and 28.9% (ff_hot); 14.8, 14.5 and 29.3% (fs_hot sample 1) | six of ten runs stop in a ramp | extracted core | not met, open |
-| drift_any_stretch (stretch) | at most 4% | 25.0 to 31.6% where a run finished | as above | extracted core | stretch, unmet |
-| noise_unstable (stretch, estimate from .noise) | at most 5% | 11.2 to 15.1% | all five corners | .noise estimate of one cell | stretch, unmet |
-| function_typical, serial response errors | 0 | 0 and 0, FAIL low, 82 CPU-minutes each | tt, both samples | schematic before the hold and the extraction, the response deck run by hand without the 12-minute limit; the sign-off runs stop at the limit | not met within the run limit, open |
-| function_corners, readback_errors, discharge_nodes, second_powerup | 0, 0, 50 mV, 2 bits | no value | every sequence run stops or reaches its limit | | open |
+| powerup_hw, Hamming weight of the power-up state | 0.40 to 0.60 | 0.469 to 0.566 | all five corners, both samples | extracted core | met |
+| core_powerup_hw, the drawn core alone on a ramped rail | 0.40 to 0.60 | 0.477 to 0.555 | tt, ss_cold, ff_hot, both samples | extracted core, signoff/puf_core.toml | met |
+| drift_cold, -40 C against 25 C | at most 8% | 0.8 to 3.9% | all five corners, both samples | extracted core | met |
+| drift_hot, 110 C against 25 C | at most 8% | 0.8 to 5.1% | all five corners, both samples | extracted core | met |
+| drift_any, any temperature against 25 C | at most 8% | 2.0 to 7.4% on nine runs, 8.6% at ff_hot sample 2 | all five corners, both samples | extracted core | not met, open with three recorded attempts |
+| drift_any_stretch (stretch) | at most 4% | 2.0 to 8.6% | as above | extracted core | stretch, unmet |
+| read_access | at most 4 ns | 3.13 and 3.18 ns | ss_cold, both samples | extracted core | met |
+| standby_current | at most 1 uA | 0.691 and 0.705 uA, no storage node lost | ff_hot, both samples | extracted core | met |
+| noise_unstable (stretch, estimate from .noise) | at most 5% | 8.7 to 11.7% | all five corners | .noise estimate of one cell | stretch, unmet |
+| function_typical, serial response errors | 0 | no value on this netlist; 0 and 0 on the schematic before the hold, run by hand in 82 CPU-minutes each | tt, both samples | | open |
+| function_corners, readback_errors, discharge_nodes, second_powerup | 0, 0, 50 mV, 2 bits | no value | every sequence run reaches its limit | | open |
 | sequence_energy | at most 350 pJ | no value | as above | | open |
 | model_agreement and the six aging rows | | not built | | | open |
 | logic_bench, logic_reset, the five flow rows | | not built as sign-off benches | | | open |
 
-The drawn core (signoff/puf_core.toml) is DRC clean and matches its schematic in LVS, and the planted
-layout fault is caught by LVS. The blocks also run at six crossings of process, supply and temperature
-outside the specification's corners (signoff/crossings.toml); there the header's drop at a row's read
-current misses its 20 mV target hot (32.9 mV at ss and 110 C), and the read at ss and 110 C takes
-3.87 ns on the extracted core.
+The project's own rows: the hold keeps all 256 cells at every corner and seed with VDDA - VSSA of 0.68
+to 0.99 V (per_hold_op, 20 ms, extracted core). The power-up deck starts from the idle operating point
+and every storage node sits within 0.9 mV of VSS when the header turns on. The drawn core
+(signoff/puf_core.toml) is DRC clean and matches its schematic in LVS, and the planted layout fault is
+caught by LVS. The blocks also run at six crossings of process, supply and temperature outside the
+specification's corners (signoff/crossings.toml), now with the power-up and temperature benches.
 
-Outside the sign-off rows, on every `make test`: the controller testbench passes 23 of 23 cases, the
+Outside the sign-off rows, on every `make test`: the controller testbench passes 26 of 26 cases, the
 controller synthesises with its one clock-gate latch, the co-simulation harness gives the controller's
-cycle counts and SLEEP edges (22 of 22), and the measurement code of the benches passes 19 of 19 cases.
-Block figures per corner are in doc/datasheet.md and doc/runs.md.
+cycle counts and SLEEP and HOLD_EN edges (31 of 31), and the measurement code of the benches passes 20 of
+20 cases. Block figures per corner are in doc/datasheet.md and doc/runs.md.
 
 ## Sign-off
 
@@ -97,7 +99,7 @@ Two commands do all the set-up and work on a fresh machine of this kind, from th
 
 | command | what it does |
 |---|---|
-| `make typical` | builds the controller, the generated netlists and the core's layout, then runs the macro with its controller on transistors at tt for both mismatch samples and prints the serial response's errors, the Hamming weight and VDDA at the first word-line rise; under the sign-off limit of 12 minutes a run both runs stop, and `make typical-long` runs the decks that signoff wrote again without the limit, about 80 CPU-minutes each (the recorded figures come from the same deck run by hand on the schematic before the hold, doc/runs.md) |
+| `make typical` | builds the controller, the generated netlists and the core's layout, then runs the macro with its controller on transistors at tt for both mismatch samples and prints the serial response's errors, the Hamming weight and VDDA at the first word-line rise; under the response bench's limit of 12 minutes both runs stop, and `make typical-long` runs the decks that signoff wrote again without the limit, about 80 CPU-minutes each (the recorded figures come from the same deck run by hand on the schematic before the hold, doc/runs.md) |
 | `make test` | the controller testbench, the tests of the bench measurements, a check that generated files are current, and the whole sign-off run, then the open items |
 
 `bash .ci/run` installs the Debian packages that the project uses (make, tcl, git) and runs

@@ -22,15 +22,19 @@ extraction with the other blocks as schematics; block figures come from the sche
 
 ## Operation
 
-After PWRUP rises the controller lowers SLEEP, so the footer ties VSSA to VSS and the periphery's rail
-VDDP comes up, turns the header on WAKE_CYCLES = 8 cycles later and waits 96 cycles for the rail. It then reads each row, writes its inverse and reads it back (48 access cycles),
-and shifts the response out from the inverted copy, 17 cycles a row. DONE rises 416 cycles after the
-header turns on. In the hold the controller raises SLEEP with DONE: the header stays on, VSSA rises to
-about 0.25 V behind the footer's diode, VDDP is switched off with the word lines, WEN and SAE clamped low
-and precharge clamped on, and no transistor sees CLK, so CLK may stop.
+After PWRUP rises the controller turns the header on while the periphery is still asleep: VDDP is off,
+the word lines, WEN and SAE are clamped low, and the footer (HOLD_EN low) ties VSSA to VSS. VDDA rises
+from 10 to 90% in 12.5 to 18 ns and the cells resolve with nothing else moving. SLEEP falls 87 cycles
+after the header turns on, so VDDP and precharge are up WAKE_CYCLES = 8 cycles before the first access,
+96 cycles after the header. The controller then reads each row, writes its inverse and reads it back
+(48 access cycles), and shifts the response out from the inverted copy, 17 cycles a row. DONE rises 416
+cycles after the header turns on. In the hold the controller raises SLEEP and HOLD_EN with DONE: the
+header stays on, VSSA rises behind the footer's long-channel diode (about 0.22 V cold and 0.64 V at
+ff_hot), VDDP is switched off with the word lines, WEN and SAE clamped low and precharge clamped on, and
+no transistor sees CLK, so CLK may stop.
 
-When PWRUP falls from the hold, SLEEP falls first and the discharge starts WAKE_CYCLES later; under
-RST_N both change at once. In the discharge the header turns off and its clamp holds the rail at 0 V once
+When PWRUP falls from the hold or during the ramp, SLEEP (and HOLD_EN) fall first and the discharge
+starts WAKE_CYCLES later; under RST_N both change at once. In the discharge the header turns off and its clamp holds the rail at 0 V once
 the switch gate is high, while every word line is raised and both bit lines of every column are held
 low for 64 cycles, so the cell nodes drain as well as the rail.
 

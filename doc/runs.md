@@ -523,3 +523,75 @@ pull-ups carry alone. Bit lines at VSS instead of VDD during the ramp gave about
 The write at sf_cold flips the cell in 0.48 ns against 2 ns, and the read bump fell from 118 to 220 mV to
 31 to 68 mV with read beta 5. The noise deck repeated the first cut's sizes in its half cell and gave
 the first cut's figures until its sizes were brought to the new cell.
+
+### Header forms
+Block bench per_header_ramp (1.7 pF, the largest charge the array drew in the power-up deck, 2.27 pC at
+ff_hot on an ideal ramp) and the power-up deck on the schematic core. Each form kept the one before
+unless said.
+
+| form | change | ramp 10 to 90%, ns | dip, mV |
+|---|---|---|---|
+| landed | five 0.15/10 um pull-downs in series, 96 fF, 32/0.3 um switch | 230 to 280 (power-up deck, 2026-12-24) | 54 (tt, extracted) to 209 (ss_cold, schematic) |
+| A | 0.15/0.3 um current source under a 24/0.13 um switch, 150 fF, 0.5 um clamp held until the switch conducts | 4.7 at tt | 30 |
+| A2 | 0.15/1 um source, 294 fF | tt 17.4, ss 24.6, ff 15.0 | 23 |
+| B | sense copy of the switch, weak pull-down behind a shield, 1.5 um clamp | tt 18.2, ss 25.6, ff 15.7 | 6.5 to 8 |
+| C | 0.3/2 um source, 230 fF (power-up deck, 10 of 10 through) | tt 14.5, ss 19.0, ff 13.7, sf 14.8, fs 16.3 | |
+| D | 32/0.2 um switch | tt 14.5, ss 19.2, ff 13.8, sf 15.0, fs 16.3 | |
+| E | 220 fF | tt 13.9, ss 18.4, ff 13.3, sf 14.4, fs 15.6 | |
+| F, kept | 1.5/0.2 um gate pull-up, slow clamp driver, so the gate sags at most 103 mV while the clamp empties the rail | see below | 5.7 to 10.1 |
+
+A sweep of the source size (tt, ss, ff, ss_hot, ff_cold in ns) gave 20.8, 34.9, 15.8, 39.6, 12.1 for
+0.15/0.3 um, 18.3, 25.8, 15.8, 35.5, 10.4 for 0.15/1 um and 17.0, 21.7, 15.8, 33.1, 9.6 for 0.3/2 um.
+
+per_header_ramp with form F (`signoff sim`, humvert.toml at the macro corners, crossings.toml at the
+crossings, no mismatch):
+
+| corner | 10 to 90%, ns | to 98%, ns | drop at 100 uA, mV |
+|---|---|---|---|
+| tt | 12.9 | 24.0 | 9.9 |
+| ss_cold | 16.0 | 31.7 | 11.1 |
+| ff_hot | 12.2 | 21.1 | 8.8 |
+| sf_cold | 13.1 | 25.3 | 9.4 |
+| fs_hot | 14.4 | 25.7 | 10.5 |
+| ss_hot | 24.7 | 45.8 | 14.0 |
+| ff_cold | 7.3 | 13.6 | 7.0 |
+| tt_low_hot | 19.3 | 35.1 | 12.5 |
+| tt_high_cold | 9.1 | 17.1 | 7.9 |
+| ss_cold_rc_fast | 13.4 | 26.9 | 11.1 |
+| ff_hot_rc_slow | 14.5 | 24.8 | 8.8 |
+
+The rail stays under 0.04 mV 200 ns after HDR_ON falls everywhere. The header and its clamp logic draw
+24.1 nA at ff_hot with the header on (per_header_leak), against about 45 nA before, and 89 nA with it
+off. At ss_hot, ff_cold and tt_high_cold the ramp leaves the window of 12 to 20 ns: every MOS current
+source tried (NMOS lengths of 0.13 to 2 um, PMOS sources, mirrored references, a diode stack) moved by
+a factor of 2.2 to 5 between ss_hot and ff_cold, against the window's 1.67.
+
+### Power-up and drift on the extracted core
+`signoff sim signoff/humvert.toml powerup --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2` and the
+same for tempdrift, on commit d822885 with the drawn core of the new cell, from the idle operating point.
+Sample 1 and 2, or the range of both:
+
+| corner | hw | ramp 10 to 90%, ns | to 98%, ns | dip, mV | start, largest node, mV | drift cold, hot, any, % (sample 1; sample 2) | run, minutes (powerup, tempdrift) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.516 to 0.535 | 13.3 | 23.5 | 8.0 | 0.22 | 1.2 to 3.1, 3.1 to 3.5, 4.3 to 6.6 | 2.1, 5.0 |
+| ss_cold | 0.512 to 0.543 | 17.8 to 18.0 | 32.5 | 7.8 | 0.12 | 0.8 to 1.6, 2.7 to 3.5, 3.9 to 4.3 | 3.0, 6.1 |
+| ff_hot | 0.469 to 0.535 | 12.5 to 12.6 | 20.6 | 8.5 | 0.87 | 1.6, 1.2, 2.7; 3.5, 5.1, 8.6 | 1.7, 4.3 |
+| sf_cold | 0.492 to 0.523 | 13.7 to 13.9 | 24.9 | 8.2 | 0.03 | 1.2 to 3.9, 0.8 to 3.9, 2.0 to 7.0 | 2.2, 5.5 |
+| fs_hot | 0.484 to 0.566 | 14.8 to 14.9 | 25.1 | 8.3 | 0.42 | 2.0 to 3.9, 3.1 to 3.5, 5.1 to 7.4 | 1.6, 5.2 |
+
+Every run went through. The mean |q - qb| at HDR_ON's rise was 3 to 121 uV, and the inrush from VDD 0.22
+to 0.34 mA. drift_cold and drift_hot are met at every corner and seed; drift_any misses at ff_hot on
+sample 2 with 22 cells (8.6%), where 9 cells differ at -40 C and 13 at 110 C. The same deck on the schematic
+core with seed 2 at ff_hot (ngspice alone, 1.2 V) gave 2.3, 2.3 and 4.7%; the extraction orders the
+devices differently, so seed 2 draws other values there, and the two are not the same cells.
+
+### Attempts at drift_any
+| attempt | cell | ramp, 10 to 90% | worst any, % | run |
+|---|---|---|---|---|
+| 1 | first cut, 0.30/0.13 um pull-down, 0.15/0.13 um access | about 400 ns | 31.6 (ff_hot), six of ten runs stopped | whole sign-off run of 2026-12-23, extracted |
+| 2 | 1.50/0.13 um pull-down, 0.30/0.13 um access | 230 to 280 ns, the landed header | 16.8 at tt, seed 1 | tempdrift with the idle start, schematic core, ngspice alone, 2026-12-24 |
+| 3 | the same | 12.5 to 18 ns, header form F | 8.6 at ff_hot, sample 2; 7.4 and under elsewhere | the table above, extracted |
+
+The cold share at ff (1.6 to 3.9%) comes from cells that the pull-ups alone decide differently at -40 C,
+which no NMOS area or ramp moved on bare cells, and the bare cells at ff sat near 6% on seed 1 at every
+ramp from 12 to 20 ns.
