@@ -1,7 +1,9 @@
 # CPU time
 
-The plan allows 200 core-minutes for one sign-off run with its builds and tests, because CI may have two
-cores and 120 minutes, and no single run may take more than 12 minutes at its worst corner.
+CI has eight cores and 120 minutes. The plan allows about 450 core-minutes for one sign-off run with its
+builds, tests and planted faults, under 75 minutes of wall time, and no run over 30 minutes. A bench's
+minutes in its configuration set the time limit of each of its runs, 30 by default and with no upper
+bound, and are set from the measured minutes below with room for a loaded machine.
 
 ## Cost of the whole macro
 Every macro bench simulates about 3,156 PSP devices and 10,887 unknowns. At the default options a load of
@@ -12,21 +14,23 @@ spend about 800 time points an access. A use therefore costs far more than its 1
 response and sequence benches cannot fit with the circuit as drawn (doc/failures.md).
 
 ## Measured minutes a run
-Wall time of one run from the whole sign-off run of 2026-12-23 on a clean clone (0f7ff16, eight cores,
-eight to ten runs side by side), at the worst corner, on the extracted core. A run that reached its limit
-counts 12 minutes; the sums are of wall time, about the CPU time of single-threaded runs.
+Wall time of one run of `signoff sim` on 2026-12-24, five to six runs side by side on eight cores, at the
+worst corner, on the extracted core of the new cell (doc/runs.md); the sequence, response, noise and
+core_powerup lines are from the whole sign-off run of 2026-12-23 on 0f7ff16, or from the core's
+sign-off run of 2026-12-24 where said.
 
-| bench | runs in sign-off | options | longest run, minutes | corner | all runs, core-minutes |
-|---|---|---|---|---|---|
-| powerup (header, footer, sleep switch and core) | 10 | chgtol 1e-18, trtol 1, KLU | 5.5 | ss_cold | 28 |
-| tempdrift (the same blocks, five ramps) | 10 | chgtol 1e-18, trtol 3, KLU | 8.7 (six runs stop in a ramp) | tt | 49 |
-| sequence | 10 | defaults | 11.9 (every run stops or reaches the limit) | ff_hot | 63 |
-| response | 2 | chgtol 1e-18, trtol 3, xtrtol 3, KLU | 12, at the limit (82 CPU-minutes without it, on the schematic before the hold) | tt | 24 |
-| read | 2 (and 2 in the planted fault) | chgtol 1e-16, trtol 7, KLU, rshunt 1e12 | 1.6 | ss_cold | 6 |
-| standby | 2 | KLU | 0.8 | ff_hot | 1.5 |
-| noise | 5 | Sparse 1.3 | under 0.1 | all | under 1 |
-| core_powerup (signoff/puf_core.toml, with DRC, LVS and extraction) | 2 | chgtol 1e-18, trtol 1, KLU | 1.8 | tt | about 5 |
-| crossings (signoff/crossings.toml, block benches and six reads) | 48 | as each deck | 1.6 | tt_high_cold | about 11 |
+| bench | runs in sign-off | options | longest run, minutes | corner | minutes set | all runs, core-minutes |
+|---|---|---|---|---|---|---|
+| powerup (header, footer, sleep switch and core) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 3.0 | ss_cold | 8 | about 45 |
+| tempdrift (the same blocks, five short ramps) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 6.1 | ss_cold | 15 | about 115 |
+| per_hold_op (macro in the hold, 20 ms) | 10 | defaults, KLU | 3.0 | tt | 30 | about 30 |
+| sequence | 10 | defaults | 11.9 (every run stops or reaches the limit) | ff_hot | 12 | 63 |
+| response | 2 | chgtol 1e-18, trtol 3, xtrtol 3, KLU | 12, at the limit | tt | 12 | 24 |
+| read | 2 (and 2 in the planted fault), and 6 at the crossings | chgtol 1e-16, trtol 7, KLU, rshunt 1e12 | 1.6 | ss_cold | 12 | about 15 |
+| standby | 2 | KLU | 1.0 | ff_hot | 12 | 2 |
+| noise | 5 | Sparse 1.3 | under 0.1 | all | 2 | under 1 |
+| core_powerup (signoff/puf_core.toml, with DRC, LVS and extraction) | 6 | chgtol 1e-18, trtol 1, KLU | 4.9 | ss_cold | 12 | about 15 (7.4 minutes of wall time for the whole configuration at -j 2) |
+| block benches at the crossings | 48 | as each deck | 1.6 | tt_high_cold | default | about 11 |
 
 ## Whole sign-off run
 `env -u HOME bash .ci/run` on a clean clone of 0f7ff16, 2026-12-23: exit 0, 37.4 minutes of wall time and

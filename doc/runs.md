@@ -595,3 +595,55 @@ devices differently, so seed 2 draws other values there, and the two are not the
 The cold share at ff (1.6 to 3.9%) comes from cells that the pull-ups alone decide differently at -40 C,
 which no NMOS area or ramp moved on bare cells, and the bare cells at ff sat near 6% on seed 1 at every
 ramp from 12 to 20 ns.
+
+### Hold on the new cell
+`signoff sim signoff/humvert.toml per_hold_op --corner C --samples 2` on the extracted core (20 ms
+transient, about 2.8 minutes a run), and standby and read at their corners:
+
+| corner | VSSA, V | VDDA - VSSA, V | cells kept | least margin, mV |
+|---|---|---|---|---|
+| tt | 0.214 to 0.216 | 0.984 to 0.986 | 256, 256 | 475 |
+| ss_cold | 0.228 to 0.231 | 0.849 to 0.852 | 256, 256 | 415 |
+| ff_hot | 0.633 to 0.640 | 0.680 to 0.687 | 256, 256 | 340 to 343 |
+| sf_cold | 0.216 to 0.219 | 0.861 to 0.864 | 256, 256 | 415 |
+| fs_hot | 0.444 | 0.875 to 0.876 | 256, 256 | 438 |
+
+- standby at ff_hot, extracted core, with header form F: 0.691 and 0.705 uA (array 594 to 605 nA,
+  periphery 28 nA, the rest 68 to 72 nA), no storage node lost. With the landed header it had been 0.781
+  and 0.790 uA.
+- per_standby at ff_hot (schematic, it reads device currents), nA, samples 1 to 2: cells 612 to 614, of
+  which 161 into the low bit lines; bit-line loads 15 (drivers; sense-amplifier inputs 0.0006); sleep
+  switch and clamps 29; header 16 to 17 and always-on buffers 47; footer 3; total 708 to 709.
+- read at ss_cold, extracted core: 3.13 and 3.18 ns, read_errors 0, VDDP drop 3.4%, VSSA rise 2.1 mV.
+
+One cell at ff_hot (col_cell_hold, ngspice alone), nA from VDDA against VSSA and the bit lines:
+
+| VSSA, V | bit lines at 17 mV | at VSSA | at VDD |
+|---|---|---|---|
+| 0.25 | 5.26 | 4.45 | 4.45 |
+| 0.40 | 3.87 | 3.06 | 3.06 |
+| 0.60 | 2.82 | 2.00 | 2.00 |
+
+Bit lines at VDD would cost about 4.3 nA in each of the 32 sense-amplifier inputs and 0.96 nA in each
+driver leg at ff_hot (single-device operating points, not committed), and need a precharge rail on VDD,
+so the bit lines stay low in the hold.
+
+### Crossings
+`signoff sim signoff/crossings.toml tempdrift` and `powerup` at the six crossings with two samples,
+extracted core, at each crossing's supply. Drift cold, hot and any in %, the range of both samples:
+
+| crossing | cold | hot | any |
+|---|---|---|---|
+| ss_hot (1.08 V) | 0.4 to 1.6 | 3.1 to 3.9 | 4.3 to 4.7 |
+| ff_cold (1.32 V) | 2.0 to 2.7 | 1.2 to 5.1 | 3.1 to 7.8 |
+| tt_low_hot (1.08 V) | 0.4 to 2.3 | 3.1 | 3.5 to 5.5 |
+| tt_high_cold (1.32 V) | 1.6 to 3.9 | 2.7 to 4.3 | 3.9 to 7.8 |
+| ss_cold_rc_fast (1.08 V) | 0.8 to 1.2 | 3.1 to 3.5 | 4.3 |
+| ff_hot_rc_slow (1.32 V) | 1.6 to 3.1 | 1.2 to 5.1 | 2.7 to 8.2 |
+
+As at ff_hot, the one run over 8% is the ff process on sample 2.
+
+Power-up at the crossings (order ss_hot, ff_cold, tt_low_hot, tt_high_cold, ss_cold_rc_fast,
+ff_hot_rc_slow): hw 0.523 to 0.559, 0.484 to 0.535, 0.492 to 0.559, 0.496 to 0.527, 0.516 to 0.543 and
+0.473 to 0.535; ramp 25.9, 7.5, 19.9, 9.4, 15.1 and 15.0 ns; dip 6.1, 11.0, 6.6, 9.8, 7.6 and 8.7 mV.
+Every run went through.
