@@ -7,7 +7,7 @@ CONFIG := signoff/humvert.toml
 CONFIGS := signoff/puf_core.toml signoff/crossings.toml $(CONFIG)
 GENERATED := circuits/puf_core.sp circuits/puf_macro.sp
 
-.PHONY: all rtl layout generated check-generated test test-ctrl test-synth test-cosim test-measure signoff typical typical-long reset-hold reset-under-hold pending clean
+.PHONY: all rtl layout generated check-generated test test-ctrl test-synth test-cosim test-measure test-kit-copies signoff typical typical-long reset-hold reset-under-hold pending clean
 
 all: rtl generated layout
 
@@ -58,14 +58,25 @@ test-cosim: all
 test-measure: all
 	tclsh tests/measure/run.tcl
 
+# The check of repeated kit cells in the sign-off runs' netlists, on its own cases first.
+KIT_CASES := tests/cases/kit_copies
+test-kit-copies:
+	tclsh tools/check_kit_copies.tcl $(KIT_CASES)/same
+	tclsh tools/check_kit_copies.tcl $(KIT_CASES)/differ; test $$? = 1
+	tclsh tools/check_kit_copies.tcl $(KIT_CASES)/cut; test $$? = 1
+	tclsh tools/check_kit_copies.tcl $(KIT_CASES)/empty; test $$? = 2
+	@echo "test-kit-copies: 4 passed, 0 failed"
+
 signoff: all
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	tclsh tools/check_kit_copies.tcl $(foreach config,$(CONFIGS),$(BUILD)/signoff/$(basename $(notdir $(config)))) || status=1; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-test: check-generated test-ctrl test-synth test-cosim test-measure signoff pending
+test: check-generated test-ctrl test-synth test-cosim test-measure test-kit-copies signoff pending
 
 # RECORDED RUNS
 # The main job at typical: the serial response of both mismatch samples on transistors. Under the
