@@ -49,36 +49,48 @@ down, so a controller edge that arrives early cannot open a second row.
 ## Electrical figures
 
 The runs are listed in doc/runs.md. Block figures come from the block benches on their schematics
-(signoff sim, one bench at each corner); the power-up, read, temperature and standby figures come from
-the macro benches on the extracted core.
+(signoff sim, one bench at each corner); the power-up, read, temperature, hold and standby figures come
+from the macro benches on the extracted core. The bitcell is pull-up 0.15/0.13 um, pull-down
+1.50/0.13 um and access 0.30/0.13 um.
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | source |
 |---|---|---|---|---|---|---|
-| HDR_ON to VDDA at 98% of VDD, ns | 429 | 525 | 399 | 425 | 475 | per_header_ramp |
-| rail drop across the header at 100 uA, mV | 14.9 | 15.7 | 14.7 | 13.7 | 16.9 | per_header_ramp |
-| VDDA 200 ns after HDR_ON falls, mV | 0.0004 | 0.00004 | 0.055 | 0.00008 | 0.010 | per_header_ramp |
+| VDDA from 10 to 90%, ns (array as load) | 13.3 | 17.8 to 18.0 | 12.5 to 12.6 | 13.7 to 13.9 | 14.8 to 14.9 | powerup, extracted core |
+| HDR_ON to VDDA at 98% of VDD, ns | 23.5 | 32.5 | 20.6 | 24.9 | 25.1 | powerup, extracted core |
+| VDDA dip at the start of the ramp, mV | 8.0 | 7.8 | 8.5 | 8.2 | 8.3 | powerup, extracted core |
+| largest storage node when the header turns on, mV | 0.22 | 0.12 | 0.87 | 0.03 | 0.42 | powerup, extracted core |
+| inrush from VDD in the ramp, mA | 0.28 | 0.23 | 0.34 | 0.24 | 0.28 | powerup, extracted core |
+| rail drop across the header at 100 uA, mV | 9.9 | 11.1 | 8.8 | 9.4 | 10.5 | per_header_ramp |
+| VDDA 200 ns after HDR_ON falls, mV | under 0.04 | under 0.04 | under 0.04 | under 0.04 | under 0.04 | per_header_ramp |
 | WLE to word line, ns | 0.39 | 0.59 | 0.28 | 0.43 | 0.37 | per_rowdec |
 | word line to SAE, ns | 1.67 | 2.11 | 1.53 | 1.83 | 1.68 | per_timer |
 | least precharge non-overlap, ns | 0.148 | 0.130 | 0.163 | 0.130 | 0.166 | per_timer |
-| cell flip in a write, ns | 0.21 | 0.34 | 0.16 | 0.32 | 0.16 | col_write |
+| read beta | 5 | 5 | 5 | 5 | 5 | col_read |
+| cell flip in a write, ns | 0.31 | 0.49 | 0.26 | 0.48 | 0.25 | col_write |
 | sense amplifier resolves 100 mV, ns | 0.43 to 0.48 | 0.63 to 0.72 | 0.37 to 0.41 | 0.50 to 0.58 | 0.42 to 0.46 | col_sa_offset |
 | sense amplifier offset, mV | -3.0 mean, 13.2 sigma (30 samples) | | | | | col_sa_offset |
-| power-up Hamming weight (two samples) | 0.484, 0.512 | 0.449, 0.504 | 0.488, 0.508 | 0.457, 0.500 | 0.496, 0.508 | powerup, extracted core |
-| VDDA dip at the start of the ramp, mV (two samples) | 57, 56 | 93, 93 | none | 70, 70 | 16, 16 | powerup, extracted core |
-| read access, word line to sense output, ns (two samples) | | 3.43, 3.37 | | | | read from .ic states, extracted core |
-| cells that change from 25 C to -40 C / to 110 C, % | 6.6 / 18.8 (sample 2; sample 1 stops) | both samples stop | 10.9, 9.4 / 19.5, 20.3 | both samples stop | 14.8 / 14.5 (sample 1; sample 2 stops) | tempdrift, extracted core, whole sign-off run |
-| standby current, macro holding data, uA | | | 0.844, 0.825 (two samples) | | | standby, extracted core |
-| VDDA - VSSA in the hold, V | 1.045 | 0.789 | 1.060 | 0.791 | 1.224 | per_hold_op, schematic |
-| VDDP drop in a read, % | | 3.28 | | | | read, extracted core |
-| power-up noise-unstable fraction, % (estimate from .noise) | 13.2 | | | | | noise |
+| power-up Hamming weight (two samples) | 0.516, 0.535 | 0.512, 0.543 | 0.469, 0.535 | 0.492, 0.523 | 0.484, 0.566 | powerup, extracted core |
+| cells that change from 25 C to -40 C / to 110 C / at any temperature, % (two samples) | 1.2 to 3.1 / 3.1 to 3.5 / 4.3 to 6.6 | 0.8 to 1.6 / 2.7 to 3.5 / 3.9 to 4.3 | 1.6, 3.5 / 1.2, 5.1 / 2.7, 8.6 | 1.2 to 3.9 / 0.8 to 3.9 / 2.0 to 7.0 | 2.0 to 3.9 / 3.1 to 3.5 / 5.1 to 7.4 | tempdrift at 1.2 V, extracted core |
+| read access, word line to sense output, ns (two samples) | | 3.13, 3.18 | | | | read from .ic states, extracted core |
+| VDDP drop in a read, % | | 3.4 | | | | read, extracted core |
+| VSSA in the hold, V | 0.214 to 0.216 | 0.228 to 0.231 | 0.633 to 0.640 | 0.216 to 0.219 | 0.444 | per_hold_op, extracted core |
+| VDDA - VSSA in the hold, V | 0.98 | 0.85 | 0.68 to 0.69 | 0.86 | 0.88 | per_hold_op, extracted core |
+| standby current, macro holding data, uA | | | 0.691, 0.705 (two samples) | | | standby, extracted core |
+| power-up noise-unstable fraction, % (estimate from .noise) | 10.2 | 8.7 | 11.7 | 9.0 | 11.6 | noise, schematic |
 
-The missing temperature figures are runs that stopped in ngspice on the extracted core (doc/failures.md). The energy of a use has no figure yet, and a whole use does not fit the
-12-minute limit of a run: see the README's table and the sign-off's open items.
+The hold keeps every cell at every corner and seed. At ff_hot the standby splits into the cells (612 to
+614 nA, 161 of them into the low bit lines), the bit-line loads (15 nA), the sleep switch and clamps
+(29 nA), the header (16 to 17 nA) with the always-on buffers (47 nA) and the footer (3 nA), per_standby
+on the schematic. The main figure is not met on one run: at ff_hot on sample 2, 8.6% of the cells change
+at some temperature. The energy of a use has no figure yet, and a whole use does not fit its bench's
+limit of 12 minutes: see the README's table and the sign-off's open items.
 
 ## Layout
 
 ![puf_core layout](puf_core.png)
 
-The core is 75.9 by 71.3 um (5,412 um2): the 16 by 16 array of mirrored cells (3.94 by 1.16 um) inside a
-ring of dummy cells, and below it the column periphery on the cell pitch. It is DRC clean and matches its
-schematic in LVS (`signoff run signoff/puf_core.toml`); doc/layout.md describes it.
+The core is 107.2 by 68.6 um (7,354 um2): the 16 by 16 array of mirrored cells (5.68 by 1.16 um, the
+pull-down drawn as two fingers) inside a ring of dummy cells, and below it the column periphery on the
+cell pitch. It is DRC clean and matches its schematic in LVS (`signoff run signoff/puf_core.toml`), and
+core_powerup_hw gives 0.477 to 0.555 at tt, ss_cold and ff_hot on both samples; doc/layout.md describes
+it.
