@@ -129,7 +129,7 @@ The hold figure is the current from VDDA. The bit lines add 6 pA. From the diffe
 the pull-down adds 1.8 to 2.1 nA per um of width at ff_hot with its source on VSSA, which leaves about
 1.4 nA for the 0.15/0.13 pull-up, and a 0.20 um pull-up length takes 0.5 nA off that.
 
-## Conclusions
+## Conclusions of the first study
 
 - The bare cell carries the hot drift on its own, about 8 to 12% at tt on a 500 ns ramp. The pull-up
   pair decides when cold, and the pull-down pair, then the access devices, gain weight as the
@@ -150,3 +150,15 @@ the pull-down adds 1.8 to 2.1 nA per um of width at ff_hot with its source on VS
 
 Not run: the ss, sf and fs corners, seed 2 at ff, any access size other than 0.15/0.13, a 256-cell
 run of a 2 us ramp or of a longer pull-up, and the weights deck at any corner other than tt.
+
+## The cell that was chosen
+The study led to a cell that its pull-ups decide at every temperature: pull-up 0.15/0.13 um, pull-down
+1.50/0.13 um and access 0.30/0.13 um, on a header ramp of 12.5 to 18 ns from 10 to 90%. On 256 bare
+cells with a 20 ns ramp (10 to 90%) it gives at most 4.7% any drift at tt, ss, sf and fs on both seeds
+and 6.6% at ff on seed 1 (doc/runs.md). At ff on seed 1 the figure stays near 6% from 12 to 20 ns of
+ramp, with a pull-down of 1.00 or 1.50 um and an access device of 0.30 or 0.45 um, and 2.7 to 3.9% of
+it is cold drift that the pull-ups carry alone. The extracted macro gives 2.0 to 7.4% any on nine of
+its ten runs and 8.6% at ff_hot on sample 2.
+
+Not run for the new cell: the weights deck (col_drift_weights.sp), so the weights above are of the first
+cut on a 500 ns ramp.
