@@ -283,18 +283,32 @@ followed SLEEP, so it gets its own control, HOLD_EN, high only in the hold. The 
 ## VDDP floats high after SLEEP rises (open)
 The sleep switch opens VDDP but nothing discharges it, and precharge, clamped on in sleep, keeps the bit
 lines with it. In a block run of the controller's real timing (schematic, no mismatch), VDDP and the bit
-lines were still at 1.26 V 250 ns after SLEEP rose at tt and ff_hot, and the storage nodes reached a mean
-of about 12 mV at ff_hot within 100 ns. A ramp that follows a discharge closely, as the second power-up of
-the sequence bench does, therefore starts from charged nodes. The fix under way keeps precharge off
-while SLEEP is high and raises SLEEP as the discharge ends, so the bit lines stay at 0 V from the
-discharge to the wake before the first access.
+lines were still at 1.26 V 250 ns after SLEEP rose at tt and ff_hot, and at ss_cold VDDP still sat at
+1.13 V 2 us later. A ramp that follows a discharge closely, as the second power-up of the sequence bench
+does, therefore starts from storage nodes that the access devices charge at hot corners: in the macro
+with its timer and decoder (schematic, seed 1), a ramp one cycle after the discharge started with the
+nodes up to 54 mV and a mean |q - qb| of 8.4 mV at ff_hot.
+
+A second design was built on a branch and not merged: precharge off whenever SLEEP is high (PCH_N a
+NAND of the quiet signal and a ready signal from the timer's own always-on inverter of SLEEP, because
+the 800 um switch's buffered SLEEP rose 3 ns too late), SLEEP raised on the edge where DIS falls, and WEN
+held one delay after DIS so the drivers hold the bit lines while the word lines fall. The controller
+testbench (27 cases), co-simulation and per_timer passed. It did not give a quiet start: the floating
+bit lines went to about -100 mV as WEN fell and VDDP collapsed (-190 mV after 2 us at ss_cold), the idle
+levels of DT and DC biased q - qb by +2 mV at ff_hot for a ramp one cycle after the discharge, the
+largest node reached 93 mV there, and one ss_cold ramp 2 us after the discharge stopped in ngspice. The
+bit lines would need the drivers held on through sleep, which the WEN clamp forbids.
 
 ## Word lines kick the storage nodes below VSS (open)
-At the end of a discharge the word lines fall in about 80 ps while the drivers hold the bit lines at
-0 V. Every storage node follows to about -127 mV at ss_cold (schematic, new cell) and stays there, since
-nothing conducts at a node below VSS when cold. The kick is common to q and qb (mean split 0.6 mV), so
-it acts as a small fixed offset, but it breaks the rule that every node starts within 20 mV of VSS for a
-ramp that follows a discharge closely. Not mended yet.
+At the end of a discharge the word lines fall in about 80 ps. In the macro (schematic, seed 1) the
+drivers let go of the bit lines before the word lines were down, so the floating bit lines carried the
+kick, and the storage nodes went to -177 mV at ss_cold and -231 mV at ff_hot. At ss_cold nothing
+conducts at a node below VSS, so a ramp 2 us later still started with the nodes at -175 mV (mean split
+0.9 mV). The access device sets most of it: on one column with the bit lines held at 0 V by ideal
+sources the kick was -63 mV at ff_hot and -77 mV at ss_cold, and a ten times slower word-line fall
+(1.5 ns) left -36 and -55 mV. Holding WEN one delay after DIS, so the drivers hold the bit lines while
+the word lines fall, brought it to -111 to -143 mV on the unmerged branch above. The power-up benches
+start from the idle operating point, where the nodes have long recovered, so they do not see it.
 
 ## The old footer with the new cell
 With the 0.30 um access device a row draws about twice the read current, and the 120 um lv footer left
