@@ -312,7 +312,7 @@ start from the idle operating point, where the nodes have long recovered, so the
 
 ## The old footer with the new cell
 With the 0.30 um access device a row draws about twice the read current, and the 120 um lv footer left
-VSSA at 12.3 mV at ff_hot against 10 mV. The same switch leaked about 400 nA at ff_hot with 0.5 V across
+VSSA at 12.3 mV at ff_hot against 10 mV. The same switch leaked hundreds of nA at ff_hot with 0.5 V across
 it in the hold, which held VSSA near 0.5 V whatever the clamp did. The switch is now a thick-oxide
 1200/0.45 um NMOS (3.6 to 5.2 ohm, VSSA 4.6 to 8.2 mV at a row's read current), and the hold clamp a
 long-channel diode (0.15/10 and 0.15/5 um in series), whose current moves about threefold from -40 to
