@@ -184,14 +184,18 @@ Findings of the review of the first landing
    * - DR18
      - Precharge and drivers conduct together while VDDP returns.
      - Minor
-     - SLEEP falls WAKE_CYCLES = 8 cycles before DIS or HDR_ON rises; under RST_N a transistor run must
-       show the discharge and the crossover.
-     - Controller testbench cases sleep_leads_discharge_from_hold, sleep_leads_header_from_idle,
-       sleep_leads_discharge_from_idle, reset_in_hold_drops_sleep_with_dis, pwrup_rise_during_wake,
-       sleep_only_in_idle_and_hold and no_driver_change_asleep_or_waking (pass). make
+     - SLEEP falls WAKE_CYCLES = 8 cycles before DIS rises and more than WAKE_CYCLES before the first
+       access (the ramp itself now runs with SLEEP high, DR22); under RST_N a transistor run must show
+       the discharge and the crossover.
+     - Controller testbench cases sleep_leads_discharge_from_hold, ramp_asleep_then_wake_before_access,
+       discharge_follows_wake_from_ramp, pwrup_fall_early_and_late_in_ramp,
+       reset_in_hold_drops_sleep_with_dis, pwrup_rise_during_wake, sleep_only_in_idle_ramp_and_hold and
+       no_driver_change_asleep_or_waking (pass). make
        reset-under-hold, schematic at tt (two samples), ss_cold and ff_hot: every node under 0.011 mV
        when DIS falls; precharge and the drivers overlap for 2.3 to 5 ns while VDDP returns, lifting the
        bit lines to 0.27 to 0.45 V (doc/runs.md, Reset under the hold).
+       On the new cell, header and footer (extracted core): every node within 0.014 mV of VSS as DIS
+       falls, the crossover 2.3 to 4.9 ns with the bit lines up to 539 mV at ff_hot (doc/runs.md).
    * - DR19
      - No mode reads the array after a hold, so the hold cannot be tested in production.
      - Minor
@@ -251,7 +255,7 @@ Findings of the third reading
        still sees bit lines near VDD.
      - powerup prints the start of the 512 nodes: the largest 0.03 to 0.87 mV, mean split 3 to 121 uV
        (extracted, five corners). Controller testbench cases header_rises_asleep and
-       ramp_asleep_then_wake_before_access. vddp_float_after_sleep in signoff/pending.
+       ramp_asleep_then_wake_before_access (pass). vddp_float_after_sleep in signoff/pending.
    * - DR23
      - A cell chosen on a 16 ns ramp had no margin on the header's slower ramp.
      - Serious

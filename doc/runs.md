@@ -647,3 +647,22 @@ Power-up at the crossings (order ss_hot, ff_cold, tt_low_hot, tt_high_cold, ss_c
 ff_hot_rc_slow): hw 0.523 to 0.559, 0.484 to 0.535, 0.492 to 0.559, 0.496 to 0.527, 0.516 to 0.543 and
 0.473 to 0.535; ramp 25.9, 7.5, 19.9, 9.4, 15.1 and 15.0 ns; dip 6.1, 11.0, 6.6, 9.8, 7.6 and 8.7 mV.
 Every run went through.
+
+### Reset under the hold on the new hold
+`make reset-under-hold` on commit 2ec3c2a and later (extracted core, the new cell, header and footer,
+HOLD_EN falling with SLEEP): tt with both samples, ss_cold and ff_hot without mismatch.
+
+| figure | tt, samples 1 and 2 | ss_cold | ff_hot |
+|---|---|---|---|
+| largest \|V\| of the 512 storage nodes as DIS falls, mV | 0.013, 0.014 | 0.012 | 0.008 |
+| last node below 50 mV after DIS rises, ns | 3.81 to 3.83 | 6.27 | 2.88 |
+| nodes still above 50 mV as DIS falls | 0 | 0 | 0 |
+| SLEEP fall to VDDP at 95% of VDD, ns | 2.95 to 2.97 | 4.83 | 2.27 |
+| SLEEP fall to precharge off, ns | 2.97 to 2.99 | 4.93 | 2.28 |
+| highest bit line while precharge and drivers overlap, mV | 430 to 445 | 423 | 539 |
+| peak current of the sleep switch, first 100 ns, mA | 3.40 to 3.42 | 1.63 | 4.79 |
+| charge from VDD, first 100 ns, pC | 8.57 to 8.58 | 7.02 | 10.9 |
+
+The nodes still discharge, and the crossover as VDDP returns lasts 2.3 to 4.9 ns, as before. The bit
+lines rise higher in it than with the first cut (270 to 450 mV then), and the charge drawn is larger,
+because the 1.50 um pull-downs and the thick-oxide footer add capacitance to recharge.
