@@ -46,8 +46,9 @@ SLEEP, HDR_ON and HOLD_EN are buffered on VDD.
 
 ## Results
 
-Figures of `signoff sim` runs of 2026-12-24 on the decks of this commit (doc/runs.md), not yet of a whole
-sign-off run; the last whole run is recorded in doc/cpu.md. The bitcell is pull-up 0.15/0.13 um,
+Figures of `signoff sim` runs of 2026-12-24 on the decks of this commit (doc/runs.md); the whole sign-off
+run of `bash .ci/run` on a clean clone of 823785e gave the same figures for the same seeds (7 of 28 rows
+met, verdict SIGNOFF OPEN, 330 core-minutes, doc/cpu.md). The bitcell is pull-up 0.15/0.13 um,
 pull-down 1.50/0.13 um and access 0.30/0.13 um. The macro benches run on the extracted core (puf_core
 drawn by layout/puf_core.py, capacitance extracted by the sign-off command) with every other block as a
 schematic; the sign-off command's table calls these rows "met on the schematic", while the netlists it

@@ -33,8 +33,14 @@ sign-off run of 2026-12-24 where said.
 | block benches at the crossings | 48 | as each deck | 1.6 | tt_high_cold | default | about 11 |
 
 ## Whole sign-off run
-`env -u HOME bash .ci/run` on a clean clone of 0f7ff16, 2026-12-23: exit 0, 37.4 minutes of wall time and
-216 core-minutes of user and system time on eight cores, against the target of 200. The run is over the
-target although no row gets a value from the sequence and response benches: their 12 runs spend 87
-core-minutes stopping or reaching the limit. On two cores the same run would take about 110 minutes.
-Every row stays in the run; the attempts to make a use fit are in doc/failures.md.
+`env -u HOME CI=true bash .ci/run` on a clean clone of 823785e, 2026-12-24: exit 0, 51.5 minutes of wall
+time and 330 core-minutes of user and system time (19,749 s and 75 s) on eight cores, against the plan's
+bound of about 450 core-minutes and 75 minutes. The configurations ran one after the other: puf_core
+(SIGNOFF PASS, spec 347 s), crossings (SIGNOFF OPEN, 16 of 17 rows, spec 941 s) and humvert (SIGNOFF
+OPEN, 7 of 28 rows, spec 1,626 s, the planted fault 144 s). The 12 sequence and response runs still give
+no value: the sequence runs stop in ngspice at 1.56 us of their first use, and both response runs reach
+their 12 minutes. On two cores the same run would take about 165 minutes, over CI's 120.
+
+The run of 0f7ff16 on 2026-12-23 took 37.4 minutes and 216 core-minutes; this one adds the hold-point
+rows (10 runs of about 3 minutes), tempdrift at trtol 1 with its start from idle, and powerup and
+tempdrift at the six crossings.
