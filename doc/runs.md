@@ -666,3 +666,12 @@ HOLD_EN falling with SLEEP): tt with both samples, ss_cold and ff_hot without mi
 The nodes still discharge, and the crossover as VDDP returns lasts 2.3 to 4.9 ns, as before. The bit
 lines rise higher in it than with the first cut (270 to 450 mV then), and the charge drawn is larger,
 because the 1.50 um pull-downs and the thick-oxide footer add capacitance to recharge.
+
+### Waveform read, power-up at ff_hot
+The deck that `signoff sim` wrote for powerup at ff_hot sample 1 (extracted core) was rerun with
+wrdata on VDDA, HDR_ON, VSSA, VDDP, bl0 and two cells. HDR_ON rises at 10 ns, VDDA dips to -7.8 mV at
+12 ns and rises through 0.43 V at 20 ns to 1.275 V at 30 ns; both cells have resolved by 25 ns (q 0.833 V,
+qb 0.6 mV). VSSA stays under 0.4 mV. With the periphery asleep VDDP drifts from 5 to 27 mV and bl0 from
+2 to 68 mV during the ramp and the first 40 ns, fed by the cells through the access devices, and then
+relaxes to 36 mV; when SLEEP falls at 1.75 us VDDP and bl0 reach 1.32 V within 10 ns, with the cells
+unmoved. No other bench's waveform was read this session.
