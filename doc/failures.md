@@ -344,3 +344,24 @@ still carries 0.040 fF more than its BLB, because mirrored rows give BL one more
 ## Listed misses of the controller testbench never matched
 tools/check_testbench.tcl took a failed case's name with its colon (FAIL name: reason), so a case in
 tests/known_misses.txt could never match its FAIL line. The name now ends at the colon.
+
+## The first fast headers
+The header forms that led to the present one failed in these ways (doc/runs.md, Header forms):
+- A 0.5 um rail clamp carried the ramp current during the dead time and let VDDA sit at -23 mV. The
+  clamp is now 1.5 um.
+- The gate edges of the short pull-downs drove the sense node ON to -0.58 V. A long weak device now
+  sits between ON and those devices.
+- At ss the clamp came back on while the switch gate was still 233 mV below VDD, so clamp and switch
+  conducted together. The clamp's driver now rises slowly (0.15/6 um PMOS).
+- Emptying VDDA through the ramp capacitor pulled the gate 208 to 276 mV below VDD after HDR_ON fell.
+  A 1.5/0.2 um pull-up with the slow clamp driver holds the sag to 103 mV.
+- per_header_ramp timed the clamp against the gate's last rise, which after the sag gave -5 to -10 ns.
+  It now times the gate's first rise (+4.8 to +13.3 ns).
+- A current-limited ramp cannot fit 12 to 20 ns at every crossing: every MOS current source tried moved
+  by 2.2 to 5 times between ss_hot and ff_cold, against the window's 1.67 (open, listed in
+  signoff/pending).
+
+## The controller's counter could wrap
+The 8-bit count of the ramp, the wake-up and the discharge would wrap for parameters of 256 or more, and
+with WAIT_RAMP below WAKE_CYCLES + 2 SLEEP would stay high at the first access. Elaboration now fails
+unless WAKE_CYCLES + 2 <= WAIT_RAMP <= 255 and 1 <= DIS_CYCLES <= 255.

@@ -675,3 +675,16 @@ qb 0.6 mV). VSSA stays under 0.4 mV. With the periphery asleep VDDP drifts from 
 2 to 68 mV during the ramp and the first 40 ns, fed by the cells through the access devices, and then
 relaxes to 36 mV; when SLEEP falls at 1.75 us VDDP and bl0 reach 1.32 V within 10 ns, with the cells
 unmoved. No other bench's waveform was read this session.
+
+### Waveforms read for the review of 2026-12-24
+Decks that the whole sign-off run of 823785e wrote, rerun by ngspice alone with wrdata:
+- tempdrift at ff_hot sample 2, 110 C only: HDR_ON at 10 ns, VDDA through 0.43 V at 22 ns and at 1.198 V
+  by 40 ns; two cells split at 20 to 22 ns and are at the rails by 25 ns, so the states read at 500 ns
+  are settled; 476 time points.
+- per_hold_op at ss_cold sample 1: VSSA falls from its 0.25 V start to 0.2314 V within about 1 ms and
+  stays there to 20 ms; the held cells follow VSSA on their low node and VDDA on their high node. VDDP
+  still drifts down (20 to 16 mV), which no figure depends on.
+- per_header_ramp at ss_hot (crossings): the gate falls about 0.35 V in 15 ns before ON rises and the
+  clamp lets go at 115 ns, VDDA ramps at about 59 uA from VDD and reaches 1.076 V at 150 ns; with 100 uA
+  drawn it sits at 1.066 V; when HDR_ON falls the gate rises within 5 ns and lifts VDDA to 1.169 V, 89 mV
+  above VDD, until the clamp empties the rail by 1.85 us.
