@@ -18,7 +18,7 @@ $(BUILD)/rtl/puf_ctrl.vvp: rtl/puf_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-$(BUILD)/rtl/puf_ctrl_tb.vvp: rtl/puf_ctrl.sv tests/puf_ctrl_tb.sv tests/puf_array_stub.sv
+$(BUILD)/rtl/puf_ctrl_tb.vvp: rtl/puf_ctrl.sv tests/puf_ctrl_tb.sv model/puf_array.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s puf_ctrl_tb $^
 

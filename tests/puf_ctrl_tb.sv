@@ -31,7 +31,7 @@ module puf_ctrl_tb;
     .ROW(ROW), .D(D)
   );
 
-  puf_array_stub array (
+  puf_array array (
     .HDR_ON(HDR_ON), .DIS(DIS), .SLEEP(SLEEP), .HOLD_EN(HOLD_EN), .ACLK(ACLK), .RD(RD), .WR(WR),
     .ROW(ROW), .D(D), .Q(Q)
   );

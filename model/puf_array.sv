@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-module puf_array_stub #(
+module puf_array #(
   parameter string PATTERN_FILE = ""
 ) (
   input  logic        HDR_ON,
