@@ -7,7 +7,7 @@ CONFIG := signoff/humvert.toml
 CONFIGS := signoff/puf_core.toml signoff/crossings.toml $(CONFIG)
 GENERATED := circuits/puf_core.sp circuits/puf_macro.sp
 
-.PHONY: all rtl layout generated check-generated test test-ctrl test-synth test-cosim test-measure test-kit-copies signoff typical typical-long reset-hold reset-under-hold pending clean
+.PHONY: all rtl layout generated check-generated test test-ctrl test-synth test-cosim test-measure test-kit-copies test-logic signoff typical typical-long reset-hold reset-under-hold pending plots clean
 
 all: rtl generated layout
 
@@ -58,6 +58,10 @@ test-cosim: all
 test-measure: all
 	tclsh tests/measure/run.tcl
 
+# The logic bench's log readers, and the bench on copies with planted bugs.
+test-logic:
+	tclsh tests/logic/run.tcl
+
 # The check of repeated kit cells in the sign-off runs' netlists, on its own cases first.
 KIT_CASES := tests/cases/kit_copies
 test-kit-copies:
@@ -76,7 +80,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-test: check-generated test-ctrl test-synth test-cosim test-measure test-kit-copies signoff pending
+test: check-generated test-ctrl test-synth test-cosim test-measure test-kit-copies test-logic signoff pending
 
 # RECORDED RUNS
 # The main job at typical: the serial response of both mismatch samples on transistors. Under the
@@ -111,6 +115,13 @@ reset-under-hold: all
 	for corner in ss_cold ff_hot; do \
 	    $(SIGNOFF) sim $(CONFIG) reset_under_hold --corner $$corner --out $(BUILD)/signoff/reset_under_hold.$$corner || status=1; \
 	done; exit $$status
+
+# DATASHEET PLOTS
+# Drawn from the run folders of the last `make signoff` (ramp, drift and aging) and from the core's
+# layout; the PNG files in doc/ are written here and committed.
+plots: layout
+	python3 tools/plots.py $(BUILD)/signoff/humvert/spec doc
+	$(PYTHON) layout/puf_core_png.py doc/puf_core.png
 
 clean:
 	rm -rf $(BUILD)

@@ -38,6 +38,10 @@ if t_last < 1.939e-6
   quit 1
 end
 
+* RAMP WAVEFORM
+* The rail and the first four cells of row 0, for the datasheet's plot.
+wrdata ramp.txt v(hdr_on) v(vdda) v(xcore.xr0c0_q) v(xcore.xr0c0_qb) v(xcore.xr0c1_q) v(xcore.xr0c1_qb) v(xcore.xr0c2_q) v(xcore.xr0c2_qb) v(xcore.xr0c3_q) v(xcore.xr0c3_qb)
+
 * RAMP
 meas tran vdd_level find v(vdd) at=5n
 let half = vdd_level / 2

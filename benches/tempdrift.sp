@@ -97,6 +97,20 @@ while i < cells
   let any = any + (moved gt 0)
   let i = i + 1
 end
+* CHANGED CELLS AT EACH TEMPERATURE
+let changed_pct = vector(temperatures)
+let k = 0
+while k < temperatures
+  let changed = 0
+  let i = 0
+  while i < cells
+    let changed = changed + (states[k*cells + i] ne states[2*cells + i])
+    let i = i + 1
+  end
+  let changed_pct[k] = 100 * changed / cells
+  let k = k + 1
+end
+
 let cold_pct = 100 * cold / cells
 let hot_pct = 100 * hot / cells
 let any_pct = 100 * any / cells
@@ -108,5 +122,6 @@ echo "hot_pct = $&hot_pct"
 echo "any_pct = $&any_pct"
 echo "split_mv = $&split_mv"
 echo "early_split_mv at -40 -5 25 60 110 C: $&early_mv"
+echo "changed_pct at -40 -5 25 60 110 C: $&changed_pct"
 .endc
 .end
