@@ -7,7 +7,7 @@ CONFIG := signoff/humvert.toml
 CONFIGS := signoff/puf_core.toml signoff/crossings.toml $(CONFIG)
 GENERATED := circuits/puf_core.sp circuits/puf_macro.sp
 
-.PHONY: all rtl layout generated check-generated test test-ctrl test-synth test-cosim test-measure test-kit-copies test-logic signoff typical typical-long reset-hold reset-under-hold pending plots clean
+.PHONY: all rtl layout generated check-generated test test-ctrl test-synth test-cosim test-measure test-kit-copies test-logic test-flow flow ctrl-hold signoff typical typical-long reset-hold reset-under-hold pending plots clean
 
 all: rtl generated layout
 
@@ -58,6 +58,24 @@ test-cosim: all
 test-measure: all
 	tclsh tests/measure/run.tcl
 
+# CONTROLLER FLOW
+# The kit's stock OpenROAD flow on the controller; the sign-off's flow bench runs the same script.
+FLOW_NETLIST := $(BUILD)/flow/run/results/ihp-sg13g2/puf_ctrl/base/6_final.v
+FLOW_SOURCES := rtl/puf_ctrl.sv flow/config.mk flow/puf_ctrl.sdc flow/tracks.tcl flow/fastroute.tcl flow/report.tcl flow/run.tcl flow/parse.tcl
+
+flow: $(FLOW_NETLIST)
+
+$(FLOW_NETLIST): $(FLOW_SOURCES)
+	tclsh flow/run.tcl
+
+# The flow's mapped controller on transistors at ff_hot in the hold (DR17).
+ctrl-hold: $(FLOW_NETLIST)
+	tclsh flow/ctrl_hold.tcl
+
+# The flow's report readers, the netlist converter and the hold-state writer.
+test-flow:
+	tclsh tests/flow/run.tcl
+
 # The logic bench's log readers, and the bench on copies with planted bugs.
 test-logic:
 	tclsh tests/logic/run.tcl
@@ -80,7 +98,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-test: check-generated test-ctrl test-synth test-cosim test-measure test-kit-copies test-logic signoff pending
+test: check-generated test-ctrl test-synth test-cosim test-measure test-kit-copies test-logic test-flow signoff ctrl-hold pending
 
 # RECORDED RUNS
 # The main job at typical: the serial response of both mismatch samples on transistors. Under the

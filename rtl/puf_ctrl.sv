@@ -229,8 +229,10 @@ module puf_ctrl #(
               D          <= {SCAN_IN, shift_data[15:1]};
               WR         <= 1'b1;
             end else if (ROW == 4'd15) begin
-              // SLEEP rises with DONE, because CLK may stop as soon as DONE is high
+              // SLEEP rises with DONE, because CLK may stop as soon as DONE is high. ROW returns
+              // to 0, so that no input into the sleeping periphery stays high through the hold.
               state      <= HOLD;
+              ROW        <= '0;
               row_data   <= '0;
               shift_data <= '0;
               DONE       <= 1'b1;

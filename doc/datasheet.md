@@ -46,6 +46,26 @@ The controller's access clock ACLK idles high and falls only for the second half
 ROW, RD, WR and D pass through latches in the macro that are open only while the word line and WEN are
 down, so a controller edge that arrives early cannot open a second row.
 
+## Timing of a use
+
+Cycles are counted from the CLK edge at which HDR_ON rises, about three cycles after PWRUP rises
+(two synchroniser stages and the step out of idle). The times are at the 50 MHz CLK and come from the
+controller's RTL (puf_ctrl, WAIT_RAMP = 96, DIS_CYCLES = 64, WAKE_CYCLES = 8).
+
+| event | cycle | time at 50 MHz |
+|---|---|---|
+| HDR_ON rises, the rail ramps with the periphery asleep | 0 | 0 |
+| SLEEP falls, VDDP and precharge come up | 87 | 1.74 us |
+| first access (read of row 0) | 96 | 1.92 us |
+| write-back ends (read, write and verify of 16 rows) | 144 | 2.88 us |
+| shift-out, 16 rows of 17 cycles, SCAN_VALID high for 16 of them | 144 to 415 | 2.88 to 8.32 us |
+| DONE, SLEEP and HOLD_EN rise, the hold starts | 416 | 8.32 us |
+| from PWRUP low in the hold: discharge starts (synchroniser, then WAKE_CYCLES) | 11 after PWRUP falls | 0.22 us |
+| discharge ends, idle | 64 later | 1.28 us later |
+
+PWRUP must stay low for at least 4 cycles. A reset enters the discharge at once and runs DIS_CYCLES
+after its release before PWRUP is honoured.
+
 ## Electrical figures
 
 The runs are listed in doc/runs.md. Block figures come from the block benches on their schematics
