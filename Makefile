@@ -7,7 +7,7 @@ CONFIG := signoff/humvert.toml
 CONFIGS := signoff/puf_core.toml signoff/crossings.toml $(CONFIG)
 GENERATED := circuits/puf_core.sp circuits/puf_macro.sp
 
-.PHONY: all rtl layout generated check-generated test test-ctrl test-synth test-cosim test-measure test-kit-copies test-logic test-flow flow ctrl-hold signoff typical typical-long reset-hold reset-under-hold pending plots clean
+.PHONY: all rtl layout generated check-generated test test-ctrl test-synth test-cosim test-measure test-kit-copies test-model test-logic test-flow flow ctrl-hold signoff typical typical-long reset-hold reset-under-hold pending plots clean
 
 all: rtl generated layout
 
@@ -76,6 +76,10 @@ ctrl-hold: $(FLOW_NETLIST)
 test-flow:
 	tclsh tests/flow/run.tcl
 
+# The model's own code on known cases, and the recorded run at tt that its agreement test needs.
+test-model:
+	tclsh tests/model/run.tcl
+
 # The logic bench's log readers, and the bench on copies with planted bugs.
 test-logic:
 	tclsh tests/logic/run.tcl
@@ -98,7 +102,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-test: check-generated test-ctrl test-synth test-cosim test-measure test-kit-copies test-logic test-flow signoff ctrl-hold pending
+test: check-generated test-ctrl test-synth test-cosim test-measure test-kit-copies test-model test-logic test-flow signoff ctrl-hold pending
 
 # RECORDED RUNS
 # The main job at typical: the serial response of both mismatch samples on transistors. Under the

@@ -50,6 +50,170 @@ module puf_array #(
   int vssa_access_errors = 0;
   int raised_holds = 0;
 
+  // MISMATCH MODEL
+  // A cell's offset is the weighted sum of its devices' mismatch draws, in volts of pull-up threshold,
+  // positive toward q = 1. Positions: pull-up, pull-down and access, left (drives q) and right.
+  localparam int  POSITIONS    = 6;
+  localparam int  PARAMETERS   = 4 * POSITIONS;
+  localparam int  PULL_UP_LEFT  = 0;
+  localparam int  PULL_UP_RIGHT = 1;
+  localparam real BOLTZMANN_EV = 8.617e-5;
+  localparam real NBTI_EA_EV   = 0.1;
+  localparam real NBTI_TIME_EXPONENT    = 0.25;
+  localparam real NBTI_VOLTAGE_EXPONENT = 3.5;
+  localparam real SECONDS_PER_YEAR      = 365.25 * 86400.0;
+
+  real draw [16][16][PARAMETERS];   // delvto, factuo - 1, width and length change of the six positions
+  real sensitivity [PARAMETERS];    // offset per unit draw
+  real systematic = 0.0;            // offset of the cell without mismatch
+  real noise_sigma = 1.0e-3;        // differential power-up noise, same units as the offset
+  real weaken_sign = 1.0;           // sign of the delvto that weakens a PMOS
+
+  function automatic real cell_offset(input int r, input int c);
+    real sum;
+    sum = systematic;
+    for (int k = 0; k < PARAMETERS; k++)
+      sum += sensitivity[k] * draw[r][c][k];
+    return sum;
+  endfunction
+
+  // Complementary error function, fractional error below 1.2e-7 (Numerical Recipes, erfcc).
+  function automatic real erfc(input real x);
+    real z, t, result;
+    z = (x < 0.0) ? -x : x;
+    t = 1.0 / (1.0 + 0.5 * z);
+    result = t * $exp(-z * z - 1.26551223 + t * (1.00002368 + t * (0.37409196 + t * (0.09678418 +
+             t * (-0.18628806 + t * (0.27886807 + t * (-1.13520398 + t * (1.48851587 +
+             t * (-0.82215223 + t * 0.17087277)))))))));
+    return (x >= 0.0) ? result : 2.0 - result;
+  endfunction
+
+  function automatic real normal_cdf(input real z);
+    return 0.5 * erfc(-z / $sqrt(2.0));
+  endfunction
+
+  // Probability that a power-up leaves q = 1.
+  function automatic real probability_one(input int r, input int c);
+    return normal_cdf(cell_offset(r, c) / noise_sigma);
+  endfunction
+
+  // Expected fraction of power-ups that differ from the reference, the power-up state of
+  // set_reference.
+  logic [15:0] reference [16];
+
+  task automatic set_reference();
+    for (int r = 0; r < 16; r++)
+      reference[r] = powerup_pattern[r];
+  endtask
+
+  function automatic real intra_distance();
+    real sum;
+    sum = 0.0;
+    for (int r = 0; r < 16; r++)
+      for (int c = 0; c < 16; c++)
+        sum += reference[r][c] ? 1.0 - probability_one(r, c) : probability_one(r, c);
+    return sum / 256.0;
+  endfunction
+
+  // NBTI threshold shift of a PMOS that stays on: A t^0.25 (V/1.2)^3.5 exp(-Ea/k (1/T - 1/300 K)).
+  function automatic real nbti_shift(input real magnitude, input real years, input real hold_v,
+                                     input real temp_c);
+    real kelvin;
+    kelvin = temp_c + 273.15;
+    return magnitude * $pow(years * SECONDS_PER_YEAR, NBTI_TIME_EXPONENT) *
+           $pow(hold_v / 1.2, NBTI_VOLTAGE_EXPONENT) *
+           $exp(-NBTI_EA_EV / BOLTZMANN_EV * (1.0 / kelvin - 1.0 / 300.0));
+  endfunction
+
+  // The stored value decides which pull-up is on: q = 1 keeps the left one on.
+  task automatic age(input real shift);
+    for (int r = 0; r < 16; r++)
+      for (int c = 0; c < 16; c++)
+        if (cells[r][c])
+          draw[r][c][PULL_UP_LEFT] += weaken_sign * shift;
+        else
+          draw[r][c][PULL_UP_RIGHT] += weaken_sign * shift;
+  endtask
+
+  task automatic apply_offsets();
+    for (int r = 0; r < 16; r++)
+      for (int c = 0; c < 16; c++)
+        powerup_pattern[r][c] = cell_offset(r, c) > 0.0;
+  endtask
+
+  // DRAWS FILE
+  // One line a cell: row, column, then six values each of delvto in V, factuo less one, width change
+  // and length change in m.
+  task automatic load_draws(input string path);
+    int  file, count, row, column, lines;
+    real values [PARAMETERS];
+    bit  seen [16][16];
+    string line, extra;
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "puf_array: cannot open draws file %s", path);
+    foreach (seen[r, c]) seen[r][c] = 1'b0;
+    lines = 0;
+    while ($fgets(line, file) != 0) begin
+      if (line.len() <= 1 || line.substr(0, 0) == "#")
+        continue;
+      count = $sscanf(line, "%d %d %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %s",
+                      row, column, values[0], values[1], values[2], values[3], values[4], values[5],
+                      values[6], values[7], values[8], values[9], values[10], values[11], values[12],
+                      values[13], values[14], values[15], values[16], values[17], values[18], values[19],
+                      values[20], values[21], values[22], values[23], extra);
+      if (count != 2 + PARAMETERS || row < 0 || row > 15 || column < 0 || column > 15 || seen[row][column])
+        $fatal(1, "puf_array: bad line in %s: %s", path, line);
+      seen[row][column] = 1'b1;
+      for (int k = 0; k < PARAMETERS; k++)
+        draw[row][column][k] = values[k];
+      lines++;
+    end
+    $fclose(file);
+    if (lines != 256)
+      $fatal(1, "puf_array: %s holds %0d cells, not 256", path, lines);
+  endtask
+
+  // CELL FILE
+  // Lines of NAME VALUE: sensitivity0 to sensitivity23, systematic, noise_sigma and weaken_sign.
+  task automatic load_cell(input string path);
+    int    file, count, index, found;
+    real   value;
+    string line, name, extra;
+    bit    seen [PARAMETERS + 3];
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "puf_array: cannot open cell file %s", path);
+    foreach (seen[k]) seen[k] = 1'b0;
+    while ($fgets(line, file) != 0) begin
+      if (line.len() <= 1 || line.substr(0, 0) == "#")
+        continue;
+      count = $sscanf(line, "%s %f %s", name, value, extra);
+      if (count != 2)
+        $fatal(1, "puf_array: bad line in %s: %s", path, line);
+      if (name == "systematic") index = PARAMETERS;
+      else if (name == "noise_sigma") index = PARAMETERS + 1;
+      else if (name == "weaken_sign") index = PARAMETERS + 2;
+      else if (!(name.len() > 11 && name.substr(0, 10) == "sensitivity" &&
+                 $sscanf(name.substr(11, name.len() - 1), "%d", index) == 1 && index >= 0 && index < PARAMETERS))
+        $fatal(1, "puf_array: unknown name %s in %s", name, path);
+      if (seen[index])
+        $fatal(1, "puf_array: %s given twice in %s", name, path);
+      seen[index] = 1'b1;
+      if (index < PARAMETERS) sensitivity[index] = value;
+      else if (index == PARAMETERS) systematic = value;
+      else if (index == PARAMETERS + 1) noise_sigma = value;
+      else weaken_sign = value;
+    end
+    $fclose(file);
+    found = 0;
+    foreach (seen[k]) found += seen[k];
+    if (found != PARAMETERS + 3)
+      $fatal(1, "puf_array: %s holds %0d values, not %0d", path, found, PARAMETERS + 3);
+    if (!(noise_sigma > 0.0) || (weaken_sign != 1.0 && weaken_sign != -1.0))
+      $fatal(1, "puf_array: %s needs a positive noise_sigma and a weaken_sign of 1 or -1", path);
+  endtask
+
   // PATTERNS
   task automatic load_seed(input int seed);
     int state;

@@ -365,3 +365,15 @@ The header forms that led to the present one failed in these ways (doc/runs.md, 
 The 8-bit count of the ramp, the wake-up and the discharge would wrap for parameters of 256 or more, and
 with WAIT_RAMP below WAKE_CYCLES + 2 SLEEP would stay high at the first access. Elaboration now fails
 unless WAKE_CYCLES + 2 <= WAIT_RAMP <= 255 and 1 <= DIS_CYCLES <= 255.
+
+## ROW stayed high through the hold
+The controller left ROW at 15 when it entered the hold, so four inputs into the sleeping periphery sat
+at VDD for the whole hold, while the standby and hold-point benches drove them low. It was found when
+the controller's mapped netlist was checked in the hold state. ROW now returns to 0 with DONE, and the
+benches' pins match the controller again.
+
+## The controller's first clock tree broke the fanout limit
+With CTS_BUF_DISTANCE at 100 or 200 um the flow's root clock buffer drove 16 loads against the kit's
+fanout limit of 8. A distance of 50 um splits the root. OpenROAD's own count of fanout violations also
+stopped with signal 11 in a session with one corner loaded, so the flow script lists and counts the
+violators itself.

@@ -688,3 +688,28 @@ Decks that the whole sign-off run of 823785e wrote, rerun by ngspice alone with 
   clamp lets go at 115 ns, VDDA ramps at about 59 uA from VDD and reaches 1.076 V at 150 ns; with 100 uA
   drawn it sits at 1.066 V; when HDR_ON falls the gate rises within 5 ns and lifts VDDA to 1.169 V, 89 mV
   above VDD, until the clamp empties the rail by 1.85 us.
+
+## Controller bench, flow and hold current, 2026-12-24
+Runs of the RTL of this commit, outside a whole sign-off run.
+
+- `signoff sim signoff/humvert.toml logic`: the controller testbench around the array model passed 26
+  of 26 cases (failures = 0), and the Icarus reset test asserted RST_N in all 12 states of the
+  sequencer in 35 trials, with no output bit ever unknown from the first RST_N onward
+  (unknown_outputs = 0). The run takes about 2 s. The planted logic fault, which leaves SCAN_OUT out
+  of the reset branch, gave unknown_outputs = 2 and failures = 2 (reset_in_every_state and
+  no_x_after_reset) in the sign-off command's own fault run on a copy.
+- `tclsh flow/run.tcl` (the flow bench's command): the kit's stock OpenROAD flow placed and routed the
+  controller in 2.6 minutes on two threads, 733 cells (80 flip-flops, the access-gate latch and 43
+  hold buffers) on a 196 um square die. Violations 0 (detailed-route DRC, antenna, slew, capacitance
+  and fanout at both corners, and the KLayout DRC deck outside its 15 chip-level density rules, which
+  are left to the chip's fill). Setup slack 0.000 ns at slow and fast, hold slack 0.371 ns at slow
+  and 0.097 ns at fast, each timed with one corner's Liberty loaded and a 5% derate. The setup
+  figures are those of the access-gate latch, which borrows and which OpenSTA then counts at zero;
+  9.36 ns (slow) and 9.67 ns (fast) of its borrow limit are left, and the worst flip-flop path has
+  8.8 ns at slow.
+- `make ctrl-hold`: the flow's mapped netlist on transistors at ff_hot (mos_ff, 1.32 V, 110 C) in the
+  hold draws 14.57 uA from its supply with CLK stopped low. The hold state was reached by a
+  gate-level Icarus run of the same netlist through reset and one use (hold at 9.92 us), whose
+  register and latch values set the initial conditions of a 200 ns ngspice run; the deck checks 35
+  pins and state bits. Before ROW was returned to 0 in the hold the same run gave 14.86 uA. With CLK
+  stopped high the flip-flops hold their state in their other latch, which was not run.
