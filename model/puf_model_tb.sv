@@ -167,6 +167,25 @@ module puf_model_tb;
     distance_25[write_back][level] = 100.0 * aged;
   endtask
 
+  // LIFE CURVE
+  // Intra-distance at the corner temperature after each span of the hold, for the datasheet's plot.
+  task automatic life_curve(input int level, input bit write_back);
+    real spans [6] = '{0.0, 0.001, 0.01, 0.1, 1.0, 10.0};
+    logic [15:0] stored [16];
+
+    time_zero(cell_path);
+    for (int r = 0; r < 16; r++)
+      stored[r] = write_back ? held[r] : array.powerup_pattern[r];
+    foreach (spans[k]) begin
+      time_zero(cell_path);
+      for (int r = 0; r < 16; r++)
+        array.cells[r] = stored[r];
+      array.age(array.nbti_shift(magnitude[level], spans[k], hold_v, temp_c));
+      $display("life %s %s years %0.3f intra_distance_pct %0.6f", write_back ? "wb" : "nowb",
+               magnitude_name[level], spans[k], 100.0 * array.intra_distance());
+    end
+  endtask
+
   // AGREEMENT
   // The transistor ramp's states, one line a cell: row, column, value.
   bit ramp_state [16][16];
@@ -239,6 +258,11 @@ module puf_model_tb;
       $display("model nowb_rise_25c_%s_pct = %0.6f", magnitude_name[m], rise_25[0][m]);
       $display("model wb_distance_25c_%s_pct = %0.6f", magnitude_name[m], distance_25[1][m]);
       $display("model nowb_distance_25c_%s_pct = %0.6f", magnitude_name[m], distance_25[0][m]);
+    end
+
+    for (int m = 0; m < 3; m++) begin
+      life_curve(m, 1'b1);
+      life_curve(m, 1'b0);
     end
 
     // The wrong sign turns both pull-up threshold sensitivities around.

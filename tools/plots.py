@@ -105,6 +105,41 @@ def drift_plot(runs, out):
     plt.close(figure)
 
 
+# AGING
+def aging_plot(runs, out):
+    text = read_text(run_folder(runs / "model", "tt", 1) / "model.log")
+    curves = {}
+    for line in text.splitlines():
+        if not line.startswith("life "):
+            continue
+        match = re.fullmatch(r"life\s+(wb|nowb)\s+(low|mid|high)\s+years\s+(\S+)\s+intra_distance_pct\s+(\S+)", line.strip())
+        if not match:
+            fail(f"model.log has a garbled life line: {line.strip()}")
+        kind, magnitude, years, distance = match.groups()
+        curves.setdefault((kind, magnitude), []).append((float(years), float(distance)))
+    if len(curves) != 6 or any(len(points) != 6 for points in curves.values()):
+        fail("model.log does not hold six life curves of six points")
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    colours = {"low": "tab:green", "mid": "tab:blue", "high": "tab:red"}
+    for (kind, magnitude), points in sorted(curves.items()):
+        # the first point is time zero, drawn at the left edge of the log axis
+        years = [max(year, 1e-4) for year, _ in points]
+        style = "-" if kind == "wb" else "--"
+        label = f"{magnitude} NBTI, {'with' if kind == 'wb' else 'without'} write-back"
+        axes.plot(years, [distance for _, distance in points], style, marker="o", markersize=3,
+                  color=colours[magnitude], label=label)
+    axes.set_xscale("log")
+    axes.set_xlabel("time in the hold, years (time zero at the left edge)")
+    axes.set_ylabel("expected intra-distance, %")
+    axes.set_title("Life at tt, sample 1, model (estimate from .noise)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out / "aging.png")
+    plt.close(figure)
+
+
 def main():
     if len(sys.argv) != 3:
         fail("usage: plots.py RUNS OUT")
@@ -114,6 +149,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     ramp_plot(runs, out)
     drift_plot(runs, out)
+    aging_plot(runs, out)
 
 
 if __name__ == "__main__":
