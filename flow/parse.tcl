@@ -64,7 +64,8 @@ proc flow::number {value what file} {
 
 # CORNER REPORT
 # Returns corner, setup_ns, hold_ns, borrow_left_ns, electrical (slew, capacitance and fanout
-# violators) and antenna (net and pin violations) for one report of flow/report.tcl.
+# violators), antenna (net and pin violations), power_uw and leakage_uw for one report of
+# flow/report.tcl.
 proc flow::corner_report {file} {
   set sections [flow::sections $file]
 
@@ -127,8 +128,20 @@ proc flow::corner_report {file} {
   set lines [flow::section $sections placement $file]
   flow::single $lines {^placement (legal)$} "legal placement" $file
 
+  # Total line of report_power: internal, switching, leakage and total, in watts
+  set lines [flow::section $sections power $file]
+  set total [flow::single $lines {^Total\s+(\S+\s+\S+\s+\S+\s+\S+)\s+\S+%$} "total power" $file]
+  lassign $total internal switching leakage sum
+  foreach value [list $internal $switching $leakage $sum] {
+    flow::number $value "total power" $file
+  }
+  if {abs($internal + $switching + $leakage - $sum) > 1e-3 * abs($sum) + 1e-12} {
+    error "$file: the parts of the total power do not add up to $sum"
+  }
+
   return [dict create corner $corner setup_ns $setup hold_ns $hold borrow_left_ns $borrow_left \
-    electrical $violators antenna [expr {$nets + $pins}]]
+    electrical $violators antenna [expr {$nets + $pins}] power_uw [expr {1e6 * $sum}] \
+    leakage_uw [expr {1e6 * $leakage}]]
 }
 
 # DETAILED ROUTE

@@ -51,6 +51,11 @@ puts "## placement"
 check_placement -verbose
 puts "placement legal"
 
+# POWER
+# OpenSTA's estimate at the SDC's clocks and its default input activity of 0.1.
+puts "## power"
+report_power -digits 6
+
 # PATHS FOR THE READER
 puts "## paths"
 report_checks -path_delay max -fields {slew cap fanout} -digits 3

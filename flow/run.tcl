@@ -117,7 +117,11 @@ foreach corner {slow fast} {
   }
 }
 puts "violations = $violations"
+puts "note: power is OpenSTA's estimate with CLK at 50 MHz, ACLK as constrained and an input activity\
+  of 0.1; the Liberty of each corner gives its leakage at its own temperature"
 foreach corner {slow fast} {
   puts [format "setup_slack_%s_ns = %.3f" $corner [dict get $figures $corner setup_ns]]
   puts [format "hold_slack_%s_ns = %.3f" $corner [dict get $figures $corner hold_ns]]
+  puts [format "power_%s_uw = %.2f" $corner [dict get $figures $corner power_uw]]
+  puts [format "leakage_%s_uw = %.4f" $corner [dict get $figures $corner leakage_uw]]
 }

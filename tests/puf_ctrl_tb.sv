@@ -857,7 +857,10 @@ module puf_ctrl_tb;
           for (int r = 0; r < 16; r++) first_pattern[r] = array.powerup_pattern[r];
         end else begin
           pattern_differences = 0;
-          for (int r = 0; r < 16; r++) pattern_differences += $countones(first_pattern[r] ^ array.powerup_pattern[r]);
+          // Bits are counted one at a time, because Icarus' $countones miscounted an XOR of two rows.
+          for (int r = 0; r < 16; r++)
+            for (int c = 0; c < 16; c++)
+              pattern_differences += (first_pattern[r][c] != array.powerup_pattern[r][c]);
           check(pattern_differences > 50, $sformatf("patterns differ in only %0d bits", pattern_differences));
         end
         loopback = 1'b0;

@@ -53,6 +53,8 @@ expect_value corner_name {dict get [flow::corner_report $known] corner} slow
 expect_value corner_borrow_left {dict get [flow::corner_report $known] borrow_left_ns} 3.0
 expect_value corner_electrical {dict get [flow::corner_report $known] electrical} 2
 expect_value corner_antenna {dict get [flow::corner_report $known] antenna} 3
+expect_value corner_power {format %.2f [dict get [flow::corner_report $known] power_uw]} 334.15
+expect_value corner_leakage {format %.4f [dict get [flow::corner_report $known] leakage_uw]} 0.1500
 
 set text [read_case corner_known.rpt]
 set path [broken no_hold.rpt [regsub {## hold\nworst slack min 0.125\n} $text ""]]
@@ -65,6 +67,12 @@ set path [broken borrow_unmatched.rpt [regsub {actual time borrow\s+2.000\n} $te
 expect_error corner_borrow_unmatched [list flow::corner_report $path] {borrow limits}
 set path [broken no_borrow.rpt [regsub {## borrow\n} $text ""]]
 expect_error corner_no_borrow [list flow::corner_report $path] {no section borrow}
+set path [broken no_power.rpt [regsub {## power\n} $text ""]]
+expect_error corner_no_power [list flow::corner_report $path] {no section power}
+set path [broken power_total_lost.rpt [regsub {Total\s+3.06[^\n]*\n} $text ""]]
+expect_error corner_power_total_lost [list flow::corner_report $path] {total power}
+set path [broken power_parts_differ.rpt [string map {3.341500e-04 4.341500e-04} $text]]
+expect_error corner_power_parts_differ [list flow::corner_report $path] {do not add up}
 set path [broken cut.rpt [regsub {## end\n} $text ""]]
 expect_error corner_cut [list flow::corner_report $path] {ends before}
 set path [broken garbled.rpt [regsub {max -0.250} $text {max -0.2.50}]]
