@@ -36,7 +36,11 @@ Findings of the first review
        with.
      - Serious
      - Offsets become a weighted sum of per-device draws with sensitivities from a one-cell run.
-     - Not built: the model and its wrong-sign and other-seed tests stand in signoff/pending.
+     - The model bench (model/README.md) measures 24 sensitivities on one bare cell at each corner and
+       compares the model with a transistor ramp of the extracted core that it never reads. Its
+       wrong-sign and other-seed agreements (32.8% and about 52% at tt) must stay below the limit, or
+       the bench fails, and tests/model checks both on a recorded run. model_agreement itself is 94.5
+       and 96.5% at tt, so it stands in signoff/pending.
    * - DR4
      - The fixed wait ended before the rail was up at ss_cold.
      - Serious
@@ -72,7 +76,8 @@ Findings of the first review
      - A layout fault could crash the probes of storage nodes inside cells.
      - Minor
      - The layout script labels every storage node in the top cell.
-     - Not built: the layout stands in signoff/pending.
+     - layout/puf_core.py labels every storage node xr{row}c{col}_q and _qb in the top cell, and the
+       macro benches and the model probe those names on the extracted core.
    * - DR10
      - Standby lines were short: column latches, dummy cells and stdcells at ff_hot.
      - Minor
@@ -100,22 +105,25 @@ Cases of the second reading
        on ACLK's rise whatever the next cycle is. ROW, RD, WR and D pass through latches in puf_macro
        that are open only while the word line and WEN are down (LE from puf_timer).
      - Controller testbench case one_word_line_per_access against the stand-in; the flow constraint of
-       these outputs against ACLK stands in signoff/pending until the flow exists.
+       these outputs against ACLK, in flow/puf_ctrl.sdc, is met in the flow bench at slow and fast.
    * - 2
      - The aging rows pass by construction and miss a cell that holds its hot value for life.
      - Serious
      - The model will store the inverse of the state at the life temperature, judge the distance after
        life at the corner temperature against the time-zero response there, and print the 25 C reading
        beside it (this follows DR16, which showed that a 25 C reference fails on physics).
-     - Not built: the rule stands in signoff/pending with the model.
+     - The model bench stores the inverse of the state at the life temperature, judges the aging
+       rows at the corner temperature against time zero there, and prints the 25 C reading beside
+       them (model/README.md).
    * - 3
      - Rows that must be extracted are held only in a configuration of kind models, so they can pass on
        a schematic.
      - Serious
-     - A configuration of kind analog for puf_core will carry the extracted rows and the layout fault.
-       Until then each such row also stands under a key of its own in signoff/pending, met or not.
-     - signoff/pending (extracted_powerup_hw, extracted_drift, extracted_read_access,
-       extracted_standby_current, analog_configuration).
+     - A configuration of kind analog for puf_core carries the drawn core's checks and the layout
+       fault, and the macro benches run on its extraction.
+     - signoff/puf_core.toml, of kind analog, carries the drawn core's DRC, LVS, extraction,
+       core_powerup_hw and the planted layout fault; the macro benches of signoff/humvert.toml run on
+       the extracted core (README, Results).
 
 Findings of the review of the first landing
 -------------------------------------------
@@ -169,18 +177,21 @@ Findings of the review of the first landing
      - With nodesets the operating point went through gmin stepping and left every cell at q = qb, so
        per_hold_op sets the states by .ic and runs 20 ms until VSSA moves less than 0.001 mV in 5 ms:
        VDDA - VSSA 0.79 to 1.22 V over the five corners, every cell kept (doc/runs.md, Hold). The model,
-       which reads it, is not built.
+       reads the same 20 ms transient in its own hold deck (0.68 V at ff_hot to 0.98 V at tt).
    * - DR16
      - A 25 C reference makes the write-back row fail on cells that flip with temperature.
      - Serious
      - The aging rows judge the distance at the corner temperature against the time-zero response at
        that temperature; the 25 C reading after life is printed beside them.
-     - Not built: the model stands in signoff/pending.
+     - The model bench prints the aging rows at the corner temperature and, beside them,
+       wb_rise_25c and nowb_rise_25c, which gate nothing (datasheet, Model results).
    * - DR17
      - The controller's own flops may leak more than 1 uA at ff_hot in the hold.
      - Serious
      - Its mapped netlist is run in ngspice at ff_hot in the hold and printed beside standby_current.
-     - Not built: the flow stands in signoff/pending.
+     - make ctrl-hold runs the flow's mapped netlist on transistors at ff_hot in the hold: 14.57 uA
+       with CLK stopped low, far over the array's 1 uA, given beside standby_current in the README
+       and the datasheet.
    * - DR18
      - Precharge and drivers conduct together while VDDP returns.
      - Minor

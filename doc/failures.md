@@ -377,3 +377,17 @@ With CTS_BUF_DISTANCE at 100 or 200 um the flow's root clock buffer drove 16 loa
 fanout limit of 8. A distance of 50 um splits the root. OpenROAD's own count of fanout violations also
 stopped with signal 11 in a session with one corner loaded, so the flow script lists and counts the
 violators itself.
+
+## Icarus miscounted an XOR of two rows
+In Icarus, $countones of the XOR of two elements of unpacked arrays of 16-bit rows gave counts that did
+not match the bits, so the controller testbench's check that two power-ups of the stand-in differ in
+more than 50 bits could pass on equal patterns. The model's testbench and that check now count the
+differing bits one at a time.
+
+## The model's linear sum misses cells near zero (open)
+The model's offset is a linear sum of 24 per-parameter sensitivities from one bare cell, and at tt it
+matched the transistor ramp on 242 and 247 of 256 cells against the 244 that model_agreement needs.
+The misses sit within about 6 mV of zero, against an offset spread of about 24 mV. Two effects that a
+linear sum of one bare cell's sensitivities leaves out were found: the access devices act far from
+linearly at the size of their draws, and in the extracted core each cell couples to its neighbours.
+The attempts are in doc/runs.md (Attempts at model_agreement).

@@ -713,3 +713,58 @@ Runs of the RTL of this commit, outside a whole sign-off run.
   register and latch values set the initial conditions of a 200 ns ngspice run; the deck checks 35
   pins and state bits. Before ROW was returned to 0 in the hold the same run gave 14.86 uA. With CLK
   stopped high the flip-flops hold their state in their other latch, which was not run.
+
+## Model, 2026-12-24
+`signoff sim signoff/humvert.toml model --corner tt --samples 2` on 19fb521 (the model of f742289 with
+its life curves), run folders build/signoff/lead-model. Every figure below comes from the model, fed
+by the extracted core's draws, one bare puf_bitcell's sensitivities, .noise on a half cell and the hold
+transient; agreement compares it with a ramp of the extracted core on transistors.
+
+| figure | sample 1 | sample 2 |
+|---|---|---|
+| agreement_pct | 94.53 (242 of 256) | 96.48 (247) |
+| agreement_wrong_sign_pct, agreement_other_seed_pct | 32.81, 51.17 | 32.81, 53.52 |
+| wb_rise low, mid, high, points | -0.17, -0.97, -3.35 | -0.14, -0.83, -2.91 |
+| nowb_rise low, mid, high, points | 0.17, 1.05, 4.73 | 0.14, 0.89, 3.95 |
+| intra_distance_pct at time zero (estimate) | 7.43 | 6.73 |
+| noise sigma, mV | 5.81 | 5.81 |
+| NBTI shift low, mid, high after ten years at 0.98 V, mV | 0.10, 0.62, 2.47 | 0.10, 0.62, 2.47 |
+| stream_errors, held_errors | 0, 0 | 0, 0 |
+
+The bench took about 5 minutes a sample, 2.8 of them in the 20 ms hold transient. The life curves of
+aging.png come from the "life" lines of sample 1. On a copy with the planted cell fault (a pull-up
+width slip in the bare cell only) agreement fell to 83.2 and 83.6% (run of f742289 on a copy).
+
+### Attempts at model_agreement
+Each attempt changed only how the sensitivities are taken or summed, never from the compared ramp.
+The first seven ran at tt on both samples or on 128 bare cells with their own draws; of attempts 3 to 7
+only the outcome was kept.
+
+1. Small-signal sensitivities of delvto and factuo alone (0.5 mV and 5e-4 nudges, the split read where
+   the left pull-up's nudge has grown it to 5 mV): 118 of 128 bare cells.
+2. The same with the width and length draws added (the version that stands): 125 of 128 bare cells,
+   242 and 247 of 256 on the core.
+3. A lumped node capacitance on the bare cell's storage nodes, as the extraction gives: no consistent
+   gain.
+4. The bare cell's supply impedance scaled to one cell's share of the core's ramp: no consistent gain.
+5. A finer time step in the sensitivity deck: no consistent gain.
+6. A systematic per-cell term from a mismatch-free run of the extracted core: no consistent gain.
+7. An exponential term for the access devices: 244 on the core's sample 1, but worse on the bare cells,
+   so not kept.
+8. A neighbour-coupling term: no consistent gain.
+9. Balance-based sensitivities: each parameter nudged by one sigma of its own kit mismatch in both
+   signs, and the left pull-up delvto that brings the bare cell back to balance found by bisection to
+   0.05 mV; the sensitivity is the central difference (build/signoff/helper-model-balance). 242 and
+   247, the same cells missed; the sensitivity deck took 0.8 instead of 0.2 minutes.
+10. Attempt 9 with a square term per parameter from the same two balances, because the balances are
+    lopsided (-4.68 and +7.06 mV for access delvto, whose off-state leakage is exponential): its error
+    against bare cells with each cell's exact draws fell from 3.2 to 1.8 mV rms, and it gave 241 and 250
+    (build/signoff/helper-model-quad); not kept, because sample 1 fell.
+
+Two diagnostics bound what a one-cell model can reach. The bare cell run with each core cell's exact
+draws, on the 81 cells of sample 1 within 10 mV of zero, missed 11 of them against the ramp, so even a
+perfect one-cell model matches at most about 245 of 256 on sample 1 and 248 on sample 2. Adding one
+extracted cell's junction areas, wiring capacitance and two-finger pull-downs to the bare cell moved
+its balances by 0.85 mV rms with the same 11 misses. On sample 1 all 10 misses with a strong neighbour
+(about 170 aF to a neighbour's storage node) are pushed toward the ramp's state, but a two-cell run at
+the extracted 0.14 fF gives only about 1.25 mV, and a term of that size does not help (241 and 248).
