@@ -169,14 +169,14 @@ proc hold_state {netlist dump out} {
   exec tclsh flow/hold_state.tcl $netlist $dump 1.2 xdut $out
   return [flow::read_text $out]
 }
-set dump [file join $case_folder dump_known.vcd]
+set dump [file join $case_folder hold_dump_known.txt]
 set ic [file join $work_folder tiny.ic]
 expect_value state_register [list has_line [list hold_state $known $dump $ic] \
   {.ic v(xdut.xr_0__DFF_PN0_.net5)=1.2 v(xdut.xr_0__DFF_PN0_.net2)=0}] 1
 expect_value state_latch [list has_line [list hold_state $known $dump $ic] \
   {.ic v(xdut.xlatch.qint)=0 v(xdut.xlatch.qint_b)=1.2}] 1
 
-set text [read_case dump_known.vcd]
+set text [read_case hold_dump_known.txt]
 set path [broken unknown.vcd [regsub {\n1#\n} $text "\nx#\n"]]
 expect_error state_unknown [list hold_state $known $path $ic] {is x}
 set path [broken lost.vcd [regsub {\$var wire 1 # Y \$end\n} [regsub {\n1#\n} $text "\n"] ""]]
