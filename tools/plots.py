@@ -94,7 +94,7 @@ def drift_plot(runs, out):
             style = "-" if sample == 1 else "--"
             axes.plot(TEMPERATURES, values, style, marker="o", markersize=3,
                       label=f"{corner} sample {sample}")
-    axes.axhline(8, color="red", linewidth=1, label="drift limit, 8%")
+    axes.axhline(8, color="red", linewidth=1, label="limit of drift_cold and drift_hot, 8%")
     axes.set_xlabel("temperature, C")
     axes.set_ylabel("cells changed from 25 C, %")
     axes.set_title("Power-up drift, extracted core (tempdrift bench)")

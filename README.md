@@ -46,13 +46,15 @@ SLEEP, HDR_ON and HOLD_EN are buffered on VDD.
 
 ## Results
 
-Figures of `signoff sim` runs of 2026-12-24 on the decks of this commit (doc/runs.md); the whole sign-off
-run of `bash .ci/run` on a clean clone of 823785e gave the same figures for the same seeds (7 of 28 rows
-met, verdict SIGNOFF OPEN, 330 core-minutes, doc/cpu.md). The bitcell is pull-up 0.15/0.13 um,
-pull-down 1.50/0.13 um and access 0.30/0.13 um. The macro benches run on the extracted core (puf_core
-drawn by layout/puf_core.py, capacitance extracted by the sign-off command) with every other block as a
-schematic; the sign-off command's table calls these rows "met on the schematic", while the netlists it
-writes for them hold the extracted core (read in the run folders' cells.spice).
+Figures of the whole sign-off run of `bash .ci/run` on a clean clone of 02e1099, 2026-12-24: exit 0 in
+65.0 minutes and 403 core-minutes (doc/cpu.md). The verdicts are SIGNOFF PASS for puf_core, SIGNOFF OPEN
+for crossings (16 of 17 rows met) and SIGNOFF OPEN for humvert, with 20 of 28 rows met and 2 of its 3
+planted faults caught. The bitcell is pull-up 0.15/0.13 um, pull-down 1.50/0.13 um and access
+0.30/0.13 um. The macro benches run on the extracted core (puf_core drawn by layout/puf_core.py,
+capacitance extracted by the sign-off command) with every other block as a schematic; the sign-off
+command's table calls these rows "met on the schematic", while the netlists it writes for them hold the
+extracted core (read in the run folders' cells.spice). The model rows come from the real-number model,
+fed by the extracted core's draws and one bare cell's sensitivities.
 
 | row | limit | value | where | source | status |
 |---|---|---|---|---|---|
@@ -61,27 +63,42 @@ writes for them hold the extracted core (read in the run folders' cells.spice).
 | drift_cold, -40 C against 25 C | at most 8% | 0.8 to 3.9% | all five corners, both samples | extracted core | met |
 | drift_hot, 110 C against 25 C | at most 8% | 0.8 to 5.1% | all five corners, both samples | extracted core | met |
 | drift_any, any temperature against 25 C | at most 8% | 2.0 to 7.4% on nine runs, 8.6% at ff_hot sample 2 | all five corners, both samples | extracted core | not met, open with three recorded attempts |
-| drift_any_stretch (stretch) | at most 4% | 2.0 to 8.6% | as above | extracted core | stretch, unmet |
+| drift_any_stretch (stretch) | at most 4% | 2.0 to 8.6%, seven runs over | as above | extracted core | stretch, unmet |
 | read_access | at most 4 ns | 3.13 and 3.18 ns | ss_cold, both samples | extracted core | met |
 | standby_current | at most 1 uA | 0.691 and 0.705 uA, no storage node lost | ff_hot, both samples | extracted core | met |
 | noise_unstable (stretch, estimate from .noise) | at most 5% | 8.7 to 11.7% | all five corners | .noise estimate of one cell | stretch, unmet |
-| function_typical, serial response errors | 0 | no value on this netlist; 0 and 0 on the schematic before the hold, run by hand in 82 CPU-minutes each | tt, both samples | | open |
-| function_corners, readback_errors, discharge_nodes, second_powerup | 0, 0, 50 mV, 2 bits | no value | every sequence run reaches its limit | | open |
-| sequence_energy | at most 350 pJ | no value | as above | | open |
-| model_agreement and the six aging rows | | not built | | | open |
-| logic_bench, logic_reset, the five flow rows | | not built as sign-off benches | | | open |
+| function_typical, serial response errors | 0 | no value: both runs reach the 12 minutes; 0 and 0 on the schematic before the hold, run by hand in 82 CPU-minutes each | tt, both samples | | open |
+| function_corners, readback_errors, discharge_nodes, second_powerup | 0, 0, 50 mV, 2 bits | no value: seven sequence runs stop with "timestep too small" at 1.56 us, in their first use, and the other three end without a value (ff_hot sample 1, ss_cold) | all five corners | | open |
+| sequence_energy | at most 350 pJ | no value | tt | | open |
+| model_agreement | at least 95% | 94.53% (242 of 256) and 96.48% | tt, both samples | model against a ramp of the extracted core | not met, open with ten recorded attempts |
+| aging_writeback_low, mid, high (change of intra-distance in ten years with write-back) | at most 0 | -0.25 to -0.03, -1.43 to -0.17, -4.88 to -0.66 points | all five corners, both samples | model | met |
+| aging_no_writeback_low, mid, high | at least 0.01 points | 0.03 to 0.25, 0.18 to 1.56, 0.73 to 7.00 points | all five corners, both samples | model | met |
+| logic_bench, testbench failures | 0 | 0 of 26 cases | RTL | controller RTL around the model | met |
+| logic_reset, unknown outputs after reset from every state | 0 | 0 in 35 trials over 12 states | RTL | Icarus | met |
+| flow_violations | 0 | 0 | slow and fast | OpenROAD flow | met |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 0.000 and 0.000 ns (the access-gate latch borrows; 9.36 and 9.67 ns of its borrow limit left) | slow and fast, 5% derate | OpenROAD flow | met |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.371 and 0.097 ns | slow and fast, 5% derate | OpenROAD flow | met |
 
-The project's own rows: the hold keeps all 256 cells at every corner and seed with VDDA - VSSA of 0.68
-to 0.99 V (per_hold_op, 20 ms, extracted core). The power-up deck starts from the idle operating point
-and every storage node sits within 0.9 mV of VSS when the header turns on. The drawn core
-(signoff/puf_core.toml) is DRC clean and matches its schematic in LVS, and the planted layout fault is
-caught by LVS. The blocks also run at six crossings of process, supply and temperature outside the
-specification's corners (signoff/crossings.toml), now with the power-up and temperature benches.
+Beside standby_current, and not in it: the controller's mapped netlist on transistors draws 14.57 uA at
+ff_hot in the hold with CLK stopped low (`make ctrl-hold`, DR17 of the review). It stays powered on VDD in
+the hold, so a chip's hold budget must add it to the macro's 0.7 uA.
+
+The project's own rows: the hold keeps all 256 cells at every corner and seed (hold_cells_kept) with
+VDDA - VSSA of 0.68 to 0.99 V (hold_voltage, per_hold_op, 20 ms, extracted core). The power-up deck
+starts from the idle operating point and every storage node sits within 0.9 mV of VSS when the header
+turns on. The drawn core (signoff/puf_core.toml) is DRC clean and matches its schematic in LVS, and the
+planted layout fault is caught by LVS. The blocks also run at six crossings of process, supply and
+temperature outside the specification's corners (signoff/crossings.toml), where crossing_drift_any gives
+8.2% at ff_hot_rc_slow on sample 2 against 8% and the 16 other rows are met. The planted faults of the
+read path (sae_chain_twice, caught by read_access) and of the controller (scan_out_reset_dropped, caught
+by logic_reset) are caught; the planted cell fault (bitcell_pull_up_width) brings model_agreement to
+83.2 and 83.6% on a copy, but cannot be counted while that row misses without it.
 
 Outside the sign-off rows, on every `make test`: the controller testbench passes 26 of 26 cases, the
 controller synthesises with its one clock-gate latch, the co-simulation harness gives the controller's
-cycle counts and SLEEP and HOLD_EN edges (31 of 31), and the measurement code of the benches passes 20 of
-20 cases. Block figures per corner are in doc/datasheet.md and doc/runs.md.
+cycle counts and SLEEP and HOLD_EN edges (31 of 31), the measurement code of the benches passes 20 of 20
+cases, and the tests of the model (68), the logic bench (27) and the flow's scripts (53) pass. Block
+figures per corner, the model's figures and the plots are in doc/datasheet.md.
 
 ## Sign-off
 

@@ -17,7 +17,9 @@ response and sequence benches cannot fit with the circuit as drawn (doc/failures
 Wall time of one run of `signoff sim` on 2026-12-24, five to six runs side by side on eight cores, at the
 worst corner, on the extracted core of the new cell (doc/runs.md); the sequence, response, noise and
 core_powerup lines are from the whole sign-off run of 2026-12-23 on 0f7ff16, or from the core's
-sign-off run of 2026-12-24 where said.
+sign-off run of 2026-12-24 where said. The model, logic and flow lines are from the whole sign-off run
+on 02e1099 (below), read from the times of each run folder's files and the model's own step times, and
+the ctrl-hold line from `make ctrl-hold` alone on d4af9a9.
 
 | bench | runs in sign-off | options | longest run, minutes | corner | minutes set | all runs, core-minutes |
 |---|---|---|---|---|---|---|
@@ -31,16 +33,20 @@ sign-off run of 2026-12-24 where said.
 | noise | 5 | Sparse 1.3 | under 0.1 | all | 2 | under 1 |
 | core_powerup (signoff/puf_core.toml, with DRC, LVS and extraction) | 6 | chgtol 1e-18, trtol 1, KLU | 4.9 | ss_cold | 12 | about 15 (7.4 minutes of wall time for the whole configuration at -j 2) |
 | block benches at the crossings | 48 | as each deck | 1.6 | tt_high_cold | default | about 11 |
+| model (draws, core ramp at tt, one-cell sensitivities, .noise, 20 ms hold, then Icarus) | 10 | chgtol 1e-18, trtol 1 for the ramps; KLU for the hold | 4.9 | tt (the only corner with the core's ramp) | 12 | about 40 |
+| logic (controller testbench and reset test in Icarus) | 1 | | under 0.1 | none | 2 | under 0.1 |
+| flow (OpenROAD on two threads, with KLayout DRC and two timing sessions) | 1 | | 3.5 | none | 10 | about 7 |
+| make ctrl-hold (outside the sign-off command, after it) | 1 | defaults | 1.6 | ff_hot | none | 1.6 |
 
 ## Whole sign-off run
-`env -u HOME CI=true bash .ci/run` on a clean clone of 823785e, 2026-12-24: exit 0, 51.5 minutes of wall
-time and 330 core-minutes of user and system time (19,749 s and 75 s) on eight cores, against the plan's
+`env -u HOME CI=true bash .ci/run` on a clean clone of 02e1099, 2026-12-24: exit 0, 65.0 minutes of wall
+time and 403 core-minutes of user and system time (24,126 s and 73 s) on eight cores, against the plan's
 bound of about 450 core-minutes and 75 minutes. The configurations ran one after the other: puf_core
-(SIGNOFF PASS, spec 347 s), crossings (SIGNOFF OPEN, 16 of 17 rows, spec 941 s) and humvert (SIGNOFF
-OPEN, 7 of 28 rows, spec 1,626 s, the planted fault 144 s). The 12 sequence and response runs still give
-no value: the sequence runs stop in ngspice at 1.56 us of their first use, and both response runs reach
-their 12 minutes. On two cores the same run would take about 165 minutes, over CI's 120.
+(SIGNOFF PASS, spec 444 s), crossings (SIGNOFF OPEN, 16 of 17 rows, spec 1,082 s) and humvert (SIGNOFF
+OPEN, 20 of 28 rows, spec 1,881 s, the planted faults 319 s), then `make ctrl-hold`. The planted cell
+fault was not simulated, because its row already misses without it. The 12 sequence and response runs
+still give no value and spend about 90 core-minutes.
 
-The run of 0f7ff16 on 2026-12-23 took 37.4 minutes and 216 core-minutes; this one adds the hold-point
-rows (10 runs of about 3 minutes), tempdrift at trtol 1 with its start from idle, and powerup and
-tempdrift at the six crossings.
+The run of 823785e on 2026-12-24 took 51.5 minutes and 330 core-minutes; this one adds the model at five
+corners (10 runs of about 5 minutes), the logic and flow benches, the tests of the model, the logic bench
+and the flow, and the controller's hold current.

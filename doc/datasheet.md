@@ -96,6 +96,7 @@ from the macro benches on the extracted core. The bitcell is pull-up 0.15/0.13 u
 | VSSA in the hold, V | 0.214 to 0.216 | 0.228 to 0.231 | 0.633 to 0.640 | 0.216 to 0.219 | 0.444 | per_hold_op, extracted core |
 | VDDA - VSSA in the hold, V | 0.98 | 0.85 | 0.68 to 0.69 | 0.86 | 0.88 | per_hold_op, extracted core |
 | standby current, macro holding data, uA | | | 0.691, 0.705 (two samples) | | | standby, extracted core |
+| controller's own current in the hold, CLK stopped low, uA (beside the standby row, not in it) | | | 14.57 | | | make ctrl-hold, mapped netlist on transistors |
 | power-up noise-unstable fraction, % (estimate from .noise) | 10.2 | 8.7 | 11.7 | 9.0 | 11.6 | noise, schematic |
 
 The hold keeps every cell at every corner and seed. At ff_hot the standby splits into the cells (612 to
@@ -104,6 +105,104 @@ The hold keeps every cell at every corner and seed. At ff_hot the standby splits
 on the schematic. The main figure is not met on one run: at ff_hot on sample 2, 8.6% of the cells change
 at some temperature. The energy of a use has no figure yet, and a whole use does not fit its bench's
 limit of 12 minutes: see the README's table and the sign-off's open items.
+
+The rail ramp at tt on sample 1 (powerup bench, extracted core), with VDDA and the storage nodes of
+the first four cells of row 0:
+
+![power-up ramp](ramp.png)
+
+The share of cells that differ from their 25 C value at each temperature, at every corner and on both
+samples (tempdrift bench at 1.2 V, extracted core):
+
+![drift against temperature](drift.png)
+
+## Controller
+
+The controller is rtl/puf_ctrl.sv. Its figures come from the RTL and from its netlist out of the kit's
+stock OpenROAD flow (flow/run.tcl, 50 MHz CLK, ACLK as a generated clock, ROW, RD, WR and D timed
+against ACLK at the macro's input latches). Every figure below is from the whole sign-off run on a
+clean clone of 02e1099 (README), with its flow bench and its `make ctrl-hold`.
+
+| figure | value | run |
+|---|---|---|
+| testbench cases failed (logic_bench, RTL around the array model) | 0 of 26 | logic bench, RTL |
+| outputs unknown after RST_N, reset in each of the 12 states (logic_reset) | 0 | logic bench, Icarus |
+| cells, die | 733 (80 flip-flops, one latch, 43 hold buffers), 196 um square | flow bench |
+| violations (route DRC, antenna, slew, capacitance, fanout, KLayout DRC) | 0 | flow bench |
+| setup slack at slow and at fast, ns (5% derate) | 0.000 and 0.000 | flow bench |
+| hold slack at slow and at fast, ns (5% derate) | 0.371 and 0.097 | flow bench |
+| power with CLK running, at slow and at fast, uW (estimate) | 345 and 535 | flow bench, OpenSTA report_power |
+| energy over a use of 416 cycles at 50 MHz, at slow and at fast, nJ (estimate) | 2.9 and 4.5 | the power above over 8.32 us |
+| supply current in the hold at ff_hot, CLK stopped low, uA | 14.57 | make ctrl-hold, mapped netlist on transistors |
+
+The setup slack is that of the access-gate latch, which borrows, so OpenSTA counts it at zero; 9.36 ns
+(slow) and 9.67 ns (fast) of its borrow limit are left, and the worst flip-flop path has 8.8 ns at slow.
+The KLayout deck's 15 chip-level density rules are left to the chip's fill. The power is OpenSTA's
+estimate with an input activity of 0.1. The flip-flops and the clock tree take 97% of it, so the
+controller spends about 15 to 25 times the 185 pJ that "Humvert architecture", Budgets, plans for the
+transistors of a use. Gating the clock of the shift and row registers outside their own phases would
+cut it.
+
+The controller's own hold current is far larger than the array's. The macro holds data at 0.69 to 0.71
+uA at ff_hot (standby_current, limit 1 uA), while the controller, which stays powered on VDD with the
+header and footer control, draws 14.57 uA at the same corner from its stdcells' leakage. The
+specification's standby row covers the array and periphery, so the chip's budget for the hold must add
+the controller's figure to it. The controller must stay powered in the hold to keep its state.
+
+## Model results
+
+The real-number model (model/puf_array.sv, run by the model bench) gives each cell a power-up offset,
+the weighted sum of its six devices' mismatch draws in the extracted core, with one sensitivity per
+device parameter measured on a bare cell at the corner. A power-up gives q = 1 with the probability
+that the noise sigma from .noise sets, so every intra-distance below is an expectation and an estimate.
+The model runs the controller's RTL through a whole use at every corner, and its serial stream matched
+the predicted power-up state on every run (stream_errors 0).
+
+The figures come from the model bench of the whole sign-off run on a clean clone of 02e1099 (README),
+on both samples at every corner; the NBTI shifts are those of sample 1. model_agreement, the share of
+cells whose modelled power-up value equals a transistor ramp of the extracted core at tt, is 94.53% on
+sample 1 and 96.48% on sample 2 against 95%, so it is not met (What is not met). With a wrong-sign
+pull-up sensitivity it falls to 32.8%, and with another seed's draws to 51.2 and 53.5%.
+
+| corner | hold VDDA - VSSA, V | NBTI shift low, mid, high, mV | intra-distance at time zero, % | wb_rise low, mid, high, points | nowb_rise low, mid, high, points | read at 25 C after life, wb / nowb high, points |
+|---|---|---|---|---|---|---|
+| tt | 0.98 to 0.99 | 0.10, 0.62, 2.47 | 6.7 to 7.4 | -0.17 to -0.14, -0.97 to -0.83, -3.35 to -2.91 | 0.14 to 0.17, 0.89 to 1.05, 3.95 to 4.73 | -3.22 to -2.91 / 3.96 to 4.60 |
+| ss_cold | 0.85 | 0.02, 0.12, 0.49 | 4.1 to 5.2 | -0.04 to -0.03, -0.22 to -0.17, -0.84 to -0.66 | 0.03 to 0.04, 0.18 to 0.22, 0.73 to 0.93 | -0.36 to -0.30 / 0.37 to 0.43 |
+| ff_hot | 0.68 to 0.69 | 0.07, 0.41, 1.63 | 9.0 to 10.5 | -0.10 to -0.09, -0.62 to -0.51, -2.33 to -1.92 | 0.09 to 0.10, 0.53 to 0.64, 2.22 to 2.70 | -1.87 to -1.31 / 1.68 to 2.32 |
+| sf_cold | 0.86 | 0.02, 0.13, 0.51 | 5.4 to 5.7 | -0.03, -0.20 to -0.19, -0.78 to -0.75 | 0.03, 0.20 to 0.21, 0.82 to 0.86 | -0.73 to -0.58 / 0.65 to 0.80 |
+| fs_hot | 0.88 | 0.16, 0.95, 3.81 | 7.7 to 9.9 | -0.25 to -0.20, -1.43 to -1.16, -4.88 to -3.92 | 0.20 to 0.25, 1.29 to 1.56, 5.86 to 7.00 | -3.42 to -2.90 / 5.17 to 6.26 |
+
+The aging rows judge the change of intra-distance at the corner's temperature over ten years in the
+hold at that corner, against the time-zero response at that temperature. With write-back the cells
+hold the inverse of their power-up state and the distance falls; without it the cells hold their
+power-up state and it rises. The 25 C columns read the same aged array at 25 C against the time-zero
+response at 25 C; they gate nothing.
+
+![intra-distance over life](aging.png)
+
+### NBTI magnitudes
+
+The pull-up that is on while a cell holds its value shifts by A t^0.25 (V/1.2)^3.5 exp(-Ea/k (1/T -
+1/300 K)) with Ea = 0.1 eV, V = VDDA - VSSA in the hold at the corner and t = ten years. The
+references give aging as a change of intra-distance, not of threshold. "Countering the Effects of
+Silicon Aging on SRAM PUFs" (Section III-C) runs an accelerated test equal to a little over six years at
+40 C and 1.2 V, with the same time and voltage exponents. Its Section V finds full anti-aging 0.35%
+more reliable after that time and 2.45% better than doing nothing, so the mean intra-distance fell by
+0.35 points with full anti-aging and rose by about 2.1 points without it. For Gaussian
+offsets and noise, a shift dVth toward the opposite value raises the mean intra-distance, to first
+order, by dVth / (sqrt(2 pi) sigma), with sigma = 24.3 mV for our cell at tt (offsets and noise
+together). We take the reference's SRAM to have that spread and solve for the shift after its six
+years:
+
+| magnitude | from | shift after 6 years at 40 C, mV | A, V/s^0.25 |
+|---|---|---|---|
+| low | the 0.35-point change with full anti-aging (Section V) | 0.21 | 1.54e-6 |
+| mid | the 2.1-point rise without anti-aging (Section V) | 1.28 | 9.28e-6 |
+| high | four times mid | 5.1 | 3.71e-5 |
+
+No reference gives the high magnitude. It covers our assumption that the reference's SRAM has our
+spread, and the footnote of Section III-D, which reads the slowing of every effect late in the
+experiment as an acceleration factor that falls with time, so that the equivalent age is overstated.
 
 ## Layout
 
@@ -114,3 +213,27 @@ pull-down drawn as two fingers) inside a ring of dummy cells, and below it the c
 cell pitch. It is DRC clean and matches its schematic in LVS (`signoff run signoff/puf_core.toml`), and
 core_powerup_hw gives 0.477 to 0.555 at tt, ss_cold and ff_hot on both samples; doc/layout.md describes
 it.
+
+## What is not met
+
+These are the open items of the sign-off (signoff/pending) as of the whole sign-off run named in the
+README.
+
+- Drift: at ff_hot on sample 2, 8.6% of the cells change at some temperature against 8% (drift_any,
+  extracted core); the other nine runs give 2.0 to 7.4%, and three attempts are recorded. The same
+  sample at the fast crossing gives 8.2%. The stretch target of 4% is missed on seven of ten runs.
+- Function and sequence: a whole use with the controller on transistors does not fit its bench's
+  limit at the tolerances that carry the ramp, so function_typical, function_corners, readback_errors,
+  discharge_nodes, second_powerup and sequence_energy have no value. Run by hand without the limit on
+  the schematic before the hold, both tt samples gave stream_errors 0.
+- Model agreement: the model matches the transistor ramp on 94.5% of the cells on sample 1 against 95%
+  (96.5% on sample 2), and so the planted cell fault, which brings it to 83%, cannot be counted as
+  caught.
+- Noise: 8.7 to 11.7% of the cells are noise-unstable against the stretch target of 5% (an estimate
+  from .noise).
+- Open findings: the sense amplifier's kick-back on the bit lines, VDDP left floating after SLEEP
+  rises, the word lines' kick on the storage nodes at the end of a discharge, the header's ramp outside
+  12 to 20 ns at three crossings, a 0.4% capacitance difference between BL and BLB of every column, and
+  a core of 7,354 um2 against the 1,850 um2 planned.
+- The controller draws 14.57 uA in the hold at ff_hot, which the standby row does not cover, and most
+  of the energy of a use.

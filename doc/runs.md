@@ -768,3 +768,24 @@ extracted cell's junction areas, wiring capacitance and two-finger pull-downs to
 its balances by 0.85 mV rms with the same 11 misses. On sample 1 all 10 misses with a strong neighbour
 (about 170 aF to a neighbour's storage node) are pushed toward the ramp's state, but a two-cell run at
 the extracted 0.14 fF gives only about 1.25 mV, and a term of that size does not help (241 and 248).
+
+## Whole sign-off run of 2026-12-24 on 02e1099
+`env -u HOME CI=true bash .ci/run` on a clean clone, exit 0 in 65.0 minutes (doc/cpu.md). puf_core gave
+SIGNOFF PASS (core_powerup_hw 0.477 to 0.555), crossings SIGNOFF OPEN with 16 of 17 rows
+(crossing_drift_any 8.20% at ff_hot_rc_slow sample 2) and humvert SIGNOFF OPEN with 20 of 28 rows. The
+transistor rows gave the same figures as the runs recorded above for the same seeds, and the model
+gave at tt the figures of the section "Model, 2026-12-24". Over the five corners and both samples the
+model gave:
+
+- hold VDDA - VSSA 0.68 V (ff_hot) to 0.99 V (tt), and noise sigma 3.53 mV (ss_cold) to 8.41 mV
+  (ff_hot);
+- wb_rise from -4.88 points (fs_hot, high) to -0.03 points (sf_cold and ss_cold, low), and nowb_rise
+  from 0.03 to 7.00 points, so every aging row is met at every corner;
+- stream_errors 0 and held_errors 0 on every run;
+- model steps of 0.1 minutes (draws), 0.2 (sensitivities) and 2.4 to 2.9 (hold), and 1.8 for the core's
+  ramp at tt.
+
+The planted faults sae_chain_twice and scan_out_reset_dropped were caught. The sign-off command did not
+simulate bitcell_pull_up_width, because model_agreement already fails without it. The flow bench gave
+the figures of the section "Controller bench, flow and hold current, 2026-12-24", and power of 344.71 uW
+at slow and 535.10 uW at fast (OpenSTA, input activity 0.1). `make ctrl-hold` gave 14.570 uA.
