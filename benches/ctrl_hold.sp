@@ -12,9 +12,8 @@ Humvert controller hold current, mapped netlist from the flow at ff_hot
 .temp 110
 .option klu
 
-* SUPPLIES
+* SUPPLY
 vctrl vdd_ctrl 0 {vdd}
-vpins vdd_pins 0 {vdd}
 
 * PINS IN THE HOLD
 * CLK stopped low, reset released, PWRUP high, and Q clamped low by the sleeping macro.
