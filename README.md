@@ -70,7 +70,7 @@ fed by the extracted core's draws and one bare cell's sensitivities.
 | function_typical, serial response errors | 0 | no value: both runs reach the 12 minutes; 0 and 0 on the schematic before the hold, run by hand in 82 CPU-minutes each | tt, both samples | | open |
 | function_corners, readback_errors, discharge_nodes, second_powerup | 0, 0, 50 mV, 2 bits | no value: seven sequence runs stop with "timestep too small" at 1.56 us, in their first use, and the other three end without a value (ff_hot sample 1, ss_cold) | all five corners | | open |
 | sequence_energy | at most 350 pJ | no value | tt | | open |
-| model_agreement | at least 95% | 94.53% (242 of 256) and 96.48% | tt, both samples | model against a ramp of the extracted core | not met, open with ten recorded attempts |
+| model_agreement | at least 95% | 94.53% (242 of 256) and 96.48% | tt, both samples | model against a ramp of the extracted core alone on a 20 ns source ramp | not met, open with ten recorded attempts |
 | aging_writeback_low, mid, high (change of intra-distance in ten years with write-back) | at most 0 | -0.25 to -0.03, -1.43 to -0.17, -4.88 to -0.66 points | all five corners, both samples | model | met |
 | aging_no_writeback_low, mid, high | at least 0.01 points | 0.03 to 0.25, 0.18 to 1.56, 0.73 to 7.00 points | all five corners, both samples | model | met |
 | logic_bench, testbench failures | 0 | 0 of 26 cases | RTL | controller RTL around the model | met |

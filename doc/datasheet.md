@@ -160,7 +160,8 @@ the predicted power-up state on every run (stream_errors 0).
 
 The figures come from the model bench of the whole sign-off run on a clean clone of 02e1099 (README),
 on both samples at every corner; the NBTI shifts are those of sample 1. model_agreement, the share of
-cells whose modelled power-up value equals a transistor ramp of the extracted core at tt, is 94.53% on
+cells whose modelled power-up value equals a transistor ramp of the extracted core at tt (the core
+alone, its rail driven from 0 to VDD in 20 ns through 20 ohm rather than by the header), is 94.53% on
 sample 1 and 96.48% on sample 2 against 95%, so it is not met (What is not met). With a wrong-sign
 pull-up sensitivity it falls to 32.8%, and with another seed's draws to 51.2 and 53.5%.
 

@@ -391,3 +391,9 @@ The misses sit within about 6 mV of zero, against an offset spread of about 24 m
 linear sum of one bare cell's sensitivities leaves out were found: the access devices act far from
 linearly at the size of their draws, and in the extracted core each cell couples to its neighbours.
 The attempts are in doc/runs.md (Attempts at model_agreement).
+
+## The flow test's dump case was never committed
+tests/flow/run.tcl read a hand-written value change dump from tests/cases/flow, but the file ended in
+.vcd, which the project ignores as a waveform, so it lived only in the working tree where it was
+written and a clean clone failed test-flow. The case is now plain text (hold_dump_known.txt) and
+committed.
