@@ -49,7 +49,8 @@ SLEEP, HDR_ON and HOLD_EN are buffered on VDD.
 Figures of the whole sign-off run of `bash .ci/run` on a clean clone of 02e1099, 2026-12-24: exit 0 in
 65.0 minutes and 403 core-minutes (doc/cpu.md). The verdicts are SIGNOFF PASS for puf_core, SIGNOFF OPEN
 for crossings (16 of 17 rows met) and SIGNOFF OPEN for humvert, with 20 of 28 rows met and 2 of its 3
-planted faults caught. The bitcell is pull-up 0.15/0.13 um, pull-down 1.50/0.13 um and access
+planted faults caught. A second run on a clean clone of 917d191 gave the same figures in 70.9 minutes and
+439 core-minutes. The bitcell is pull-up 0.15/0.13 um, pull-down 1.50/0.13 um and access
 0.30/0.13 um. The macro benches run on the extracted core (puf_core drawn by layout/puf_core.py,
 capacitance extracted by the sign-off command) with every other block as a schematic; the sign-off
 command's table calls these rows "met on the schematic", while the netlists it writes for them hold the

@@ -47,6 +47,12 @@ OPEN, 20 of 28 rows, spec 1,881 s, the planted faults 319 s), then `make ctrl-ho
 fault was not simulated, because its row already misses without it. The 12 sequence and response runs
 still give no value and spend about 90 core-minutes.
 
+The same command on a clean clone of 917d191, after the hold deck was shared with per_hold_op, exited 0
+in 70.9 minutes and 439 core-minutes (26,242 s and 88 s), with every figure of the three reports equal
+to the run of 02e1099 and the same verdicts. Its configurations took longer on the same figures (spec
+1,233 s for crossings and 2,002 s for humvert), so about 65 to 71 minutes and 400 to 440 core-minutes is
+the spread between two runs of this tree, near the plan's bounds.
+
 The run of 823785e on 2026-12-24 took 51.5 minutes and 330 core-minutes; this one adds the model at five
 corners (10 runs of about 5 minutes), the logic and flow benches, the tests of the model, the logic bench
 and the flow, and the controller's hold current.
