@@ -305,6 +305,12 @@ Findings of the third reading
      - Each bench's minutes come from its measured time (doc/cpu.md); the sequence line stays the one to
        cut.
      - doc/cpu.md.
+   * - DR29
+     - A ramp on the first idle edge after a discharge starts 90 to 103 mV below VSS, so the response
+       depends on the time since the discharge.
+     - Serious
+     - Not built yet (doc/failures.md).
+     - discharge_ramp_drift and discharge_ramp_repeat in signoff/humvert.toml.
 
 Reset in the hold on transistors
 --------------------------------

@@ -341,6 +341,55 @@ proc tempdrift_standin {case} {
     return $lines
 }
 
+# DISCHARGE RAMP STAND-IN
+# Every cell of the macro stand-in ramps when HDR_ON passes 1 V. Before that it sits at -90 mV (q) and
+# -100 mV (qb) if DIS was high at the operating point, as after a discharge, and at 0 V from idle. Its
+# state is the pattern's bit, turned over in the runs that the case's tags name: cold and hot (a ramp
+# after the discharge at -40 or 110 C), idle (the ramp from idle at 25 C) and late (a ramp after 1.5 us).
+# A cell tagged unresolved ends at 0.62 and 0.58 V. The temperature is read off a resistor with tc1.
+proc discharge_ramp_standin {case} {
+    global rows columns
+    set bits [pattern_bits $case pattern]
+    set tags [dict create]
+    foreach entry [case_value $case flips] {
+        lassign $entry r c names
+        dict set tags $r,$c $names
+    }
+    set lines {}
+    foreach cell {sg13g2_buf_1 sg13g2_buf_2} {
+        lappend lines ".subckt $cell X A VDD VSS" "rt_vdd VDD VSS 1g" "efollow X VSS A VSS 1" ".ends"
+    }
+    lappend lines "" ".subckt puf_macro [join [macro_ports]] vdd vss"
+    lappend lines {*}[termination_lines]
+    lappend lines "" "* NODES THE DECK SAVES" "rvdda vdda vss 1k" "rwl0 wl0 vss 1k"
+    lappend lines "" "* TEMPERATURE AND START"
+    lappend lines "itemperature vss temperature 1m" "rtemperature temperature vss 1k tc1=1e-3   ; 0.933 V at -40 C, 1.083 V at 110 C"
+    lappend lines "bcharge vss discharged i=1e-3*(1.2-v(discharged))*(0.5+0.5*tanh(50*(v(dis)-0.6)))"
+    lappend lines "cdischarged discharged vss 1p" "rdischarged discharged vss 1e12"
+    lappend lines "" "* CORE" "xcore hdr_on temperature discharged vss standin_core" ".ends" ""
+    lappend lines ".subckt standin_core hdr_on temperature discharged vss"
+    lappend lines "rbl0 bl0 vss 1k" "rblb0 blb0 vss 1k"
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set names {}
+            if {[dict exists $tags $r,$c]} { set names [dict get $tags $r,$c] }
+            set flags {}
+            foreach name {cold hot idle late unresolved} { lappend flags [expr {$name in $names}] }
+            lassign $flags cold hot idle late unresolved
+            lappend lines "xr${r}c$c hdr_on temperature discharged xr${r}c${c}_q xr${r}c${c}_qb vss standin_cell bit=[dict get $bits $r,$c] cold=$cold hot=$hot idle=$idle late=$late unresolved=$unresolved"
+        }
+    }
+    lappend lines ".ends" ""
+    lappend lines ".subckt standin_cell hdr_on temperature discharged q qb vss bit=0 cold=0 hot=0 idle=0 late=0 unresolved=0"
+    lappend lines "bturn turn vss v={cold}*(0.5-0.5*tanh(200*(v(temperature)-0.96)))*v(discharged)/1.2 + {hot}*(0.5+0.5*tanh(200*(v(temperature)-1.04)))*v(discharged)/1.2 + {idle}*(1-v(discharged)/1.2) + {late}*(0.5+0.5*tanh(1e8*(time-1.5e-6)))"
+    lappend lines "bstate state vss v={bit}+v(turn)-2*{bit}*v(turn)"
+    lappend lines "bresolved resolved vss v=0.5+0.5*tanh(50*(v(hdr_on)-1.0))"
+    lappend lines "bq q vss v=(1-v(resolved))*(-0.090)*v(discharged)/1.2 + v(resolved)*({unresolved}*0.62 + (1-{unresolved})*1.2*v(state))"
+    lappend lines "bqb qb vss v=(1-v(resolved))*(-0.100)*v(discharged)/1.2 + v(resolved)*({unresolved}*0.58 + (1-{unresolved})*1.2*(1-v(state)))"
+    lappend lines ".ends" ""
+    return $lines
+}
+
 # CONTROLLER STAND-IN
 # The stand-in plays the controller and the macro together. Every cell ramps to its probe levels with
 # the rail, takes the full-rail inverse in the write cycle of its row (or keeps its state where the case
@@ -515,6 +564,7 @@ proc case_deck {name case} {
         switch $bench {
             powerup { set lines [powerup_standin $case] }
             tempdrift { set lines [tempdrift_standin $case] }
+            discharge_ramp { set lines [discharge_ramp_standin $case] }
             default { set lines [controller_standin $case $bench] }
         }
         # A case with stop_at pauses the transient there, as a run that stops early would end.

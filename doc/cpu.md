@@ -26,6 +26,7 @@ the ctrl-hold line from `make ctrl-hold` alone on d4af9a9.
 | powerup (header, footer, sleep switch and core) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 3.0 | ss_cold | 8 | about 45 |
 | tempdrift (the same blocks, five short ramps) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 6.1 | ss_cold | 15 | about 115 |
 | per_hold_op (macro in the hold, 20 ms) | 10 | defaults, KLU | 3.0 | tt | 30 | about 30 |
+| discharge_ramp (macro with the extracted core, five ramps from the end of a discharge and from idle) | 10 | chgtol 1e-18, trtol 1, KLU | 21.4 CPU, 22.8 wall with eight runs side by side | ss_cold | 35 | about 190 |
 | sequence | 10 | defaults | 11.9 (every run stops or reaches the limit) | ff_hot | 12 | 63 |
 | response | 2 | chgtol 1e-18, trtol 3, xtrtol 3, KLU | 12, at the limit | tt | 12 | 24 |
 | read | 2 (and 2 in the planted fault), and 6 at the crossings | chgtol 1e-16, trtol 7, KLU, rshunt 1e12 | 1.6 | ss_cold | 12 | about 15 |

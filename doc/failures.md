@@ -310,6 +310,26 @@ sources the kick was -63 mV at ff_hot and -77 mV at ss_cold, and a ten times slo
 the word lines fall, brought it to -111 to -143 mV on the unmerged branch above. The power-up benches
 start from the idle operating point, where the nodes have long recovered, so they do not see it.
 
+The discharge_ramp bench now shows what the kick does to the response (doc/runs.md). A study on bare
+cells says what a mend needs. We ramped 256 bare cells (seed 1, ideal 15 ns rail ramp through 10 ohm,
+bit lines held at 0 V through 2 kohm) after a word line that fell linearly from 1.2 V, and against
+the same cells ramped from rest with every node at 0 V:
+- A fall of 0.1 ns with the ramp 20 ns later left the nodes near -186 mV at tt and 25 C. Against 25 C,
+  27 cells changed at 110 C and 9 at -40 C (7 and 4 from rest); at fs 20 and 23 (9 and 3).
+- A fall of 20 ns left -38 to -45 mV and a mean |q - qb| of 1.7 to 1.8 mV. Its drift was that of the
+  ramps from rest (tt 7 and 6, ff 8 and 5, fs 8 and 6 cells).
+- No slope removes the dependence on the time to the ramp. On 64 cells at tt, a ramp 3 us after the
+  fall differed from one 20 ns after it in 4, 7 and 3 cells at -40, 25 and 110 C for the fast fall, and
+  in 0 to 2 cells for falls of 20 ns, 200 ns and 1 us. The mean split stayed near 1.1 mV whatever the
+  slope, so it comes from the access device's threshold mismatch acting through its overlap
+  capacitance, and the nodes then drift back only by leakage.
+
+So the cells ramp from the same state only if every ramp follows the word-line fall after the same
+time. The design that follows from this, not yet built, ends a fresh discharge one or two cycles before
+every ramp (a short discharge after the wake from idle), has the timer hold the drivers on and
+precharge off until the word lines are down, and lets the word lines fall over about 20 ns at the end
+of a discharge.
+
 ## The old footer with the new cell
 With the 0.30 um access device a row draws about twice the read current, and the 120 um lv footer left
 VSSA at 12.3 mV at ff_hot against 10 mV. The same switch leaked hundreds of nA at ff_hot with 0.5 V across
