@@ -49,7 +49,7 @@ xheader vdd vdda hdr_on 0 puf_header
 xfooter vssa hold_en vdd 0 puf_footer
 xsleep sleep vddp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wen sae pch_n
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_sleep
-xtimer aclk rd wr dis d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+xtimer aclk_buf rd wr dis d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + pch_n wle wen sae le dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15
 + dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15 vddp 0 puf_timer
 xrowdec row0 row1 row2 row3 wle dis
@@ -60,6 +60,10 @@ xcore wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_
 + sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 sense8 sense9 sense10 sense11 sense12 sense13 sense14 sense15
 + vdda vssa vddp 0
 + puf_core
+
+* INPUT BUFFER
+* ACLK reaches the timer through the macro's input buffer, so aclk stands for the macro's pin.
+xib_aclk aclk_buf aclk vddp 0 sg13g2_buf_2
 
 * OUTPUT BUFFERS
 xob_q0 q0 sense0 vddp 0 sg13g2_buf_1
@@ -156,7 +160,7 @@ save v(vdd) i(vsupply) aclk rd row0 vdda vssa vddp pch_n wl0 wl1 sae
 let c = 0
 while c < 16
   set cc = "$&c"
-  save sense{$cc} xcore.bl{$cc} xcore.blb{$cc}
+  save sense{$cc} q{$cc} xcore.bl{$cc} xcore.blb{$cc}
   let c = c + 1
 end
 
@@ -171,12 +175,20 @@ if t_last < 39.9e-9
   quit 1
 end
 
+* MEASURE GUARD
+* Every measure starts from this value, and a measure that still holds it has failed.
+let unset = -1e30
+let missing = 0
+
 * READS
 * Read k selects row k with ACLK falling at 10 + 20k ns, and its outputs are taken 0.5 ns before
-* ACLK rises again.
+* ACLK rises again. The pin delay runs from that ACLK fall to Q after its output buffer.
+let vdd_level = unset
 meas tran vdd_level find v(vdd) at=5n
+let missing = missing + (vdd_level eq unset)
 let half = vdd_level / 2
 let access_worst = 0
+let pin_worst = 0
 let read_errors = 0
 let split_sum = 0
 let k = 0
@@ -184,17 +196,36 @@ while k < 2
   set kk = "$&k"
   let t_start = 5e-9 + 20e-9 * k
   let t_probe = 19.5e-9 + 20e-9 * k
+  let t_clock = unset
+  meas tran t_clock when v(aclk)=$&half fall=1 td=$&t_start
+  let missing = missing + (t_clock eq unset)
+  let t_wordline = unset
   meas tran t_wordline when v(wl{$kk})=$&half rise=1 td=$&t_start
+  let missing = missing + (t_wordline eq unset)
+  let t_sense = unset
   meas tran t_sense when v(sae)=$&half rise=1 td=$&t_start
+  let missing = missing + (t_sense eq unset)
   let c = 0
   while c < 16
     set cc = "$&c"
+    let t_out = unset
     meas tran t_out when v(sense{$cc})=$&half cross=1 td=$&t_wordline
+    let missing = missing + (t_out eq unset)
     let access_worst = max(access_worst, t_out - t_wordline)
+    let t_pin = unset
+    meas tran t_pin when v(q{$cc})=$&half cross=1 td=$&t_clock
+    let missing = missing + (t_pin eq unset)
+    let pin_worst = max(pin_worst, t_pin - t_clock)
+    let bit_line = unset
     meas tran bit_line find v(xcore.bl{$cc}) at=$&t_sense
+    let missing = missing + (bit_line eq unset)
+    let bit_line_bar = unset
     meas tran bit_line_bar find v(xcore.blb{$cc}) at=$&t_sense
+    let missing = missing + (bit_line_bar eq unset)
     let split_sum = split_sum + abs(bit_line - bit_line_bar)
+    let level = unset
     meas tran level find v(sense{$cc}) at=$&t_probe
+    let missing = missing + (level eq unset)
     let expected = (c + k + 1) - 2 * floor((c + k + 1) / 2)
     let read_errors = read_errors + ((level gt half) ne expected)
     let c = c + 1
@@ -202,17 +233,28 @@ while k < 2
   let k = k + 1
 end
 let access_ns = access_worst * 1e9
+let aclk_to_q_ns = pin_worst * 1e9
 let split_mv = split_sum / 32 * 1000
 
 * RAILS
 * Lowest VDDP and highest VSSA over both accesses.
+let vddp_low = unset
 meas tran vddp_low min v(vddp) from=5n to=40n
+let missing = missing + (vddp_low eq unset)
+let vssa_high = unset
 meas tran vssa_high max v(vssa) from=5n to=40n
+let missing = missing + (vssa_high eq unset)
 let vddp_drop_pct = (vdd_level - vddp_low) / vdd_level * 100
 let vssa_rise_mv = vssa_high * 1000
 
+if missing > 0
+  echo "$&missing measures failed"
+  quit 1
+end
+
 * FIGURES
 echo "access_ns = $&access_ns"
+echo "aclk_to_q_ns = $&aclk_to_q_ns"
 echo "split_mv = $&split_mv"
 echo "read_errors = $&read_errors"
 echo "vddp_drop_pct = $&vddp_drop_pct"

@@ -25,8 +25,11 @@ set_output_delay -clock ACLK -clock_fall -reference_pin [get_ports ACLK] -max 0.
 set_output_delay -clock ACLK -clock_fall -reference_pin [get_ports ACLK] -min -1.5 $latched
 
 # SENSE OUTPUTS
-# Q is valid within 5 ns of ACLK falling (word line, then read_access) and holds until the next read.
-set_input_delay -clock ACLK -clock_fall -max 5.0 [get_ports {Q[*]}]
+# Q at the pins follows ACLK falling through the input buffer, access gate, delay cell, WLE, decoder,
+# cell read and sense amplifier. The max delay is the read bench's aclk_to_q_ns on the extracted core:
+# 5.39 ns at ss_cold, 5.89 ns at ss with 1.08 V and 110 C, and 5.97 ns there with mismatch (run by
+# hand on both samples). Q holds until the next read.
+set_input_delay -clock ACLK -clock_fall -max 6.0 [get_ports {Q[*]}]
 set_input_delay -clock ACLK -clock_fall -min 1.0 [get_ports {Q[*]}]
 
 # OTHER PINS

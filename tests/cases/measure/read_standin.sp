@@ -785,9 +785,13 @@ vvddp VDDP VSS pwl(0 1.2 11e-9 1.2 11.1e-9 1.164 12e-9 1.164 12.1e-9 1.2)
 
 * CELL
 
-* OUTPUT BUFFER
+* BUFFERS
+* Ideal followers, so Q at the pin crosses with the sense output and ACLK reaches the timer at once.
 .subckt sg13g2_buf_1 X A VDD VSS
-rt_a A VSS 1g
 rt_vdd VDD VSS 1g
-rt_x X VSS 1g
+efollow X VSS A VSS 1
+.ends
+.subckt sg13g2_buf_2 X A VDD VSS
+rt_vdd VDD VSS 1g
+efollow X VSS A VSS 1
 .ends

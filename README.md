@@ -61,15 +61,16 @@ fed by the extracted core's draws and one bare cell's sensitivities.
 |---|---|---|---|---|---|
 | powerup_hw, Hamming weight of the power-up state | 0.40 to 0.60 | 0.469 to 0.566 | all five corners, both samples | extracted core | met |
 | core_powerup_hw, the drawn core alone on a ramped rail | 0.40 to 0.60 | 0.477 to 0.555 | tt, ss_cold, ff_hot, both samples | extracted core, signoff/puf_core.toml | met |
-| drift_cold, -40 C against 25 C | at most 8% | 0.8 to 3.9% | all five corners, both samples | extracted core | met |
-| drift_hot, 110 C against 25 C | at most 8% | 0.8 to 5.1% | all five corners, both samples | extracted core | met |
-| drift_any, any temperature against 25 C | at most 8% | 2.0 to 7.4% on nine runs, 8.6% at ff_hot sample 2 | all five corners, both samples | extracted core | not met, open with three recorded attempts |
+| drift_cold, -40 C against 25 C | at most 8% | 0.8 to 3.9% | all five corners, both samples | extracted core, ramp from the idle state | met |
+| drift_hot, 110 C against 25 C | at most 8% | 0.8 to 5.1% | all five corners, both samples | extracted core, ramp from the idle state | met |
+| drift_any, any temperature against 25 C | at most 8% | 2.0 to 7.4% on nine runs, 8.6% at ff_hot sample 2 | all five corners, both samples | extracted core, ramp from the idle state | not met, open with three recorded attempts |
 | drift_any_stretch (stretch) | at most 4% | 2.0 to 8.6%, seven runs over | as above | extracted core | stretch, unmet |
 | read_access | at most 4 ns | 3.13 and 3.18 ns | ss_cold, both samples | extracted core | met |
 | standby_current | at most 1 uA | 0.691 and 0.705 uA, no storage node lost | ff_hot, both samples | extracted core | met |
 | noise_unstable (stretch, estimate from .noise) | at most 5% | 8.7 to 11.7% | all five corners | .noise estimate of one cell | stretch, unmet |
 | function_typical, serial response errors | 0 | no value: both runs reach the 12 minutes; 0 and 0 on the schematic before the hold, run by hand in 82 CPU-minutes each | tt, both samples | | open |
-| function_corners, readback_errors, discharge_nodes, second_powerup | 0, 0, 50 mV, 2 bits | no value: seven sequence runs stop with "timestep too small" at 1.56 us, in their first use, and the other three end without a value (ff_hot sample 1, ss_cold) | all five corners | | open |
+| function_corners, readback_errors, discharge_nodes | 0, 0, 50 mV | no value: seven sequence runs stop with "timestep too small" at 1.56 us, in their first use, and the other three end without a value (ff_hot sample 1, ss_cold) | all five corners | | open |
+| second_powerup, bits between two power-ups | at most 2 | failing: the cells ramp from storage nodes that the word lines kicked below VSS at the end of the discharge, so two ramps that differ only in how long PWRUP stayed low differ in 9 to 36 cells (discharge_ramp below); the sequence deck gives no value | all five corners | extracted core | not met |
 | sequence_energy | at most 350 pJ | no value | tt | | open |
 | model_agreement | at least 95% | 94.53% (242 of 256) and 96.48% | tt, both samples | model against a ramp of the extracted core alone on a 20 ns source ramp | not met, open with ten recorded attempts |
 | aging_writeback_low, mid, high (change of intra-distance in ten years with write-back) | at most 0 | -0.25 to -0.03, -1.43 to -0.17, -4.88 to -0.66 points | all five corners, both samples | model | met |
@@ -77,8 +78,18 @@ fed by the extracted core's draws and one bare cell's sensitivities.
 | logic_bench, testbench failures | 0 | 0 of 26 cases | RTL | controller RTL around the model | met |
 | logic_reset, unknown outputs after reset from every state | 0 | 0 in 35 trials over 12 states | RTL | Icarus | met |
 | flow_violations | 0 | 0 | slow and fast | OpenROAD flow | met |
-| flow_setup_slow, flow_setup_fast | at least 0 ns | 0.000 and 0.000 ns (the access-gate latch borrows; 9.36 and 9.67 ns of its borrow limit left) | slow and fast, 5% derate | OpenROAD flow | met |
-| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.371 and 0.097 ns | slow and fast, 5% derate | OpenROAD flow | met |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 0.000 and 0.000 ns (the access-gate latch borrows; 9.36 and 9.67 ns of its borrow limit left) | slow and fast, 5% derate | OpenROAD flow, rerun with Q at 6.0 ns | met |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.369 and 0.096 ns | slow and fast, 5% derate | OpenROAD flow, rerun with Q at 6.0 ns | met |
+
+The flow rows come from a rerun of the flow bench (`tclsh flow/run.tcl`, 2026-12-24) after Q's max
+input delay went from 5.0 to 6.0 ns. That delay is the read deck's ACLK-to-Q at the macro's pins on the
+extracted core, 5.39 ns at ss_cold and 5.89 ns at ss, 1.08 V and 110 C (5.97 ns there with mismatch,
+by hand). The paths from Q then have 2.32 ns of setup slack at slow and 3.26 ns at fast (OpenSTA on the
+rerun's final netlist and parasitics).
+
+The drift rows hold for a ramp from the idle state. A ramp that follows a discharge within microseconds
+starts from storage nodes below VSS and is not covered (discharge_ramp below, and "What is not met" in
+doc/datasheet.md).
 
 Beside standby_current, and not in it: the controller's mapped netlist on transistors draws 14.57 uA at
 ff_hot in the hold with CLK stopped low (`make ctrl-hold`, DR17 of the review). It stays powered on VDD in
@@ -87,7 +98,12 @@ the hold, so a chip's hold budget must add it to the macro's 0.7 uA.
 The project's own rows: the hold keeps all 256 cells at every corner and seed (hold_cells_kept) with
 VDDA - VSSA of 0.68 to 0.99 V (hold_voltage, per_hold_op, 20 ms, extracted core). The power-up deck
 starts from the idle operating point and every storage node sits within 0.9 mV of VSS when the header
-turns on. The drawn core (signoff/puf_core.toml) is DRC clean and matches its schematic in LVS, and the
+turns on. A ramp on the first idle edge after a discharge, as the controller makes it after a short
+PWRUP low or a reset, starts instead with the nodes 90 to 103 mV below VSS (discharge_ramp, macro with
+the extracted core, run by hand at the five corners on both samples, doc/runs.md). Its rows miss:
+discharge_ramp_drift, the worst of such ramps at -40 and 110 C against 25 C, gives 8.2 to 14.5% at tt,
+ff_hot and fs_hot against 8% (3.1 to 5.5% at ss_cold and sf_cold), and discharge_ramp_repeat, the same
+ramp 3 us later at 25 C, changes 9 to 36 cells against 2. The drawn core (signoff/puf_core.toml) is DRC clean and matches its schematic in LVS, and the
 planted layout fault is caught by LVS. The blocks also run at six crossings of process, supply and
 temperature outside the specification's corners (signoff/crossings.toml), where crossing_drift_any gives
 8.2% at ff_hot_rc_slow on sample 2 against 8% and the 16 other rows are met. The planted faults of the
@@ -97,7 +113,7 @@ by logic_reset) are caught; the planted cell fault (bitcell_pull_up_width) bring
 
 Outside the sign-off rows, on every `make test`: the controller testbench passes 26 of 26 cases, the
 controller synthesises with its one clock-gate latch, the co-simulation harness gives the controller's
-cycle counts and SLEEP and HOLD_EN edges (31 of 31), the measurement code of the benches passes 20 of 20
+cycle counts and SLEEP and HOLD_EN edges (31 of 31), the measurement code of the benches passes 25 of 25
 cases, and the tests of the model (68), the logic bench (27) and the flow's scripts (53) pass. Block
 figures per corner, the model's figures and the plots are in doc/datasheet.md.
 

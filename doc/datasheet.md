@@ -90,14 +90,18 @@ from the macro benches on the extracted core. The bitcell is pull-up 0.15/0.13 u
 | sense amplifier resolves 100 mV, ns | 0.43 to 0.48 | 0.63 to 0.72 | 0.37 to 0.41 | 0.50 to 0.58 | 0.42 to 0.46 | col_sa_offset |
 | sense amplifier offset, mV | -3.0 mean, 13.2 sigma (30 samples) | | | | | col_sa_offset |
 | power-up Hamming weight (two samples) | 0.516, 0.535 | 0.512, 0.543 | 0.469, 0.535 | 0.492, 0.523 | 0.484, 0.566 | powerup, extracted core |
-| cells that change from 25 C to -40 C / to 110 C / at any temperature, % (two samples) | 1.2 to 3.1 / 3.1 to 3.5 / 4.3 to 6.6 | 0.8 to 1.6 / 2.7 to 3.5 / 3.9 to 4.3 | 1.6, 3.5 / 1.2, 5.1 / 2.7, 8.6 | 1.2 to 3.9 / 0.8 to 3.9 / 2.0 to 7.0 | 2.0 to 3.9 / 3.1 to 3.5 / 5.1 to 7.4 | tempdrift at 1.2 V, extracted core |
+| cells that change from 25 C to -40 C / to 110 C / at any temperature, % (two samples) | 1.2 to 3.1 / 3.1 to 3.5 / 4.3 to 6.6 | 0.8 to 1.6 / 2.7 to 3.5 / 3.9 to 4.3 | 1.6, 3.5 / 1.2, 5.1 / 2.7, 8.6 | 1.2 to 3.9 / 0.8 to 3.9 / 2.0 to 7.0 | 2.0 to 3.9 / 3.1 to 3.5 / 5.1 to 7.4 | tempdrift at 1.2 V, extracted core, for a ramp from the idle state; a ramp that follows a discharge within microseconds starts from storage nodes below VSS and is not covered (What is not met) |
 | read access, word line to sense output, ns (two samples) | | 3.13, 3.18 | | | | read from .ic states, extracted core |
+| ACLK falling to Q at the pins, ns (two samples) | 3.75, 3.73 | 5.39, 5.35 | | | | read from .ic states, extracted core |
 | VDDP drop in a read, % | | 3.4 | | | | read, extracted core |
 | VSSA in the hold, V | 0.214 to 0.216 | 0.228 to 0.231 | 0.633 to 0.640 | 0.216 to 0.219 | 0.444 | per_hold_op, extracted core |
 | VDDA - VSSA in the hold, V | 0.98 | 0.85 | 0.68 to 0.69 | 0.86 | 0.88 | per_hold_op, extracted core |
 | standby current, macro holding data, uA | | | 0.691, 0.705 (two samples) | | | standby, extracted core |
 | controller's own current in the hold, CLK stopped low, uA (beside the standby row, not in it) | | | 14.57 | | | make ctrl-hold, mapped netlist on transistors |
 | power-up noise-unstable fraction, % (estimate from .noise) | 10.2 | 8.7 | 11.7 | 9.0 | 11.6 | noise, schematic |
+| mean storage node when HDR_ON rises on the first idle edge after a discharge, mV (two samples, 25 C) | -95.8, -98.3 | -92.1, -94.1 | -91.1, -93.1 | -100.4, -103.0 | -90.4, -92.6 | discharge_ramp at 1.2 V, extracted core |
+| worst share of cells that differ from 25 C when a ramp at -40 or 110 C or at 25 C follows the discharge by one cycle, % (two samples) | 8.6, 8.2 | 3.9, 3.1 | 11.7, 13.7 | 5.5, 5.5 | 10.9, 14.5 | discharge_ramp at 1.2 V, extracted core |
+| cells that change at 25 C when the ramp comes 3 us after the first idle edge (two samples) | 24, 30 | 9, 12 | 16, 24 | 18, 18 | 24, 36 | discharge_ramp at 1.2 V, extracted core |
 
 The hold keeps every cell at every corner and seed. At ff_hot the standby splits into the cells (612 to
 614 nA, 161 of them into the low bit lines), the bit-line loads (15 nA), the sleep switch and clamps
@@ -129,14 +133,18 @@ clean clone of 02e1099 (README), with its flow bench and its `make ctrl-hold`.
 | outputs unknown after RST_N, reset in each of the 12 states (logic_reset) | 0 | logic bench, Icarus |
 | cells, die | 733 (80 flip-flops, one latch, 43 hold buffers), 196 um square | flow bench |
 | violations (route DRC, antenna, slew, capacitance, fanout, KLayout DRC) | 0 | flow bench |
-| setup slack at slow and at fast, ns (5% derate) | 0.000 and 0.000 | flow bench |
-| hold slack at slow and at fast, ns (5% derate) | 0.371 and 0.097 | flow bench |
+| setup slack at slow and at fast, ns (5% derate) | 0.000 and 0.000 | flow bench, rerun of 2026-12-24 |
+| hold slack at slow and at fast, ns (5% derate) | 0.369 and 0.096 | flow bench, rerun of 2026-12-24 |
 | power with CLK running, at slow and at fast, uW (estimate) | 345 and 535 | flow bench, OpenSTA report_power |
 | energy over a use of 416 cycles at 50 MHz, at slow and at fast, nJ (estimate) | 2.9 and 4.5 | the power above over 8.32 us |
 | supply current in the hold at ff_hot, CLK stopped low, uA | 14.57 | make ctrl-hold, mapped netlist on transistors |
 
 The setup slack is that of the access-gate latch, which borrows, so OpenSTA counts it at zero; 9.36 ns
-(slow) and 9.67 ns (fast) of its borrow limit are left, and the worst flip-flop path has 8.8 ns at slow.
+(slow) and 9.67 ns (fast) of its borrow limit are left. The worst flip-flop paths start at Q, whose max
+input delay of 6.0 ns after ACLK falls is the read deck's ACLK-to-Q at the pins (5.39 ns at ss_cold,
+5.89 ns at ss, 1.08 V and 110 C, and 5.97 ns there with mismatch, by hand). They have 2.32 ns at slow and
+3.26 ns at fast (OpenSTA on the final netlist and parasitics of a rerun of the flow bench on
+2026-12-24, which gave the setup and hold slack above).
 The KLayout deck's 15 chip-level density rules are left to the chip's fill. The power is OpenSTA's
 estimate with an input activity of 0.1. The flip-flops and the clock tree take 97% of it, so the
 controller spends about 15 to 25 times the 185 pJ that "Humvert architecture", Budgets, plans for the
@@ -225,8 +233,16 @@ README.
   sample at the fast crossing gives 8.2%. The stretch target of 4% is missed on seven of ten runs.
 - Function and sequence: a whole use with the controller on transistors does not fit its bench's
   limit at the tolerances that carry the ramp, so function_typical, function_corners, readback_errors,
-  discharge_nodes, second_powerup and sequence_energy have no value. Run by hand without the limit on
-  the schematic before the hold, both tt samples gave stream_errors 0.
+  discharge_nodes and sequence_energy have no value. Run by hand without the limit on the schematic
+  before the hold, both tt samples gave stream_errors 0.
+- second_powerup is failing at every corner, because the cells ramp from storage nodes that the word
+  lines kicked below VSS at the end of the discharge, and two ramps that differ only in how long PWRUP
+  stayed low differ in 9 to 36 cells (discharge_ramp).
+- The response depends on the time since the last discharge. The word lines falling at its end leave
+  every storage node about 90 to 103 mV below VSS, and the nodes drift back only by leakage. A ramp on
+  the first idle edge after a discharge (after a PWRUP low of under about 75 cycles, or a reset) differs
+  from a ramp from the idle state in 4 to 22 cells at 25 C, and its drift against 25 C reaches 8.6% at
+  tt, 13.7% at ff_hot and 14.5% at fs_hot (discharge_ramp_drift, against 8%). The mend is not built.
 - Model agreement: the model matches the transistor ramp on 94.5% of the cells on sample 1 against 95%
   (96.5% on sample 2), and so the planted cell fault, which brings it to 83%, cannot be counted as
   caught.

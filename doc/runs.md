@@ -789,3 +789,74 @@ The planted faults sae_chain_twice and scan_out_reset_dropped were caught. The s
 simulate bitcell_pull_up_width, because model_agreement already fails without it. The flow bench gave
 the figures of the section "Controller bench, flow and hold current, 2026-12-24", and power of 344.71 uW
 at slow and 535.10 uW at fast (OpenSTA, input activity 0.1). `make ctrl-hold` gave 14.570 uA.
+
+## Power-up after a discharge, 2026-12-24
+`signoff sim signoff/humvert.toml discharge_ramp --corner C --samples 2 -j 2 --at vdd=1.2` at each of
+the five corners, the macro with the extracted core and every other block as a schematic, each control
+from an sg13g2_buf_2 on VDD and each Q into an sg13g2_buf_1 and 5 fF. The deck starts from the operating
+point of the discharge, lowers DIS on a CLK edge and raises SLEEP and HDR_ON on the next, as the
+controller does at the end of a discharge when PWRUP is already high. Runs 0 to 2 ramp that way at -40,
+25 and 110 C, run 3 from the idle operating point at 25 C, and run 4 as run 1 with HDR_ON 3 us later.
+The tt figures come from a first version of the deck that also ramped from idle at -40 and 110 C; its
+runs 0 to 2 and the comparisons below are the same.
+
+| corner | sample | worst_pct | after_cold_pct | after_hot_pct | cold_after_idle_pct | hot_after_idle_pct | same_25_bits | repeat_bits | start_mv | split_mv | split_late_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 8.59 | 2.73 | 7.42 | 3.91 | 8.59 | 7 | 24 | -95.8 | 1.19 | 6.37 |
+| tt | 2 | 8.20 | 2.73 | 8.20 | 2.73 | 8.20 | 4 | 30 | -98.3 | 1.17 | 6.43 |
+| ss_cold | 1 | 3.91 | 0.39 | 3.91 | 2.73 | 3.13 | 8 | 9 | -92.1 | 1.18 | 2.01 |
+| ss_cold | 2 | 3.13 | 0.00 | 2.34 | 1.56 | 3.13 | 4 | 12 | -94.1 | 1.19 | 2.02 |
+| ff_hot | 1 | 11.72 | 5.47 | 8.20 | 5.86 | 11.72 | 15 | 16 | -91.1 | 2.54 | 4.56 |
+| ff_hot | 2 | 13.67 | 5.47 | 8.20 | 3.13 | 13.67 | 22 | 24 | -93.1 | 2.49 | 6.21 |
+| sf_cold | 1 | 5.47 | 3.13 | 5.47 | 5.08 | 5.08 | 7 | 18 | -100.4 | 1.30 | 7.97 |
+| sf_cold | 2 | 5.47 | 1.56 | 5.47 | 2.73 | 5.08 | 5 | 18 | -103.0 | 1.26 | 8.55 |
+| fs_hot | 1 | 10.94 | 3.52 | 8.59 | 4.30 | 10.94 | 8 | 24 | -90.4 | 1.32 | 6.43 |
+| fs_hot | 2 | 14.45 | 3.13 | 10.55 | 3.13 | 14.45 | 12 | 36 | -92.6 | 1.28 | 7.52 |
+
+The percentages are of 256 cells against 25 C: after_* with both ramps on the first idle edge,
+*_after_idle with the ramp at -40 or 110 C on that edge and the 25 C ramp from idle. same_25_bits is
+the ramp on the first idle edge against the ramp from idle, both at 25 C, and repeat_bits the ramp 3 us
+later against the one on the edge. start_mv is the mean storage node and split_mv the mean |q - qb| at
+HDR_ON on the first idle edge at 25 C, split_late_mv the same 3 us later. In the first version at tt,
+the ramps from idle at -40 and 110 C gave 1.6 to 2.0% and 3.1 to 5.9% against the 25 C ramp from idle,
+and against the 25 C ramp on the first idle edge 1.6 to 2.3% and 3.9 to 7.0%.
+
+Each run took 17 to 21 CPU-minutes (18 to 23 minutes of wall time with eight runs side by side),
+slowest at ss_cold; one ramp of the macro costs about 4 CPU-minutes at tt, most of it device loading
+(183 s of 214 s in one ramp at tt under `rusage all`, 1,687 time points, 4,810 iterations).
+
+### Bare cells after a word-line fall
+256 bare puf_bitcell cells (seed 1, in decks written for the study and not kept), ideal 15 ns
+rail ramp through 10 ohm, bit lines held at 0 V through 2 kohm, the word line falling linearly from
+1.2 V, the ramp 20 ns after the fall ends, at tt, ff and fs and -40, 25 and 110 C. Cells that differ
+from 25 C (110 C, -40 C):
+
+| start | tt | ff | fs | nodes at the ramp, 25 C |
+|---|---|---|---|---|
+| from rest, every node at 0 V | 7, 4 | 7, 8 | 9, 3 | 0 |
+| fall of 0.1 ns | 27, 9 | 5, 18 | 20, 23 | -186 mV at tt |
+| fall of 20 ns | 7, 6 | 8, 5 | 8, 6 | -38 to -45 mV |
+
+On 64 cells at tt, a ramp 3 us after the fall differed from a ramp 20 ns after it in 4, 7 and 3 cells
+(-40, 25, 110 C) for the 0.1 ns fall, and in 0 to 2 cells for falls of 20 ns, 200 ns and 1 us, whose
+mean split stayed at 1.1 to 1.3 mV. doc/failures.md draws the conclusion.
+
+## Read deck's ACLK-to-Q and the flow's Q constraint, 2026-12-24
+The read deck now drives the timer through the macro's ACLK input buffer and prints aclk_to_q_ns, from
+ACLK falling at the pin to the last Q crossing half the rail after its output buffer. The buffer moved
+access_ns at ss_cold sample 1 from 3.1844 to 3.1848 ns and added 93 ps to ACLK-to-Q.
+
+| run | access_ns | aclk_to_q_ns |
+|---|---|---|
+| `signoff sim signoff/humvert.toml read --corner ss_cold`, samples 1 and 2 | 3.185, 3.128 | 5.386, 5.346 |
+| `signoff sim signoff/humvert.toml read --corner tt`, samples 1 and 2 | 2.304, 2.270 | 3.748, 3.734 |
+| `signoff sim signoff/crossings.toml read --corner ss_hot` (ss, 1.08 V, 110 C, no mismatch) | 3.628 | 5.893 |
+| the ss_hot deck by hand with the mismatch models, seeds 1 and 2 | 3.712, 3.648 | 5.970, 5.929 |
+| ss_cold_rc_fast, tt_low_hot, ff_hot_rc_slow, ff_cold, tt_high_cold crossings | 1.502 to 3.109 | 2.465 to 5.309 |
+
+Q's max input delay in flow/puf_ctrl.sdc went from 5.0 to 6.0 ns. `tclsh flow/run.tcl` with it gave
+0 violations, setup slack 0.000 at slow and fast (the latch borrows, 9.361 and 9.674 ns of its limit
+left), hold slack 0.369 and 0.096 ns, and 345.07 and 535.59 uW. OpenSTA's report_checks from Q on that
+run's 6_final.odb and 6_final.spef gave 2.322 ns (slow, Q[15]) and 3.258 ns (fast). With the old 5.0 ns
+the same report gave 3.174 and 4.220 ns, so the datasheet's earlier 8.8 ns for the worst flip-flop path
+left the Q paths out.
