@@ -5,6 +5,9 @@ SIGNOFF := signoff
 CONFIG := signoff/humvert.toml
 # Every configuration in signoff/ runs in CI; one that fails does not stop the others.
 CONFIGS := signoff/puf_core.toml signoff/crossings.toml $(CONFIG)
+# Ten runs at once on CI's eight cores. The ten discharge_ramp runs come last in the queue, and with eight
+# slots two of them ran alone for 20 minutes after the rest.
+SIGNOFF_JOBS := 10
 GENERATED := circuits/puf_core.sp circuits/puf_macro.sp
 
 .PHONY: all rtl layout generated check-generated test test-ctrl test-synth test-cosim test-measure test-kit-copies test-model test-logic test-flow flow ctrl-hold signoff typical typical-long reset-hold reset-under-hold pending plots clean
@@ -94,7 +97,7 @@ test-kit-copies:
 	@echo "test-kit-copies: 4 passed, 0 failed"
 
 signoff: all
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	tclsh tools/check_kit_copies.tcl $(foreach config,$(CONFIGS),$(BUILD)/signoff/$(basename $(notdir $(config)))) || status=1; \
 	exit $$status
 

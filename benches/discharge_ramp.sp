@@ -97,19 +97,19 @@ set num_threads=1
 set numdgt=10
 
 * RUNS
-* Runs 0 to 2 ramp on the first idle edge after the discharge at -40, 25 and 110 C, run 3 from the
-* idle operating point (SLEEP high, word lines and drivers low, every node at rest) at 25 C, and run 4
-* as run 1 but 3 us after the first idle edge. The mismatch draws are made once, when the netlist is
-* read, so every run sees the same cells. Ramps from idle at -40 and 110 C are left to the tempdrift
-* deck, because each ramp of this macro costs about 4 CPU-minutes at tt.
+* Runs 0 and 1 ramp on the first idle edge after the discharge at 25 and 110 C, run 2 from the idle
+* operating point (SLEEP high, word lines and drivers low, every node at rest) at 25 C, and run 3 as
+* run 0 but 3 us after the first idle edge. The mismatch draws are made once, when the netlist is read,
+* so every run sees the same cells. Each ramp of this macro costs about 4 CPU-minutes at tt, so the
+* ramps at -40 C, which changed at most 5.9% of the cells in any comparison, are left to the runs
+* recorded by hand, and the ramps from idle at other temperatures to the tempdrift deck.
 let cells = 256
-let runs = 5
+let runs = 4
 let run_temperature = vector(runs)
-let run_temperature[0] = -40
-let run_temperature[1] = 25
-let run_temperature[2] = 110
+let run_temperature[0] = 25
+let run_temperature[1] = 110
+let run_temperature[2] = 25
 let run_temperature[3] = 25
-let run_temperature[4] = 25
 let states = vector(cells*runs)
 let start_mv = vector(runs)
 let split_mv = vector(runs)
@@ -144,19 +144,19 @@ while k < runs
   option temp=$&temperature
 
   * CONTROL EDGES
-  if k < 3
+  if k < 2
     alter @vdis[pulse] = [ $&supply 0 $&t_dis 100p 100p 1 2 ]
     alter @vsleep[pulse] = [ 0 $&supply $&t_idle 100p 100p 1 2 ]
     alter @vhdr_on[pulse] = [ 0 $&supply $&t_idle 100p 100p 1 2 ]
     let t_header = t_idle
   end
-  if k = 3
+  if k = 2
     alter @vdis[pulse] = [ 0 0 $&t_dis 100p 100p 1 2 ]
     alter @vsleep[pulse] = [ $&supply $&supply $&t_idle 100p 100p 1 2 ]
     alter @vhdr_on[pulse] = [ 0 $&supply $&t_idle 100p 100p 1 2 ]
     let t_header = t_idle
   end
-  if k = 4
+  if k = 3
     alter @vdis[pulse] = [ $&supply 0 $&t_dis 100p 100p 1 2 ]
     alter @vsleep[pulse] = [ 0 $&supply $&t_idle 100p 100p 1 2 ]
     alter @vhdr_on[pulse] = [ 0 $&supply $&t_late 100p 100p 1 2 ]
@@ -218,23 +218,19 @@ if unresolved > 0
 end
 
 * COMPARISONS
-* Pairs of runs: -40 and 110 C against 25 C with both ramps after the discharge, then against the ramp
-* from idle at 25 C, then the two starts at 25 C, then the ramp 3 us later.
-let pairs = 6
+* Pairs of runs: 110 C against 25 C with both ramps after the discharge, then against the ramp from
+* idle at 25 C, then the two starts at 25 C, then the ramp 3 us later.
+let pairs = 4
 let first = vector(pairs)
 let second = vector(pairs)
-let first[0] = 0
-let second[0] = 1
-let first[1] = 2
-let second[1] = 1
+let first[0] = 1
+let second[0] = 0
+let first[1] = 1
+let second[1] = 2
 let first[2] = 0
-let second[2] = 3
-let first[3] = 2
+let second[2] = 2
+let first[3] = 0
 let second[3] = 3
-let first[4] = 1
-let second[4] = 3
-let first[5] = 1
-let second[5] = 4
 let differ = vector(pairs)
 let p = 0
 while p < pairs
@@ -248,29 +244,25 @@ while p < pairs
   let p = p + 1
 end
 
-let after_cold_pct = 100 * differ[0] / cells
-let after_hot_pct = 100 * differ[1] / cells
-let cold_after_idle_pct = 100 * differ[2] / cells
-let hot_after_idle_pct = 100 * differ[3] / cells
-let worst_pct = 100 * vecmax(differ[0,3]) / cells
-let same_25_bits = differ[4]
-let repeat_bits = differ[5]
-let start_mv_25 = start_mv[1]
-let split_mv_25 = split_mv[1]
-let split_mv_late = split_mv[4]
+let after_hot_pct = 100 * differ[0] / cells
+let hot_after_idle_pct = 100 * differ[1] / cells
+let worst_pct = 100 * vecmax(differ[0,1]) / cells
+let same_25_bits = differ[2]
+let repeat_bits = differ[3]
+let start_mv_25 = start_mv[0]
+let split_mv_25 = split_mv[0]
+let split_mv_late = split_mv[3]
 
 * FIGURES
 echo "worst_pct = $&worst_pct"
 echo "repeat_bits = $&repeat_bits"
-echo "after_cold_pct = $&after_cold_pct"
 echo "after_hot_pct = $&after_hot_pct"
-echo "cold_after_idle_pct = $&cold_after_idle_pct"
 echo "hot_after_idle_pct = $&hot_after_idle_pct"
 echo "same_25_bits = $&same_25_bits"
 echo "start_mv = $&start_mv_25"
 echo "split_mv = $&split_mv_25"
 echo "split_late_mv = $&split_mv_late"
-echo "start_mv of runs 0 to 4: $&start_mv"
-echo "split_mv of runs 0 to 4: $&split_mv"
+echo "start_mv of runs 0 to 3: $&start_mv"
+echo "split_mv of runs 0 to 3: $&split_mv"
 .endc
 .end

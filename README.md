@@ -46,11 +46,14 @@ SLEEP, HDR_ON and HOLD_EN are buffered on VDD.
 
 ## Results
 
-Figures of the whole sign-off run of `bash .ci/run` on a clean clone of 02e1099, 2026-12-24: exit 0 in
-65.0 minutes and 403 core-minutes (doc/cpu.md). The verdicts are SIGNOFF PASS for puf_core, SIGNOFF OPEN
-for crossings (16 of 17 rows met) and SIGNOFF OPEN for humvert, with 20 of 28 rows met and 2 of its 3
-planted faults caught. A second run on a clean clone of 917d191 gave the same figures in 70.9 minutes and
-439 core-minutes. The bitcell is pull-up 0.15/0.13 um, pull-down 1.50/0.13 um and access
+Figures of the whole sign-off run of `bash .ci/run` on a clean clone of 2c6fe84, 2026-12-24: exit 0 in
+123.6 minutes and 751 core-minutes (doc/cpu.md), which is over CI's 120 minutes. The verdicts are SIGNOFF
+PASS for puf_core, SIGNOFF OPEN for crossings (16 of 17 rows met) and SIGNOFF OPEN for humvert, with 20 of
+30 rows met and 2 of its 3 planted faults caught. The figures that the earlier runs of 02e1099 and
+917d191 also gave are the same, except those of the controller after its new Q constraint (flow hold
+slack 0.369 and 0.096 ns, hold current 14.51 uA). After that run, the sign-off runs ten benches at once instead of eight
+and the discharge_ramp deck dropped its ramp at -40 C (doc/cpu.md); the whole run has not been repeated
+since. The bitcell is pull-up 0.15/0.13 um, pull-down 1.50/0.13 um and access
 0.30/0.13 um. The macro benches run on the extracted core (puf_core drawn by layout/puf_core.py,
 capacitance extracted by the sign-off command) with every other block as a schematic; the sign-off
 command's table calls these rows "met on the schematic", while the netlists it writes for them hold the
@@ -91,7 +94,7 @@ The drift rows hold for a ramp from the idle state. A ramp that follows a discha
 starts from storage nodes below VSS and is not covered (discharge_ramp below, and "What is not met" in
 doc/datasheet.md).
 
-Beside standby_current, and not in it: the controller's mapped netlist on transistors draws 14.57 uA at
+Beside standby_current, and not in it: the controller's mapped netlist on transistors draws 14.51 uA at
 ff_hot in the hold with CLK stopped low (`make ctrl-hold`, DR17 of the review). It stays powered on VDD in
 the hold, so a chip's hold budget must add it to the macro's 0.7 uA.
 
@@ -101,7 +104,7 @@ starts from the idle operating point and every storage node sits within 0.9 mV o
 turns on. A ramp on the first idle edge after a discharge, as the controller makes it after a short
 PWRUP low or a reset, starts instead with the nodes 90 to 103 mV below VSS (discharge_ramp, macro with
 the extracted core, run by hand at the five corners on both samples, doc/runs.md). Its rows miss:
-discharge_ramp_drift, the worst of such ramps at -40 and 110 C against 25 C, gives 8.2 to 14.5% at tt,
+discharge_ramp_drift, the worse of such a ramp at 110 C against one at 25 C and against the ramp from idle at 25 C, gives 8.2 to 14.5% at tt,
 ff_hot and fs_hot against 8% (3.1 to 5.5% at ss_cold and sf_cold), and discharge_ramp_repeat, the same
 ramp 3 us later at 25 C, changes 9 to 36 cells against 2. The drawn core (signoff/puf_core.toml) is DRC clean and matches its schematic in LVS, and the
 planted layout fault is caught by LVS. The blocks also run at six crossings of process, supply and

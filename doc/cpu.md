@@ -26,7 +26,7 @@ the ctrl-hold line from `make ctrl-hold` alone on d4af9a9.
 | powerup (header, footer, sleep switch and core) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 3.0 | ss_cold | 8 | about 45 |
 | tempdrift (the same blocks, five short ramps) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 6.1 | ss_cold | 15 | about 115 |
 | per_hold_op (macro in the hold, 20 ms) | 10 | defaults, KLU | 3.0 | tt | 30 | about 30 |
-| discharge_ramp (macro with the extracted core, five ramps from the end of a discharge and from idle) | 10 | chgtol 1e-18, trtol 1, KLU | 21.4 CPU, 22.8 wall with eight runs side by side | ss_cold | 35 | about 190 |
+| discharge_ramp (macro with the extracted core, four ramps from the end of a discharge and from idle) | 10 | chgtol 1e-18, trtol 1, KLU | 18.0 CPU, 22.7 wall with ten runs side by side | ss_cold | 40 | about 170 |
 | sequence | 10 | defaults | 11.9 (every run stops or reaches the limit) | ff_hot | 12 | 63 |
 | response | 2 | chgtol 1e-18, trtol 3, xtrtol 3, KLU | 12, at the limit | tt | 12 | 24 |
 | read | 2 (and 2 in the planted fault), and 6 at the crossings | chgtol 1e-16, trtol 7, KLU, rshunt 1e12 | 1.6 | ss_cold | 12 | about 15 |
@@ -40,7 +40,21 @@ the ctrl-hold line from `make ctrl-hold` alone on d4af9a9.
 | make ctrl-hold (outside the sign-off command, after it) | 1 | defaults | 1.6 | ff_hot | none | 1.6 |
 
 ## Whole sign-off run
-`env -u HOME CI=true bash .ci/run` on a clean clone of 02e1099, 2026-12-24: exit 0, 65.0 minutes of wall
+`env -u HOME CI=true bash .ci/run` on a clean clone of 2c6fe84, 2026-12-24, with the discharge_ramp bench
+at five ramps a run: exit 0 in 123.6 minutes of wall time and 751 core-minutes (44,926 s user and 157 s
+system), over CI's 120 minutes. puf_core took 8.6 minutes, crossings 26 (spec 1,547 s) and humvert 85
+(spec 4,667 s, the planted faults 452 s). In humvert the ten discharge_ramp runs came last in the queue of
+eight slots: eight started at about 38 minutes, and the two fs_hot runs ran alone for the last 20 minutes
+of the spec. Every figure equals the runs by hand and the earlier runs, except the controller's after its new Q
+constraint (flow hold slack and hold current).
+
+Two changes followed, without a new whole run. The Makefile gives the sign-off ten slots, so that all ten
+discharge_ramp runs start together on the eight cores (each at about 1.25 times its time alone), and
+the deck's ramp at -40 C, which never set its row's figure, is left out, a fifth of its work. From the
+figures above we expect humvert's spec near 55 minutes and the whole run near 100 minutes, still over
+the plan's 75.
+
+The run of 02e1099, 2026-12-24: exit 0, 65.0 minutes of wall
 time and 403 core-minutes of user and system time (24,126 s and 73 s) on eight cores, against the plan's
 bound of about 450 core-minutes and 75 minutes. The configurations ran one after the other: puf_core
 (SIGNOFF PASS, spec 444 s), crossings (SIGNOFF OPEN, 16 of 17 rows, spec 1,082 s) and humvert (SIGNOFF

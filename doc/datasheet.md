@@ -97,10 +97,10 @@ from the macro benches on the extracted core. The bitcell is pull-up 0.15/0.13 u
 | VSSA in the hold, V | 0.214 to 0.216 | 0.228 to 0.231 | 0.633 to 0.640 | 0.216 to 0.219 | 0.444 | per_hold_op, extracted core |
 | VDDA - VSSA in the hold, V | 0.98 | 0.85 | 0.68 to 0.69 | 0.86 | 0.88 | per_hold_op, extracted core |
 | standby current, macro holding data, uA | | | 0.691, 0.705 (two samples) | | | standby, extracted core |
-| controller's own current in the hold, CLK stopped low, uA (beside the standby row, not in it) | | | 14.57 | | | make ctrl-hold, mapped netlist on transistors |
+| controller's own current in the hold, CLK stopped low, uA (beside the standby row, not in it) | | | 14.51 | | | make ctrl-hold, mapped netlist on transistors |
 | power-up noise-unstable fraction, % (estimate from .noise) | 10.2 | 8.7 | 11.7 | 9.0 | 11.6 | noise, schematic |
 | mean storage node when HDR_ON rises on the first idle edge after a discharge, mV (two samples, 25 C) | -95.8, -98.3 | -92.1, -94.1 | -91.1, -93.1 | -100.4, -103.0 | -90.4, -92.6 | discharge_ramp at 1.2 V, extracted core |
-| worst share of cells that differ from 25 C when a ramp at -40 or 110 C or at 25 C follows the discharge by one cycle, % (two samples) | 8.6, 8.2 | 3.9, 3.1 | 11.7, 13.7 | 5.5, 5.5 | 10.9, 14.5 | discharge_ramp at 1.2 V, extracted core |
+| worst share of cells that differ between a ramp at 110 C one cycle after the discharge and a ramp at 25 C, after the discharge or from idle, % (two samples) | 8.6, 8.2 | 3.9, 3.1 | 11.7, 13.7 | 5.5, 5.5 | 10.9, 14.5 | discharge_ramp at 1.2 V, extracted core |
 | cells that change at 25 C when the ramp comes 3 us after the first idle edge (two samples) | 24, 30 | 9, 12 | 16, 24 | 18, 18 | 24, 36 | discharge_ramp at 1.2 V, extracted core |
 
 The hold keeps every cell at every corner and seed. At ff_hot the standby splits into the cells (612 to
@@ -137,7 +137,7 @@ clean clone of 02e1099 (README), with its flow bench and its `make ctrl-hold`.
 | hold slack at slow and at fast, ns (5% derate) | 0.369 and 0.096 | flow bench, rerun of 2026-12-24 |
 | power with CLK running, at slow and at fast, uW (estimate) | 345 and 535 | flow bench, OpenSTA report_power |
 | energy over a use of 416 cycles at 50 MHz, at slow and at fast, nJ (estimate) | 2.9 and 4.5 | the power above over 8.32 us |
-| supply current in the hold at ff_hot, CLK stopped low, uA | 14.57 | make ctrl-hold, mapped netlist on transistors |
+| supply current in the hold at ff_hot, CLK stopped low, uA | 14.51 | make ctrl-hold, mapped netlist on transistors |
 
 The setup slack is that of the access-gate latch, which borrows, so OpenSTA counts it at zero; 9.36 ns
 (slow) and 9.67 ns (fast) of its borrow limit are left. The worst flip-flop paths start at Q, whose max
@@ -153,7 +153,7 @@ cut it.
 
 The controller's own hold current is far larger than the array's. The macro holds data at 0.69 to 0.71
 uA at ff_hot (standby_current, limit 1 uA), while the controller, which stays powered on VDD with the
-header and footer control, draws 14.57 uA at the same corner from its stdcells' leakage. The
+header and footer control, draws 14.51 uA at the same corner from its stdcells' leakage. The
 specification's standby row covers the array and periphery, so the chip's budget for the hold must add
 the controller's figure to it. The controller must stay powered in the hold to keep its state.
 
@@ -252,5 +252,5 @@ README.
   rises, the word lines' kick on the storage nodes at the end of a discharge, the header's ramp outside
   12 to 20 ns at three crossings, a 0.4% capacitance difference between BL and BLB of every column, and
   a core of 7,354 um2 against the 1,850 um2 planned.
-- The controller draws 14.57 uA in the hold at ff_hot, which the standby row does not cover, and most
+- The controller draws 14.51 uA in the hold at ff_hot, which the standby row does not cover, and most
   of the energy of a use.

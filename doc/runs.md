@@ -798,7 +798,10 @@ point of the discharge, lowers DIS on a CLK edge and raises SLEEP and HDR_ON on 
 controller does at the end of a discharge when PWRUP is already high. Runs 0 to 2 ramp that way at -40,
 25 and 110 C, run 3 from the idle operating point at 25 C, and run 4 as run 1 with HDR_ON 3 us later.
 The tt figures come from a first version of the deck that also ramped from idle at -40 and 110 C; its
-runs 0 to 2 and the comparisons below are the same.
+runs 0 to 2 and the comparisons below are the same. The deck that the sign-off runs now leaves out the ramp
+at -40 C for CPU time (doc/cpu.md). No run's worst_pct came from -40 C, and the four-ramp deck, run by hand at
+the five corners on both samples with ten runs side by side (15 to 18 CPU-minutes and 18 to 23 minutes
+of wall time a run), gave the same worst_pct and repeat_bits as below.
 
 | corner | sample | worst_pct | after_cold_pct | after_hot_pct | cold_after_idle_pct | hot_after_idle_pct | same_25_bits | repeat_bits | start_mv | split_mv | split_late_mv |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -860,3 +863,13 @@ left), hold slack 0.369 and 0.096 ns, and 345.07 and 535.59 uW. OpenSTA's report
 run's 6_final.odb and 6_final.spef gave 2.322 ns (slow, Q[15]) and 3.258 ns (fast). With the old 5.0 ns
 the same report gave 3.174 and 4.220 ns, so the datasheet's earlier 8.8 ns for the worst flip-flop path
 left the Q paths out.
+
+## Whole sign-off run of 2026-12-24 on 2c6fe84
+`env -u HOME CI=true bash .ci/run` on a clean clone, exit 0 in 123.6 minutes (doc/cpu.md), over CI's 120.
+puf_core gave SIGNOFF PASS, crossings SIGNOFF OPEN with 16 of 17 rows (crossing_drift_any 8.20% at
+ff_hot_rc_slow sample 2) and humvert SIGNOFF OPEN with 20 of 30 rows. discharge_ramp gave at every corner
+and sample the figures of the runs by hand above (worst_pct 3.125 to 14.453, repeat_bits 9 to 36). The
+other transistor and model rows gave the figures of the earlier whole runs. The flow bench gave 0
+violations, hold slack 0.369 and 0.096 ns, and `make ctrl-hold` 14.509 uA, with Q's new max input delay.
+The planted faults sae_chain_twice and scan_out_reset_dropped were caught; bitcell_pull_up_width was not
+simulated, because model_agreement misses without it.
