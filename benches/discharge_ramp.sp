@@ -137,6 +137,12 @@ op
 let const.supply = v(vdd)
 destroy
 
+* MEASURE GUARD
+* A failed measure keeps its old value, so each starts from this one, and one that still holds it has
+* failed.
+let unset = -1e30
+let missing = 0
+
 let unresolved = 0
 let k = 0
 while k < runs
@@ -178,6 +184,7 @@ while k < runs
   * STATES AND START
   * The start is read where HDR_ON crosses half the supply, before the rail moves.
   let half = supply / 2
+  let t_start = unset
   meas tran t_start when v(hdr_on)=$&half rise=1
   if t_start < t_header
     echo "run $&k: HDR_ON crossing not found after $&t_header s"
@@ -197,8 +204,11 @@ while k < runs
       if abs(q_end - qb_end) < half
         let const.unresolved = const.unresolved + 1
       end
+      let start_q = unset
+      let start_qb = unset
       meas tran start_q find v(xdut.xcore.xr{$rr}c{$cc}_q) at=$&t_start
       meas tran start_qb find v(xdut.xcore.xr{$rr}c{$cc}_qb) at=$&t_start
+      let const.missing = const.missing + (start_q eq unset) + (start_qb eq unset)
       let start_sum = start_sum + start_q + start_qb
       let split_sum = split_sum + abs(start_q - start_qb)
       let c = c + 1
@@ -209,6 +219,11 @@ while k < runs
   let const.split_mv[k] = 1000 * split_sum / cells
   destroy
   let k = k + 1
+end
+
+if missing > 0
+  echo "$&missing measures failed"
+  quit 1
 end
 
 * A cell still unresolved at the end of a ramp makes its state a guess, so such a run prints no figure.

@@ -124,8 +124,10 @@ samples (tempdrift bench at 1.2 V, extracted core):
 
 The controller is rtl/puf_ctrl.sv. Its figures come from the RTL and from its netlist out of the kit's
 stock OpenROAD flow (flow/run.tcl, 50 MHz CLK, ACLK as a generated clock, ROW, RD, WR and D timed
-against ACLK at the macro's input latches). Every figure below is from the whole sign-off run on a
-clean clone of 02e1099 (README), with its flow bench and its `make ctrl-hold`.
+against ACLK at the macro's input latches). The testbench, reset, cell and die figures are from the
+whole sign-off run on a clean clone of 02e1099; the slack, power and hold-current figures are from the
+whole run on 2c6fe84 (README), whose flow bench and `make ctrl-hold` ran with Q's max input delay at
+6.0 ns, and the flow's rerun of the same day gave the same slack.
 
 | figure | value | run |
 |---|---|---|
@@ -133,9 +135,9 @@ clean clone of 02e1099 (README), with its flow bench and its `make ctrl-hold`.
 | outputs unknown after RST_N, reset in each of the 12 states (logic_reset) | 0 | logic bench, Icarus |
 | cells, die | 733 (80 flip-flops, one latch, 43 hold buffers), 196 um square | flow bench |
 | violations (route DRC, antenna, slew, capacitance, fanout, KLayout DRC) | 0 | flow bench |
-| setup slack at slow and at fast, ns (5% derate) | 0.000 and 0.000 | flow bench, rerun of 2026-12-24 |
-| hold slack at slow and at fast, ns (5% derate) | 0.369 and 0.096 | flow bench, rerun of 2026-12-24 |
-| power with CLK running, at slow and at fast, uW (estimate) | 345 and 535 | flow bench, OpenSTA report_power |
+| setup slack at slow and at fast, ns (5% derate) | 0.000 and 0.000 | flow bench |
+| hold slack at slow and at fast, ns (5% derate) | 0.369 and 0.096 | flow bench |
+| power with CLK running, at slow and at fast, uW (estimate) | 345 and 536 | flow bench, OpenSTA report_power |
 | energy over a use of 416 cycles at 50 MHz, at slow and at fast, nJ (estimate) | 2.9 and 4.5 | the power above over 8.32 us |
 | supply current in the hold at ff_hot, CLK stopped low, uA | 14.51 | make ctrl-hold, mapped netlist on transistors |
 

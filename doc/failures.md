@@ -299,6 +299,12 @@ levels of DT and DC biased q - qb by +2 mV at ff_hot for a ramp one cycle after 
 largest node reached 93 mV there, and one ss_cold ramp 2 us after the discharge stopped in ngspice. The
 bit lines would need the drivers held on through sleep, which the WEN clamp forbids.
 
+A waveform of discharge_ramp at tt (sample 1, 25 C, extracted core) adds the bit lines' part. The
+drivers let go as the word lines fall, so BL0 went to -0.18 V at 171 ns, precharge then took it to 1.2 V
+within 1 ns, and after SLEEP and HDR_ON rose the bit lines fell with VDDP from 1.2 V to 0.45 V while the
+cells resolved (195 to 210 ns). So after a discharge a bit line moves while the cells resolve, which
+the ramp from idle, with its bit lines at rest near 0 V, never shows.
+
 ## Word lines kick the storage nodes below VSS (open)
 At the end of a discharge the word lines fall in about 80 ps. In the macro (schematic, seed 1) the
 drivers let go of the bit lines before the word lines were down, so the floating bit lines carried the
@@ -417,3 +423,15 @@ tests/flow/run.tcl read a hand-written value change dump from tests/cases/flow, 
 .vcd, which the project ignores as a waveform, so it lived only in the working tree where it was
 written and a clean clone failed test-flow. The case is now plain text (hold_dump_known.txt) and
 committed.
+
+## The read deck drove the timer without the ACLK input buffer
+benches/read.sp fed ACLK straight into puf_timer, while puf_macro passes it through an sg13g2_buf_2 on
+VDDP, so a figure taken from ACLK at the deck's pin would have missed that stage. The deck now has the
+buffer. access_ns at ss_cold sample 1 moved from 3.1844 to 3.1848 ns, and ACLK-to-Q gained 93 ps.
+
+## A whole sign-off run over CI's 120 minutes
+The run of 2c6fe84 took 123.6 minutes. The sign-off starts runs in the order of the locked rows and only
+then the project's own, so the ten discharge_ramp runs, about 21 minutes each, came last on eight slots
+and the last two ran alone for 20 minutes. Listing the rows first in an include did not move them. The
+sign-off now runs with ten slots and the deck dropped its -40 C ramp (doc/cpu.md). No whole run has
+confirmed the new time yet.

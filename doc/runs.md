@@ -873,3 +873,15 @@ other transistor and model rows gave the figures of the earlier whole runs. The 
 violations, hold slack 0.369 and 0.096 ns, and `make ctrl-hold` 14.509 uA, with Q's new max input delay.
 The planted faults sae_chain_twice and scan_out_reset_dropped were caught; bitcell_pull_up_width was not
 simulated, because model_agreement misses without it.
+
+## Waveforms read for the review of 2026-12-24, late
+- discharge_ramp at tt, sample 1, 25 C, ramp on the first idle edge (the run's deck cut to that ramp,
+  with wrdata): DIS falls at 170.2 ns, WL0 is at 0.22 V at 171 ns and down by 172 ns, BL0 dips to -0.18 V
+  and precharge lifts it to 1.2 V by 172 ns. r0c0 sits at -183 and -189 mV (q, qb) and r5c7 at -78 and
+  -80 mV from 172 ns to HDR_ON at 190.5 ns. VDDA reaches 0.27 V at 200 ns, 0.89 V at 210 ns and 1.2 V by
+  250 ns, r0c0 resolves to 1 and r5c7 to 0 by 210 ns, and the bit lines fall from 1.2 to 0.45 V over
+  195 to 210 ns. The run printed start_mv -95.84 and split_mv 1.195, as in the table above.
+- read at ss_cold, sample 1 (the deck with wrdata): ACLK falls at 10.05 ns, WL0 rises through half the
+  rail at 12.08 ns, SAE at 14.07 ns, sense0 and Q0 at 14.99 and 15.15 ns, sense15 and Q15 at 15.23 and
+  15.40 ns; in the second read ACLK falls at 30.05 ns and WL1 rises at 32.04 ns. The run printed
+  access_ns 3.18484 and aclk_to_q_ns 5.38597.
