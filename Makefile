@@ -8,6 +8,10 @@ CONFIGS := signoff/puf_core.toml signoff/crossings.toml $(CONFIG)
 # Ten runs at once on CI's eight cores. The ten discharge_ramp runs come last in the queue, and with eight
 # slots two of them ran alone for 20 minutes after the rest.
 SIGNOFF_JOBS := 10
+# puf_core spends most of its time in DRC, LVS and extraction on one core, so it runs beside crossings
+# with three slots of its own, and its report is printed after crossings'.
+CORE_CONFIG := signoff/puf_core.toml
+CORE_JOBS := 3
 GENERATED := circuits/puf_core.sp circuits/puf_macro.sp
 
 .PHONY: all rtl layout generated check-generated test test-ctrl test-synth test-cosim test-measure test-kit-copies test-model test-logic test-flow flow ctrl-hold signoff typical typical-long reset-hold reset-under-hold pending plots clean
@@ -97,7 +101,13 @@ test-kit-copies:
 	@echo "test-kit-copies: 4 passed, 0 failed"
 
 signoff: all
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
+	mkdir -p $(BUILD)
+	status=0; \
+	$(SIGNOFF) run -j $(CORE_JOBS) $(CORE_CONFIG) > $(BUILD)/puf_core.signoff.log 2>&1 & core=$$!; \
+	for config in $(filter-out $(CORE_CONFIG),$(CONFIGS)); do \
+	    $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	    if [ -n "$$core" ]; then wait $$core || status=1; core=; cat $(BUILD)/puf_core.signoff.log; fi; \
+	done; \
 	tclsh tools/check_kit_copies.tcl $(foreach config,$(CONFIGS),$(BUILD)/signoff/$(basename $(notdir $(config)))) || status=1; \
 	exit $$status
 
@@ -109,7 +119,7 @@ test: check-generated test-ctrl test-synth test-cosim test-measure test-kit-copi
 
 # RECORDED RUNS
 # The main job at typical: the serial response of both mismatch samples on transistors. Under the
-# sign-off run's 12-minute limit both runs stop; typical-long runs the decks that it wrote again with
+# sign-off run's 3-minute limit both runs stop; typical-long runs the decks that it wrote again with
 # ngspice alone and no limit, about 80 CPU-minutes each, side by side.
 RESPONSE_RUNS := $(BUILD)/signoff/humvert.sim.response
 

@@ -26,7 +26,7 @@ vq q 0 0
 
 xctrl clk rst_n pwrup tm scan_in
 + q q q q q q q q q q q q q q q q
-+ scan_out scan_valid done fail hdr_on dis sleep hold_en aclk rd wr row3 row2 row1 row0
++ scan_out scan_valid done fail hdr_on dis wl_park sleep hold_en aclk rd wr row3 row2 row1 row0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd_ctrl 0 puf_ctrl
 
 * OUTPUT LOADS
@@ -37,6 +37,7 @@ cdone done 0 5f
 cfail fail 0 5f
 chdr_on hdr_on 0 5f
 cdis dis 0 5f
+cwl_park wl_park 0 5f
 csleep sleep 0 5f
 chold_en hold_en 0 5f
 caclk aclk 0 5f
@@ -65,7 +66,7 @@ cd15 d15 0 5f
 
 .control
 set num_threads=1
-save i(vctrl) v(done) v(fail) v(sleep) v(hold_en) v(hdr_on) v(dis) v(aclk) v(rd) v(wr) v(scan_out)
+save i(vctrl) v(done) v(fail) v(sleep) v(hold_en) v(hdr_on) v(dis) v(wl_park) v(aclk) v(rd) v(wr) v(scan_out)
 + v(scan_valid) v(row0) v(row1) v(row2) v(row3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8)
 + v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(xctrl.xstate_0__dffe_pn0p_.net5) v(xctrl.xstate_1__dffe_pn0p_.net5)
@@ -86,7 +87,7 @@ foreach node sleep hold_en hdr_on done aclk xctrl.xstate_1__dffe_pn0p_.net5 xctr
     let wrong = wrong + 1
   end
 end
-foreach node fail dis rd wr scan_out scan_valid row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 xctrl.xstate_0__dffe_pn0p_.net5 xctrl.xstate_2__dffe_pn0p_.net5
+foreach node fail dis wl_park rd wr scan_out scan_valid row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 xctrl.xstate_0__dffe_pn0p_.net5 xctrl.xstate_2__dffe_pn0p_.net5
   let level = 1.32
   meas tran level find v($node) at=190n
   if level > half

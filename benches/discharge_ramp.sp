@@ -6,10 +6,12 @@ Humvert power-up after a discharge against power-up from idle
 vsupply vdd 0 {vdd}
 
 * CONTROL SOURCES
-* The .control block sets the three moving controls before each run. They start as the controller
-* leaves the end of a discharge: DIS high with the periphery awake, then DIS falling on one CLK edge
-* and SLEEP and HDR_ON rising on the next. Every edge is 200 ps after a CLK edge.
+* The .control block sets the four moving controls before each run. They start as the controller
+* leaves the end of a discharge: DIS high with the periphery awake, WL_PARK rising two CLK edges
+* before DIS falls, and SLEEP and HDR_ON rising and WL_PARK falling on the edge after. Every edge is
+* 200 ps after a CLK edge.
 vdis dis_source 0 pulse(0 0 1 100p 100p 1 2)
+vwl_park wl_park_source 0 pulse(0 0 1 100p 100p 1 2)
 vsleep sleep_source 0 pulse(0 0 1 100p 100p 1 2)
 vhdr_on hdr_on_source 0 pulse(0 0 1 100p 100p 1 2)
 vstatic_high high_source 0 {vdd}
@@ -19,6 +21,8 @@ vstatic_low low_source 0 0
 * Each control input comes from an always-on sg13g2_buf_2, as in the SoC's controller.
 rdis_in dis_source dis_in 100
 xdrive_dis dis dis_in vdd 0 sg13g2_buf_2
+rwl_park_in wl_park_source wl_park_in 100
+xdrive_wl_park wl_park wl_park_in vdd 0 sg13g2_buf_2
 rsleep_in sleep_source sleep_in 100
 xdrive_sleep sleep sleep_in vdd 0 sg13g2_buf_2
 rhdr_on_in hdr_on_source hdr_on_in 100
@@ -85,7 +89,7 @@ cq14 q14 0 5f
 cq15 q15 0 5f
 
 * MACRO
-xdut aclk rd wr dis hdr_on sleep hold_en row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+xdut aclk rd wr dis wl_park hdr_on sleep hold_en row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_macro
 
 * SOLVER
@@ -97,12 +101,13 @@ set num_threads=1
 set numdgt=10
 
 * RUNS
-* Runs 0 and 1 ramp on the first idle edge after the discharge at 25 and 110 C, run 2 from the idle
-* operating point (SLEEP high, word lines and drivers low, every node at rest) at 25 C, and run 3 as
-* run 0 but 3 us after the first idle edge. The mismatch draws are made once, when the netlist is read,
-* so every run sees the same cells. Each ramp of this macro costs about 4 CPU-minutes at tt, so the
-* ramps at -40 C, which changed at most 5.9% of the cells in any comparison, are left to the runs
-* recorded by hand, and the ramps from idle at other temperatures to the tempdrift deck.
+* Runs 0 and 1 ramp on the first idle edge after the discharge at 25 and 110 C, and run 2 from the idle
+* operating point (SLEEP high, word lines and drivers low, every node at rest) at 25 C. Run 3 stays
+* idle after the discharge and ramps as the controller does for a PWRUP rise 3 us later: a wake of 8
+* cycles, a discharge of 64 and the ramp on the first idle edge after it. The mismatch draws are made
+* once, when the netlist is read, so every run sees the same cells. Each ramp of this macro costs
+* about 4 CPU-minutes at tt, so the ramps at -40 C are left to the runs recorded by hand, and the
+* ramps from idle at other temperatures to the tempdrift deck.
 let cells = 256
 let runs = 4
 let run_temperature = vector(runs)
@@ -113,12 +118,18 @@ let run_temperature[3] = 25
 let states = vector(cells*runs)
 let start_mv = vector(runs)
 let split_mv = vector(runs)
+let t_park = 130.2e-9
 let t_dis = 170.2e-9
 let t_idle = 190.2e-9
-let t_late = 3190.2e-9
+let t_wake = 3190.2e-9
+let t_dis_again = 3350.2e-9
+let t_idle_again = 4650.2e-9
+let period = t_idle_again - t_idle
+let idle_width = t_wake - t_idle
+let gap_width = t_dis_again - t_dis
 
 * SAVES
-save v(vdd) dis sleep hdr_on xdut.vdda xdut.wl0 xdut.xcore.bl0 xdut.xcore.blb0
+save v(vdd) dis wl_park sleep hdr_on xdut.vdda xdut.wl0 xdut.xrowdec.vwl xdut.xcore.bl0 xdut.xcore.blb0
 let r = 0
 while r < 16
   set rr = "$&r"
@@ -150,23 +161,28 @@ while k < runs
   option temp=$&temperature
 
   * CONTROL EDGES
+  * Run 3 repeats its edges one period later: the second DIS high, WL_PARK high and SLEEP low
+  * are the second pulses of each source.
   if k < 2
     alter @vdis[pulse] = [ $&supply 0 $&t_dis 100p 100p 1 2 ]
+    alter @vwl_park[pulse] = [ 0 $&supply $&t_park 100p 100p 60n 2 ]
     alter @vsleep[pulse] = [ 0 $&supply $&t_idle 100p 100p 1 2 ]
     alter @vhdr_on[pulse] = [ 0 $&supply $&t_idle 100p 100p 1 2 ]
     let t_header = t_idle
   end
   if k = 2
     alter @vdis[pulse] = [ 0 0 $&t_dis 100p 100p 1 2 ]
+    alter @vwl_park[pulse] = [ 0 0 $&t_park 100p 100p 60n 2 ]
     alter @vsleep[pulse] = [ $&supply $&supply $&t_idle 100p 100p 1 2 ]
     alter @vhdr_on[pulse] = [ 0 $&supply $&t_idle 100p 100p 1 2 ]
     let t_header = t_idle
   end
   if k = 3
-    alter @vdis[pulse] = [ $&supply 0 $&t_dis 100p 100p 1 2 ]
-    alter @vsleep[pulse] = [ 0 $&supply $&t_idle 100p 100p 1 2 ]
-    alter @vhdr_on[pulse] = [ 0 $&supply $&t_late 100p 100p 1 2 ]
-    let t_header = t_late
+    alter @vdis[pulse] = [ $&supply 0 $&t_dis 100p 100p $&gap_width $&period ]
+    alter @vwl_park[pulse] = [ 0 $&supply $&t_park 100p 100p 60n $&period ]
+    alter @vsleep[pulse] = [ 0 $&supply $&t_idle 100p 100p $&idle_width $&period ]
+    alter @vhdr_on[pulse] = [ 0 $&supply $&t_idle_again 100p 100p 1 2 ]
+    let t_header = t_idle_again
   end
   let t_end = t_header + 490e-9
   tran 5n $&t_end
@@ -234,7 +250,7 @@ end
 
 * COMPARISONS
 * Pairs of runs: 110 C against 25 C with both ramps after the discharge, then against the ramp from
-* idle at 25 C, then the two starts at 25 C, then the ramp 3 us later.
+* idle at 25 C, then the two starts at 25 C, then the ramp after the wake 3 us later.
 let pairs = 4
 let first = vector(pairs)
 let second = vector(pairs)

@@ -45,20 +45,20 @@ ainputs [clk rst_n pwrup tm scan_in q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3
 + [clk_l rst_n_l pwrup_l tm_l scan_in_l q15_l q14_l q13_l q12_l q11_l q10_l q9_l q8_l q7_l q6_l q5_l
 + q4_l q3_l q2_l q1_l q0_l] to_logic
 
-* Outputs in the order of its ports: SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, HOLD_EN,
-* ACLK, RD, WR, ROW[3:0], D[15:0].
+* Outputs in the order of its ports: SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, WL_PARK, SLEEP,
+* HOLD_EN, ACLK, RD, WR, ROW[3:0], D[15:0].
 actrl [clk_l rst_n_l pwrup_l tm_l scan_in_l q15_l q14_l q13_l q12_l q11_l q10_l q9_l q8_l q7_l q6_l
 + q5_l q4_l q3_l q2_l q1_l q0_l]
-+ [scan_out_l scan_valid_l done_l fail_l hdr_on_l dis_l sleep_l hold_en_l aclk_l rd_l wr_l row3_l row2_l
-+ row1_l row0_l d15_l d14_l d13_l d12_l d11_l d10_l d9_l d8_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l]
++ [scan_out_l scan_valid_l done_l fail_l hdr_on_l dis_l wl_park_l sleep_l hold_en_l aclk_l rd_l wr_l row3_l
++ row2_l row1_l row0_l d15_l d14_l d13_l d12_l d11_l d10_l d9_l d8_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l]
 + controller
 
-aoutputs [scan_out_l scan_valid_l done_l fail_l hdr_on_l dis_l sleep_l hold_en_l aclk_l rd_l wr_l row3_l
-+ row2_l row1_l row0_l d15_l d14_l d13_l d12_l d11_l d10_l d9_l d8_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l
+aoutputs [scan_out_l scan_valid_l done_l fail_l hdr_on_l dis_l wl_park_l sleep_l hold_en_l aclk_l rd_l wr_l
++ row3_l row2_l row1_l row0_l d15_l d14_l d13_l d12_l d11_l d10_l d9_l d8_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l
 + d0_l]
-+ [scan_out_drive scan_valid_drive done_drive fail_drive hdr_on_drive dis_drive sleep_drive hold_en_drive
-+ aclk_drive rd_drive wr_drive row3_drive row2_drive row1_drive row0_drive d15_drive d14_drive d13_drive
-+ d12_drive d11_drive d10_drive d9_drive d8_drive d7_drive d6_drive d5_drive d4_drive d3_drive
++ [scan_out_drive scan_valid_drive done_drive fail_drive hdr_on_drive dis_drive wl_park_drive sleep_drive
++ hold_en_drive aclk_drive rd_drive wr_drive row3_drive row2_drive row1_drive row0_drive d15_drive d14_drive
++ d13_drive d12_drive d11_drive d10_drive d9_drive d8_drive d7_drive d6_drive d5_drive d4_drive d3_drive
 + d2_drive d1_drive d0_drive] to_analog
 
 * CONTROLLER OUTPUT DRIVE
@@ -66,6 +66,7 @@ aoutputs [scan_out_l scan_valid_l done_l fail_l hdr_on_l dis_l sleep_l hold_en_l
 * are the load of the controls; the four SoC outputs see 10 fF.
 rhdr_on hdr_on_drive hdr_on 200
 rdis dis_drive dis 200
+rwl_park wl_park_drive wl_park 200
 rsleep sleep_drive sleep 200
 rhold_en hold_en_drive hold_en 200
 raclk aclk_drive aclk 200
@@ -118,5 +119,5 @@ cq12 q12 0 5f
 cq13 q13 0 5f
 cq14 q14 0 5f
 cq15 q15 0 5f
-xdut aclk rd wr dis hdr_on sleep hold_en row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+xdut aclk rd wr dis wl_park hdr_on sleep hold_en row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_macro

@@ -22,6 +22,7 @@ rhold_en sleep_source hold_en 200
 * IDLE PINS
 rwr wr 0 200
 rdis dis 0 200
+rwl_park wl_park 0 200
 rrow1 row1 0 200
 rrow2 row2 0 200
 rrow3 row3 0 200
@@ -52,7 +53,7 @@ xsleep sleep vddp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl
 xtimer aclk_buf rd wr dis d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + pch_n wle wen sae le dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15
 + dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15 vddp 0 puf_timer
-xrowdec row0 row1 row2 row3 wle dis
+xrowdec row0 row1 row2 row3 wle dis wl_park
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 puf_rowdec
 xcore wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n wen sae
 + dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15

@@ -1,7 +1,7 @@
 Humvert reset in the hold, then a power-up
 .include ../circuits/puf_macro.sp
 .include ../circuits/puf_core.sp
-.param t_reset=40e-9 t_up1=1.5e-6 t_down1=1e-3 t_up2=2e-3
+.param t_reset=40e-9 t_up1=1.0e-6 t_down1=1e-3 t_up2=2e-3
 .param t_reset_low=10.1e-6 t_reset_high=10.3e-6 tm_level=0 t_stop=13.75e-6
 .include macro_harness.inc
 .control
@@ -39,12 +39,12 @@ end
 * LEVELS
 meas tran vdd_level find v(vdd) at=5n
 let half = vdd_level / 2
-let t_up1_value = 1.5e-6
+let t_up1_value = 1.0e-6
 
 * POWER-UP 1
-meas tran t_access1 when v(aclk)=$&half fall=1 td=1.5e-6
+meas tran t_access1 when v(aclk)=$&half fall=1 td=$&t_up1_value
 let t_probe1 = t_access1 - 1n
-meas tran t_wordline1 when v(xdut.wl0)=$&half rise=1 td=1.5e-6
+meas tran t_wordline1 when v(xdut.wl0)=$&half rise=1 td=$&t_up1_value
 meas tran vdda_first_wl1 find v(xdut.vdda) at=$&t_wordline1
 let ones1 = 0
 let split_sum1 = 0

@@ -15,7 +15,8 @@ vsupply vdd 0 {vdd}
 
 * PINS
 * The controller under RST_N from the hold: SLEEP falls as DIS rises and HDR_ON falls, and ACLK
-* stays high. Every other control and all data stay low.
+* stays high. WL_PARK is high for the last two cycles of DIS and the one after. Every other control
+* and all data stay low.
 vsleep sleep_source 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+100p} 0 {t_sleep_up} 0 {t_sleep_up+100p} {vdd})
 rsleep sleep_source sleep 200
 vhold_en hold_en_source 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+100p} 0)
@@ -29,6 +30,8 @@ vlow low 0 0
 raclk high aclk 200
 rrd low rd 200
 rwr low wr 200
+vwl_park wl_park_source 0 pwl(0 0 {t_dis_end-40n} 0 {t_dis_end-40n+100p} {vdd} {t_sleep_up} {vdd} {t_sleep_up+100p} 0)
+rwl_park wl_park_source wl_park 200
 rrow0 low row0 200
 rrow1 low row1 200
 rrow2 low row2 200
@@ -66,7 +69,7 @@ cq13 q13 0 5f
 cq14 q14 0 5f
 cq15 q15 0 5f
 
-xdut aclk rd wr dis hdr_on sleep hold_en row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+xdut aclk rd wr dis wl_park hdr_on sleep hold_en row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_macro
 
 * HELD PATTERN

@@ -3,9 +3,10 @@ Humvert response on transistors with the controller
 .include ../circuits/puf_core.sp
 
 * TIMELINE
-* Reset is released at 40 ns and the controller discharges for 64 cycles, so PWRUP rises at 1.5 us.
-* The use ends near 9.9 us. Edges this deck does not use lie past its end, each at its own time.
-.param t_reset=40e-9 t_up1=1.5e-6 t_down1=1e-3 t_up2=2e-3
+* Reset is released at 40 ns and PWRUP rises at 1.0 us, inside the 64 cycles of discharge, so the
+* ramp starts on the first idle edge after it.
+* The use ends near 9.7 us. Edges this deck does not use lie past its end, each at its own time.
+.param t_reset=40e-9 t_up1=1.0e-6 t_down1=1e-3 t_up2=2e-3
 .param t_reset_low=3e-3 t_reset_high=4e-3 tm_level=0
 .include macro_harness.inc
 
@@ -49,7 +50,7 @@ end
 * LEVELS
 meas tran vdd_level find v(vdd) at=5n
 let half = vdd_level / 2
-let t_up1_value = 1.5e-6
+let t_up1_value = 1.0e-6
 
 * POWER-UP STATE
 * Probed 1 ns before the first access falls.

@@ -1,7 +1,7 @@
 Humvert sequence on transistors with the controller
 .include ../circuits/puf_macro.sp
 .include ../circuits/puf_core.sp
-.param t_reset=40e-9 t_up1=1.5e-6 t_down1=10.1e-6 t_up2=11.6e-6
+.param t_reset=40e-9 t_up1=1.0e-6 t_down1=10.1e-6 t_up2=11.3e-6
 .param t_reset_low=1e-3 t_reset_high=2e-3 tm_level=0 t_stop=13.95e-6
 .include macro_harness.inc
 .control
@@ -39,13 +39,13 @@ end
 * LEVELS
 meas tran vdd_level find v(vdd) at=5n
 let half = vdd_level / 2
-let t_up1_value = 1.5e-6
+let t_up1_value = 1.0e-6
 let t_down1_value = 10.1e-6
 
 * POWER-UP 1
-meas tran t_access1 when v(aclk)=$&half fall=1 td=1.5e-6
+meas tran t_access1 when v(aclk)=$&half fall=1 td=$&t_up1_value
 let t_probe1 = t_access1 - 1n
-meas tran t_wordline1 when v(xdut.wl0)=$&half rise=1 td=1.5e-6
+meas tran t_wordline1 when v(xdut.wl0)=$&half rise=1 td=$&t_up1_value
 meas tran vdda_first_wl1 find v(xdut.vdda) at=$&t_wordline1
 let ones1 = 0
 let split_sum1 = 0
@@ -189,7 +189,7 @@ while r < 16
 end
 
 * ENERGY
-meas tran supply_charge integ i(vsupply) from=1.5e-6 to=$&t_probe2
+meas tran supply_charge integ i(vsupply) from=$&t_up1_value to=$&t_probe2
 let energy_pj = -supply_charge * vdd_level * 1e12
 
 * FIGURES

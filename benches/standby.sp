@@ -22,6 +22,7 @@ raclk high aclk 200
 rrd low rd 200
 rwr low wr 200
 rdis low dis 200
+rwl_park low wl_park 200
 rrow0 low row0 200
 rrow1 low row1 200
 rrow2 low row2 200
@@ -59,7 +60,7 @@ cq13 q13 0 5f
 cq14 q14 0 5f
 cq15 q15 0 5f
 
-xdut aclk rd wr dis hdr_on sleep hold_en row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+xdut aclk rd wr dis wl_park hdr_on sleep hold_en row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 puf_macro
 
 * CORE NETLIST

@@ -306,11 +306,11 @@ Findings of the third reading
        cut.
      - doc/cpu.md.
    * - DR29
-     - A ramp on the first idle edge after a discharge starts 90 to 103 mV below VSS, so the response
-       depends on the time since the discharge.
+     - Ramps after a discharge started 90 to 103 mV below VSS, so responses depended on time since
+       discharge.
      - Serious
-     - Not built yet (doc/failures.md).
-     - discharge_ramp_drift and discharge_ramp_repeat in signoff/humvert.toml.
+     - WL_PARK parks the word lines near one threshold; every ramp follows a discharge by one cycle.
+     - discharge_ramp_drift, discharge_ramp_repeat.
 
 Reset in the hold on transistors
 --------------------------------

@@ -29,8 +29,8 @@ file delete -force $work
 file mkdir $work
 
 # The deck instantiates the controller with its pins in the RTL's order.
-set ports "CLK RST_N PWRUP TM SCAN_IN Q\[15:0\] SCAN_OUT SCAN_VALID DONE FAIL HDR_ON DIS SLEEP HOLD_EN\
-  ACLK RD WR ROW\[3:0\] D\[15:0\]"
+set ports "CLK RST_N PWRUP TM SCAN_IN Q\[15:0\] SCAN_OUT SCAN_VALID DONE FAIL HDR_ON DIS WL_PARK SLEEP\
+  HOLD_EN ACLK RD WR ROW\[3:0\] D\[15:0\]"
 
 # NETLIST
 if {[catch {exec tclsh flow/verilog_to_spice.tcl $netlist $cells/spice/sg13g2_stdcell.spice \

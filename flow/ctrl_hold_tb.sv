@@ -9,7 +9,7 @@ module ctrl_hold_tb;
   logic        TM = 1'b0;
   logic        SCAN_IN = 1'b0;
   logic [15:0] Q;
-  wire         SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, HOLD_EN, ACLK, RD, WR;
+  wire         SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, WL_PARK, SLEEP, HOLD_EN, ACLK, RD, WR;
   wire  [3:0]  ROW;
   wire  [15:0] D;
 
@@ -42,9 +42,9 @@ module ctrl_hold_tb;
 
     // Pins as the hold leaves them: every output but the hold's is low
     if ({SLEEP, HOLD_EN, HDR_ON, DONE, ACLK} !== 5'b11111 || ROW !== 4'h0 ||
-        {FAIL, DIS, RD, WR, SCAN_OUT, SCAN_VALID} !== 6'b000000 || D !== 16'h0000) begin
-      $display("error: pins at the hold: SLEEP %b HOLD_EN %b HDR_ON %b DONE %b ACLK %b ROW %h FAIL %b DIS %b RD %b WR %b SCAN_OUT %b SCAN_VALID %b D %h",
-               SLEEP, HOLD_EN, HDR_ON, DONE, ACLK, ROW, FAIL, DIS, RD, WR, SCAN_OUT, SCAN_VALID, D);
+        {FAIL, DIS, WL_PARK, RD, WR, SCAN_OUT, SCAN_VALID} !== 7'b0000000 || D !== 16'h0000) begin
+      $display("error: pins at the hold: SLEEP %b HOLD_EN %b HDR_ON %b DONE %b ACLK %b ROW %h FAIL %b DIS %b WL_PARK %b RD %b WR %b SCAN_OUT %b SCAN_VALID %b D %h",
+               SLEEP, HOLD_EN, HDR_ON, DONE, ACLK, ROW, FAIL, DIS, WL_PARK, RD, WR, SCAN_OUT, SCAN_VALID, D);
       $fatal(1);
     end
     $display("hold reached at %0t ps with CLK stopped low", $time);

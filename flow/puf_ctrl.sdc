@@ -36,6 +36,6 @@ set_input_delay -clock ACLK -clock_fall -min 1.0 [get_ports {Q[*]}]
 set plain_inputs [get_ports {RST_N PWRUP TM SCAN_IN}]
 set_input_delay -clock CLK -max 4.0 $plain_inputs
 set_input_delay -clock CLK -min 0.0 $plain_inputs
-set plain_outputs [get_ports {SCAN_OUT SCAN_VALID DONE FAIL HDR_ON DIS SLEEP HOLD_EN}]
+set plain_outputs [get_ports {SCAN_OUT SCAN_VALID DONE FAIL HDR_ON DIS WL_PARK SLEEP HOLD_EN}]
 set_output_delay -clock CLK -max 4.0 $plain_outputs
 set_output_delay -clock CLK -min 0.0 $plain_outputs

@@ -5,6 +5,7 @@ module puf_array #(
 ) (
   input  logic        HDR_ON,
   input  logic        DIS,
+  input  logic        WL_PARK,   // not modelled
   input  logic        SLEEP,
   input  logic        HOLD_EN,
   input  logic        ACLK,

@@ -25,20 +25,20 @@ module puf_model_tb;
   logic        RST_N = 1'b0;
   logic        PWRUP = 1'b0;
   wire  [15:0] Q;
-  wire         SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, HOLD_EN, ACLK, RD, WR;
+  wire         SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, WL_PARK, SLEEP, HOLD_EN, ACLK, RD, WR;
   wire  [3:0]  ROW;
   wire  [15:0] D;
 
   puf_ctrl dut (
     .CLK(CLK), .RST_N(RST_N), .PWRUP(PWRUP), .TM(1'b0), .SCAN_IN(1'b0), .Q(Q),
     .SCAN_OUT(SCAN_OUT), .SCAN_VALID(SCAN_VALID), .DONE(DONE), .FAIL(FAIL),
-    .HDR_ON(HDR_ON), .DIS(DIS), .SLEEP(SLEEP), .HOLD_EN(HOLD_EN), .ACLK(ACLK), .RD(RD), .WR(WR),
-    .ROW(ROW), .D(D)
+    .HDR_ON(HDR_ON), .DIS(DIS), .WL_PARK(WL_PARK), .SLEEP(SLEEP), .HOLD_EN(HOLD_EN), .ACLK(ACLK),
+    .RD(RD), .WR(WR), .ROW(ROW), .D(D)
   );
 
   puf_array array (
-    .HDR_ON(HDR_ON), .DIS(DIS), .SLEEP(SLEEP), .HOLD_EN(HOLD_EN), .ACLK(ACLK), .RD(RD), .WR(WR),
-    .ROW(ROW), .D(D), .Q(Q)
+    .HDR_ON(HDR_ON), .DIS(DIS), .WL_PARK(WL_PARK), .SLEEP(SLEEP), .HOLD_EN(HOLD_EN), .ACLK(ACLK),
+    .RD(RD), .WR(WR), .ROW(ROW), .D(D), .Q(Q)
   );
 
   always #(PERIOD / 2) CLK = ~CLK;

@@ -18,6 +18,7 @@ module puf_ctrl #(
   output logic        FAIL,
   output logic        HDR_ON,
   output logic        DIS,
+  output logic        WL_PARK,
   output logic        SLEEP,
   output logic        HOLD_EN,
   output logic        ACLK,
@@ -47,9 +48,10 @@ module puf_ctrl #(
 
   // The periphery wakes inside the ramp, at count WAIT_RAMP - WAKE_CYCLES - 2, so the ramp must be
   // longer than the wake-up; a count outside 8 bits would wrap and leave SLEEP high at the first access.
-  if (WAKE_CYCLES < 1 || DIS_CYCLES < 1 || WAIT_RAMP > 255 || DIS_CYCLES > 255 ||
+  // WL_PARK rises at count DIS_CYCLES - 3, which needs three cycles of discharge.
+  if (WAKE_CYCLES < 1 || DIS_CYCLES < 3 || WAIT_RAMP > 255 || DIS_CYCLES > 255 ||
       WAIT_RAMP < WAKE_CYCLES + 2) begin : g_parameters
-    $error("puf_ctrl: need 1 <= WAKE_CYCLES, WAKE_CYCLES + 2 <= WAIT_RAMP <= 255 and 1 <= DIS_CYCLES <= 255");
+    $error("puf_ctrl: need 1 <= WAKE_CYCLES, WAKE_CYCLES + 2 <= WAIT_RAMP <= 255 and 3 <= DIS_CYCLES <= 255");
   end
   logic        test_mode;
   logic [15:0] row_data;
@@ -101,6 +103,7 @@ module puf_ctrl #(
       row_data   <= '0;
       shift_data <= '0;
       DIS        <= 1'b1;
+      WL_PARK    <= 1'b0;
       SLEEP      <= 1'b0;
       HOLD_EN    <= 1'b0;
       HDR_ON     <= 1'b0;
@@ -136,7 +139,7 @@ module puf_ctrl #(
     end else begin
       case (state)
 
-        // discharge window
+        // discharge window, word lines parked for its last two cycles and the one after
         DISCHARGE:
           if (count == 8'(DIS_CYCLES - 1)) begin
             state <= IDLE;
@@ -144,17 +147,27 @@ module puf_ctrl #(
             DIS   <= 1'b0;
           end else begin
             count <= count + 8'd1;
+            if (count == 8'(DIS_CYCLES - 3))
+              WL_PARK <= 1'b1;
           end
 
         // Idle sleeps from the cycle after the discharge. The rail ramps with the periphery
         // still asleep, so no bit line, word line or driver moves while the cells resolve.
+        // The ramp may start only on the first edge of idle, while WL_PARK is still high, because
+        // the cells' starting state depends on the time since DIS fell. A later PWRUP wakes the
+        // periphery for a fresh discharge, which then starts the ramp.
         IDLE: begin
-          SLEEP <= 1'b1;
-          if (pwrup) begin
+          SLEEP   <= 1'b1;
+          WL_PARK <= 1'b0;
+          if (pwrup && WL_PARK) begin
             state     <= RAMP;
             count     <= '0;
             test_mode <= tm;
             HDR_ON    <= 1'b1;
+          end else if (pwrup) begin
+            state <= WAKE;
+            count <= '0;
+            SLEEP <= 1'b0;
           end
         end
 

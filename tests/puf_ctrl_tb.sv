@@ -6,8 +6,11 @@ module puf_ctrl_tb;
   localparam int  DIS_CYCLES  = 64;
   localparam int  WAKE_CYCLES = 8;
   localparam int  STATES      = 12;
-  localparam int  TRIGGERS    = 16;
+  localparam int  TRIGGERS    = 17;
   localparam real PERIOD      = 20.0;
+
+  // wake-up and discharge ahead of a ramp from a long idle
+  localparam int  REDISCHARGE_CYCLES = WAKE_CYCLES + DIS_CYCLES;
 
   // DUT AND ARRAY
   logic        CLK = 1'b0;
@@ -18,7 +21,7 @@ module puf_ctrl_tb;
   logic        loopback = 1'b0;
   wire         SCAN_IN;
   wire  [15:0] Q;
-  wire         SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, HOLD_EN, ACLK, RD, WR;
+  wire         SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, WL_PARK, SLEEP, HOLD_EN, ACLK, RD, WR;
   wire  [3:0]  ROW;
   wire  [15:0] D;
 
@@ -27,13 +30,13 @@ module puf_ctrl_tb;
   puf_ctrl #(.WAIT_RAMP(WAIT_RAMP), .DIS_CYCLES(DIS_CYCLES), .WAKE_CYCLES(WAKE_CYCLES)) dut (
     .CLK(CLK), .RST_N(RST_N), .PWRUP(PWRUP), .TM(TM), .SCAN_IN(SCAN_IN), .Q(Q),
     .SCAN_OUT(SCAN_OUT), .SCAN_VALID(SCAN_VALID), .DONE(DONE), .FAIL(FAIL),
-    .HDR_ON(HDR_ON), .DIS(DIS), .SLEEP(SLEEP), .HOLD_EN(HOLD_EN), .ACLK(ACLK), .RD(RD), .WR(WR),
-    .ROW(ROW), .D(D)
+    .HDR_ON(HDR_ON), .DIS(DIS), .WL_PARK(WL_PARK), .SLEEP(SLEEP), .HOLD_EN(HOLD_EN), .ACLK(ACLK),
+    .RD(RD), .WR(WR), .ROW(ROW), .D(D)
   );
 
   puf_array array (
-    .HDR_ON(HDR_ON), .DIS(DIS), .SLEEP(SLEEP), .HOLD_EN(HOLD_EN), .ACLK(ACLK), .RD(RD), .WR(WR),
-    .ROW(ROW), .D(D), .Q(Q)
+    .HDR_ON(HDR_ON), .DIS(DIS), .WL_PARK(WL_PARK), .SLEEP(SLEEP), .HOLD_EN(HOLD_EN), .ACLK(ACLK),
+    .RD(RD), .WR(WR), .ROW(ROW), .D(D), .Q(Q)
   );
 
   // CLOCK
@@ -218,7 +221,8 @@ module puf_ctrl_tb;
     if (rules_armed) begin
       if (SLEEP === 1'b1 && !((int'(dut.state) == STATE_IDLE || int'(dut.state) == STATE_RAMP ||
                                int'(dut.state) == STATE_HOLD) &&
-                             DIS === 1'b0 && ACLK === 1'b1 && RD === 1'b0 && WR === 1'b0))
+                             DIS === 1'b0 && WL_PARK === 1'b0 && ACLK === 1'b1 && RD === 1'b0 &&
+                             WR === 1'b0))
         sleep_error("SLEEP high outside idle, the ramp and the hold, or with a driver on");
       if (SLEEP !== 1'b1 && int'(dut.state) == STATE_HOLD)
         sleep_error("awake in the hold");
@@ -284,6 +288,77 @@ module puf_ctrl_tb;
     end
   end
 
+  // HEADER AFTER DISCHARGE
+  // Every ramp starts from a fresh discharge: HDR_ON rises exactly one CLK period after DIS fell.
+  int    header_gap_errors = 0;
+  string header_gap_first = "";
+
+  always @(posedge HDR_ON)
+    if (HDR_ON === 1'b1 && rules_armed &&
+        ($realtime - dis_fall_time < PERIOD - 0.05 || $realtime - dis_fall_time > PERIOD + 0.05)) begin
+      if (header_gap_errors == 0)
+        header_gap_first = $sformatf("HDR_ON rose at %0.1f ns, %0.2f cycles after DIS fell", $realtime,
+                                     ($realtime - dis_fall_time) / PERIOD);
+      header_gap_errors++;
+    end
+
+  // WORD LINE PARK
+  // WL_PARK is high for the last two cycles of every DIS pulse and for the cycle after it. Levels are
+  // sampled 1 ns after each rising CLK edge, and a cycle is judged two samples later, once the end of
+  // its DIS pulse is known. A window that RST_N touched is passed over, because a reset restarts the
+  // discharge and clears WL_PARK at once.
+  logic [3:0] dis_samples = '0;      // bit 0 is the newest
+  logic [3:0] park_samples = '0;
+  int         clean_samples = 0;
+  bit         reset_seen = 1'b0;
+  realtime    clock_rise_time = 0.0;
+  int         park_cycles_judged = 0;
+  int         park_high_judged = 0;
+  int         park_rises = 0;
+  int         park_errors = 0;
+  string      park_first = "";
+
+  task automatic park_error(input string why);
+    if (park_errors == 0)
+      park_first = $sformatf("%s at %0.1f ns (state %0d)", why, $realtime, int'(dut.state));
+    park_errors++;
+  endtask
+
+  always @(RST_N)
+    if (RST_N !== 1'b1)
+      reset_seen = 1'b1;
+
+  always @(posedge CLK) begin
+    bit expected;
+    clock_rise_time = $realtime;
+    #1;
+    if (reset_seen || RST_N !== 1'b1 || !rules_armed || (DIS !== 1'b0 && DIS !== 1'b1) ||
+        (WL_PARK !== 1'b0 && WL_PARK !== 1'b1))
+      clean_samples = 0;
+    else
+      clean_samples++;
+    reset_seen = 1'b0;
+    dis_samples = {dis_samples[2:0], DIS};
+    park_samples = {park_samples[2:0], WL_PARK};
+    if (clean_samples >= 4) begin
+      // the judged cycle is sample 2, its predecessor 3, its two successors 1 and 0
+      expected = (dis_samples[2] && (!dis_samples[1] || !dis_samples[0])) ||
+                 (dis_samples[3] && !dis_samples[2]);
+      park_cycles_judged++;
+      if (park_samples[2]) park_high_judged++;
+      if (park_samples[2] !== expected)
+        park_error($sformatf("WL_PARK %b two cycles back, with DIS %b%b%b%b over four cycles", park_samples[2],
+                             dis_samples[3], dis_samples[2], dis_samples[1], dis_samples[0]));
+    end
+  end
+
+  // WL_PARK is a register of its own: it changes only at a rising CLK edge, or low with RST_N.
+  always @(WL_PARK) begin
+    if (WL_PARK === 1'b1) park_rises++;
+    if (rules_armed && $realtime != clock_rise_time && !(RST_N === 1'b0 && WL_PARK === 1'b0))
+      park_error($sformatf("WL_PARK changed to %b between clock edges", WL_PARK));
+  end
+
   // UNKNOWN OUTPUTS
   bit    x_armed = 1'b0;
   int    x_errors = 0;
@@ -298,10 +373,10 @@ module puf_ctrl_tb;
   // A reduction XOR is used because $isunknown on this concatenation misreports in Icarus 13.
   always @(CLK or RST_N) begin
     #0.5;
-    if (x_armed && (^{SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, HOLD_EN, ACLK, RD, WR, ROW, D}) === 1'bx) begin
+    if (x_armed && (^{SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, WL_PARK, SLEEP, HOLD_EN, ACLK, RD, WR, ROW, D}) === 1'bx) begin
       if (x_errors == 0)
         x_first = $sformatf("unknown output at %0.1f ns: %b", $realtime,
-                            {SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, HOLD_EN, ACLK, RD, WR, ROW, D});
+                            {SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, WL_PARK, SLEEP, HOLD_EN, ACLK, RD, WR, ROW, D});
       x_errors++;
     end
   end
@@ -310,7 +385,7 @@ module puf_ctrl_tb;
   bit          trace_on = 1'b0;
   int          trace_slot = 0;
   int          trace_count [2];
-  logic [29:0] trace [2][0:4095];
+  logic [30:0] trace [2][0:4095];
 
   // D is masked in write cycles, the only cycles in which it may carry data.
   always @(CLK) begin
@@ -318,7 +393,8 @@ module puf_ctrl_tb;
     if (trace_on) begin
       if (trace_count[trace_slot] < 4096)
         trace[trace_slot][trace_count[trace_slot]] =
-          {SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, HOLD_EN, ACLK, RD, WR, ROW, (WR === 1'b1) ? 16'h0000 : D};
+          {SCAN_VALID, DONE, FAIL, HDR_ON, DIS, WL_PARK, SLEEP, HOLD_EN, ACLK, RD, WR, ROW,
+           (WR === 1'b1) ? 16'h0000 : D};
       trace_count[trace_slot]++;
     end
   end
@@ -399,8 +475,8 @@ module puf_ctrl_tb;
   endfunction
 
   function automatic bit outputs_in_reset();
-    return DIS === 1'b1 && SLEEP === 1'b0 && HOLD_EN === 1'b0 && HDR_ON === 1'b0 && ACLK === 1'b1 &&
-           RD === 1'b0 && WR === 1'b0 &&
+    return DIS === 1'b1 && WL_PARK === 1'b0 && SLEEP === 1'b0 && HOLD_EN === 1'b0 && HDR_ON === 1'b0 &&
+           ACLK === 1'b1 && RD === 1'b0 && WR === 1'b0 &&
            DONE === 1'b0 && FAIL === 1'b0 && SCAN_VALID === 1'b0 && SCAN_OUT === 1'b0;
   endfunction
 
@@ -430,14 +506,14 @@ module puf_ctrl_tb;
     clocks(4);
   endtask
 
-  // Power up in normal mode from idle and wait for DONE.
+  // Power up in normal mode from a long idle and wait for DONE.
   task automatic normal_use(input string label);
     clear_counts();
     @(posedge CLK);
     #3;
     TM = 1'b0;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(DONE === 1'b1, 3 + WAKE_CYCLES + WAIT_RAMP + 48 + 272 + 10, {label, ": DONE did not rise"})
+    `WAIT_UNTIL(DONE === 1'b1, 3 + REDISCHARGE_CYCLES + WAIT_RAMP + 48 + 272 + 10, {label, ": DONE did not rise"})
     check(capture_count == 256, $sformatf("%s: %0d bits shifted out", label, capture_count));
     check(stream_errors(0, 1'b0) == 0,
           $sformatf("%s: %0d bits differ from the power-up pattern", label, stream_errors(0, 1'b0)));
@@ -459,7 +535,7 @@ module puf_ctrl_tb;
           $sformatf("%s: discharge lasted %0.1f cycles", label, (dis_fall_time - dis_rise_time) / PERIOD));
     check(array.discharged === 1'b1, {label, ": array not drained"});
     clocks(3);
-    check(HDR_ON === 1'b0 && DIS === 1'b0 && SLEEP === 1'b1 && HOLD_EN === 1'b0,
+    check(HDR_ON === 1'b0 && DIS === 1'b0 && WL_PARK === 1'b0 && SLEEP === 1'b1 && HOLD_EN === 1'b0,
           {label, ": not idle and asleep with VSSA at VSS after the discharge"});
   endtask
 
@@ -467,13 +543,14 @@ module puf_ctrl_tb;
   string state_names [TRIGGERS] = '{"discharge", "idle", "ramp", "wb_read", "wb_write", "wb_verify",
                                    "out_read", "out_shift", "hold", "test_read", "test_shift",
                                    "test_write", "pass_end", "wake_from_ramp", "wake_from_hold",
-                                   "ramp_awake"};
+                                   "ramp_awake", "wake_from_idle"};
 
   // From a fresh start, drive the controller into one state with PWRUP high, 1 ns after a
   // falling edge, which is inside the access window of an access cycle. Idle and the wake-up
   // from the hold are reached with PWRUP low. The wake-up from the ramp follows a 4-cycle low of
   // PWRUP early in the ramp, and PWRUP is high again inside it. The ramp is reached asleep (ramp)
-  // and after SLEEP fell, before the first access (ramp_awake).
+  // and after SLEEP fell, before the first access (ramp_awake). A power-up from idle wakes for a
+  // fresh discharge first, and wake_from_idle stops inside that wake-up.
   task automatic go_to_state(input int index, input int seed);
     fresh_start(seed);
     clear_counts();
@@ -484,6 +561,8 @@ module puf_ctrl_tb;
     #3;
     TM = (index >= 9 && index <= 12);
     PWRUP = 1'b1;
+    if (index != 16)
+      `WAIT_UNTIL(HDR_ON === 1'b1, 3 + REDISCHARGE_CYCLES + 2, "HDR_ON did not rise after the fresh discharge")
     case (index)
       0: begin
         `WAIT_UNTIL(DONE === 1'b1, 500, "no DONE before the discharge trigger")
@@ -529,6 +608,10 @@ module puf_ctrl_tb;
         `WAIT_UNTIL(SLEEP === 1'b0, WAIT_RAMP, "SLEEP did not fall in the ramp")
         clocks(3);
       end
+      16: begin
+        `WAIT_UNTIL(SLEEP === 1'b0, 4, "SLEEP did not fall")
+        clocks(3);
+      end
       default: ;
     endcase
   endtask
@@ -543,7 +626,7 @@ module puf_ctrl_tb;
     @(posedge CLK);
     #3;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(HDR_ON === 1'b1, WAKE_CYCLES + 4, "HDR_ON did not rise")
+    `WAIT_UNTIL(HDR_ON === 1'b1, REDISCHARGE_CYCLES + 6, "HDR_ON did not rise")
     hdr_cycle = cycle;
     `WAIT_UNTIL(RD === 1'b1, WAIT_RAMP + 2, "no first read")
     check(cycle - hdr_cycle == WAIT_RAMP,
@@ -586,7 +669,7 @@ module puf_ctrl_tb;
     @(posedge CLK);
     #3;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(FAIL === 1'b1, WAIT_RAMP + 48 + 10, "FAIL did not rise in the write-back")
+    `WAIT_UNTIL(FAIL === 1'b1, REDISCHARGE_CYCLES + WAIT_RAMP + 48 + 10, "FAIL did not rise in the write-back")
     fail_writes = writes;
     check(fail_writes == 6, $sformatf("FAIL rose after %0d writes, not after row 5", fail_writes));
     `WAIT_UNTIL(DONE === 1'b1, 48 + 272, "DONE did not rise")
@@ -611,7 +694,7 @@ module puf_ctrl_tb;
     #3;
     TM = 1'b1;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(done_pulses == 2 && DONE === 1'b0, 3 + WAKE_CYCLES + WAIT_RAMP + 2 * 289 + 10, "two passes did not end")
+    `WAIT_UNTIL(done_pulses == 2 && DONE === 1'b0, 3 + REDISCHARGE_CYCLES + WAIT_RAMP + 2 * 289 + 10, "two passes did not end")
     check(capture_count == 512, $sformatf("%0d bits in two passes", capture_count));
     check(stream_errors(0, 1'b0) == 0, "first pass is not the raw power-up state");
     check(stream_errors(256, 1'b0) == 0, "second pass is not the raw power-up state");
@@ -635,7 +718,7 @@ module puf_ctrl_tb;
     #3;
     TM = 1'b1;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(done_pulses == 2 && DONE === 1'b0, 3 + WAKE_CYCLES + WAIT_RAMP + 2 * 289 + 10, "two passes did not end")
+    `WAIT_UNTIL(done_pulses == 2 && DONE === 1'b0, 3 + REDISCHARGE_CYCLES + WAIT_RAMP + 2 * 289 + 10, "two passes did not end")
     check(stream_errors(0, 1'b0) == 0, "first pass is not the raw power-up state");
     check(source_errors(256) == 0,
           $sformatf("second pass differs from the written pattern in %0d bits", source_errors(256)));
@@ -653,7 +736,7 @@ module puf_ctrl_tb;
     @(posedge CLK);
     #3;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(HDR_ON === 1'b1, WAKE_CYCLES + 4, "HDR_ON did not rise")
+    `WAIT_UNTIL(HDR_ON === 1'b1, REDISCHARGE_CYCLES + 6, "HDR_ON did not rise")
     clocks(40);
     TM = 1'b1;
     `WAIT_UNTIL(writes == 8, 200, "write-back stalled")
@@ -676,7 +759,7 @@ module puf_ctrl_tb;
     #3;
     TM = 1'b1;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(capture_count == 40, 300, "first pass stalled")
+    `WAIT_UNTIL(capture_count == 40, REDISCHARGE_CYCLES + 300, "first pass stalled")
     TM = 1'b0;
     `WAIT_UNTIL(done_pulses == 2 && DONE === 1'b0, 2 * 289 + 10, "passes stopped after TM fell")
     check(longest_done == 1 && writes == 32, "test mode changed by TM");
@@ -743,7 +826,7 @@ module puf_ctrl_tb;
       covered[int'(dut.state)] = 1'b1;
       window_start = dis_rise_time;
       // asleep, waking, or in the ramp after SLEEP fell: the discharge follows a whole wake-up
-      limit = (SLEEP === 1'b1 || index == 13 || index == 15) ? WAKE_CYCLES + 4 : 4;
+      limit = (SLEEP === 1'b1 || index == 13 || index == 15 || index == 16) ? WAKE_CYCLES + 4 : 4;
       PWRUP = 1'b0;
       `WAIT_UNTIL(DIS === 1'b1, limit, $sformatf("%s: DIS did not rise within %0d cycles", state_names[index], limit))
       check(HDR_ON === 1'b0 && RD === 1'b0 && WR === 1'b0 && DONE === 1'b0 && FAIL === 1'b0 &&
@@ -805,7 +888,7 @@ module puf_ctrl_tb;
         array.load_seed(71);
         clear_counts();
         PWRUP = 1'b1;
-        `WAIT_UNTIL(writes == 9, WAKE_CYCLES + WAIT_RAMP + 40, "write-back not reached")
+        `WAIT_UNTIL(writes == 9, REDISCHARGE_CYCLES + WAIT_RAMP + 40, "write-back not reached")
       end
       @(posedge CLK);
       #(phases[p]);
@@ -845,9 +928,9 @@ module puf_ctrl_tb;
         TM = (mode == 1);
         PWRUP = 1'b1;
         if (mode == 0)
-          `WAIT_UNTIL(DONE === 1'b1, 3 + WAKE_CYCLES + WAIT_RAMP + 48 + 272 + 10, "DONE did not rise")
+          `WAIT_UNTIL(DONE === 1'b1, 3 + REDISCHARGE_CYCLES + WAIT_RAMP + 48 + 272 + 10, "DONE did not rise")
         else
-          `WAIT_UNTIL(done_pulses == 2 && DONE === 1'b0, 3 + WAKE_CYCLES + WAIT_RAMP + 2 * 289 + 10, "two passes did not end")
+          `WAIT_UNTIL(done_pulses == 2 && DONE === 1'b0, 3 + REDISCHARGE_CYCLES + WAIT_RAMP + 2 * 289 + 10, "two passes did not end")
         clocks(20);
         PWRUP = 1'b0;
         clocks(DIS_CYCLES + 10);
@@ -929,8 +1012,9 @@ module puf_ctrl_tb;
     end_case("sleep_leads_discharge_from_hold");
   endtask
 
-  // From idle the rail ramps with the periphery asleep: HDR_ON rises with SLEEP high, SLEEP falls
-  // late in the ramp, and the first access comes more than WAKE_CYCLES after it.
+  // From a long idle the periphery wakes once for the fresh discharge, and the rail then ramps with
+  // it asleep: HDR_ON rises with SLEEP, SLEEP falls late in the ramp, and the first access comes more
+  // than WAKE_CYCLES after it.
   task automatic case_sleep_to_header();
     int falls;
     int sleeps;
@@ -944,9 +1028,10 @@ module puf_ctrl_tb;
     @(posedge CLK);
     #3;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(HDR_ON === 1'b1, 4, "HDR_ON did not rise within 4 cycles of PWRUP")
-    check(sleep_falls == sleeps && SLEEP === 1'b1 && array.vddp_up === 1'b0,
-          "the periphery woke before the ramp");
+    `WAIT_UNTIL(HDR_ON === 1'b1, REDISCHARGE_CYCLES + 6, "HDR_ON did not rise after the fresh discharge")
+    check(sleep_falls == sleeps + 1 && SLEEP === 1'b1 && sleep_rise_time == header_rise_time &&
+          array.vddp_up === 1'b0, "the periphery did not wake once for the discharge and sleep with HDR_ON");
+    sleeps = sleep_falls;
     check(DIS === 1'b0 && HOLD_EN === 1'b0, "DIS or HOLD_EN high as the ramp starts");
     `WAIT_UNTIL(SLEEP === 1'b0, WAIT_RAMP, "SLEEP did not fall in the ramp")
     check(cycles_near(header_rise_time, sleep_fall_time, WAIT_RAMP - WAKE_CYCLES - 1),
@@ -977,7 +1062,7 @@ module puf_ctrl_tb;
     @(posedge CLK);
     #3;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(HDR_ON === 1'b1, 4, "HDR_ON did not rise within 4 cycles of PWRUP")
+    `WAIT_UNTIL(HDR_ON === 1'b1, REDISCHARGE_CYCLES + 6, "HDR_ON did not rise after the fresh discharge")
     clocks(2);
     PWRUP = 1'b0;
     `WAIT_UNTIL(SLEEP === 1'b0, 4, "SLEEP did not fall within 4 cycles of PWRUP low")
@@ -1007,13 +1092,13 @@ module puf_ctrl_tb;
     int sleeps;
     int rises;
     falls = aclk_falls;
-    sleeps = sleep_falls;
-    rises = sleep_rises;
     clear_counts();
     @(posedge CLK);
     #3;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(HDR_ON === 1'b1, 4, {label, ": HDR_ON did not rise"})
+    `WAIT_UNTIL(HDR_ON === 1'b1, REDISCHARGE_CYCLES + 6, {label, ": HDR_ON did not rise"})
+    sleeps = sleep_falls;
+    rises = sleep_rises;
     // the poll ends 1 ns after the falling edge in the cycle that HDR_ON rose in
     @(posedge CLK);
     repeat (offset) @(posedge CLK);
@@ -1177,7 +1262,7 @@ module puf_ctrl_tb;
     @(posedge CLK);
     #3;
     PWRUP = 1'b1;
-    `WAIT_UNTIL(HDR_ON === 1'b1, 4, "HDR_ON did not rise within 4 cycles of PWRUP")
+    `WAIT_UNTIL(HDR_ON === 1'b1, REDISCHARGE_CYCLES + 6, "HDR_ON did not rise after the fresh discharge")
     clocks(10);
     PWRUP = 1'b0;
     #(4 * PERIOD);
@@ -1194,6 +1279,156 @@ module puf_ctrl_tb;
     check(stream_errors(0, 1'b0) == 0 && capture_count == 256 && FAIL === 1'b0, "wrong stream");
     power_down("second power-down");
     end_case("pwrup_rise_during_wake");
+  endtask
+
+  // PWRUP in a long idle: a wake-up of WAKE_CYCLES and a discharge of DIS_CYCLES come before the
+  // header, which rises one cycle after DIS falls. A PWRUP that falls again in the wake-up or in the
+  // discharge still gets both, and then no ramp.
+  task automatic case_pwrup_in_long_idle();
+    realtime pwrup_time;
+    int      falls;
+    int      sleeps;
+    int      headers;
+    start_case();
+    fresh_start(98);
+    clocks(20);
+    check(int'(dut.state) == STATE_IDLE && SLEEP === 1'b1 && DIS === 1'b0 && WL_PARK === 1'b0 &&
+          HDR_ON === 1'b0, "not asleep in idle");
+    clear_counts();
+    falls = aclk_falls;
+    sleeps = sleep_falls;
+    @(posedge CLK);
+    #3;
+    PWRUP = 1'b1;
+    pwrup_time = $realtime;
+    // the synchronisers pass PWRUP to the sequencer at the third rising edge, 57 ns later
+    `WAIT_UNTIL(SLEEP === 1'b0, 4, "SLEEP did not fall within 4 cycles of PWRUP")
+    check(cycles_near(pwrup_time, sleep_fall_time, 2.85),
+          {"SLEEP fell ", cycles_text(pwrup_time, sleep_fall_time), " after PWRUP"});
+    check(int'(dut.state) == STATE_WAKE && HDR_ON === 1'b0 && DIS === 1'b0 && WL_PARK === 1'b0,
+          "no wake-up from idle, or the header, DIS or WL_PARK high in it");
+    `WAIT_UNTIL(DIS === 1'b1, WAKE_CYCLES + 1, "DIS did not rise after the wake-up from idle")
+    check(cycles_near(sleep_fall_time, dis_rise_time, WAKE_CYCLES),
+          {"DIS rose ", cycles_text(sleep_fall_time, dis_rise_time), " after SLEEP fell"});
+    `WAIT_UNTIL(HDR_ON === 1'b1, DIS_CYCLES + 2, "HDR_ON did not rise after the discharge")
+    check(cycles_near(dis_rise_time, dis_fall_time, DIS_CYCLES),
+          {"discharge lasted ", cycles_text(dis_rise_time, dis_fall_time)});
+    check(cycles_near(dis_fall_time, header_rise_time, 1),
+          {"HDR_ON rose ", cycles_text(dis_fall_time, header_rise_time), " after DIS fell"});
+    check(cycles_near(pwrup_time, header_rise_time, 2.85 + REDISCHARGE_CYCLES + 1),
+          {"HDR_ON rose ", cycles_text(pwrup_time, header_rise_time), " after PWRUP"});
+    check(array.discharged === 1'b1 && aclk_falls == falls && reads == 0 && writes == 0,
+          "array not drained, or accessed before the ramp");
+    check(sleep_falls == sleeps + 1 && SLEEP === 1'b1 && sleep_rise_time == header_rise_time,
+          "the periphery did not wake once, or did not sleep again with HDR_ON");
+    `WAIT_UNTIL(DONE === 1'b1, WAIT_RAMP + 48 + 272 + 4, "DONE did not rise")
+    check(stream_errors(0, 1'b0) == 0 && capture_count == 256 && FAIL === 1'b0, "wrong stream");
+    power_down("power-down");
+
+    // PWRUP falls again in the wake-up, and then in the discharge
+    for (int phase = 0; phase < 2; phase++) begin
+      clocks(10);
+      headers = header_rises;
+      @(posedge CLK);
+      #3;
+      PWRUP = 1'b1;
+      `WAIT_UNTIL(SLEEP === 1'b0, 4, $sformatf("phase %0d: SLEEP did not fall", phase))
+      if (phase == 1)
+        `WAIT_UNTIL(DIS === 1'b1, WAKE_CYCLES + 1, "phase 1: DIS did not rise")
+      clocks(2);
+      PWRUP = 1'b0;
+      `WAIT_UNTIL(DIS === 1'b1, WAKE_CYCLES + 1, $sformatf("phase %0d: DIS did not rise", phase))
+      check(cycles_near(sleep_fall_time, dis_rise_time, WAKE_CYCLES),
+            $sformatf("phase %0d: DIS rose %s after SLEEP fell", phase, cycles_text(sleep_fall_time, dis_rise_time)));
+      `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 2, $sformatf("phase %0d: discharge did not end", phase))
+      check(cycles_near(dis_rise_time, dis_fall_time, DIS_CYCLES),
+            $sformatf("phase %0d: discharge lasted %s", phase, cycles_text(dis_rise_time, dis_fall_time)));
+      clocks(WAIT_RAMP);
+      check(header_rises == headers && HDR_ON === 1'b0 && SLEEP === 1'b1 && int'(dut.state) == STATE_IDLE,
+            $sformatf("phase %0d: ramp after PWRUP fell, or not asleep in idle", phase));
+    end
+    end_case("pwrup_in_long_idle_discharges_first");
+  endtask
+
+  // WL_PARK against DIS after a reset, after the hold, and after a use cut short; resets with
+  // WL_PARK high, at the end of the discharge and in the first cycle of idle.
+  realtime park_rise_time = 0.0;
+  realtime park_fall_time = 0.0;
+
+  always @(posedge WL_PARK) if (WL_PARK === 1'b1) park_rise_time = $realtime;
+  always @(negedge WL_PARK) if (WL_PARK === 1'b0) park_fall_time = $realtime;
+
+  // After a reset DIS has been high since RST_N fell, so the rise of WL_PARK is timed from DIS only
+  // in a discharge that the sequencer started.
+  task automatic park_window(input string label, input bit after_reset);
+    `WAIT_UNTIL(WL_PARK === 1'b1, REDISCHARGE_CYCLES + 6, {label, ": WL_PARK did not rise"})
+    check(DIS === 1'b1, {label, ": WL_PARK rose with DIS low"});
+    if (!after_reset)
+      check(cycles_near(dis_rise_time, park_rise_time, DIS_CYCLES - 2),
+            {label, ": WL_PARK rose ", cycles_text(dis_rise_time, park_rise_time), " after DIS"});
+    `WAIT_UNTIL(WL_PARK === 1'b0, 4, {label, ": WL_PARK did not fall"})
+    check(cycles_near(park_rise_time, dis_fall_time, 2) && cycles_near(dis_fall_time, park_fall_time, 1),
+          {label, ": DIS fell ", cycles_text(park_rise_time, dis_fall_time), " after WL_PARK rose, WL_PARK ",
+           cycles_text(dis_fall_time, park_fall_time), " after DIS"});
+    check(DIS === 1'b0 && SLEEP === 1'b1 && sleep_rise_time == park_fall_time,
+          {label, ": SLEEP did not rise with the fall of WL_PARK"});
+  endtask
+
+  task automatic case_park_window();
+    start_case();
+
+    // after a reset, PWRUP low
+    PWRUP = 1'b0;
+    TM = 1'b0;
+    @(negedge CLK);
+    #3 RST_N = 1'b0;
+    clocks(3);
+    check(outputs_in_reset(), "outputs not in discharge at reset");
+    #2 RST_N = 1'b1;
+    park_window("after reset", 1'b1);
+    clocks(4);
+    array.load_seed(99);
+    normal_use("first use");
+
+    // after the hold, and a reset with WL_PARK high in the discharge
+    PWRUP = 1'b0;
+    park_window("after the hold", 1'b0);
+    clocks(4);
+    normal_use("second use");
+    PWRUP = 1'b0;
+    `WAIT_UNTIL(WL_PARK === 1'b1, REDISCHARGE_CYCLES + 6, "no WL_PARK before the reset")
+    PWRUP = 1'b1;
+    RST_N = 1'b0;
+    #0.5;
+    check(outputs_in_reset(), "reset with WL_PARK high: outputs not in discharge");
+    clocks(3);
+    #2 RST_N = 1'b1;
+    clear_counts();
+    park_window("after the reset in the discharge", 1'b1);
+    check(HDR_ON === 1'b1 && header_rise_time == park_fall_time, "header not on as WL_PARK fell");
+
+    // a use cut short in the write-back, then a reset in the first cycle of idle with WL_PARK high
+    `WAIT_UNTIL(writes == 5, WAIT_RAMP + 40, "write-back not reached")
+    PWRUP = 1'b0;
+    park_window("after a use cut short", 1'b0);
+    clocks(4);
+    check(WL_PARK === 1'b0 && DIS === 1'b0 && HDR_ON === 1'b0, "WL_PARK, DIS or the header high in idle");
+    array.load_seed(100);
+    PWRUP = 1'b1;
+    `WAIT_UNTIL(DIS === 1'b1, 4 + WAKE_CYCLES, "no fresh discharge")
+    `WAIT_UNTIL(DIS === 1'b0, DIS_CYCLES + 2, "fresh discharge did not end")
+    check(WL_PARK === 1'b1 && int'(dut.state) == STATE_IDLE, "WL_PARK low in the first cycle of idle");
+    RST_N = 1'b0;
+    #0.5;
+    check(outputs_in_reset(), "reset in the first cycle of idle: outputs not in discharge");
+    clocks(3);
+    #2 RST_N = 1'b1;
+    clear_counts();
+    park_window("after the reset in idle", 1'b1);
+    `WAIT_UNTIL(DONE === 1'b1, WAIT_RAMP + 48 + 272 + 4, "DONE did not rise")
+    check(stream_errors(0, 1'b0) == 0 && capture_count == 256 && FAIL === 1'b0, "wrong stream");
+    power_down("power-down");
+    end_case("wl_park_ends_every_discharge");
   endtask
 
   task automatic case_continuous_checks();
@@ -1224,6 +1459,17 @@ module puf_ctrl_tb;
     start_case();
     check(x_errors == 0, x_first);
     end_case("no_x_after_reset");
+
+    start_case();
+    check(park_errors == 0, $sformatf("%0d errors: %s", park_errors, park_first));
+    check(park_cycles_judged > 10000 && park_high_judged > 300 && park_rises > 100,
+          "too few discharges for the check to mean anything");
+    end_case("wl_park_only_at_the_end_of_discharge");
+
+    start_case();
+    check(header_gap_errors == 0, $sformatf("%0d header rises: %s", header_gap_errors, header_gap_first));
+    check(header_rises > 100, "too few power-ups for the check to mean anything");
+    end_case("header_one_cycle_after_discharge");
 
     start_case();
     check(sleep_state_errors == 0, $sformatf("%0d samples: %s", sleep_state_errors, sleep_state_first));
@@ -1282,6 +1528,8 @@ module puf_ctrl_tb;
     case_pwrup_fall_in_ramp();
     case_reset_in_hold();
     case_pwrup_rise_in_wake();
+    case_pwrup_in_long_idle();
+    case_park_window();
     case_continuous_checks();
 
     $display("%0d passed, %0d failed", passed, failed);

@@ -8,20 +8,26 @@ vss vss 0 0
 * INPUTS
 * The address steps every 10 ns while WLE is low, WLE is high from 5 to 9 ns of every step,
 * and DIS is raised once after the sweep, first with WLE low and then through a WLE pulse.
-vrow0 row0_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-vrow1 row1_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
-vrow2 row2_src 0 pulse(0 {vdd} 40n 100p 100p 39.9n 80n)
-vrow3 row3_src 0 pulse(0 {vdd} 80n 100p 100p 79.9n 160n)
-vwle wle_src 0 pulse(0 {vdd} 5n 100p 100p 3.9n 10n)
-vdis dis_src 0 pwl 0 0 170.5n 0 170.6n {vdd} 178.4n {vdd} 178.5n 0
+* A discharge end follows as the controller makes it, with the address at 0: DIS and WLE are
+* high from 200 to 300 ns, and PARK from 260 to 320 ns.
+* The pulse counts stop the sweep's sources at 180 ns, so the address stays at 0 from there on.
+vrow0 row0_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n 9)
+vrow1 row1_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n 4)
+vrow2 row2_src 0 pulse(0 {vdd} 40n 100p 100p 39.9n 80n 2)
+vrow3 row3_src 0 pulse(0 {vdd} 80n 100p 100p 79.9n 160n 1)
+vwle wle_sweep 0 pulse(0 {vdd} 5n 100p 100p 3.9n 10n 18)
+vwle_discharge wle_src wle_sweep pwl 0 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0
+vdis dis_src 0 pwl 0 0 170.5n 0 170.6n {vdd} 178.4n {vdd} 178.5n 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0
+vpark park_src 0 pwl 0 0 260n 0 260.1n {vdd} 320n {vdd} 320.1n 0
 rrow0 row0_src row0 200
 rrow1 row1_src row1 200
 rrow2 row2_src row2 200
 rrow3 row3_src row3 200
 rwle wle_src wle 200
 rdis dis_src dis 200
+rpark park_src park 200
 
-xdut row0 row1 row2 row3 wle dis
+xdut row0 row1 row2 row3 wle dis park
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss puf_rowdec
 
 * WORD-LINE LOADS
@@ -557,8 +563,8 @@ xgate15_31 vss wl15 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 .control
 set num_threads=1
-save v(vdd) v(wle) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
-tran 1n 181n
+save v(vdd) v(wle) v(park) v(xdut.vwl) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+tran 1n 340n
 
 meas tran supply find v(vdd) at=1n
 let half = 0.5*supply
@@ -705,5 +711,49 @@ let worst_glitch_mv = vecmax(glitches)*1e3
 let dis_lowest_wl_v = vecmin(forced)
 let dis_alone_highest_wl_mv = vecmax(held)*1e3
 print worst_delay_ns worst_glitch_mv dis_lowest_wl_v dis_alone_highest_wl_mv
+
+* DISCHARGE END
+* A failed measure keeps its old value, so each one starts from unset, and the run stops at the
+* first that still holds it. A word line must cross half the supply before DIS falls at 300 ns,
+* because a crossing after it would time WLE and not the rail.
+let unset = -1e30
+let park_rise = unset
+meas tran park_rise when v(park)=$&half rise=1
+if park_rise eq unset
+  echo "park: PARK does not rise"
+  quit 1
+end
+let park_rail = unset
+meas tran park_rail find v(xdut.vwl) at=299n
+if park_rail eq unset
+  echo "park: the word-line rail is not found at 299 ns"
+  quit 1
+end
+let parked = vector(16)*0
+let falls = vector(16)*0
+let row = 0
+while row < 16
+  set rr = "$&row"
+  let park_row = unset
+  meas tran park_row find v(wl{$rr}) at=299n
+  if park_row eq unset
+    echo "park: word line $&row is not found at 299 ns"
+    quit 1
+  end
+  let park_row_fall = unset
+  meas tran park_row_fall when v(wl{$rr})=$&half fall=1 from=$&park_rise to=300n
+  if park_row_fall eq unset
+    echo "park: word line $&row stays above half the supply from PARK's rise to DIS's fall"
+    quit 1
+  end
+  let parked[row] = park_row
+  let falls[row] = park_row_fall
+  let row = row + 1
+end
+
+let park_wl_v = vecmax(parked)
+let park_rail_v = park_rail
+let park_fall_ns = (vecmax(falls) - park_rise)*1e9
+print park_wl_v park_rail_v park_fall_ns
 .endc
 .end

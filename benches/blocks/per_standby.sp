@@ -23,6 +23,7 @@ raclk high aclk 200
 rrd low rd 200
 rwr low wr 200
 rdis low dis 200
+rwl_park low wl_park 200
 rrow0 low row0 200
 rrow1 low row1 200
 rrow2 low row2 200
@@ -54,6 +55,7 @@ xib_aclk aclk_buf aclk vddp 0 sg13g2_buf_2
 xib_rd rd_buf rd vddp 0 sg13g2_buf_2
 xib_wr wr_buf wr vddp 0 sg13g2_buf_2
 xib_dis dis_buf dis vddp 0 sg13g2_buf_2
+xib_wl_park wl_park_buf wl_park vddp 0 sg13g2_buf_2
 xib_row0 row0_buf row0 vddp 0 sg13g2_buf_2
 xib_row1 row1_buf row1 vddp 0 sg13g2_buf_2
 xib_row2 row2_buf row2 vddp 0 sg13g2_buf_2
@@ -104,7 +106,7 @@ xsleep sleep_buf vddp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl1
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd_sleep 0 puf_sleep
 
 * BLOCKS
-xrowdec row0_held row1_held row2_held row3_held wle dis_buf
+xrowdec row0_held row1_held row2_held row3_held wle dis_buf wl_park_buf
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 puf_rowdec
 xtimer aclk_buf rd_held wr_held dis_buf d0_held d1_held d2_held d3_held d4_held d5_held d6_held d7_held d8_held d9_held d10_held d11_held d12_held d13_held d14_held d15_held
 + pch_n wle wen sae le dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15

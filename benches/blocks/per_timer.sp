@@ -44,7 +44,7 @@ xdut aclk rd wr dis d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 
 * ROW DECODER ON WLE
 * Row 0 is addressed. Each word line is loaded by 35 fF, its 32 access gates and wire.
-xdecoder vss vss vss vss wle dis
+xdecoder vss vss vss vss wle dis vss
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss puf_rowdec
 cwl0 wl0 vss 35f
 cwl1 wl1 vss 35f

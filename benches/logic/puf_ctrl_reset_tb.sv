@@ -8,10 +8,11 @@ module puf_ctrl_reset_tb;
   localparam int  WAKE_CYCLES    = 8;
   localparam int  RESET_CYCLES   = 3;
   localparam int  RELEASE_CYCLES = DIS_CYCLES + WAKE_CYCLES + 8;
-  localparam int  USE_CYCLES     = WAKE_CYCLES + WAIT_RAMP + 48 + 272 + 20;
+  localparam int  START_CYCLES   = WAKE_CYCLES + DIS_CYCLES + 6;   // PWRUP to the ramp from idle
+  localparam int  USE_CYCLES     = START_CYCLES + WAIT_RAMP + 48 + 272 + 20;
   localparam int  TARGETS        = 17;
   localparam int  STATES         = 12;
-  localparam int  PINS           = 31;
+  localparam int  PINS           = 32;
   localparam real PERIOD         = 20.0;
 
   // DUT AND ARRAY
@@ -21,20 +22,20 @@ module puf_ctrl_reset_tb;
   logic        TM = 1'bx;
   logic        SCAN_IN = 1'bx;
   wire  [15:0] Q;
-  wire         SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, HOLD_EN, ACLK, RD, WR;
+  wire         SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, WL_PARK, SLEEP, HOLD_EN, ACLK, RD, WR;
   wire  [3:0]  ROW;
   wire  [15:0] D;
 
   puf_ctrl #(.WAIT_RAMP(WAIT_RAMP), .DIS_CYCLES(DIS_CYCLES), .WAKE_CYCLES(WAKE_CYCLES)) dut (
     .CLK(CLK), .RST_N(RST_N), .PWRUP(PWRUP), .TM(TM), .SCAN_IN(SCAN_IN), .Q(Q),
     .SCAN_OUT(SCAN_OUT), .SCAN_VALID(SCAN_VALID), .DONE(DONE), .FAIL(FAIL),
-    .HDR_ON(HDR_ON), .DIS(DIS), .SLEEP(SLEEP), .HOLD_EN(HOLD_EN), .ACLK(ACLK), .RD(RD), .WR(WR),
-    .ROW(ROW), .D(D)
+    .HDR_ON(HDR_ON), .DIS(DIS), .WL_PARK(WL_PARK), .SLEEP(SLEEP), .HOLD_EN(HOLD_EN), .ACLK(ACLK),
+    .RD(RD), .WR(WR), .ROW(ROW), .D(D)
   );
 
   puf_array array (
-    .HDR_ON(HDR_ON), .DIS(DIS), .SLEEP(SLEEP), .HOLD_EN(HOLD_EN), .ACLK(ACLK), .RD(RD), .WR(WR),
-    .ROW(ROW), .D(D), .Q(Q)
+    .HDR_ON(HDR_ON), .DIS(DIS), .WL_PARK(WL_PARK), .SLEEP(SLEEP), .HOLD_EN(HOLD_EN), .ACLK(ACLK),
+    .RD(RD), .WR(WR), .ROW(ROW), .D(D), .Q(Q)
   );
 
   // CLOCK
@@ -59,9 +60,10 @@ module puf_ctrl_reset_tb;
   end
 
   // OUTPUT WATCH
-  wire [PINS-1:0] outputs = {SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, SLEEP, HOLD_EN, ACLK, RD, WR, ROW, D};
+  wire [PINS-1:0] outputs = {SCAN_OUT, SCAN_VALID, DONE, FAIL, HDR_ON, DIS, WL_PARK, SLEEP, HOLD_EN, ACLK, RD, WR,
+                             ROW, D};
 
-  string           pin_names [PINS - 20] = '{"WR", "RD", "ACLK", "HOLD_EN", "SLEEP", "DIS", "HDR_ON",
+  string           pin_names [PINS - 20] = '{"WR", "RD", "ACLK", "HOLD_EN", "SLEEP", "WL_PARK", "DIS", "HDR_ON",
                                              "FAIL", "DONE", "SCAN_VALID", "SCAN_OUT"};
   bit              watching = 1'b0;
   logic [PINS-1:0] unknown_seen = '0;
@@ -163,12 +165,12 @@ module puf_ctrl_reset_tb;
       end
       2: begin
         start_use(1'b0);
-        `REACH(in_state("RAMP"), 6, "no ramp")
+        `REACH(in_state("RAMP"), START_CYCLES, "no ramp")
         clocks(30);
       end
       3: begin
         start_use(1'b0);
-        `REACH(in_state("RAMP") && SLEEP === 1'b0, WAIT_RAMP + 6, "no ramp with the periphery awake")
+        `REACH(in_state("RAMP") && SLEEP === 1'b0, START_CYCLES + WAIT_RAMP, "no ramp with the periphery awake")
       end
       4: begin
         start_use(1'b0);
@@ -207,7 +209,7 @@ module puf_ctrl_reset_tb;
       // PWRUP is high again inside the wake-up, which must still end in the discharge
       12: begin
         start_use(1'b0);
-        `REACH(in_state("RAMP"), 6, "no ramp before the wake-up")
+        `REACH(in_state("RAMP"), START_CYCLES, "no ramp before the wake-up")
         clocks(5);
         PWRUP = 1'b0;
         `REACH(in_state("WAKE"), 6, "no wake-up from the ramp")

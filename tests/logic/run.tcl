@@ -161,7 +161,7 @@ proc expect_exit {name patch pattern} {
     }
 }
 
-expect_figures bench_clean "" {failures 0 cases 26 unknown_outputs 0 reset_trials 35 states_reached 12}
+expect_figures bench_clean "" {failures 0 cases 30 unknown_outputs 0 reset_trials 35 states_reached 12}
 # The logic fault leaves SCAN_OUT unknown in the power-on trial and in the trial after it, which
 # comes before the first shift-out.
 expect_figures bench_scan_out_fault tests/faults/scan_out_reset_dropped.patch {unknown_outputs 2}

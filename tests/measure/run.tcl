@@ -155,7 +155,7 @@ proc load_lines {pulses} {
 
 # STAND-IN MACRO
 proc macro_ports {} {
-    set ports {aclk rd wr dis hdr_on sleep hold_en row0 row1 row2 row3}
+    set ports {aclk rd wr dis wl_park hdr_on sleep hold_en row0 row1 row2 row3}
     for {set i 0} {$i < 16} {incr i} { lappend ports d$i }
     for {set i 0} {$i < 16} {incr i} { lappend ports q$i }
     return $ports

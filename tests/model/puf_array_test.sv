@@ -6,7 +6,7 @@ module puf_array_test;
   logic [15:0] Q;
 
   puf_array array (
-    .HDR_ON(1'b0), .DIS(1'b0), .SLEEP(1'b1), .HOLD_EN(1'b0), .ACLK(1'b1), .RD(1'b0), .WR(1'b0),
+    .HDR_ON(1'b0), .DIS(1'b0), .WL_PARK(1'b0), .SLEEP(1'b1), .HOLD_EN(1'b0), .ACLK(1'b1), .RD(1'b0), .WR(1'b0),
     .ROW(4'd0), .D(16'd0), .Q(Q)
   );
 

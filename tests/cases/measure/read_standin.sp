@@ -666,14 +666,15 @@ vsense15 Q15 VSS pwl(0 1.2 {t_read0+a15-50e-12} 1.2 {t_read0+a15+50e-12} 0
 .ends
 
 * DECODER
-.subckt puf_rowdec ROW0 ROW1 ROW2 ROW3 WLE DIS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
-+ WL12 WL13 WL14 WL15 VDD VSS
+.subckt puf_rowdec ROW0 ROW1 ROW2 ROW3 WLE DIS PARK WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10
++ WL11 WL12 WL13 WL14 WL15 VDD VSS
 rt_row0 ROW0 VSS 1g
 rt_row1 ROW1 VSS 1g
 rt_row2 ROW2 VSS 1g
 rt_row3 ROW3 VSS 1g
 rt_wle WLE VSS 1g
 rt_dis DIS VSS 1g
+rt_park PARK VSS 1g
 rt_vdd VDD VSS 1g
 vwl0 WL0 VSS pwl(0 0 10.2e-9 0 10.3e-9 1.2 20.2e-9 1.2 20.3e-9 0)
 vwl1 WL1 VSS pwl(0 0 30.2e-9 0 30.3e-9 1.2 40.2e-9 1.2 40.3e-9 0)

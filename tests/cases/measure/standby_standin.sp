@@ -3,13 +3,14 @@
 * 10 uA until 1.9 us and 0.5 uA from 1.901 us, of which 300 nA is the array's switch and 40 nA the
 * sleep switch, so an averaging window that starts early reads high.
 
-.subckt puf_macro aclk rd wr dis hdr_on sleep hold_en row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss
+.subckt puf_macro aclk rd wr dis wl_park hdr_on sleep hold_en row0 row1 row2 row3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss
 
 * PIN TERMINATIONS
 rt_aclk aclk vss 1g
 rt_rd rd vss 1g
 rt_wr wr vss 1g
 rt_dis dis vss 1g
+rt_wl_park wl_park vss 1g
 rt_hdr_on hdr_on vss 1g
 rt_sleep sleep vss 1g
 rt_hold_en hold_en vss 1g

@@ -42,7 +42,10 @@ The rail ramps in 12.5 to 18 ns while the periphery is still asleep, so nothing 
 while they resolve, and the periphery wakes before the first access. In the hold the header stays on,
 puf_footer lets VSSA rise (about 0.22 V cold, 0.64 V at ff_hot) under HOLD_EN, and puf_sleep switches
 the periphery's rail VDDP off with the word lines, WEN and SAE clamped low and precharge clamped on.
-SLEEP, HDR_ON and HOLD_EN are buffered on VDD.
+SLEEP, HDR_ON and HOLD_EN are buffered on VDD. For the last two cycles of every discharge, WL_PARK
+lets the decoder's own driver rail down to about one threshold, so the word lines settle there before
+DIS drops them to VSS, and the controller starts a ramp only on the first idle edge after a discharge.
+The cells therefore start every ramp from the same state, a few mV below VSS.
 
 ## Results
 
@@ -68,45 +71,45 @@ fed by the extracted core's draws and one bare cell's sensitivities.
 | drift_hot, 110 C against 25 C | at most 8% | 0.8 to 5.1% | all five corners, both samples | extracted core, ramp from the idle state | met |
 | drift_any, any temperature against 25 C | at most 8% | 2.0 to 7.4% on nine runs, 8.6% at ff_hot sample 2 | all five corners, both samples | extracted core, ramp from the idle state | not met, open with three recorded attempts |
 | drift_any_stretch (stretch) | at most 4% | 2.0 to 8.6%, seven runs over | as above | extracted core | stretch, unmet |
-| read_access | at most 4 ns | 3.13 and 3.18 ns | ss_cold, both samples | extracted core | met |
-| standby_current | at most 1 uA | 0.691 and 0.705 uA, no storage node lost | ff_hot, both samples | extracted core | met |
+| read_access | at most 4 ns | 3.12 and 3.18 ns | ss_cold, both samples | extracted core | met |
+| standby_current | at most 1 uA | 0.692 and 0.692 uA, no storage node lost | ff_hot, both samples | extracted core | met |
 | noise_unstable (stretch, estimate from .noise) | at most 5% | 8.7 to 11.7% | all five corners | .noise estimate of one cell | stretch, unmet |
-| function_typical, serial response errors | 0 | no value: both runs reach the 12 minutes; 0 and 0 on the schematic before the hold, run by hand in 82 CPU-minutes each | tt, both samples | | open |
+| function_typical, serial response errors | 0 | no value: both runs reach the bench's 3 minutes; 0 and 0 on the schematic before the hold, run by hand in 82 CPU-minutes each | tt, both samples | | open |
 | function_corners, readback_errors, discharge_nodes | 0, 0, 50 mV | no value: seven sequence runs stop with "timestep too small" at 1.56 us, in their first use, and the other three end without a value (ff_hot sample 1, ss_cold) | all five corners | | open |
-| second_powerup, bits between two power-ups | at most 2 | failing: the cells ramp from storage nodes that the word lines kicked below VSS at the end of the discharge, so two ramps that differ only in how long PWRUP stayed low differ in 9 to 36 cells (discharge_ramp below); the sequence deck gives no value | all five corners | extracted core | not met |
+| second_powerup, bits between two power-ups | at most 2 | no value from the sequence deck; on the macro, a ramp after a wake and a fresh discharge repeats the ramp after the first discharge in every cell (discharge_ramp_repeat below) | all five corners | | open |
 | sequence_energy | at most 350 pJ | no value | tt | | open |
 | model_agreement | at least 95% | 94.53% (242 of 256) and 96.48% | tt, both samples | model against a ramp of the extracted core alone on a 20 ns source ramp | not met, open with ten recorded attempts |
 | aging_writeback_low, mid, high (change of intra-distance in ten years with write-back) | at most 0 | -0.25 to -0.03, -1.43 to -0.17, -4.88 to -0.66 points | all five corners, both samples | model | met |
 | aging_no_writeback_low, mid, high | at least 0.01 points | 0.03 to 0.25, 0.18 to 1.56, 0.73 to 7.00 points | all five corners, both samples | model | met |
-| logic_bench, testbench failures | 0 | 0 of 26 cases | RTL | controller RTL around the model | met |
+| logic_bench, testbench failures | 0 | 0 of 30 cases | RTL | controller RTL around the model | met |
 | logic_reset, unknown outputs after reset from every state | 0 | 0 in 35 trials over 12 states | RTL | Icarus | met |
 | flow_violations | 0 | 0 | slow and fast | OpenROAD flow | met |
-| flow_setup_slow, flow_setup_fast | at least 0 ns | 0.000 and 0.000 ns (the access-gate latch borrows; 9.36 and 9.67 ns of its borrow limit left) | slow and fast, 5% derate | OpenROAD flow, rerun with Q at 6.0 ns | met |
-| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.369 and 0.096 ns | slow and fast, 5% derate | OpenROAD flow, rerun with Q at 6.0 ns | met |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 0.000 and 0.000 ns (the access-gate latch borrows; 9.36 and 9.67 ns of its borrow limit left) | slow and fast, 5% derate | OpenROAD flow, with Q at 6.0 ns | met |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.367 and 0.096 ns | slow and fast, 5% derate | OpenROAD flow, with Q at 6.0 ns | met |
 
-The flow rows come from a rerun of the flow bench (`tclsh flow/run.tcl`, 2026-12-24) after Q's max
-input delay went from 5.0 to 6.0 ns. That delay is the read deck's ACLK-to-Q at the macro's pins on the
-extracted core, 5.39 ns at ss_cold and 5.89 ns at ss, 1.08 V and 110 C (5.97 ns there with mismatch,
-by hand). The paths from Q then have 2.32 ns of setup slack at slow and 3.26 ns at fast (OpenSTA on the
-rerun's final netlist and parasitics).
+The flow rows come from the flow bench on the controller with WL_PARK (2026-12-25), with Q's max input
+delay at 6.0 ns. That delay is the read deck's ACLK-to-Q at the macro's pins on the extracted core,
+5.37 and 5.39 ns at ss_cold and 5.89 ns at ss, 1.08 V and 110 C (5.97 ns there with mismatch, by hand).
+The paths from Q had 2.32 ns of setup slack at slow and 3.26 ns at fast on the flow before WL_PARK
+(OpenSTA on that rerun's final netlist and parasitics), and were not measured again.
 
-The drift rows hold for a ramp from the idle state. A ramp that follows a discharge within microseconds
-starts from storage nodes below VSS and is not covered (discharge_ramp below, and "What is not met" in
-doc/datasheet.md).
+The drift rows run the ramp from the idle state. The controller starts every ramp one cycle after a
+discharge, and discharge_ramp below holds that ramp to the same limits.
 
-Beside standby_current, and not in it: the controller's mapped netlist on transistors draws 14.51 uA at
+Beside standby_current, and not in it: the controller's mapped netlist on transistors draws 15.65 uA at
 ff_hot in the hold with CLK stopped low (`make ctrl-hold`, DR17 of the review). It stays powered on VDD in
-the hold, so a chip's hold budget must add it to the macro's 0.7 uA.
+the hold, so a chip's hold budget must add it to the macro's 0.69 uA.
 
 The project's own rows: the hold keeps all 256 cells at every corner and seed (hold_cells_kept) with
 VDDA - VSSA of 0.68 to 0.99 V (hold_voltage, per_hold_op, 20 ms, extracted core). The power-up deck
 starts from the idle operating point and every storage node sits within 0.9 mV of VSS when the header
-turns on. A ramp on the first idle edge after a discharge, as the controller makes it after a short
-PWRUP low or a reset, starts instead with the nodes 90 to 103 mV below VSS (discharge_ramp, macro with
-the extracted core, run by hand at the five corners on both samples, doc/runs.md). Its rows miss:
-discharge_ramp_drift, the worse of such a ramp at 110 C against one at 25 C and against the ramp from idle at 25 C, gives 8.2 to 14.5% at tt,
-ff_hot and fs_hot against 8% (3.1 to 5.5% at ss_cold and sf_cold), and discharge_ramp_repeat, the same
-ramp 3 us later at 25 C, changes 9 to 36 cells against 2. The drawn core (signoff/puf_core.toml) is DRC clean and matches its schematic in LVS, and the
+turns on. The controller ramps only on the first idle edge after a discharge, and the decoder parks
+the word lines near one threshold for the last two cycles of every discharge (WL_PARK), so the cells
+start 4 to 15 mV below VSS with a mean |q - qb| of 0.22 to 0.44 mV (discharge_ramp, macro with the
+extracted core, run by hand at the five corners on both samples on 2026-12-25, doc/runs.md). Its rows
+are met: discharge_ramp_drift, the worse of such a ramp at 110 C against one at 25 C and against the
+ramp from idle at 25 C, gives 0.8 to 7.8% against 8%, and discharge_ramp_repeat, the ramp that a PWRUP
+rise 3 us into the idle brings through a wake and a fresh discharge, gives 0 cells against 2. The drawn core (signoff/puf_core.toml) is DRC clean and matches its schematic in LVS, and the
 planted layout fault is caught by LVS. The blocks also run at six crossings of process, supply and
 temperature outside the specification's corners (signoff/crossings.toml), where crossing_drift_any gives
 8.2% at ff_hot_rc_slow on sample 2 against 8% and the 16 other rows are met. The planted faults of the
@@ -114,9 +117,9 @@ read path (sae_chain_twice, caught by read_access) and of the controller (scan_o
 by logic_reset) are caught; the planted cell fault (bitcell_pull_up_width) brings model_agreement to
 83.2 and 83.6% on a copy, but cannot be counted while that row misses without it.
 
-Outside the sign-off rows, on every `make test`: the controller testbench passes 26 of 26 cases, the
+Outside the sign-off rows, on every `make test`: the controller testbench passes 30 of 30 cases, the
 controller synthesises with its one clock-gate latch, the co-simulation harness gives the controller's
-cycle counts and SLEEP and HOLD_EN edges (31 of 31), the measurement code of the benches passes 25 of 25
+cycle counts and SLEEP, HOLD_EN and WL_PARK edges (44 of 44), the measurement code of the benches passes 25 of 25
 cases, and the tests of the model (68), the logic bench (27) and the flow's scripts (53) pass. Block
 figures per corner, the model's figures and the plots are in doc/datasheet.md.
 
@@ -137,7 +140,7 @@ Two commands do all the set-up and work on a fresh machine of this kind, from th
 
 | command | what it does |
 |---|---|
-| `make typical` | builds the controller, the generated netlists and the core's layout, then runs the macro with its controller on transistors at tt for both mismatch samples and prints the serial response's errors, the Hamming weight and VDDA at the first word-line rise; under the response bench's limit of 12 minutes both runs stop, and `make typical-long` runs the decks that signoff wrote again without the limit, about 80 CPU-minutes each (the recorded figures come from the same deck run by hand on the schematic before the hold, doc/runs.md) |
+| `make typical` | builds the controller, the generated netlists and the core's layout, then runs the macro with its controller on transistors at tt for both mismatch samples and prints the serial response's errors, the Hamming weight and VDDA at the first word-line rise; under the response bench's limit of 3 minutes both runs stop, and `make typical-long` runs the decks that signoff wrote again without the limit, about 80 CPU-minutes each (the recorded figures come from the same deck run by hand on the schematic before the hold, doc/runs.md) |
 | `make test` | the controller testbench, the tests of the bench measurements, the model, the logic bench and the flow's scripts, a check that generated files are current, the whole sign-off run and the controller's hold current, then the open items |
 
 `bash .ci/run` installs the Debian packages that the project uses (make, tcl, git) and runs

@@ -26,9 +26,9 @@ the ctrl-hold line from `make ctrl-hold` alone on d4af9a9.
 | powerup (header, footer, sleep switch and core) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 3.0 | ss_cold | 8 | about 45 |
 | tempdrift (the same blocks, five short ramps) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 6.1 | ss_cold | 15 | about 115 |
 | per_hold_op (macro in the hold, 20 ms) | 10 | defaults, KLU | 3.0 | tt | 30 | about 30 |
-| discharge_ramp (macro with the extracted core, four ramps from the end of a discharge and from idle) | 10 | chgtol 1e-18, trtol 1, KLU | 18.0 CPU, 22.7 wall with ten runs side by side | ss_cold | 40 | about 170 |
-| sequence | 10 | defaults | 11.9 (every run stops or reaches the limit) | ff_hot | 12 | 63 |
-| response | 2 | chgtol 1e-18, trtol 3, xtrtol 3, KLU | 12, at the limit | tt | 12 | 24 |
+| discharge_ramp (macro with the extracted core, four ramps from the end of a discharge and from idle, the last after 3 us of idle, a wake and a second discharge) | 10 | chgtol 1e-18, trtol 1, KLU | 26.3 wall with ten runs side by side on eight cores (2026-12-25) | tt | 45 | about 220 |
+| sequence | 10 | defaults | 3 (every run stops or reaches the limit) | all | 3 | about 25 |
+| response | 2 | chgtol 1e-18, trtol 3, xtrtol 3, KLU | 3, at the limit | tt | 3 | 6 |
 | read | 2 (and 2 in the planted fault), and 6 at the crossings | chgtol 1e-16, trtol 7, KLU, rshunt 1e12 | 1.6 | ss_cold | 12 | about 15 |
 | standby | 2 | KLU | 1.0 | ff_hot | 12 | 2 |
 | noise | 5 | Sparse 1.3 | under 0.1 | all | 2 | under 1 |
@@ -40,6 +40,16 @@ the ctrl-hold line from `make ctrl-hold` alone on d4af9a9.
 | make ctrl-hold (outside the sign-off command, after it) | 1 | defaults | 1.6 | ff_hot | none | 1.6 |
 
 ## Whole sign-off run
+The CI run that landed fda5674 (ten slots, the four-ramp discharge_ramp deck) passed in 7,061 s, 117.7
+minutes of CI's 120. For the next run three things changed:
+- The discharge_ramp deck's last ramp now follows 3 us of idle, a wake and a second discharge, as the
+  controller makes it, which adds about 4 CPU-minutes a run.
+- The sequence and response benches have a limit of 3 minutes instead of 12. Neither deck can give a
+  value inside any limit that CI affords (a use costs about 82 CPU-minutes at tt), so they now only
+  show that each deck loads and its controller starts. This saves about 55 core-minutes.
+- puf_core, whose DRC, LVS and extraction keep one core busy for most of its 8.6 minutes, runs beside
+  crossings with three slots of its own (Makefile), and its report is printed after crossings'.
+
 `env -u HOME CI=true bash .ci/run` on a clean clone of 2c6fe84, 2026-12-24, with the discharge_ramp bench
 at five ramps a run: exit 0 in 123.6 minutes of wall time and 751 core-minutes (44,926 s user and 157 s
 system), over CI's 120 minutes. puf_core took 8.6 minutes, crossings 26 (spec 1,547 s) and humvert 85

@@ -22,7 +22,11 @@ extraction with the other blocks as schematics; block figures come from the sche
 
 ## Operation
 
-After PWRUP rises the controller turns the header on while the periphery is still asleep: VDDP is off,
+The controller turns the header on only on the first idle edge after a discharge, one cycle after DIS
+falls. If PWRUP is already high then (after a reset, or after a PWRUP low of under about 75 cycles), the
+ramp starts there. A PWRUP rise later in the idle first wakes the periphery and runs a fresh discharge,
+so the ramp comes WAKE_CYCLES + DIS_CYCLES = 72 cycles (1.44 us) later. The header turns on while the
+periphery is still asleep: VDDP is off,
 the word lines, WEN and SAE are clamped low, and the footer (HOLD_EN low) ties VSSA to VSS. VDDA rises
 from 10 to 90% in 12.5 to 18 ns and the cells resolve with nothing else moving. SLEEP falls 87 cycles
 after the header turns on, so VDDP and precharge are up WAKE_CYCLES = 8 cycles before the first access,
@@ -36,7 +40,12 @@ no transistor sees CLK, so CLK may stop.
 When PWRUP falls from the hold or during the ramp, SLEEP (and HOLD_EN) fall first and the discharge
 starts WAKE_CYCLES later; under RST_N both change at once. In the discharge the header turns off and its clamp holds the rail at 0 V once
 the switch gate is high, while every word line is raised and both bit lines of every column are held
-low for 64 cycles, so the cell nodes drain as well as the rail.
+low for 64 cycles, so the cell nodes drain as well as the rail. For the last two cycles WL_PARK opens
+the word-line drivers' own rail, and a diode-connected NMOS lets it down to about one NMOS threshold,
+so the word lines settle at 0.25 to 0.47 V (per_rowdec) with the access devices barely on and the
+storage nodes still tied to the held bit lines. DIS then deselects the rows, and the word lines step to
+VSS from below the access threshold. The cells of the next ramp start 4 to 15 mV below VSS with a mean
+|q - qb| under 0.5 mV, the same whatever the time since the discharge (discharge_ramp).
 
 With TM high at the rise of PWRUP, write-back is off and each pass reads a row, shifts it out while
 SCAN_IN is shifted in, and writes the shifted-in bits back. A tester that loops SCAN_OUT to SCAN_IN
@@ -48,8 +57,8 @@ down, so a controller edge that arrives early cannot open a second row.
 
 ## Timing of a use
 
-Cycles are counted from the CLK edge at which HDR_ON rises, about three cycles after PWRUP rises
-(two synchroniser stages and the step out of idle). The times are at the 50 MHz CLK and come from the
+Cycles are counted from the CLK edge at which HDR_ON rises, the first idle edge after a discharge. A
+PWRUP rise that comes later in the idle reaches it after WAKE_CYCLES + DIS_CYCLES + about 3 cycles. The times are at the 50 MHz CLK and come from the
 controller's RTL (puf_ctrl, WAIT_RAMP = 96, DIS_CYCLES = 64, WAKE_CYCLES = 8).
 
 | event | cycle | time at 50 MHz |
@@ -61,7 +70,10 @@ controller's RTL (puf_ctrl, WAIT_RAMP = 96, DIS_CYCLES = 64, WAKE_CYCLES = 8).
 | shift-out, 16 rows of 17 cycles, SCAN_VALID high for 16 of them | 144 to 415 | 2.88 to 8.32 us |
 | DONE, SLEEP and HOLD_EN rise, the hold starts | 416 | 8.32 us |
 | from PWRUP low in the hold: discharge starts (synchroniser, then WAKE_CYCLES) | 11 after PWRUP falls | 0.22 us |
-| discharge ends, idle | 64 later | 1.28 us later |
+| WL_PARK rises, the word lines settle near one threshold | 62 later | 1.24 us later |
+| DIS falls, the word lines step to VSS | 64 after the discharge starts | 1.28 us later |
+| idle, or the next ramp if PWRUP is high again | 1 later | 20 ns later |
+| from PWRUP high later in the idle: wake, fresh discharge, then the ramp | about 75 after PWRUP rises | 1.5 us |
 
 PWRUP must stay low for at least 4 cycles. A reset enters the discharge at once and runs DIS_CYCLES
 after its release before PWRUP is honoured.
@@ -82,7 +94,9 @@ from the macro benches on the extracted core. The bitcell is pull-up 0.15/0.13 u
 | inrush from VDD in the ramp, mA | 0.28 | 0.23 | 0.34 | 0.24 | 0.28 | powerup, extracted core |
 | rail drop across the header at 100 uA, mV | 9.9 | 11.1 | 8.8 | 9.4 | 10.5 | per_header_ramp |
 | VDDA 200 ns after HDR_ON falls, mV | under 0.04 | under 0.04 | under 0.04 | under 0.04 | under 0.04 | per_header_ramp |
-| WLE to word line, ns | 0.39 | 0.59 | 0.28 | 0.43 | 0.37 | per_rowdec |
+| WLE to word line, ns | 0.40 | 0.61 | 0.28 | 0.44 | 0.38 | per_rowdec |
+| parked word line 1 ns before DIS falls, V | 0.36 | 0.47 | 0.25 | 0.39 | 0.31 | per_rowdec |
+| WL_PARK rising to the last word line at half the supply, ns | 5.9 | 12.7 | 4.7 | 8.5 | 5.2 | per_rowdec |
 | word line to SAE, ns | 1.67 | 2.11 | 1.53 | 1.83 | 1.68 | per_timer |
 | least precharge non-overlap, ns | 0.148 | 0.130 | 0.163 | 0.130 | 0.166 | per_timer |
 | read beta | 5 | 5 | 5 | 5 | 5 | col_read |
@@ -90,25 +104,27 @@ from the macro benches on the extracted core. The bitcell is pull-up 0.15/0.13 u
 | sense amplifier resolves 100 mV, ns | 0.43 to 0.48 | 0.63 to 0.72 | 0.37 to 0.41 | 0.50 to 0.58 | 0.42 to 0.46 | col_sa_offset |
 | sense amplifier offset, mV | -3.0 mean, 13.2 sigma (30 samples) | | | | | col_sa_offset |
 | power-up Hamming weight (two samples) | 0.516, 0.535 | 0.512, 0.543 | 0.469, 0.535 | 0.492, 0.523 | 0.484, 0.566 | powerup, extracted core |
-| cells that change from 25 C to -40 C / to 110 C / at any temperature, % (two samples) | 1.2 to 3.1 / 3.1 to 3.5 / 4.3 to 6.6 | 0.8 to 1.6 / 2.7 to 3.5 / 3.9 to 4.3 | 1.6, 3.5 / 1.2, 5.1 / 2.7, 8.6 | 1.2 to 3.9 / 0.8 to 3.9 / 2.0 to 7.0 | 2.0 to 3.9 / 3.1 to 3.5 / 5.1 to 7.4 | tempdrift at 1.2 V, extracted core, for a ramp from the idle state; a ramp that follows a discharge within microseconds starts from storage nodes below VSS and is not covered (What is not met) |
-| read access, word line to sense output, ns (two samples) | | 3.13, 3.18 | | | | read from .ic states, extracted core |
-| ACLK falling to Q at the pins, ns (two samples) | 3.75, 3.73 | 5.39, 5.35 | | | | read from .ic states, extracted core |
+| cells that change from 25 C to -40 C / to 110 C / at any temperature, % (two samples) | 1.2 to 3.1 / 3.1 to 3.5 / 4.3 to 6.6 | 0.8 to 1.6 / 2.7 to 3.5 / 3.9 to 4.3 | 1.6, 3.5 / 1.2, 5.1 / 2.7, 8.6 | 1.2 to 3.9 / 0.8 to 3.9 / 2.0 to 7.0 | 2.0 to 3.9 / 3.1 to 3.5 / 5.1 to 7.4 | tempdrift at 1.2 V, extracted core, for a ramp from the idle state; the controller's ramps after a discharge are in the discharge_ramp rows below |
+| read access, word line to sense output, ns (two samples) | | 3.18, 3.12 | | | | read from .ic states, extracted core |
+| ACLK falling to Q at the pins, ns (two samples) | 3.75, 3.73 | 5.39, 5.37 | | | | read from .ic states, extracted core |
 | VDDP drop in a read, % | | 3.4 | | | | read, extracted core |
 | VSSA in the hold, V | 0.214 to 0.216 | 0.228 to 0.231 | 0.633 to 0.640 | 0.216 to 0.219 | 0.444 | per_hold_op, extracted core |
 | VDDA - VSSA in the hold, V | 0.98 | 0.85 | 0.68 to 0.69 | 0.86 | 0.88 | per_hold_op, extracted core |
-| standby current, macro holding data, uA | | | 0.691, 0.705 (two samples) | | | standby, extracted core |
-| controller's own current in the hold, CLK stopped low, uA (beside the standby row, not in it) | | | 14.51 | | | make ctrl-hold, mapped netlist on transistors |
+| standby current, macro holding data, uA | | | 0.692, 0.692 (two samples) | | | standby, extracted core |
+| controller's own current in the hold, CLK stopped low, uA (beside the standby row, not in it) | | | 15.65 | | | make ctrl-hold, mapped netlist on transistors |
 | power-up noise-unstable fraction, % (estimate from .noise) | 10.2 | 8.7 | 11.7 | 9.0 | 11.6 | noise, schematic |
-| mean storage node when HDR_ON rises on the first idle edge after a discharge, mV (two samples, 25 C) | -95.8, -98.3 | -92.1, -94.1 | -91.1, -93.1 | -100.4, -103.0 | -90.4, -92.6 | discharge_ramp at 1.2 V, extracted core |
-| worst share of cells that differ between a ramp at 110 C one cycle after the discharge and a ramp at 25 C, after the discharge or from idle, % (two samples) | 8.6, 8.2 | 3.9, 3.1 | 11.7, 13.7 | 5.5, 5.5 | 10.9, 14.5 | discharge_ramp at 1.2 V, extracted core |
-| cells that change at 25 C when the ramp comes 3 us after the first idle edge (two samples) | 24, 30 | 9, 12 | 16, 24 | 18, 18 | 24, 36 | discharge_ramp at 1.2 V, extracted core |
+| mean storage node when HDR_ON rises on the first idle edge after a discharge, mV (two samples, 25 C) | -9.2, -9.6 | -14.3, -14.7 | -4.0, -4.4 | -9.5, -9.9 | -11.2, -11.6 | discharge_ramp at 1.2 V, extracted core |
+| mean \|q - qb\| at that moment, mV (two samples, 25 C) | 0.22, 0.25 | 0.26, 0.29 | 0.23, 0.26 | 0.43, 0.44 | 0.23, 0.24 | discharge_ramp at 1.2 V, extracted core |
+| worst share of cells that differ between a ramp at 110 C one cycle after the discharge and a ramp at 25 C, after the discharge or from idle, % (two samples) | 2.7, 4.3 | 2.0, 0.8 | 7.8, 3.9 | 2.3, 2.0 | 6.3, 5.9 | discharge_ramp at 1.2 V, extracted core |
+| cells that differ at 25 C between the ramp after the discharge and the ramp from idle (two samples) | 1, 1 | 0, 1 | 0, 1 | 2, 1 | 3, 1 | discharge_ramp at 1.2 V, extracted core |
+| cells that change at 25 C when PWRUP rises 3 us into the idle, through a wake and a fresh discharge (two samples) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | discharge_ramp at 1.2 V, extracted core |
 
 The hold keeps every cell at every corner and seed. At ff_hot the standby splits into the cells (612 to
 614 nA, 161 of them into the low bit lines), the bit-line loads (15 nA), the sleep switch and clamps
 (29 nA), the header (16 to 17 nA) with the always-on buffers (47 nA) and the footer (3 nA), per_standby
 on the schematic. The main figure is not met on one run: at ff_hot on sample 2, 8.6% of the cells change
 at some temperature. The energy of a use has no figure yet, and a whole use does not fit its bench's
-limit of 12 minutes: see the README's table and the sign-off's open items.
+limit of 3 minutes: see the README's table and the sign-off's open items.
 
 The rail ramp at tt on sample 1 (powerup bench, extracted core), with VDDA and the storage nodes of
 the first four cells of row 0:
@@ -124,38 +140,37 @@ samples (tempdrift bench at 1.2 V, extracted core):
 
 The controller is rtl/puf_ctrl.sv. Its figures come from the RTL and from its netlist out of the kit's
 stock OpenROAD flow (flow/run.tcl, 50 MHz CLK, ACLK as a generated clock, ROW, RD, WR and D timed
-against ACLK at the macro's input latches). The testbench, reset, cell and die figures are from the
-whole sign-off run on a clean clone of 02e1099; the slack, power and hold-current figures are from the
-whole run on 2c6fe84 (README), whose flow bench and `make ctrl-hold` ran with Q's max input delay at
-6.0 ns, and the flow's rerun of the same day gave the same slack.
+against ACLK at the macro's input latches). The figures are from the controller with WL_PARK: its
+logic bench, a run of the flow bench (flow/run.tcl) and `make ctrl-hold`, all on 2026-12-25 with Q's max
+input delay at 6.0 ns.
 
 | figure | value | run |
 |---|---|---|
-| testbench cases failed (logic_bench, RTL around the array model) | 0 of 26 | logic bench, RTL |
+| testbench cases failed (logic_bench, RTL around the array model) | 0 of 30 | logic bench, RTL |
 | outputs unknown after RST_N, reset in each of the 12 states (logic_reset) | 0 | logic bench, Icarus |
-| cells, die | 733 (80 flip-flops, one latch, 43 hold buffers), 196 um square | flow bench |
+| cells, die | 761 (81 flip-flops, one latch, 62 hold buffers), 194 um square | flow bench |
 | violations (route DRC, antenna, slew, capacitance, fanout, KLayout DRC) | 0 | flow bench |
 | setup slack at slow and at fast, ns (5% derate) | 0.000 and 0.000 | flow bench |
-| hold slack at slow and at fast, ns (5% derate) | 0.369 and 0.096 | flow bench |
-| power with CLK running, at slow and at fast, uW (estimate) | 345 and 536 | flow bench, OpenSTA report_power |
-| energy over a use of 416 cycles at 50 MHz, at slow and at fast, nJ (estimate) | 2.9 and 4.5 | the power above over 8.32 us |
-| supply current in the hold at ff_hot, CLK stopped low, uA | 14.51 | make ctrl-hold, mapped netlist on transistors |
+| hold slack at slow and at fast, ns (5% derate) | 0.367 and 0.096 | flow bench |
+| power with CLK running, at slow and at fast, uW (estimate) | 376 and 588 | flow bench, OpenSTA report_power |
+| energy over a use of 416 cycles at 50 MHz, at slow and at fast, nJ (estimate) | 3.1 and 4.9 | the power above over 8.32 us |
+| supply current in the hold at ff_hot, CLK stopped low, uA | 15.65 | make ctrl-hold, mapped netlist on transistors |
 
-The setup slack is that of the access-gate latch, which borrows, so OpenSTA counts it at zero; 9.36 ns
+The setup slack is that of the access-gate latch, which borrows, so OpenSTA counts it at zero; 9.35 ns
 (slow) and 9.67 ns (fast) of its borrow limit are left. The worst flip-flop paths start at Q, whose max
 input delay of 6.0 ns after ACLK falls is the read deck's ACLK-to-Q at the pins (5.39 ns at ss_cold,
-5.89 ns at ss, 1.08 V and 110 C, and 5.97 ns there with mismatch, by hand). They have 2.32 ns at slow and
-3.26 ns at fast (OpenSTA on the final netlist and parasitics of a rerun of the flow bench on
-2026-12-24, which gave the setup and hold slack above).
+5.89 ns at ss, 1.08 V and 110 C, and 5.97 ns there with mismatch, by hand). They had 2.32 ns at slow and
+3.26 ns at fast on the flow before WL_PARK was added (OpenSTA on the final netlist and parasitics of a
+rerun of the flow bench on 2026-12-24), and were not measured again.
 The KLayout deck's 15 chip-level density rules are left to the chip's fill. The power is OpenSTA's
 estimate with an input activity of 0.1. The flip-flops and the clock tree take 97% of it, so the
 controller spends about 15 to 25 times the 185 pJ that "Humvert architecture", Budgets, plans for the
 transistors of a use. Gating the clock of the shift and row registers outside their own phases would
 cut it.
 
-The controller's own hold current is far larger than the array's. The macro holds data at 0.69 to 0.71
-uA at ff_hot (standby_current, limit 1 uA), while the controller, which stays powered on VDD with the
-header and footer control, draws 14.51 uA at the same corner from its stdcells' leakage. The
+The controller's own hold current is far larger than the array's. The macro holds data at 0.69 uA at
+ff_hot (standby_current, limit 1 uA), while the controller, which stays powered on VDD with the
+header and footer control, draws 15.65 uA at the same corner from its stdcells' leakage. The
 specification's standby row covers the array and periphery, so the chip's budget for the hold must add
 the controller's figure to it. The controller must stay powered in the hold to keep its state.
 
@@ -235,24 +250,18 @@ README.
   sample at the fast crossing gives 8.2%. The stretch target of 4% is missed on seven of ten runs.
 - Function and sequence: a whole use with the controller on transistors does not fit its bench's
   limit at the tolerances that carry the ramp, so function_typical, function_corners, readback_errors,
-  discharge_nodes and sequence_energy have no value. Run by hand without the limit on the schematic
-  before the hold, both tt samples gave stream_errors 0.
-- second_powerup is failing at every corner, because the cells ramp from storage nodes that the word
-  lines kicked below VSS at the end of the discharge, and two ramps that differ only in how long PWRUP
-  stayed low differ in 9 to 36 cells (discharge_ramp).
-- The response depends on the time since the last discharge. The word lines falling at its end leave
-  every storage node about 90 to 103 mV below VSS, and the nodes drift back only by leakage. A ramp on
-  the first idle edge after a discharge (after a PWRUP low of under about 75 cycles, or a reset) differs
-  from a ramp from the idle state in 4 to 22 cells at 25 C, and its drift against 25 C reaches 8.6% at
-  tt, 13.7% at ff_hot and 14.5% at fs_hot (discharge_ramp_drift, against 8%). The mend is not built.
+  discharge_nodes, second_powerup and sequence_energy have no value. Run by hand without the limit on
+  the schematic before the hold, both tt samples gave stream_errors 0. On the macro with the extracted
+  core, a ramp after a wake and a fresh discharge repeats the ramp after the first discharge in every
+  cell (discharge_ramp_repeat).
 - Model agreement: the model matches the transistor ramp on 94.5% of the cells on sample 1 against 95%
   (96.5% on sample 2), and so the planted cell fault, which brings it to 83%, cannot be counted as
   caught.
 - Noise: 8.7 to 11.7% of the cells are noise-unstable against the stretch target of 5% (an estimate
   from .noise).
 - Open findings: the sense amplifier's kick-back on the bit lines, VDDP left floating after SLEEP
-  rises, the word lines' kick on the storage nodes at the end of a discharge, the header's ramp outside
+  rises, the header's ramp outside
   12 to 20 ns at three crossings, a 0.4% capacitance difference between BL and BLB of every column, and
   a core of 7,354 um2 against the 1,850 um2 planned.
-- The controller draws 14.51 uA in the hold at ff_hot, which the standby row does not cover, and most
+- The controller draws 15.65 uA in the hold at ff_hot, which the standby row does not cover, and most
   of the energy of a use.

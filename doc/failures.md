@@ -98,7 +98,7 @@ five pulse-clock logs of whole uses that we searched shows the message, so the p
 resistor load, 2,971 points against 414 with tanh edges), and tanh edges were passed up to 2 ns late.
 
 ## A use does not fit 12 minutes (open)
-At the default options an access of the whole macro takes about 75 time points, 6.1 Newton iterations a point and 18.6 ms a load of the 3,156 PSP devices, so about 11 s of CPU. The 64 accesses of a use alone then take about 12 minutes, before the ramp, and these options do not carry the ramp. Gear at trtol 50 brought an access down to about 50 points, but a use under it stopped at its first accesses. With the options that carry the whole use (chgtol 1e-18, trtol 3, KLU) each access takes about 800 points, and the use took 78 CPU-minutes at tt on both samples, with stream_errors 0. After the fix of the discharge order it took 82 CPU-minutes (about 100,800 points) on both samples, again with stream_errors 0 and FAIL low. The response deck keeps those options, stops at the 12-minute limit in CI, and its figure comes from the runs without the limit (doc/runs.md). Reaching 12 minutes needs fewer points or cheaper points in every access, which the circuit as drawn does not give.
+At the default options an access of the whole macro takes about 75 time points, 6.1 Newton iterations a point and 18.6 ms a load of the 3,156 PSP devices, so about 11 s of CPU. The 64 accesses of a use alone then take about 12 minutes, before the ramp, and these options do not carry the ramp. Gear at trtol 50 brought an access down to about 50 points, but a use under it stopped at its first accesses. With the options that carry the whole use (chgtol 1e-18, trtol 3, KLU) each access takes about 800 points, and the use took 78 CPU-minutes at tt on both samples, with stream_errors 0. After the fix of the discharge order it took 82 CPU-minutes (about 100,800 points) on both samples, again with stream_errors 0 and FAIL low. The response deck keeps those options, stops at its limit in CI (12 minutes, 3 since the CI run went over 120 minutes), and its figure comes from the runs without the limit (doc/runs.md). Reaching 12 minutes needs fewer points or cheaper points in every access, which the circuit as drawn does not give.
 
 ## A planted fault that crashed instead of failing
 The first circuit fault, the SAE delay chain pasted twice so that read_access must pass 4 ns, was tried
@@ -305,7 +305,7 @@ within 1 ns, and after SLEEP and HDR_ON rose the bit lines fell with VDDP from 1
 cells resolved (195 to 210 ns). So after a discharge a bit line moves while the cells resolve, which
 the ramp from idle, with its bit lines at rest near 0 V, never shows.
 
-## Word lines kick the storage nodes below VSS (open)
+## Word lines kick the storage nodes below VSS
 At the end of a discharge the word lines fall in about 80 ps. In the macro (schematic, seed 1) the
 drivers let go of the bit lines before the word lines were down, so the floating bit lines carried the
 kick, and the storage nodes went to -177 mV at ss_cold and -231 mV at ff_hot. At ss_cold nothing
@@ -331,10 +331,31 @@ the same cells ramped from rest with every node at 0 V:
   capacitance, and the nodes then drift back only by leakage.
 
 So the cells ramp from the same state only if every ramp follows the word-line fall after the same
-time. The design that follows from this, not yet built, ends a fresh discharge one or two cycles before
-every ramp (a short discharge after the wake from idle), has the timer hold the drivers on and
-precharge off until the word lines are down, and lets the word lines fall over about 20 ns at the end
-of a discharge.
+time, and a slow fall alone was not enough. A second study on the same 256 bare cells, at tt, fs and ff
+and at -40, 25 and 110 C, compared fall shapes:
+- Linear falls of 2 and 5 ns and an exponential fall with a 4 ns time constant drifted like the ramps
+  from rest against their own 25 C ramps (3 to 10 cells), but at 25 C they differed from the ramp from
+  rest in 12 to 20 cells, with mean splits of 1.2 to 3.4 mV.
+- A fall with a 10 ns time constant that stopped at a floor, stayed there and stepped to 0 V in 0.1 ns
+  40 ns after it began did better than any slope. With the floor at 0.45 V it gave 2 to 7 cells against
+  its own 25 C ramp, 1 to 7 cells against the ramp from rest at 25 C and mean splits of 0.37 to 0.76
+  mV. With the floor at 0.35 V the cold ramps got worse (15 and 19 cells at tt and -40 C).
+So the word line must pause near the access threshold, where the access device still ties the node to
+the held bit line but carries almost no channel charge, and the rest of the fall may be fast.
+
+The mend follows that. The decoder's 16 drivers sit on a rail of their own, which WL_PARK opens for the
+last two cycles of every discharge, and a diode-connected NMOS lets the rail down to about one
+threshold, so the parked level tracks the access devices over corner and temperature. DIS then
+deselects the rows from there. The controller starts a ramp only on the first idle edge after a
+discharge and sends a later PWRUP through a wake and a fresh discharge, so every ramp follows the step
+by the same cycle. The timer is unchanged: the word lines are already below the access threshold when
+DIS falls, and it lets the drivers go one delay after them as before. On 16 by 16 bare cells with the
+new decoder (seed 1, five process corners, -40 to 110 C) the word lines parked at 0.26 to 0.48 V, and
+the ramp after the discharge differed from the ramp from rest at the same temperature in 0 to 4 cells.
+On the macro with the extracted core (discharge_ramp, five corners, both samples, doc/runs.md) the
+cells start 4 to 15 mV below VSS with mean splits of 0.22 to 0.44 mV, the worst comparison against 25 C
+is 0.8 to 7.8%, and the ramp after a wake and a fresh discharge 3 us later changes no cell. A ramp from
+a long idle now comes 72 cycles (1.44 us) later than before.
 
 ## The old footer with the new cell
 With the 0.30 um access device a row draws about twice the read current, and the 120 um lv footer left

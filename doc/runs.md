@@ -885,3 +885,85 @@ simulated, because model_agreement misses without it.
   rail at 12.08 ns, SAE at 14.07 ns, sense0 and Q0 at 14.99 and 15.15 ns, sense15 and Q15 at 15.23 and
   15.40 ns; in the second read ACLK falls at 30.05 ns and WL1 rises at 32.04 ns. The run printed
   access_ns 3.18484 and aclk_to_q_ns 5.38597.
+
+## Parked word lines, 2026-12-25
+### Bare cells and the shape of the fall
+The same 256 bare cells as above (seed 1, ideal 15 ns rail ramp through 10 ohm, bit lines held at 0 V
+through 2 kohm, the ramp 20 ns after the fall ends), at tt, fs and ff. Cells that differ: each shape at
+-40 and 110 C against its own 25 C ramp, then each shape's 25 C ramp against the 25 C ramp from rest,
+and the mean |q - qb| at the ramp at 25 C.
+
+| fall | tt | fs | ff | against rest at 25 C (tt, fs, ff) | mean split at 25 C, mV |
+|---|---|---|---|---|---|
+| linear, 2 ns | 6, 5 | 5, 10 | 5, 4 | 12, 13, 16 | 1.2 to 3.2 |
+| linear, 5 ns | 6, 3 | 6, 5 | 4, 3 | 16, 15, 16 | 2.0 to 2.4 |
+| exponential, 4 ns | 3, 3 | 3, 7 | 4, 6 | 20, 20, 18 | 3.2 to 3.4 |
+| exponential, 10 ns | 4, 6 | 5, 8 | 5, 12 | 17, 15, 14 | 2.2 |
+| 10 ns to a floor of 0.35 V, step to 0 V at 40 ns | 15, 8 | 11, 5 | 7, 7 | 4, 0, 3 | 0.2 to 0.6 |
+| 10 ns to a floor of 0.45 V, step to 0 V at 40 ns | 2, 6 | 4, 5 | 4, 7 | 1, 3, 7 | 0.4 to 0.8 |
+
+A 16 by 16 array of bare cells on the new decoder (circuits/puf_rowdec.sp, seed 1, bit lines held at 0 V
+through 2 kohm and 40 fF, DIS and WLE high to 140 ns, WL_PARK high from 100 to 160 ns, the rail ramp at
+160 ns), against the same deck with DIS, WLE and WL_PARK low. Cells that differ between the two starts
+at the same temperature (-40, 25, 110 C), and the parked word line 1 ns before DIS falls:
+
+| corner | cells that differ | parked word line, V |
+|---|---|---|
+| tt | 0, 1, 1 | 0.41, 0.37, 0.32 |
+| fs | 1, 1, 1 | 0.44, 0.39, 0.32 |
+| ff | 2, 1, 2 | 0.35, 0.31, 0.26 |
+| ss | 2, 3, 4 | 0.48, 0.44, 0.38 |
+| sf | 3, 1, 2 | 0.40, 0.37, 0.33 |
+
+The cells started 11 to 42 mV below VSS with mean splits of 0.19 to 0.75 mV. These decks were written
+for the study and not kept.
+
+### Power-up after a discharge on the macro
+`signoff sim signoff/humvert.toml discharge_ramp --corner C --samples 2 -j 2 --at vdd=1.2` at each
+corner, ten runs side by side on eight cores (22 to 26 minutes of wall time a run). Run 0 and run 1
+ramp on the first idle edge after the discharge at 25 and 110 C, run 2 from the idle operating point at
+25 C, and run 3 after 3 us of idle, a wake of 8 cycles and a second discharge of 64, as the controller
+makes it for a late PWRUP.
+
+| corner | sample | worst_pct | after_hot_pct | hot_after_idle_pct | same_25_bits | repeat_bits | start_mv | split_mv |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 2.73 | 2.73 | 2.34 | 1 | 0 | -9.19 | 0.217 |
+| tt | 2 | 4.30 | 3.91 | 4.30 | 1 | 0 | -9.57 | 0.245 |
+| ss_cold | 1 | 1.95 | 1.95 | 1.95 | 0 | 0 | -14.29 | 0.259 |
+| ss_cold | 2 | 0.78 | 0.78 | 0.39 | 1 | 0 | -14.65 | 0.292 |
+| ff_hot | 1 | 7.81 | 7.81 | 7.81 | 0 | 0 | -3.99 | 0.231 |
+| ff_hot | 2 | 3.91 | 3.52 | 3.91 | 1 | 0 | -4.43 | 0.260 |
+| sf_cold | 1 | 2.34 | 2.34 | 2.34 | 2 | 0 | -9.53 | 0.432 |
+| sf_cold | 2 | 1.95 | 1.56 | 1.95 | 1 | 0 | -9.89 | 0.442 |
+| fs_hot | 1 | 6.25 | 5.86 | 6.25 | 3 | 0 | -11.16 | 0.227 |
+| fs_hot | 2 | 5.86 | 5.86 | 5.47 | 1 | 0 | -11.57 | 0.238 |
+
+At ff_hot on sample 1 the ramp after the discharge and the ramp from idle are the same at 25 C, and
+both differ from the 110 C ramp in 20 cells, so that figure is the cells' own drift and not the start.
+Run 3 starts from the same mean node as run 0 to within 0.03 mV, and with the same mean split to within
+0.001 mV, on every run. At 110 C (run 1) the nodes start at -10.0 to +6.5 mV with mean splits of 0.23
+to 1.59 mV, the largest at ff_hot.
+
+### Other benches on the new decoder
+`signoff sim` at the corners named, the macro benches on the extracted core:
+
+| bench | corner | figures |
+|---|---|---|
+| per_rowdec | tt, ss_cold, ff_hot, sf_cold, fs_hot | WLE to word line 0.398, 0.614, 0.284, 0.444, 0.377 ns (0.384, 0.590, 0.275 at tt, ss_cold and ff_hot before); parked word line 0.356, 0.471, 0.245, 0.394, 0.309 V; WL_PARK to the last word line at half the supply 5.9, 12.7, 4.7, 8.5, 5.2 ns; with all 16 rows up in a discharge the lowest word line is 1.035 V at ss_cold (1.074 V before) |
+| per_timer | tt | DIS to word line 0.995 ns (0.764 before), WLE to word line 0.499 ns (0.480 before), the rest within 20 ps |
+| read | ss_cold, both samples | access_ns 3.175 and 3.121, aclk_to_q_ns 5.391 and 5.369, no read error, VDDP drop 3.47 and 3.38% |
+| read (signoff/crossings.toml) | ss_hot, ff_cold, tt_low_hot, tt_high_cold, ss_cold_rc_fast, ff_hot_rc_slow | access_ns 3.59, 1.49, 3.01, 1.71, 3.08, 1.96; split_mv 1033 to 1261; no read error |
+| standby | ff_hot, both samples | idd_ua 0.6916 and 0.6925 (0.6907 and 0.7054 before), no storage node lost |
+| per_hold_op | tt, both samples | VSSA 0.2144 and 0.2130 V, VDDA - VSSA 0.9856 and 0.9870 V, 256 cells kept, margin 475 mV |
+
+The read access at ss_hot was 3.87 ns in the crossings run of 2026-12-23; the word line now rises
+through the rail switch and crosses half the supply later against the same SAE, so the access from the
+word line reads shorter while the bit-line split at SAE stays above 1 V.
+
+### Controller with WL_PARK
+The controller testbench passes 30 of 30 cases (its new cases and checks cover WL_PARK and the start
+of every ramp one cycle after DIS falls; five deliberate RTL slips, each on a copy, were each caught), the reset
+test 35 trials over 12 states with no unknown output, the co-simulation test 44 of 44. The flow bench
+gives 0 violations, setup slack 0.000 at slow and fast (9.346 and 9.669 ns of the latch's borrow limit
+left), hold slack 0.367 and 0.096 ns, 761 cells (81 flip-flops, 62 hold buffers), die 194 um square,
+power 375.9 and 588.2 uW, and `make ctrl-hold` 15.654 uA (14.509 before).
