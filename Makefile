@@ -8,10 +8,12 @@ CONFIGS := signoff/puf_core.toml signoff/crossings.toml $(CONFIG)
 # Ten runs at once on CI's eight cores. The ten discharge_ramp runs come last in the queue, and with eight
 # slots two of them ran alone for 20 minutes after the rest.
 SIGNOFF_JOBS := 10
-# puf_core spends most of its time in DRC, LVS and extraction on one core, so it runs beside crossings
-# with three slots of its own, and its report is printed after crossings'.
+# puf_core spends much of its time in DRC, LVS and extraction on one core, so it runs beside crossings,
+# and its report is printed after crossings'. The two share the ten slots: with thirteen, two crossing
+# and core runs went past their limits.
 CORE_CONFIG := signoff/puf_core.toml
-CORE_JOBS := 3
+CORE_JOBS := 2
+CROSSINGS_JOBS := 8
 GENERATED := circuits/puf_core.sp circuits/puf_macro.sp
 
 .PHONY: all rtl layout generated check-generated test test-ctrl test-synth test-cosim test-measure test-kit-copies test-model test-logic test-flow flow ctrl-hold signoff typical typical-long reset-hold reset-under-hold pending plots clean
@@ -105,7 +107,8 @@ signoff: all
 	status=0; \
 	$(SIGNOFF) run -j $(CORE_JOBS) $(CORE_CONFIG) > $(BUILD)/puf_core.signoff.log 2>&1 & core=$$!; \
 	for config in $(filter-out $(CORE_CONFIG),$(CONFIGS)); do \
-	    $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	    if [ -n "$$core" ]; then jobs=$(CROSSINGS_JOBS); else jobs=$(SIGNOFF_JOBS); fi; \
+	    $(SIGNOFF) run -j $$jobs $$config || status=1; \
 	    if [ -n "$$core" ]; then wait $$core || status=1; core=; cat $(BUILD)/puf_core.signoff.log; fi; \
 	done; \
 	tclsh tools/check_kit_copies.tcl $(foreach config,$(CONFIGS),$(BUILD)/signoff/$(basename $(notdir $(config)))) || status=1; \

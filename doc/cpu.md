@@ -47,8 +47,12 @@ minutes of CI's 120. For the next run three things changed:
 - The sequence and response benches have a limit of 3 minutes instead of 12. Neither deck can give a
   value inside any limit that CI affords (a use costs about 82 CPU-minutes at tt), so they now only
   show that each deck loads and its controller starts. This saves about 55 core-minutes.
-- puf_core, whose DRC, LVS and extraction keep one core busy for most of its 8.6 minutes, runs beside
-  crossings with three slots of its own (Makefile), and its report is printed after crossings'.
+- puf_core, whose DRC, LVS and extraction keep one core busy for part of its 8.6 minutes, runs beside
+  crossings (Makefile), and its report is printed after crossings'. The two share ten slots, two for
+  puf_core and eight for crossings. A first try gave them thirteen (three and ten): crossings' tempdrift
+  runs at ss_hot passed 15 minutes (14.8 at ss_hot, 11 to 14 at the other crossings) and two
+  core_powerup runs at ss_cold passed 12, so that run failed and was stopped. crossings' tempdrift limit
+  is now 20 minutes.
 
 `env -u HOME CI=true bash .ci/run` on a clean clone of 2c6fe84, 2026-12-24, with the discharge_ramp bench
 at five ramps a run: exit 0 in 123.6 minutes of wall time and 751 core-minutes (44,926 s user and 157 s

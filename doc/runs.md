@@ -967,3 +967,21 @@ test 35 trials over 12 states with no unknown output, the co-simulation test 44 
 gives 0 violations, setup slack 0.000 at slow and fast (9.346 and 9.669 ns of the latch's borrow limit
 left), hold slack 0.367 and 0.096 ns, 761 cells (81 flip-flops, 62 hold buffers), die 194 um square,
 power 375.9 and 588.2 uW, and `make ctrl-hold` 15.654 uA (14.509 before).
+
+### Reset under the hold with WL_PARK
+`signoff sim signoff/humvert.toml reset_under_hold --corner tt --samples 2`, with WL_PARK now pulsed as the
+controller makes it: t_last_node_ns 4.34 and 4.41, bitline_max_mv 416 and 426, switch_charge_pc 5.22 and
+5.30, supply_charge_pc 8.71 and 8.79, stuck_nodes 0, and discharge_max_mv 0.85 to 0.95 (0.012 to 0.014
+with WL_PARK held low), because the parking word lines leave the nodes just below VSS when DIS falls.
+
+### Waveform read, discharge_ramp after the mend
+discharge_ramp at tt, sample 1, 25 C, ramp on the first idle edge (the run's deck cut to that ramp, with
+wrdata; it printed start_mv -9.07 and split_mv 0.216 against -9.19 and 0.217 in the full run):
+- WL_PARK rises at 130.2 ns. The rail is at 0.67 V and WL0 at 0.70 V 5 ns later, 0.40 and 0.45 V at
+  150 ns, and 0.32 and 0.38 V at 169 ns. The bit lines stay within 1 mV of 0 V and the nodes within 1 mV.
+- DIS falls at 170.2 ns. WL0 is at 6 mV at 171 ns, the bit lines dip to -58 mV and the nodes to -36 mV,
+  and precharge lifts the bit lines to 1.2 V by 172 ns, when the nodes sit at -9 to -12 mV, where they
+  stay until HDR_ON.
+- SLEEP, HDR_ON and the fall of WL_PARK come at 190.2 ns. VDDP and the bit lines float up to 1.25 V and
+  stay there through the ramp. VDDA reaches 0.27 V at 200 ns and 0.88 V at 210 ns, when r0c0 and r5c7
+  have resolved to 0.
