@@ -49,14 +49,14 @@ The cells therefore start every ramp from the same state, a few mV below VSS.
 
 ## Results
 
-Figures of the whole sign-off run of `bash .ci/run` on a clean clone of 2c6fe84, 2026-12-24: exit 0 in
-123.6 minutes and 751 core-minutes (doc/cpu.md), which is over CI's 120 minutes. The verdicts are SIGNOFF
-PASS for puf_core, SIGNOFF OPEN for crossings (16 of 17 rows met) and SIGNOFF OPEN for humvert, with 20 of
-30 rows met and 2 of its 3 planted faults caught. The figures that the earlier runs of 02e1099 and
-917d191 also gave are the same, except those of the controller after its new Q constraint (flow hold
-slack 0.369 and 0.096 ns, hold current 14.51 uA). After that run, the sign-off runs ten benches at once instead of eight
-and the discharge_ramp deck dropped its ramp at -40 C (doc/cpu.md); the whole run has not been repeated
-since. The bitcell is pull-up 0.15/0.13 um, pull-down 1.50/0.13 um and access
+Figures of the whole sign-off run of `bash .ci/run` on a clean clone of 0a1fe86, 2026-12-25: exit 0 in
+104.5 minutes and 717 core-minutes (doc/cpu.md), under CI's 120 minutes and over the plan's 75. The
+verdicts are SIGNOFF PASS for puf_core, SIGNOFF OPEN for crossings (16 of 17 rows met) and SIGNOFF OPEN
+for humvert, with 22 of 30 rows met and 2 of its 3 planted faults caught. Every figure of the runs by
+hand on the parked word lines (doc/runs.md) came out the same, and the rows whose benches hold no
+decoder or controller gave the figures of the earlier runs. The model's aging figures moved by up to 0.1
+points, because its hold point comes from the macro, whose mismatch draws moved with the decoder's new
+devices. The bitcell is pull-up 0.15/0.13 um, pull-down 1.50/0.13 um and access
 0.30/0.13 um. The macro benches run on the extracted core (puf_core drawn by layout/puf_core.py,
 capacitance extracted by the sign-off command) with every other block as a schematic; the sign-off
 command's table calls these rows "met on the schematic", while the netlists it writes for them hold the
@@ -79,8 +79,8 @@ fed by the extracted core's draws and one bare cell's sensitivities.
 | second_powerup, bits between two power-ups | at most 2 | no value from the sequence deck; on the macro, a ramp after a wake and a fresh discharge repeats the ramp after the first discharge in every cell (discharge_ramp_repeat below) | all five corners | | open |
 | sequence_energy | at most 350 pJ | no value | tt | | open |
 | model_agreement | at least 95% | 94.53% (242 of 256) and 96.48% | tt, both samples | model against a ramp of the extracted core alone on a 20 ns source ramp | not met, open with ten recorded attempts |
-| aging_writeback_low, mid, high (change of intra-distance in ten years with write-back) | at most 0 | -0.25 to -0.03, -1.43 to -0.17, -4.88 to -0.66 points | all five corners, both samples | model | met |
-| aging_no_writeback_low, mid, high | at least 0.01 points | 0.03 to 0.25, 0.18 to 1.56, 0.73 to 7.00 points | all five corners, both samples | model | met |
+| aging_writeback_low, mid, high (change of intra-distance in ten years with write-back) | at most 0 | -0.24 to -0.03, -1.42 to -0.17, -4.86 to -0.66 points | all five corners, both samples | model | met |
+| aging_no_writeback_low, mid, high | at least 0.01 points | 0.03 to 0.25, 0.18 to 1.55, 0.73 to 6.96 points | all five corners, both samples | model | met |
 | logic_bench, testbench failures | 0 | 0 of 30 cases | RTL | controller RTL around the model | met |
 | logic_reset, unknown outputs after reset from every state | 0 | 0 in 35 trials over 12 states | RTL | Icarus | met |
 | flow_violations | 0 | 0 | slow and fast | OpenROAD flow | met |

@@ -26,7 +26,7 @@ the ctrl-hold line from `make ctrl-hold` alone on d4af9a9.
 | powerup (header, footer, sleep switch and core) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 3.0 | ss_cold | 8 | about 45 |
 | tempdrift (the same blocks, five short ramps) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 6.1 | ss_cold | 15 | about 115 |
 | per_hold_op (macro in the hold, 20 ms) | 10 | defaults, KLU | 3.0 | tt | 30 | about 30 |
-| discharge_ramp (macro with the extracted core, four ramps from the end of a discharge and from idle, the last after 3 us of idle, a wake and a second discharge) | 10 | chgtol 1e-18, trtol 1, KLU | 26.3 wall with ten runs side by side on eight cores (2026-12-25) | tt | 45 | about 220 |
+| discharge_ramp (macro with the extracted core, four ramps from the end of a discharge and from idle, the last after 3 us of idle, a wake and a second discharge) | 10 | chgtol 1e-18, trtol 1, KLU | 26.3 wall with ten runs side by side on eight cores by hand, 31 in the whole run (2026-12-25) | tt, ss_cold | 45 | about 220 |
 | sequence | 10 | defaults | 3 (every run stops or reaches the limit) | all | 3 | about 25 |
 | response | 2 | chgtol 1e-18, trtol 3, xtrtol 3, KLU | 3, at the limit | tt | 3 | 6 |
 | read | 2 (and 2 in the planted fault), and 6 at the crossings | chgtol 1e-16, trtol 7, KLU, rshunt 1e12 | 1.6 | ss_cold | 12 | about 15 |
@@ -40,6 +40,13 @@ the ctrl-hold line from `make ctrl-hold` alone on d4af9a9.
 | make ctrl-hold (outside the sign-off command, after it) | 1 | defaults | 1.6 | ff_hot | none | 1.6 |
 
 ## Whole sign-off run
+`env -u HOME CI=true bash .ci/run` on a clean clone of 0a1fe86, 2026-12-25: exit 0 in 104.5 minutes of
+wall time and 717 core-minutes (42,863 s user and 161 s system). The tests took about 2 minutes,
+puf_core beside crossings 29 (puf_core done after 16, crossings' spec 1,646 s), humvert 73 (spec 3,935 s,
+the planted faults 456 s) and `make ctrl-hold` 1. The ten discharge_ramp runs started 33 to 37 minutes into
+humvert and took 27 to 31 minutes each, against their limit of 45. This is under CI's 120 minutes and over the plan's 75
+minutes and 450 core-minutes.
+
 The CI run that landed fda5674 (ten slots, the four-ramp discharge_ramp deck) passed in 7,061 s, 117.7
 minutes of CI's 120. For the next run three things changed:
 - The discharge_ramp deck's last ramp now follows 3 us of idle, a wake and a second discharge, as the

@@ -26,8 +26,7 @@ The controller turns the header on only on the first idle edge after a discharge
 falls. If PWRUP is already high then (after a reset, or after a PWRUP low of under about 75 cycles), the
 ramp starts there. A PWRUP rise later in the idle first wakes the periphery and runs a fresh discharge,
 so the ramp comes WAKE_CYCLES + DIS_CYCLES = 72 cycles (1.44 us) later. The header turns on while the
-periphery is still asleep: VDDP is off,
-the word lines, WEN and SAE are clamped low, and the footer (HOLD_EN low) ties VSSA to VSS. VDDA rises
+periphery is still asleep: VDDP is off, the word lines, WEN and SAE are clamped low, and the footer (HOLD_EN low) ties VSSA to VSS. VDDA rises
 from 10 to 90% in 12.5 to 18 ns and the cells resolve with nothing else moving. SLEEP falls 87 cycles
 after the header turns on, so VDDP and precharge are up WAKE_CYCLES = 8 cycles before the first access,
 96 cycles after the header. The controller then reads each row, writes its inverse and reads it back
@@ -183,8 +182,10 @@ that the noise sigma from .noise sets, so every intra-distance below is an expec
 The model runs the controller's RTL through a whole use at every corner, and its serial stream matched
 the predicted power-up state on every run (stream_errors 0).
 
-The figures come from the model bench of the whole sign-off run on a clean clone of 02e1099 (README),
-on both samples at every corner; the NBTI shifts are those of sample 1. model_agreement, the share of
+The figures come from the model bench of the whole sign-off run on a clean clone of 0a1fe86 (README),
+on both samples at every corner; the NBTI shifts are those of sample 1. Its hold point comes from the
+macro, whose mismatch draws moved with the decoder's new devices, so the aging figures differ from
+earlier runs by up to 0.1 points. model_agreement, the share of
 cells whose modelled power-up value equals a transistor ramp of the extracted core at tt (the core
 alone, its rail driven from 0 to VDD in 20 ns through 20 ohm rather than by the header), is 94.53% on
 sample 1 and 96.48% on sample 2 against 95%, so it is not met (What is not met). With a wrong-sign
@@ -192,11 +193,11 @@ pull-up sensitivity it falls to 32.8%, and with another seed's draws to 51.2 and
 
 | corner | hold VDDA - VSSA, V | NBTI shift low, mid, high, mV | intra-distance at time zero, % | wb_rise low, mid, high, points | nowb_rise low, mid, high, points | read at 25 C after life, wb / nowb high, points |
 |---|---|---|---|---|---|---|
-| tt | 0.98 to 0.99 | 0.10, 0.62, 2.47 | 6.7 to 7.4 | -0.17 to -0.14, -0.97 to -0.83, -3.35 to -2.91 | 0.14 to 0.17, 0.89 to 1.05, 3.95 to 4.73 | -3.22 to -2.91 / 3.96 to 4.60 |
-| ss_cold | 0.85 | 0.02, 0.12, 0.49 | 4.1 to 5.2 | -0.04 to -0.03, -0.22 to -0.17, -0.84 to -0.66 | 0.03 to 0.04, 0.18 to 0.22, 0.73 to 0.93 | -0.36 to -0.30 / 0.37 to 0.43 |
-| ff_hot | 0.68 to 0.69 | 0.07, 0.41, 1.63 | 9.0 to 10.5 | -0.10 to -0.09, -0.62 to -0.51, -2.33 to -1.92 | 0.09 to 0.10, 0.53 to 0.64, 2.22 to 2.70 | -1.87 to -1.31 / 1.68 to 2.32 |
-| sf_cold | 0.86 | 0.02, 0.13, 0.51 | 5.4 to 5.7 | -0.03, -0.20 to -0.19, -0.78 to -0.75 | 0.03, 0.20 to 0.21, 0.82 to 0.86 | -0.73 to -0.58 / 0.65 to 0.80 |
-| fs_hot | 0.88 | 0.16, 0.95, 3.81 | 7.7 to 9.9 | -0.25 to -0.20, -1.43 to -1.16, -4.88 to -3.92 | 0.20 to 0.25, 1.29 to 1.56, 5.86 to 7.00 | -3.42 to -2.90 / 5.17 to 6.26 |
+| tt | 0.99 | 0.10, 0.62, 2.49 | 6.7 to 7.4 | -0.17 to -0.14, -0.97 to -0.83, -3.37 to -2.92 | 0.14 to 0.17, 0.90 to 1.06, 3.97 to 4.77 | -3.24 to -2.92 / 3.98 to 4.64 |
+| ss_cold | 0.85 | 0.02, 0.12, 0.49 | 4.1 to 5.2 | -0.04 to -0.03, -0.22 to -0.17, -0.85 to -0.66 | 0.03 to 0.04, 0.18 to 0.23, 0.73 to 0.94 | -0.36 to -0.31 / 0.37 to 0.44 |
+| ff_hot | 0.68 to 0.69 | 0.06, 0.39, 1.55 | 9.0 to 10.5 | -0.10 to -0.09, -0.59 to -0.53, -2.23 to -2.00 | 0.09 to 0.10, 0.55 to 0.61, 2.33 to 2.57 | -1.80 to -1.37 / 1.76 to 2.21 |
+| sf_cold | 0.86 | 0.02, 0.13, 0.52 | 5.4 to 5.7 | -0.03, -0.21 to -0.20, -0.79 to -0.75 | 0.03, 0.20 to 0.21, 0.83 to 0.87 | -0.74 to -0.59 / 0.65 to 0.81 |
+| fs_hot | 0.87 to 0.88 | 0.16, 0.95, 3.79 | 7.7 to 9.9 | -0.24 to -0.20, -1.42 to -1.18, -4.86 to -3.96 | 0.21 to 0.25, 1.31 to 1.55, 5.97 to 6.96 | -3.41 to -2.93 / 5.27 to 6.22 |
 
 The aging rows judge the change of intra-distance at the corner's temperature over ten years in the
 hold at that corner, against the time-zero response at that temperature. With write-back the cells
