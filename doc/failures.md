@@ -455,5 +455,13 @@ buffer. access_ns at ss_cold sample 1 moved from 3.1844 to 3.1848 ns, and ACLK-t
 The run of 2c6fe84 took 123.6 minutes. The sign-off starts runs in the order of the locked rows and only
 then the project's own, so the ten discharge_ramp runs, about 21 minutes each, came last on eight slots
 and the last two ran alone for 20 minutes. Listing the rows first in an include did not move them. The
-sign-off now runs with ten slots and the deck dropped its -40 C ramp (doc/cpu.md). No whole run has
-confirmed the new time yet.
+sign-off now runs with ten slots and the deck dropped its -40 C ramp (doc/cpu.md). The landing of
+fda5674 then passed in 117.7 minutes.
+
+## Thirteen slots timed out crossing and core runs
+To win back CI time, puf_core was started beside crossings with three slots of its own, beside
+crossings' ten. On a clean clone of c29d15f, crossings' tempdrift runs at ss_hot passed their
+15-minute limit (14.8 minutes of wall time; 11 to 14 at the other crossings) and two core_powerup runs
+at ss_cold passed 12, so both configurations failed and the run was stopped. The two now share ten
+slots (two and eight) and crossings' tempdrift limit is 20 minutes. The run of 0a1fe86 passed in 104.5
+minutes (doc/cpu.md).
