@@ -303,8 +303,9 @@ A waveform of discharge_ramp at tt (sample 1, 25 C, extracted core) adds the bit
 drivers let go as the word lines fall, so BL0 went to -0.18 V at 171 ns, precharge then took it to 1.2 V
 within 1 ns, and after SLEEP and HDR_ON rose the bit lines fell with VDDP from 1.2 V to 0.45 V while the
 cells resolved (195 to 210 ns). So after a discharge a bit line moves while the cells resolve, which
-the ramp from idle, with its bit lines at rest near 0 V, never shows. With the parked word lines the same waveform shows
-VDDP and the bit lines floating up to 1.25 V instead, and staying there while the cells resolve (doc/runs.md).
+the ramp from idle, with its bit lines at rest near 0 V, never shows. With the parked word lines, VDDP and the bit lines
+float up to 1.25 V through the ramp on the first idle edge, but fall from 1.02 to 0.39 V through the
+ramp after a wake and a second discharge, with the same cells (doc/runs.md).
 
 ## Word lines kick the storage nodes below VSS
 At the end of a discharge the word lines fall in about 80 ps. In the macro (schematic, seed 1) the

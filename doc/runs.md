@@ -985,3 +985,14 @@ wrdata; it printed start_mv -9.07 and split_mv 0.216 against -9.19 and 0.217 in 
 - SLEEP, HDR_ON and the fall of WL_PARK come at 190.2 ns. VDDP and the bit lines float up to 1.25 V and
   stay there through the ramp. VDDA reaches 0.27 V at 200 ns and 0.88 V at 210 ns, when r0c0 and r5c7
   have resolved to 0.
+
+The same deck cut to run 3 (it printed start_mv -9.17 and split_mv 0.218, as in the full run):
+- SLEEP rises at 190.2 ns with no ramp, VDDP falls to 1.02 V within 5 ns and to 0.26 V by 1 us, and the
+  nodes drift from -11 to about -20 mV over the 3 us of idle.
+- SLEEP falls at 3190 ns and VDDP is back at 1.2 V by 3195 ns. DIS rises at 3350 ns, the word lines
+  rise to 1.2 V and the nodes go to 0 V. WL_PARK rises at 4590 ns, the word lines park at 0.38 V, DIS
+  falls at 4630 ns, and the nodes sit at -9 to -12 mV at HDR_ON, as in run 0.
+- Unlike run 0, VDDP and the bit lines fall at the ramp, from 1.02 V at 4655 ns to 0.48 V at 4670 ns and
+  0.39 V at 4700 ns, while the cells resolve. r0c0 and r5c7 resolve to 0 as in run 0. We have not found
+  why the same edges lift VDDP in run 0 and let it fall in run 3; run 0 starts from an operating point and
+  run 3 from 4.6 us of transient.
