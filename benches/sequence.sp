@@ -189,7 +189,10 @@ while r < 16
 end
 
 * ENERGY
-meas tran supply_charge integ i(vsupply) from=$&t_up1_value to=$&t_probe2
+* The sequence starts with the first ramp: HDR_ON's first rise after PWRUP, which comes on the first
+* idle edge after the reset's discharge. The reset's discharge is not part of the sequence.
+meas tran t_header1 when v(hdr_on)=$&half rise=1 td=$&t_up1_value
+meas tran supply_charge integ i(vsupply) from=$&t_header1 to=$&t_probe2
 let energy_pj = -supply_charge * vdd_level * 1e12
 
 * FIGURES

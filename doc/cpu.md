@@ -23,23 +23,32 @@ the ctrl-hold line from `make ctrl-hold` alone on d4af9a9.
 
 | bench | runs in sign-off | options | longest run, minutes | corner | minutes set | all runs, core-minutes |
 |---|---|---|---|---|---|---|
-| powerup (header, footer, sleep switch and core) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 3.0 | ss_cold | 8 | about 45 |
-| tempdrift (the same blocks, five short ramps) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 6.1 | ss_cold | 15 | about 115 |
-| per_hold_op (macro in the hold, 20 ms) | 10 | defaults, KLU | 3.0 | tt | 30 | about 30 |
+| powerup (header, footer, sleep switch and core) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 3.0; 5.1 in the whole run of 652f794 | ss_cold | 8 | about 45 |
+| tempdrift (the same blocks, five short ramps) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 6.1; 13.2 in the whole run of 652f794 (12.9 at ss_hot at the crossings) | ss_cold | 22 (20 at the crossings) | about 115 |
+| per_hold_op (macro in the hold, 20 ms) | none: the hold rows read the model's run of the same deck | defaults, KLU | 3.0 | tt | 30 | none |
 | discharge_ramp (macro with the extracted core, four ramps from the end of a discharge and from idle, the last after 3 us of idle, a wake and a second discharge) | 10 | chgtol 1e-18, trtol 1, KLU | 26.3 wall with ten runs side by side on eight cores by hand, 31 in the whole run (2026-12-25) | tt, ss_cold | 45 | about 220 |
 | sequence | 10 | defaults | 3 (every run stops or reaches the limit) | all | 3 | about 25 |
 | response | 2 | chgtol 1e-18, trtol 3, xtrtol 3, KLU | 3, at the limit | tt | 3 | 6 |
 | read | 2 (and 2 in the planted fault), and 6 at the crossings | chgtol 1e-16, trtol 7, KLU, rshunt 1e12 | 1.6 | ss_cold | 12 | about 15 |
 | standby | 2 | KLU | 1.0 | ff_hot | 12 | 2 |
 | noise | 5 | Sparse 1.3 | under 0.1 | all | 2 | under 1 |
-| core_powerup (signoff/puf_core.toml, with DRC, LVS and extraction) | 6 | chgtol 1e-18, trtol 1, KLU | 4.9 | ss_cold | 12 | about 15 (7.4 minutes of wall time for the whole configuration at -j 2) |
+| core_powerup (signoff/puf_core.toml, with DRC, LVS and extraction) | 6 | chgtol 1e-18, trtol 1, KLU | 4.9; 11.3 beside crossings in the whole run of 652f794 | ss_cold | 20 | about 15 (7.4 minutes of wall time for the whole configuration at -j 2) |
 | block benches at the crossings | 48 | as each deck | 1.6 | tt_high_cold | default | about 11 |
-| model (draws, core ramp at tt, one-cell sensitivities, .noise, 20 ms hold, then Icarus) | 10 | chgtol 1e-18, trtol 1 for the ramps; KLU for the hold | 4.9 | tt (the only corner with the core's ramp) | 12 | about 40 |
+| model (draws, core ramp at tt, one-cell sensitivities, .noise, 20 ms hold, then Icarus) | 10 | chgtol 1e-18, trtol 1 for the ramps; KLU for the hold | 4.9; 11.0 in the whole run of 652f794, of which the hold 5.8 | tt (the only corner with the core's ramp) | 20 | about 80 |
 | logic (controller testbench and reset test in Icarus) | 1 | | under 0.1 | none | 2 | under 0.1 |
 | flow (OpenROAD on two threads, with KLayout DRC and two timing sessions) | 1 | | 3.5 | none | 10 | about 7 |
 | make ctrl-hold (outside the sign-off command, after it) | 1 | defaults | 1.6 | ff_hot | none | 1.6 |
 
 ## Whole sign-off run
+The landing of 98f6977 failed after 6,527 s (doc/failures.md). On the clean-clone run of 652f794 on
+this machine, read from the times of its run folders, three benches came within two minutes of their
+limits: core_powerup at ss_cold (11.3 of 12 minutes, beside crossings), the model at tt (11.0 of 12)
+and humvert's tempdrift at ss_cold (13.2 of 15). Their limits are now 20, 20 and 22 minutes, about 1.7
+times the longest run seen. The hold rows read hold_cells_kept and hold_v from the model bench, which
+runs the same 20 ms hold deck at the same corners and samples, so per_hold_op no longer runs in the
+sign-off (ten runs of about 5 minutes under load). No whole run had been made on these changes when
+this was written; the next section's figures are of the earlier trees.
+
 `env -u HOME CI=true bash .ci/run` on a clean clone of 0a1fe86, 2026-12-25: exit 0 in 104.5 minutes of
 wall time and 717 core-minutes (42,863 s user and 161 s system). The tests took about 2 minutes,
 puf_core beside crossings 29 (puf_core done after 16, crossings' spec 1,646 s), humvert 73 (spec 3,935 s,

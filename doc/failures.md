@@ -466,3 +466,23 @@ crossings' ten. On a clean clone of c29d15f, crossings' tempdrift runs at ss_hot
 at ss_cold passed 12, so both configurations failed and the run was stopped. The two now share ten
 slots (two and eight) and crossings' tempdrift limit is 20 minutes. The run of 0a1fe86 passed in 104.5
 minutes (doc/cpu.md).
+
+## The landing of 98f6977 failed with limits too close to the measured minutes
+CI failed on 98f6977 with exit 2 after 6,527 seconds. The part of its output that `issues ci` shows ends
+with humvert's SIGNOFF OPEN and make's error from the signoff target, so crossings or puf_core must have
+returned FAIL; which one, and on which run, is not in that part. The clean-clone run of 652f794 on this
+machine, read from the times of its run folders, had limits with little room: core_powerup at ss_cold
+took 10.2 and 11.3 of its 12 minutes beside crossings, the model at tt 10.8 and 11.0 of 12, and humvert's
+tempdrift at ss_cold 13.1 and 13.2 of 15. A run on a slightly slower machine times out, which fails its
+configuration. The most likely cause is core_powerup at ss_cold; it is not confirmed. The limits are now
+20 minutes for core_powerup and the model and 22 for humvert's tempdrift (doc/cpu.md). The hold rows now
+take their figures from the model bench's run of the same 20 ms hold deck, so the ten per_hold_op runs,
+about 5 minutes each under load, are no longer simulated twice.
+
+## The sequence deck's energy started inside the reset's discharge
+After the word-line park (c29d15f), benches/sequence.sp raises PWRUP at 1.0 us, inside the discharge
+that the reset starts, but still integrated the supply's charge from PWRUP's rise, so the energy of
+that discharge would have counted as part of the sequence. The integral now starts at HDR_ON's first
+rise after PWRUP, the start of the first ramp. The measure test's typical case has a 1 mA pulse between
+PWRUP and that rise; the old deck gives 540.6 pJ on it against 180. No sequence run reaches this measure
+within its limit, so no transistor figure changed.
