@@ -17,6 +17,11 @@ vhdr_on hdr_on_source 0 pulse(0 0 1 100p 100p 1 2)
 vstatic_high high_source 0 {vdd}
 vstatic_low low_source 0 0
 
+* RUN SET
+* The parameter late picks the runs of this deck (see RUNS below); the .control block reads it off
+* this source at the operating point.
+vlate late_level 0 {late}
+
 * CONTROL DRIVERS
 * Each control input comes from an always-on sg13g2_buf_2, as in the SoC's controller.
 rdis_in dis_source dis_in 100
@@ -100,21 +105,49 @@ xdut aclk rd wr dis wl_park hdr_on sleep hold_en row0 row1 row2 row3 d0 d1 d2 d3
 set num_threads=1
 set numdgt=10
 
+* SUPPLY LEVEL AND RUN SET
+let supply = 0
+let late = 0
+op
+let const.supply = v(vdd)
+let const.late = v(late_level)
+destroy
+if late ne 0 and late ne 1
+  echo "late is $&late; it must be 0 or 1"
+  quit 1
+end
+
 * RUNS
-* Runs 0 and 1 ramp on the first idle edge after the discharge at 25 and 110 C, and run 2 from the idle
-* operating point (SLEEP high, word lines and drivers low, every node at rest) at 25 C. Run 3 stays
-* idle after the discharge and ramps as the controller does for a PWRUP rise 3 us later: a wake of 8
-* cycles, a discharge of 64 and the ramp on the first idle edge after it. The mismatch draws are made
-* once, when the netlist is read, so every run sees the same cells. Each ramp of this macro costs
-* about 4 CPU-minutes at tt, so the ramps at -40 C are left to the runs recorded by hand, and the
-* ramps from idle at other temperatures to the tempdrift deck.
+* The two rows read two run sets, so that no run holds all six ramps. Each run is a ramp of kind 0 (on
+* the first idle edge after the discharge), 1 (from the idle operating point: SLEEP high, word lines
+* and drivers low, every node at rest) or 2 (the controller's ramp for a PWRUP rise 3 us into the
+* idle: a wake of 8 cycles, a discharge of 64 and the ramp on the first idle edge after it).
+* late = 0: kind 0 at 25, 110 and -40 C, and kind 1 at 25 C, for discharge_ramp_drift.
+* late = 1: kind 0 and kind 2 at 25 C, for discharge_ramp_repeat.
+* The mismatch draws are made once, when the netlist is read, so every run sees the same cells. The
+* ramps from idle at other temperatures are the tempdrift deck's.
 let cells = 256
-let runs = 4
-let run_temperature = vector(runs)
-let run_temperature[0] = 25
-let run_temperature[1] = 110
-let run_temperature[2] = 25
-let run_temperature[3] = 25
+if late = 0
+  let runs = 4
+  let run_temperature = vector(runs)
+  let run_kind = vector(runs)
+  let run_temperature[0] = 25
+  let run_temperature[1] = 110
+  let run_temperature[2] = -40
+  let run_temperature[3] = 25
+  let run_kind[0] = 0
+  let run_kind[1] = 0
+  let run_kind[2] = 0
+  let run_kind[3] = 1
+else
+  let runs = 2
+  let run_temperature = vector(runs)
+  let run_kind = vector(runs)
+  let run_temperature[0] = 25
+  let run_temperature[1] = 25
+  let run_kind[0] = 0
+  let run_kind[1] = 2
+end
 let states = vector(cells*runs)
 let start_mv = vector(runs)
 let split_mv = vector(runs)
@@ -142,12 +175,6 @@ while r < 16
   let r = r + 1
 end
 
-* SUPPLY LEVEL
-let supply = 0
-op
-let const.supply = v(vdd)
-destroy
-
 * MEASURE GUARD
 * A failed measure keeps its old value, so each starts from this one, and one that still holds it has
 * failed.
@@ -158,26 +185,27 @@ let unresolved = 0
 let k = 0
 while k < runs
   let temperature = run_temperature[k]
+  let kind = run_kind[k]
   option temp=$&temperature
 
   * CONTROL EDGES
-  * Run 3 repeats its edges one period later: the second DIS high, WL_PARK high and SLEEP low
+  * Kind 2 repeats its edges one period later: the second DIS high, WL_PARK high and SLEEP low
   * are the second pulses of each source.
-  if k < 2
+  if kind = 0
     alter @vdis[pulse] = [ $&supply 0 $&t_dis 100p 100p 1 2 ]
     alter @vwl_park[pulse] = [ 0 $&supply $&t_park 100p 100p 60n 2 ]
     alter @vsleep[pulse] = [ 0 $&supply $&t_idle 100p 100p 1 2 ]
     alter @vhdr_on[pulse] = [ 0 $&supply $&t_idle 100p 100p 1 2 ]
     let t_header = t_idle
   end
-  if k = 2
+  if kind = 1
     alter @vdis[pulse] = [ 0 0 $&t_dis 100p 100p 1 2 ]
     alter @vwl_park[pulse] = [ 0 0 $&t_park 100p 100p 60n 2 ]
     alter @vsleep[pulse] = [ $&supply $&supply $&t_idle 100p 100p 1 2 ]
     alter @vhdr_on[pulse] = [ 0 $&supply $&t_idle 100p 100p 1 2 ]
     let t_header = t_idle
   end
-  if k = 3
+  if kind = 2
     alter @vdis[pulse] = [ $&supply 0 $&t_dis 100p 100p $&gap_width $&period ]
     alter @vwl_park[pulse] = [ 0 $&supply $&t_park 100p 100p 60n $&period ]
     alter @vsleep[pulse] = [ 0 $&supply $&t_idle 100p 100p $&idle_width $&period ]
@@ -185,7 +213,9 @@ while k < runs
     let t_header = t_idle_again
   end
   let t_end = t_header + 490e-9
-  tran 5n $&t_end
+  * The step may grow to 50 ns in the idle and the discharges, where a cap at the 5 ns print step
+  * held the late ramp's run to 4,117 points; the ramps keep the steps that the cells' charges set.
+  tran 5n $&t_end 0 50n
 
   * RUN END
   * A stopped run keeps its vectors up to the last point and a failed measure its old value, so a
@@ -249,20 +279,29 @@ if unresolved > 0
 end
 
 * COMPARISONS
-* Pairs of runs: 110 C against 25 C with both ramps after the discharge, then against the ramp from
-* idle at 25 C, then the two starts at 25 C, then the ramp after the wake 3 us later.
-let pairs = 4
-let first = vector(pairs)
-let second = vector(pairs)
-let first[0] = 1
-let second[0] = 0
-let first[1] = 1
-let second[1] = 2
-let first[2] = 0
-let second[2] = 2
-let first[3] = 0
-let second[3] = 3
-let differ = vector(pairs)
+* late = 0: 110 C after the discharge against 25 C after the discharge and from idle, then -40 C the
+* same, then the two starts at 25 C. late = 1: the first-edge ramp against the late one.
+* The pair lists have room for five pairs in both sets; the late set uses the first.
+let first = vector(5)
+let second = vector(5)
+let differ = vector(5)
+if late = 0
+  let pairs = 5
+  let first[0] = 1
+  let second[0] = 0
+  let first[1] = 1
+  let second[1] = 3
+  let first[2] = 2
+  let second[2] = 0
+  let first[3] = 2
+  let second[3] = 3
+  let first[4] = 0
+  let second[4] = 3
+else
+  let pairs = 1
+  let first[0] = 0
+  let second[0] = 1
+end
 let p = 0
 while p < pairs
   let count = 0
@@ -275,25 +314,31 @@ while p < pairs
   let p = p + 1
 end
 
-let after_hot_pct = 100 * differ[0] / cells
-let hot_after_idle_pct = 100 * differ[1] / cells
-let worst_pct = 100 * vecmax(differ[0,1]) / cells
-let same_25_bits = differ[2]
-let repeat_bits = differ[3]
+* FIGURES
 let start_mv_25 = start_mv[0]
 let split_mv_25 = split_mv[0]
-let split_mv_late = split_mv[3]
-
-* FIGURES
-echo "worst_pct = $&worst_pct"
-echo "repeat_bits = $&repeat_bits"
-echo "after_hot_pct = $&after_hot_pct"
-echo "hot_after_idle_pct = $&hot_after_idle_pct"
-echo "same_25_bits = $&same_25_bits"
+if late = 0
+  let worst_pct = 100 * vecmax(differ[0,3]) / cells
+  let after_hot_pct = 100 * differ[0] / cells
+  let hot_after_idle_pct = 100 * differ[1] / cells
+  let after_cold_pct = 100 * differ[2] / cells
+  let cold_after_idle_pct = 100 * differ[3] / cells
+  let same_25_bits = differ[4]
+  echo "worst_pct = $&worst_pct"
+  echo "after_hot_pct = $&after_hot_pct"
+  echo "hot_after_idle_pct = $&hot_after_idle_pct"
+  echo "after_cold_pct = $&after_cold_pct"
+  echo "cold_after_idle_pct = $&cold_after_idle_pct"
+  echo "same_25_bits = $&same_25_bits"
+else
+  let repeat_bits = differ[0]
+  let split_mv_late = split_mv[1]
+  echo "repeat_bits = $&repeat_bits"
+  echo "split_late_mv = $&split_mv_late"
+end
 echo "start_mv = $&start_mv_25"
 echo "split_mv = $&split_mv_25"
-echo "split_late_mv = $&split_mv_late"
-echo "start_mv of runs 0 to 3: $&start_mv"
-echo "split_mv of runs 0 to 3: $&split_mv"
+echo "start_mv of each run: $&start_mv"
+echo "split_mv of each run: $&split_mv"
 .endc
 .end

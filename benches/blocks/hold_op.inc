@@ -220,7 +220,9 @@ while r < 16
   end
   let r = r + 1
 end
-tran 10u 20m
+* The last value lets the steps grow to 0.4 ms. Without it ngspice caps them at the 10 us print step,
+* which made 2,008 time points of a settling that has no fast edge after the first microseconds.
+tran 10u 20m 0 0.4m
 
 * RUN END
 let t_last = time[length(time)-1]

@@ -345,7 +345,8 @@ proc tempdrift_standin {case} {
 # Every cell of the macro stand-in ramps when HDR_ON passes 1 V. Before that it sits at -90 mV (q) and
 # -100 mV (qb) if DIS was high at the operating point, as after a discharge, and at 0 V from idle. Its
 # state is the pattern's bit, turned over in the runs that the case's tags name: hot (the ramp after the
-# discharge at 110 C), idle (the ramp from idle at 25 C) and late (a ramp after 1.5 us).
+# discharge at 110 C), cold (the same at -40 C), idle (the ramp from idle at 25 C) and late (a ramp
+# after 1.5 us).
 # A cell tagged unresolved ends at 0.62 and 0.58 V. The temperature is read off a resistor with tc1.
 proc discharge_ramp_standin {case} {
     global rows columns
@@ -363,7 +364,7 @@ proc discharge_ramp_standin {case} {
     lappend lines {*}[termination_lines]
     lappend lines "" "* NODES THE DECK SAVES" "rvdda vdda vss 1k" "rwl0 wl0 vss 1k"
     lappend lines "" "* TEMPERATURE AND START"
-    lappend lines "itemperature vss temperature 1m" "rtemperature temperature vss 1k tc1=1e-3   ; 0.998 V at 25 C, 1.083 V at 110 C"
+    lappend lines "itemperature vss temperature 1m" "rtemperature temperature vss 1k tc1=1e-3   ; 0.933 V at -40 C, 0.998 V at 25 C, 1.083 V at 110 C"
     lappend lines "bcharge vss discharged i=1e-3*(1.2-v(discharged))*(0.5+0.5*tanh(50*(v(dis)-0.6)))"
     lappend lines "cdischarged discharged vss 1p" "rdischarged discharged vss 1e12"
     lappend lines "" "* CORE" "xcore hdr_on temperature discharged vss standin_core" ".ends" ""
@@ -374,14 +375,14 @@ proc discharge_ramp_standin {case} {
             set names {}
             if {[dict exists $tags $r,$c]} { set names [dict get $tags $r,$c] }
             set flags {}
-            foreach name {hot idle late unresolved} { lappend flags [expr {$name in $names}] }
-            lassign $flags hot idle late unresolved
-            lappend lines "xr${r}c$c hdr_on temperature discharged xr${r}c${c}_q xr${r}c${c}_qb vss standin_cell bit=[dict get $bits $r,$c] hot=$hot idle=$idle late=$late unresolved=$unresolved"
+            foreach name {hot cold idle late unresolved} { lappend flags [expr {$name in $names}] }
+            lassign $flags hot cold idle late unresolved
+            lappend lines "xr${r}c$c hdr_on temperature discharged xr${r}c${c}_q xr${r}c${c}_qb vss standin_cell bit=[dict get $bits $r,$c] hot=$hot cold=$cold idle=$idle late=$late unresolved=$unresolved"
         }
     }
     lappend lines ".ends" ""
-    lappend lines ".subckt standin_cell hdr_on temperature discharged q qb vss bit=0 hot=0 idle=0 late=0 unresolved=0"
-    lappend lines "bturn turn vss v={hot}*(0.5+0.5*tanh(200*(v(temperature)-1.04)))*v(discharged)/1.2 + {idle}*(1-v(discharged)/1.2) + {late}*(0.5+0.5*tanh(1e8*(time-1.5e-6)))"
+    lappend lines ".subckt standin_cell hdr_on temperature discharged q qb vss bit=0 hot=0 cold=0 idle=0 late=0 unresolved=0"
+    lappend lines "bturn turn vss v={hot}*(0.5+0.5*tanh(200*(v(temperature)-1.04)))*v(discharged)/1.2 + {cold}*(0.5-0.5*tanh(200*(v(temperature)-0.96)))*v(discharged)/1.2 + {idle}*(1-v(discharged)/1.2) + {late}*(0.5+0.5*tanh(1e8*(time-1.5e-6)))"
     lappend lines "bstate state vss v={bit}+v(turn)-2*{bit}*v(turn)"
     lappend lines "bresolved resolved vss v=0.5+0.5*tanh(50*(v(hdr_on)-1.0))"
     lappend lines "bq q vss v=(1-v(resolved))*(-0.090)*v(discharged)/1.2 + v(resolved)*({unresolved}*0.62 + (1-{unresolved})*1.2*v(state))"

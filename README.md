@@ -107,10 +107,11 @@ starts from the idle operating point and every storage node sits within 0.9 mV o
 turns on. The controller ramps only on the first idle edge after a discharge, and the decoder parks
 the word lines near one threshold for the last two cycles of every discharge (WL_PARK), so the cells
 start 4 to 15 mV below VSS with a mean |q - qb| of 0.22 to 0.44 mV (discharge_ramp, macro with the
-extracted core, run by hand at the five corners on both samples on 2026-12-25, doc/runs.md). Its rows
-are met: discharge_ramp_drift, the worse of such a ramp at 110 C against one at 25 C and against the
-ramp from idle at 25 C, gives 0.8 to 7.8% against 8%, and discharge_ramp_repeat, the ramp that a PWRUP
-rise 3 us into the idle brings through a wake and a fresh discharge, gives 0 cells against 2. The drawn core (signoff/puf_core.toml) is DRC clean and matches its schematic in LVS, and the
+extracted core, run by hand at the five corners on both samples on 2026-12-25, doc/runs.md, "Two run
+sets for discharge_ramp"). Its rows are met: discharge_ramp_drift, the worst of such a ramp at 110 C or
+-40 C against one at 25 C and against the ramp from idle at 25 C, gives 1.6 to 7.8% against 8% (the
+-40 C ramps alone 1.2 to 3.1%), and discharge_ramp_repeat, the ramp that a PWRUP rise 3 us into the
+idle brings through a wake and a fresh discharge, gives 0 cells against 2. The drawn core (signoff/puf_core.toml) is DRC clean and matches its schematic in LVS, and the
 planted layout fault is caught by LVS. The blocks also run at six crossings of process, supply and
 temperature outside the specification's corners (signoff/crossings.toml), where crossing_drift_any gives
 8.2% at ff_hot_rc_slow on sample 2 against 8% and the 16 other rows are met. The planted faults of the
@@ -120,7 +121,7 @@ by logic_reset) are caught; the planted cell fault (bitcell_pull_up_width) bring
 
 Outside the sign-off rows, on every `make test`: the controller testbench passes 30 of 30 cases, the
 controller synthesises with its one clock-gate latch, the co-simulation harness gives the controller's
-cycle counts and SLEEP, HOLD_EN and WL_PARK edges (44 of 44), the measurement code of the benches passes 25 of 25
+cycle counts and SLEEP, HOLD_EN and WL_PARK edges (44 of 44), the measurement code of the benches passes 29 of 29
 cases, and the tests of the model (68), the logic bench (27) and the flow's scripts (53) pass. Block
 figures per corner, the model's figures and the plots are in doc/datasheet.md.
 

@@ -112,9 +112,10 @@ from the macro benches on the extracted core. The bitcell is pull-up 0.15/0.13 u
 | standby current, macro holding data, uA | | | 0.692, 0.692 (two samples) | | | standby, extracted core |
 | controller's own current in the hold, CLK stopped low, uA (beside the standby row, not in it) | | | 15.65 | | | make ctrl-hold, mapped netlist on transistors |
 | power-up noise-unstable fraction, % (estimate from .noise) | 10.2 | 8.7 | 11.7 | 9.0 | 11.6 | noise, schematic |
-| mean storage node when HDR_ON rises on the first idle edge after a discharge, mV (two samples, 25 C) | -9.2, -9.6 | -14.3, -14.7 | -4.0, -4.4 | -9.5, -9.9 | -11.2, -11.6 | discharge_ramp at 1.2 V, extracted core |
+| mean storage node when HDR_ON rises on the first idle edge after a discharge, mV (two samples, 25 C) | -9.2, -9.5 | -14.3, -14.6 | -4.0, -4.4 | -9.5, -9.9 | -11.2, -11.6 | discharge_ramp at 1.2 V, extracted core |
 | mean \|q - qb\| at that moment, mV (two samples, 25 C) | 0.22, 0.25 | 0.26, 0.29 | 0.23, 0.26 | 0.43, 0.44 | 0.23, 0.24 | discharge_ramp at 1.2 V, extracted core |
-| worst share of cells that differ between a ramp at 110 C one cycle after the discharge and a ramp at 25 C, after the discharge or from idle, % (two samples) | 2.7, 4.3 | 2.0, 0.8 | 7.8, 3.9 | 2.3, 2.0 | 6.3, 5.9 | discharge_ramp at 1.2 V, extracted core |
+| worst share of cells that differ between a ramp at 110 C or -40 C one cycle after the discharge and a ramp at 25 C, after the discharge or from idle, % (two samples) | 2.7, 4.3 | 2.0, 1.6 | 7.8, 3.9 | 3.1, 2.0 | 6.3, 5.9 | discharge_ramp at 1.2 V, extracted core |
+| of which -40 C one cycle after the discharge against 25 C after the discharge / from idle, % (two samples) | 2.0 / 2.3, 1.6 / 2.0 | 1.6 / 1.6, 1.2 / 1.6 | 1.2 / 1.2, 1.2 / 1.6 | 3.1 / 2.3, 1.6 / 2.0 | 1.6 / 2.7, 2.0 / 2.3 | discharge_ramp at 1.2 V, extracted core |
 | cells that differ at 25 C between the ramp after the discharge and the ramp from idle (two samples) | 1, 1 | 0, 1 | 0, 1 | 2, 1 | 3, 1 | discharge_ramp at 1.2 V, extracted core |
 | cells that change at 25 C when PWRUP rises 3 us into the idle, through a wake and a fresh discharge (two samples) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | discharge_ramp at 1.2 V, extracted core |
 

@@ -486,3 +486,19 @@ that discharge would have counted as part of the sequence. The integral now star
 rise after PWRUP, the start of the first ramp. The measure test's typical case has a 1 mA pulse between
 PWRUP and that rise; the old deck gives 540.6 pJ on it against 180. No sequence run reaches this measure
 within its limit, so no transistor figure changed.
+
+## The discharge_ramp deck had no ramp at -40 C after the mend
+To save CI time the deck had dropped its ramp at -40 C before the word-line park was built, and the
+mend was then judged at 110 C only: no ramp at -40 C after a discharge was run on the macro with the
+parked word lines, by hand or in sign-off. The deck now has two run sets, picked by its parameter late.
+Set 0 ramps on the first idle edge after the discharge at 25, 110 and -40 C and from idle at 25 C, and
+discharge_ramp_drift takes the worst of the four comparisons against 25 C. Set 1 ramps on the first
+idle edge and 3 us later at 25 C for discharge_ramp_repeat. No run holds all six ramps, so each stays
+under the plan's 30 minutes.
+
+## The hold deck's steps never grew
+benches/blocks/hold_op.inc said that its 20 ms transient takes steps that grow to 0.4 ms, but it gave no
+maximum step, and ngspice then caps the step at the 10 us print step: 2,008 time points and about 5
+minutes a run under load, twice in every sign-off run (per_hold_op and the model). The transient now
+gives 0.4 ms as its maximum step and takes 63 to 66 points, with the same hold voltages to 0.1 mV at tt
+(doc/runs.md, "The hold's step").

@@ -996,3 +996,71 @@ The same deck cut to run 3 (it printed start_mv -9.17 and split_mv 0.218, as in 
   0.39 V at 4700 ns, while the cells resolve. r0c0 and r5c7 resolve to 0 as in run 0. We have not found
   why the same edges lift VDDP in run 0 and let it fall in run 3; run 0 starts from an operating point and
   run 3 from 4.6 us of transient.
+
+## Two run sets for discharge_ramp, and the hold's step, 2026-12-25
+### The ramp at -40 C after a discharge, at the print-step cap
+The deck with its two run sets (late = 0: first-edge ramps at 25, 110 and -40 C and the ramp from idle at
+25 C; late = 1: the first-edge ramp and the late ramp at 25 C), before the step cap was raised, with the
+step held to the 5 ns print step: `signoff sim signoff/humvert.toml discharge_ramp --samples 2 -j 10`,
+macro with the extracted core, 20 runs on eight cores (ten at a time, with two per_hold_op runs beside
+the last ones). The minutes are each run's wall time.
+
+| corner | sample | worst_pct | after_hot_pct | hot_after_idle_pct | after_cold_pct | cold_after_idle_pct | same_25_bits | repeat_bits | start_mv | split_mv | split_late_mv | minutes, set 0 / set 1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 2.73 | 2.73 | 2.34 | 1.95 | 2.34 | 1 | 0 | -9.19 | 0.217 | 0.218 | 24.2 / 23.4 |
+| tt | 2 | 4.30 | 3.91 | 4.30 | 1.56 | 1.95 | 1 | 0 | -9.57 | 0.245 | 0.246 | 23.8 / 20.0 |
+| ss_cold | 1 | 1.95 | 1.95 | 1.95 | 1.56 | 1.56 | 0 | 0 | -14.29 | 0.259 | 0.259 | 26.6 / 21.7 |
+| ss_cold | 2 | 1.56 | 0.78 | 0.39 | 1.17 | 1.56 | 1 | 0 | -14.65 | 0.292 | 0.292 | 27.0 / 22.9 |
+| ff_hot | 1 | 7.81 | 7.81 | 7.81 | 1.17 | 1.17 | 0 | 0 | -3.99 | 0.231 | 0.231 | 21.4 / 20.8 |
+| ff_hot | 2 | 3.91 | 3.52 | 3.91 | 1.17 | 1.56 | 1 | 0 | -4.43 | 0.260 | 0.260 | 21.1 / 19.4 |
+| sf_cold | 1 | 3.12 | 2.34 | 2.34 | 3.12 | 2.34 | 2 | 0 | -9.53 | 0.432 | 0.432 | 24.5 / 22.1 |
+| sf_cold | 2 | 1.95 | 1.56 | 1.95 | 1.56 | 1.95 | 1 | 0 | -9.89 | 0.442 | 0.442 | 26.3 / 21.9 |
+| fs_hot | 1 | 6.25 | 5.86 | 6.25 | 1.56 | 2.73 | 3 | 0 | -11.16 | 0.227 | 0.227 | 22.8 / 20.4 |
+| fs_hot | 2 | 5.86 | 5.86 | 5.47 | 1.95 | 2.34 | 1 | 0 | -11.57 | 0.238 | 0.238 | 24.3 / 21.3 |
+
+The ramps at 110 C and from idle give the figures of the four-ramp deck on every run (doc/runs.md,
+"Parked word lines"). The ramp at -40 C after the discharge differs from the 25 C ramps in 1.2 to 3.1%
+of the cells, and sets the worst figure on one run (sf_cold sample 1, 3.12%, which was 2.34%); ss_cold
+sample 2 goes from 0.78 to 1.56% through its cold pair. The first-edge ramp of set 1 gives the same
+start and split as that of set 0 on every run. Set 1 took 19 to 23 minutes, most of it the late ramp's
+idle and second discharge (4,117 time points against 1,556 for a first-edge ramp at tt, sample 1,
+in the four-ramp deck run by hand earlier on 2026-12-25).
+
+### The hold's step
+benches/blocks/hold_op.inc said its steps grow to 0.4 ms, but without a maximum step ngspice holds them
+at the 10 us print step: the model's hold run at tt in the clean-clone run of 652f794 took 2,008 time
+points and 5.3 minutes of analysis. With `tran 10u 20m 0 0.4m`: `signoff sim signoff/humvert.toml
+per_hold_op --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2 -j 2`, extracted core, 63 to 66 time
+points a run.
+
+| corner | VSSA, V | VDDA - VSSA, V | cells kept | least margin, mV | supply current, uA |
+|---|---|---|---|---|---|
+| tt | 0.2144, 0.2130 | 0.9856, 0.9870 | 256, 256 | 475, 475 | 0.0096, 0.0097 |
+| ss_cold | 0.2285, 0.2267 | 0.8515, 0.8533 | 256, 256 | 415, 415 | 0.0004, 0.0004 |
+| ff_hot | 0.6419, 0.6314 | 0.6780, 0.6886 | 256, 256 | 339, 344 | 0.6910, 0.6918 |
+| sf_cold | 0.2162, 0.2150 | 0.8638, 0.8650 | 256, 256 | 415, 415 | 0.0014, 0.0014 |
+| fs_hot | 0.4452, 0.4407 | 0.8747, 0.8793 | 256, 256 | 437, 440 | 0.2197, 0.2199 |
+
+At tt the hold voltages equal the 2,008-point runs of 2026-12-25 (0.9856 and 0.9870 V) to 0.1 mV.
+
+### The same with steps up to 50 ns
+The deck as committed, with `tran 5n t_end 0 50n`, the same command (20 runs, ten at a time on eight
+cores, nothing else running):
+
+| corner | sample | worst_pct | after_hot_pct | hot_after_idle_pct | after_cold_pct | cold_after_idle_pct | same_25_bits | repeat_bits | start_mv | split_mv | split_late_mv | minutes, set 0 / set 1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 2.73 | 2.73 | 2.34 | 1.95 | 2.34 | 1 | 0 | -9.18 | 0.217 | 0.218 | 22.5 / 19.9 |
+| tt | 2 | 4.30 | 3.91 | 4.30 | 1.56 | 1.95 | 1 | 0 | -9.55 | 0.245 | 0.246 | 20.8 / 17.2 |
+| ss_cold | 1 | 1.95 | 1.95 | 1.95 | 1.56 | 1.56 | 0 | 0 | -14.28 | 0.259 | 0.259 | 24.4 / 18.7 |
+| ss_cold | 2 | 1.56 | 0.78 | 0.39 | 1.17 | 1.56 | 1 | 0 | -14.64 | 0.291 | 0.292 | 25.7 / 19.2 |
+| ff_hot | 1 | 7.81 | 7.81 | 7.81 | 1.17 | 1.17 | 0 | 0 | -3.99 | 0.231 | 0.231 | 19.6 / 17.1 |
+| ff_hot | 2 | 3.91 | 3.52 | 3.91 | 1.17 | 1.56 | 1 | 0 | -4.40 | 0.260 | 0.260 | 19.7 / 15.9 |
+| sf_cold | 1 | 3.12 | 2.34 | 2.34 | 3.12 | 2.34 | 2 | 0 | -9.51 | 0.433 | 0.432 | 22.5 / 18.5 |
+| sf_cold | 2 | 1.95 | 1.56 | 1.95 | 1.56 | 1.95 | 1 | 0 | -9.90 | 0.441 | 0.443 | 24.1 / 17.9 |
+| fs_hot | 1 | 6.25 | 5.86 | 6.25 | 1.56 | 2.73 | 3 | 0 | -11.16 | 0.227 | 0.227 | 20.3 / 16.1 |
+| fs_hot | 2 | 5.86 | 5.86 | 5.47 | 1.95 | 2.34 | 1 | 0 | -11.55 | 0.238 | 0.238 | 22.0 / 16.8 |
+
+Every count of cells equals the run at the print-step cap, and every start and split is within 0.03 mV.
+The late ramp's run at tt, sample 1, took 3,237 time points against 4,117, and the first-edge ramp 1,470
+against 1,556. Both rows are met: discharge_ramp_drift 1.56 to 7.81% against 8%, discharge_ramp_repeat
+0 on every run.
