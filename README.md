@@ -49,14 +49,12 @@ The cells therefore start every ramp from the same state, a few mV below VSS.
 
 ## Results
 
-Figures of the whole sign-off run of `bash .ci/run` on a clean clone of 0a1fe86, 2026-12-25: exit 0 in
-104.5 minutes and 717 core-minutes (doc/cpu.md), under CI's 120 minutes and over the plan's 75. The
-verdicts are SIGNOFF PASS for puf_core, SIGNOFF OPEN for crossings (16 of 17 rows met) and SIGNOFF OPEN
-for humvert, with 22 of 30 rows met and 2 of its 3 planted faults caught. Every figure of the runs by
-hand on the parked word lines (doc/runs.md) came out the same, and the rows whose benches hold no
-decoder or controller gave the figures of the earlier runs. The model's aging figures moved by up to 0.1
-points, because its hold point comes from the macro, whose mismatch draws moved with the decoder's new
-devices. The bitcell is pull-up 0.15/0.13 um, pull-down 1.50/0.13 um and access
+Figures of the whole sign-off run of `bash .ci/run` on a clean clone of 87303b8, 2026-12-25: exit 0 in
+111.2 minutes and 772 core-minutes (doc/cpu.md), under CI's 120 minutes, with little room, and over the
+plan's 75. The verdicts are SIGNOFF PASS for puf_core, SIGNOFF OPEN for crossings (16 of 17 rows met)
+and SIGNOFF OPEN for humvert, with 22 of 30 rows met and 2 of its 3 planted faults caught. Every
+figure of the runs by hand (doc/runs.md) came out the same, and the other rows gave the figures of the
+run of 0a1fe86 before it; the hold rows now come from the model bench's run of the hold deck. The bitcell is pull-up 0.15/0.13 um, pull-down 1.50/0.13 um and access
 0.30/0.13 um. The macro benches run on the extracted core (puf_core drawn by layout/puf_core.py,
 capacitance extracted by the sign-off command) with every other block as a schematic; the sign-off
 command's table calls these rows "met on the schematic", while the netlists it writes for them hold the
@@ -90,8 +88,9 @@ fed by the extracted core's draws and one bare cell's sensitivities.
 The flow rows come from the flow bench on the controller with WL_PARK (2026-12-25), with Q's max input
 delay at 6.0 ns. That delay is the read deck's ACLK-to-Q at the macro's pins on the extracted core,
 5.37 and 5.39 ns at ss_cold and 5.89 ns at ss, 1.08 V and 110 C (5.97 ns there with mismatch, by hand).
-The paths from Q had 2.32 ns of setup slack at slow and 3.26 ns at fast on the flow before WL_PARK
-(OpenSTA on that rerun's final netlist and parasitics), and were not measured again.
+The paths from Q have 2.22 ns of setup slack at slow and 3.23 ns at fast (OpenSTA on the final netlist
+and parasitics of the flow bench in the clean-clone run of 87303b8, with WL_PARK; 2.32 and 3.26 ns
+before WL_PARK).
 
 The drift rows run the ramp from the idle state. The controller starts every ramp one cycle after a
 discharge, and discharge_ramp below holds that ramp to the same limits.

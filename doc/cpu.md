@@ -23,8 +23,8 @@ the ctrl-hold line from `make ctrl-hold` alone on d4af9a9.
 
 | bench | runs in sign-off | options | longest run, minutes | corner | minutes set | all runs, core-minutes |
 |---|---|---|---|---|---|---|
-| powerup (header, footer, sleep switch and core) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 3.0; 5.1 in the whole run of 652f794 | ss_cold | 8 | about 45 |
-| tempdrift (the same blocks, five short ramps) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 6.1; 13.2 in the whole run of 652f794 (12.9 at ss_hot at the crossings) | ss_cold | 22 (20 at the crossings) | about 115 |
+| powerup (header, footer, sleep switch and core) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 3.0; 5.1 in the whole run of 652f794, 5.6 in that of 87303b8 | ss_cold | 10 | about 45 |
+| tempdrift (the same blocks, five short ramps) | 10, and 12 at the crossings | chgtol 1e-18, trtol 1, KLU | 6.1; 13.2 in the whole run of 652f794 (12.9 at ss_hot at the crossings), 13.4 (14.0) in that of 87303b8 | ss_cold | 22 (22 at the crossings) | about 115 |
 | per_hold_op (macro in the hold, 20 ms) | none: the hold rows read the model's run of the same deck | defaults, KLU | 3.0 | tt | 30 | none |
 | discharge_ramp (macro with the extracted core; set 0: first-edge ramps at 25, 110 and -40 C and the ramp from idle at 25 C; set 1: the first-edge ramp and the ramp after 3 us of idle, a wake and a second discharge, at 25 C) | 20 (10 a set) | chgtol 1e-18, trtol 1, KLU, steps up to 50 ns | set 0: 19 to 25, set 1: 15 to 19, wall with ten runs side by side on eight cores by hand (2026-12-25) | ss_cold, tt | 45 | about 320 (4,878 and 4,707 time points a set at tt, sample 1) |
 | sequence | 10 | defaults | 3 (every run stops or reaches the limit) | all | 3 | about 25 |
@@ -32,26 +32,48 @@ the ctrl-hold line from `make ctrl-hold` alone on d4af9a9.
 | read | 2 (and 2 in the planted fault), and 6 at the crossings | chgtol 1e-16, trtol 7, KLU, rshunt 1e12 | 1.6 | ss_cold | 12 | about 15 |
 | standby | 2 | KLU | 1.0 | ff_hot | 12 | 2 |
 | noise | 5 | Sparse 1.3 | under 0.1 | all | 2 | under 1 |
-| core_powerup (signoff/puf_core.toml, with DRC, LVS and extraction) | 6 | chgtol 1e-18, trtol 1, KLU | 4.9; 11.3 beside crossings in the whole run of 652f794 | ss_cold | 20 | about 15 (7.4 minutes of wall time for the whole configuration at -j 2) |
+| core_powerup (signoff/puf_core.toml, with DRC, LVS and extraction) | 6 | chgtol 1e-18, trtol 1, KLU | 4.9; 11.3 beside crossings in the whole run of 652f794, 12.5 in that of 87303b8 | ss_cold | 20 | about 15 (7.4 minutes of wall time for the whole configuration at -j 2) |
 | block benches at the crossings | 48 | as each deck | 1.6 | tt_high_cold | default | about 11 |
 | model (draws, core ramp at tt, one-cell sensitivities, .noise, 20 ms hold, then Icarus) | 10 | chgtol 1e-18, trtol 1 for the ramps; KLU for the hold | 4.9; 11.0 in the whole run of 652f794, of which the hold 5.8 at 2,008 time points, now 63 to 66 | tt (the only corner with the core's ramp) | 20 | about 80 before the hold's step was raised |
 | logic (controller testbench and reset test in Icarus) | 1 | | under 0.1 | none | 2 | under 0.1 |
-| flow (OpenROAD on two threads, with KLayout DRC and two timing sessions) | 1 | | 3.5 | none | 10 | about 7 |
+| flow (OpenROAD on two threads, with KLayout DRC and two timing sessions) | 1 | | 3.5; 8.0 in the whole run of 87303b8 | none | 15 | about 7 |
 | make ctrl-hold (outside the sign-off command, after it) | 1 | defaults | 1.6 | ff_hot | none | 1.6 |
 
 ## Whole sign-off run
-The landing of 98f6977 failed after 6,527 s (doc/failures.md). On the clean-clone run of 652f794 on
-this machine, read from the times of its run folders, three benches came within two minutes of their
-limits: core_powerup at ss_cold (11.3 of 12 minutes, beside crossings), the model at tt (11.0 of 12)
-and humvert's tempdrift at ss_cold (13.2 of 15). Their limits are now 20, 20 and 22 minutes, about 1.7
-times the longest run seen. The hold rows read hold_cells_kept and hold_v from the model bench, which
-runs the same 20 ms hold deck at the same corners and samples, so per_hold_op no longer runs in the
-sign-off (ten runs of about 5 minutes under load), and the hold deck's steps now grow to 0.4 ms (63 to
-66 time points instead of 2,008, doc/failures.md), which takes about 5 minutes off each model run.
-discharge_ramp gained its ramp at -40 C and now runs two sets of runs, 20 runs in all, about 22% more
-time points than the four-ramp deck; its runs come last in humvert's queue, so they set the end of
-that configuration. From these figures the whole run should take about as long as the run of 0a1fe86
-below, a little less; no whole run had been made on these changes when this was written.
+`env -u HOME CI=true bash .ci/run` on a clean clone of 87303b8, 2026-12-25: exit 0 in 111.2 minutes of
+wall time and 772 core-minutes (46,030 s user and 269 s system, read from /proc/stat, nothing else
+running), 87% of the eight cores. puf_core beside crossings took about 32 minutes (crossings' spec
+1,783 s), humvert's spec 4,324 s and its planted faults 337 s. The longest run of each bench, read from
+the times of its run folder's files:
+
+| bench | longest run, minutes | where | limit |
+|---|---|---|---|
+| core_powerup | 12.5 | ss_cold, beside crossings | 20 |
+| crossings' tempdrift | 14.0 | ss_hot | 22 |
+| crossings' powerup | 5.2 | ss_cold_rc_fast | 10 |
+| crossings' read | 4.4 | tt_high_cold | 12 |
+| powerup | 5.6 | ss_cold | 10 |
+| tempdrift | 13.4 | ss_cold | 22 |
+| discharge_ramp | 26.1 (set 0), 23.6 (set 1) | ss_cold | 45 |
+| model | 6.5 | tt | 20 |
+| flow | 8.0 | none | 15 |
+| read | 4.9 | ss_cold | 12 |
+| standby | 2.2 | ff_hot | 12 |
+| sequence | 2.7 (every run stops or reaches its limit) | ss_cold | 3 |
+
+core_powerup at 12.5 minutes is past its old limit of 12, which fits the failed landing of 98f6977
+(doc/failures.md). The limits of powerup (8 to 10 minutes), crossings' tempdrift (20 to 22) and the
+flow (10 to 15) were raised after this run, from its figures; no other file changed.
+
+This is 6.7 minutes and 55 core-minutes more than the run of 0a1fe86 below. The hold no longer runs
+twice and its steps grow (per_hold_op is gone from the sign-off and the model's longest run fell from
+11.0 to 6.5 minutes), but discharge_ramp now has the ramp at -40 C and two sets of runs: its 20 runs
+started 21 to 29 minutes into humvert, the ten of set 0 took 20 to 26 minutes and the ten of set 1
+started as they ended, so the bench held the end of the configuration for about 51 minutes. A single
+set of five ramps would do about 15% less work but run over 30 minutes; the two-set deck was kept.
+From the CI run of 98f6977 (108.8 minutes there against 104.5 here for the same benches) CI takes about
+4% longer than this machine, so about 116 of CI's 120 minutes are expected: little room, and over the
+plan's 75 minutes and 450 core-minutes.
 
 `env -u HOME CI=true bash .ci/run` on a clean clone of 0a1fe86, 2026-12-25: exit 0 in 104.5 minutes of
 wall time and 717 core-minutes (42,863 s user and 161 s system). The tests took about 2 minutes,

@@ -159,9 +159,9 @@ input delay at 6.0 ns.
 The setup slack is that of the access-gate latch, which borrows, so OpenSTA counts it at zero; 9.35 ns
 (slow) and 9.67 ns (fast) of its borrow limit are left. The worst flip-flop paths start at Q, whose max
 input delay of 6.0 ns after ACLK falls is the read deck's ACLK-to-Q at the pins (5.39 ns at ss_cold,
-5.89 ns at ss, 1.08 V and 110 C, and 5.97 ns there with mismatch, by hand). They had 2.32 ns at slow and
-3.26 ns at fast on the flow before WL_PARK was added (OpenSTA on the final netlist and parasitics of a
-rerun of the flow bench on 2026-12-24), and were not measured again.
+5.89 ns at ss, 1.08 V and 110 C, and 5.97 ns there with mismatch, by hand). They have 2.22 ns at slow and
+3.23 ns at fast (OpenSTA on the final netlist and parasitics of the flow bench in the clean-clone run of
+87303b8 on 2026-12-25, with WL_PARK), and had 2.32 and 3.26 ns before WL_PARK was added.
 The KLayout deck's 15 chip-level density rules are left to the chip's fill. The power is OpenSTA's
 estimate with an input activity of 0.1. The flip-flops and the clock tree take 97% of it, so the
 controller spends about 15 to 25 times the 185 pJ that "Humvert architecture", Budgets, plans for the
@@ -183,7 +183,8 @@ that the noise sigma from .noise sets, so every intra-distance below is an expec
 The model runs the controller's RTL through a whole use at every corner, and its serial stream matched
 the predicted power-up state on every run (stream_errors 0).
 
-The figures come from the model bench of the whole sign-off run on a clean clone of 0a1fe86 (README),
+The figures come from the model bench of the whole sign-off run on a clean clone of 0a1fe86 (README; the run
+of 87303b8 gave the same least and greatest value of each aging row, and its other figures were not compared),
 on both samples at every corner; the NBTI shifts are those of sample 1. Its hold point comes from the
 macro, whose mismatch draws moved with the decoder's new devices, so the aging figures differ from
 earlier runs by up to 0.1 points. model_agreement, the share of

@@ -1064,3 +1064,9 @@ Every count of cells equals the run at the print-step cap, and every start and s
 The late ramp's run at tt, sample 1, took 3,237 time points against 4,117, and the first-edge ramp 1,470
 against 1,556. Both rows are met: discharge_ramp_drift 1.56 to 7.81% against 8%, discharge_ramp_repeat
 0 on every run.
+
+### Paths from Q with WL_PARK
+OpenSTA (`report_checks -from [get_ports {Q[*]}]`, propagated clocks) on 6_final.odb and 6_final.spef of
+the flow bench in the clean-clone run of 87303b8, one session a corner with that corner's Liberty: setup
+slack 2.221 ns at slow and 3.228 ns at fast, both from Q[15]; hold slack 11.158 and 10.995 ns. Before
+WL_PARK the same report gave 2.322 and 3.258 ns.
