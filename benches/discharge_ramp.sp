@@ -213,8 +213,9 @@ while k < runs
     let t_header = t_idle_again
   end
   let t_end = t_header + 490e-9
-  * The step may grow to 50 ns in the idle and the discharges, where a cap at the 5 ns print step
-  * held the late ramp's run to 4,117 points; the ramps keep the steps that the cells' charges set.
+  * The step may grow to 50 ns in the idle and the discharges; capped at the 5 ns print step, the
+  * late ramp's run took 4,117 points against 3,237. The ramps keep the steps that the cells' charges
+  * set.
   tran 5n $&t_end 0 50n
 
   * RUN END

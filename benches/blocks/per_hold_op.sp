@@ -8,5 +8,6 @@ Hold operating point of the macro
 * instance (xr0c0.q). Set extracted to 0 for a run on the schematic.
 .param extracted=1
 
+* hold_op.inc holds the .control block and its line set num_threads=1.
 .include hold_op.inc
 .end
