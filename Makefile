@@ -5,8 +5,8 @@ SIGNOFF := signoff
 CONFIG := signoff/humvert.toml
 # Every configuration in signoff/ runs in CI; one that fails does not stop the others.
 CONFIGS := signoff/puf_core.toml signoff/crossings.toml $(CONFIG)
-# Ten runs at once on CI's eight cores. The discharge_ramp runs come last in the queue, and with eight
-# slots the last of them ran alone for 20 minutes after the rest (doc/cpu.md).
+# Ten runs at once on CI's eight cores. The twenty discharge_ramp runs come last in humvert's queue and
+# held its end for about 51 minutes in the run of 87303b8 (doc/cpu.md).
 SIGNOFF_JOBS := 10
 # puf_core spends much of its time in DRC, LVS and extraction on one core, so it runs beside crossings,
 # and its report is printed after crossings'. The two share the ten slots: with thirteen, two crossing

@@ -100,8 +100,9 @@ ff_hot in the hold with CLK stopped low (`make ctrl-hold`, DR17 of the review). 
 the hold, so a chip's hold budget must add it to the macro's 0.69 uA.
 
 The project's own rows: the hold keeps all 256 cells at every corner and seed (hold_cells_kept) with
-VDDA - VSSA of 0.68 to 0.99 V (hold_voltage, per_hold_op, 20 ms, extracted core; the sign-off now reads both
-rows from the model bench, which runs the same hold deck). The power-up deck
+VDDA - VSSA of 0.68 to 0.99 V (hold_voltage, per_hold_op, 20 ms, extracted core, runs by hand of 2026-12-25;
+the sign-off reads both rows from the model bench, which runs the same hold deck, and gave 0.678 to 0.987 V
+in the whole run of 87303b8). The power-up deck
 starts from the idle operating point and every storage node sits within 0.9 mV of VSS when the header
 turns on. The controller ramps only on the first idle edge after a discharge, and the decoder parks
 the word lines near one threshold for the last two cycles of every discharge (WL_PARK), so the cells

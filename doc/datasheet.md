@@ -107,17 +107,17 @@ from the macro benches on the extracted core. The bitcell is pull-up 0.15/0.13 u
 | read access, word line to sense output, ns (two samples) | | 3.18, 3.12 | | | | read from .ic states, extracted core |
 | ACLK falling to Q at the pins, ns (two samples) | 3.75, 3.73 | 5.39, 5.37 | | | | read from .ic states, extracted core |
 | VDDP drop in a read, % | | 3.4 | | | | read, extracted core |
-| VSSA in the hold, V | 0.214 to 0.216 | 0.228 to 0.231 | 0.633 to 0.640 | 0.216 to 0.219 | 0.444 | per_hold_op, extracted core |
-| VDDA - VSSA in the hold, V | 0.98 | 0.85 | 0.68 to 0.69 | 0.86 | 0.88 | per_hold_op, extracted core |
+| VSSA in the hold, V | 0.213 to 0.214 | 0.227 to 0.229 | 0.631 to 0.642 | 0.215 to 0.216 | 0.441 to 0.445 | per_hold_op, extracted core, both samples, runs of 2026-12-25 (doc/runs.md, "The hold's step") |
+| VDDA - VSSA in the hold, V | 0.99 | 0.85 | 0.68 to 0.69 | 0.86 to 0.87 | 0.87 to 0.88 | per_hold_op, extracted core, both samples, runs of 2026-12-25 (doc/runs.md, "The hold's step") |
 | standby current, macro holding data, uA | | | 0.692, 0.692 (two samples) | | | standby, extracted core |
 | controller's own current in the hold, CLK stopped low, uA (beside the standby row, not in it) | | | 15.65 | | | make ctrl-hold, mapped netlist on transistors |
 | power-up noise-unstable fraction, % (estimate from .noise) | 10.2 | 8.7 | 11.7 | 9.0 | 11.6 | noise, schematic |
-| mean storage node when HDR_ON rises on the first idle edge after a discharge, mV (two samples, 25 C) | -9.2, -9.5 | -14.3, -14.6 | -4.0, -4.4 | -9.5, -9.9 | -11.2, -11.6 | discharge_ramp at 1.2 V, extracted core |
-| mean \|q - qb\| at that moment, mV (two samples, 25 C) | 0.22, 0.25 | 0.26, 0.29 | 0.23, 0.26 | 0.43, 0.44 | 0.23, 0.24 | discharge_ramp at 1.2 V, extracted core |
-| worst share of cells that differ between a ramp at 110 C or -40 C one cycle after the discharge and a ramp at 25 C, after the discharge or from idle, % (two samples) | 2.7, 4.3 | 2.0, 1.6 | 7.8, 3.9 | 3.1, 2.0 | 6.3, 5.9 | discharge_ramp at 1.2 V, extracted core |
-| of which -40 C one cycle after the discharge against 25 C after the discharge / from idle, % (two samples) | 2.0 / 2.3, 1.6 / 2.0 | 1.6 / 1.6, 1.2 / 1.6 | 1.2 / 1.2, 1.2 / 1.6 | 3.1 / 2.3, 1.6 / 2.0 | 1.6 / 2.7, 2.0 / 2.3 | discharge_ramp at 1.2 V, extracted core |
-| cells that differ at 25 C between the ramp after the discharge and the ramp from idle (two samples) | 1, 1 | 0, 1 | 0, 1 | 2, 1 | 3, 1 | discharge_ramp at 1.2 V, extracted core |
-| cells that change at 25 C when PWRUP rises 3 us into the idle, through a wake and a fresh discharge (two samples) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | discharge_ramp at 1.2 V, extracted core |
+| mean storage node when HDR_ON rises on the first idle edge after a discharge, mV (two samples, 25 C) | -9.2, -9.5 | -14.3, -14.6 | -4.0, -4.4 | -9.5, -9.9 | -11.2, -11.6 | discharge_ramp at 1.2 V, extracted core, runs by hand of 2026-12-25 (doc/runs.md, "Two run sets for discharge_ramp") |
+| mean \|q - qb\| at that moment, mV (two samples, 25 C) | 0.22, 0.25 | 0.26, 0.29 | 0.23, 0.26 | 0.43, 0.44 | 0.23, 0.24 | discharge_ramp at 1.2 V, extracted core, runs by hand of 2026-12-25 (doc/runs.md, "Two run sets for discharge_ramp") |
+| worst share of cells that differ between a ramp at 110 C or -40 C one cycle after the discharge and a ramp at 25 C, after the discharge or from idle, % (two samples) | 2.7, 4.3 | 2.0, 1.6 | 7.8, 3.9 | 3.1, 2.0 | 6.3, 5.9 | discharge_ramp at 1.2 V, extracted core, runs by hand of 2026-12-25 (doc/runs.md, "Two run sets for discharge_ramp") |
+| of which -40 C one cycle after the discharge against 25 C after the discharge / from idle, % (two samples) | 2.0 / 2.3, 1.6 / 2.0 | 1.6 / 1.6, 1.2 / 1.6 | 1.2 / 1.2, 1.2 / 1.6 | 3.1 / 2.3, 1.6 / 2.0 | 1.6 / 2.7, 2.0 / 2.3 | discharge_ramp at 1.2 V, extracted core, runs by hand of 2026-12-25 (doc/runs.md, "Two run sets for discharge_ramp") |
+| cells that differ at 25 C between the ramp after the discharge and the ramp from idle (two samples) | 1, 1 | 0, 1 | 0, 1 | 2, 1 | 3, 1 | discharge_ramp at 1.2 V, extracted core, runs by hand of 2026-12-25 (doc/runs.md, "Two run sets for discharge_ramp") |
+| cells that change at 25 C when PWRUP rises 3 us into the idle, through a wake and a fresh discharge (two samples) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | discharge_ramp at 1.2 V, extracted core, runs by hand of 2026-12-25 (doc/runs.md, "Two run sets for discharge_ramp") |
 
 The hold keeps every cell at every corner and seed. At ff_hot the standby splits into the cells (612 to
 614 nA, 161 of them into the low bit lines), the bit-line loads (15 nA), the sleep switch and clamps

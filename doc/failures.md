@@ -502,3 +502,10 @@ maximum step, and ngspice then caps the step at the 10 us print step: 2,008 time
 minutes a run under load, twice in every sign-off run (per_hold_op and the model). The transient now
 gives 0.4 ms as its maximum step and takes 63 to 66 points, with the same hold voltages to 0.1 mV at tt
 (doc/runs.md, "The hold's step").
+
+## The run-set vectors of discharge_ramp began as 0, 1, 2, 3
+The first cut of the two run sets made its kind and pair lists with vector(n) and set only the entries
+that were not 0. ngspice's vector(n) holds 0 to n-1, not zeros, so the ramp meant to be from idle ran as
+another kind and a one-pair list was a scalar that could not be indexed. The measure test's stand-in
+caught both (same_25_bits of 155 to 159 and an indexing error) before any transistor run; every entry is
+now set.

@@ -1070,3 +1070,16 @@ OpenSTA (`report_checks -from [get_ports {Q[*]}]`, propagated clocks) on 6_final
 the flow bench in the clean-clone run of 87303b8, one session a corner with that corner's Liberty: setup
 slack 2.221 ns at slow and 3.228 ns at fast, both from Q[15]; hold slack 11.158 and 10.995 ns. Before
 WL_PARK the same report gave 2.322 and 3.258 ns.
+
+### Waveform read, the ramp at -40 C after a discharge
+discharge_ramp set 0 at tt, sample 1, the -40 C ramp on the first idle edge alone (the run folder's deck
+of the run with steps up to 50 ns, cut to that ramp, with wrdata; 1,389 time points, as in the full run):
+- WL_PARK rises at 130.2 ns. WL0 is at 0.68 V and the rail at 0.64 V 5 ns later, 0.42 and 0.35 V at
+  169 ns; the bit lines and the nodes stay within 1 mV of 0 V.
+- DIS falls at 170.2 ns. WL0 is at 4 mV at 171 ns, the bit lines dip to -60 and -64 mV and the nodes of
+  r0c0 and r5c7 to -40 mV; precharge lifts the bit lines to 1.2 V by 172 ns, and the nodes sit at -13 to
+  -16 mV from then to HDR_ON.
+- SLEEP, HDR_ON and the fall of WL_PARK come at 190.2 ns. VDDP, the word-line rail and the bit lines float
+  to 1.255 V by 195 ns and 1.267 V by 210 ns, above VDD, as at 25 C (vddp_float_after_sleep). VDDA is at
+  0.43 V at 200 ns, when all four nodes sit at 57 to 61 mV, and 1.18 V at 210 ns, when r0c0 and r5c7 have
+  resolved to 0; nothing moves after 230 ns.
