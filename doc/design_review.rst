@@ -311,6 +311,11 @@ Findings of the third reading
      - Serious
      - WL_PARK parks the word lines near one threshold; every ramp follows a discharge by one cycle.
      - discharge_ramp_drift, discharge_ramp_repeat.
+   * - DR30
+     - Sense latches holding different data at the two ramps change a few cells at ff_hot.
+     - Serious
+     - None yet. SLEEP clamps every Q against the latches while VDDP floats.
+     - second_powerup, failing, in signoff/pending.
 
 Reset in the hold on transistors
 --------------------------------

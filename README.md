@@ -38,8 +38,9 @@ controller is synthesisable SystemVerilog and runs beside ngspice through d_cosi
       │    SCAN_OUT SCAN_VALID DONE FAIL                 └───────────┘      │
 ```
 
-The rail ramps in 12.5 to 18 ns while the periphery is still asleep, so nothing but the cells moves
-while they resolve, and the periphery wakes before the first access. In the hold the header stays on,
+The rail ramps in 12.5 to 18 ns while the periphery is still asleep, with the word lines clamped low,
+and the periphery wakes before the first access. VDDP floats through the ramp, and the bit lines with
+it, by an amount set by the sense latches' data (second_powerup below). In the hold the header stays on,
 puf_footer lets VSSA rise (about 0.22 V cold, 0.64 V at ff_hot) under HOLD_EN, and puf_sleep switches
 the periphery's rail VDDP off with the word lines, WEN and SAE clamped low and precharge clamped on.
 SLEEP, HDR_ON and HOLD_EN are buffered on VDD. For the last two cycles of every discharge, WL_PARK
@@ -74,7 +75,7 @@ fed by the extracted core's draws and one bare cell's sensitivities.
 | noise_unstable (stretch, estimate from .noise) | at most 5% | 8.7 to 11.7% | all five corners | .noise estimate of one cell | stretch, unmet |
 | function_typical, serial response errors | 0 | no value: both runs reach the bench's 3 minutes; 0 and 0 on the schematic before the hold, run by hand in 82 CPU-minutes each | tt, both samples | | open |
 | function_corners, readback_errors, discharge_nodes | 0, 0, 50 mV | no value: seven sequence runs stop with "timestep too small" at 1.56 us, in their first use, and the other three end without a value (ff_hot sample 1, ss_cold) | all five corners | | open |
-| second_powerup, bits between two power-ups | at most 2 | no value from the sequence deck; on the macro, a ramp after a wake and a fresh discharge repeats the ramp after the first discharge in every cell (discharge_ramp_repeat below) | all five corners | | open |
+| second_powerup, bits between two power-ups | at most 2 | failing: the built macro misses it at ff_hot when the sense latches hold different data as the two ramps start (a use that PWRUP ends during the shift-out against one that ends from the hold), because SLEEP clamps every Q low against the latches while VDDP floats, and VDDP and the bit lines fall through the ramp by an amount that depends on the latched data; no value from the sequence deck; a ramp after a wake and a fresh discharge repeats the ramp after the first discharge when the sense latches hold the same data at both ramps (discharge_ramp_repeat below) | all five corners | macro with the extracted core | failing |
 | sequence_energy | at most 350 pJ | no value | tt | | open |
 | model_agreement | at least 95% | 94.53% (242 of 256) and 96.48% | tt, both samples | model against a ramp of the extracted core alone on a 20 ns source ramp | not met, open with ten recorded attempts |
 | aging_writeback_low, mid, high (change of intra-distance in ten years with write-back) | at most 0 | -0.24 to -0.03, -1.42 to -0.17, -4.86 to -0.66 points | all five corners, both samples | model | met |
@@ -111,7 +112,8 @@ extracted core, run by hand at the five corners on both samples on 2026-12-25, d
 sets for discharge_ramp"). Its rows are met: discharge_ramp_drift, the worst of such a ramp at 110 C or
 -40 C against one at 25 C and against the ramp from idle at 25 C, gives 1.6 to 7.8% against 8% (the
 -40 C ramps alone 1.2 to 3.1%), and discharge_ramp_repeat, the ramp that a PWRUP rise 3 us into the
-idle brings through a wake and a fresh discharge, gives 0 cells against 2. The drawn core (signoff/puf_core.toml) is DRC clean and matches its schematic in LVS, and the
+idle brings through a wake and a fresh discharge, gives 0 cells against 2 when the sense latches hold
+the same data at both ramps (second_powerup above). The drawn core (signoff/puf_core.toml) is DRC clean and matches its schematic in LVS, and the
 planted layout fault is caught by LVS. The blocks also run at six crossings of process, supply and
 temperature outside the specification's corners (signoff/crossings.toml), where crossing_drift_any gives
 8.2% at ff_hot_rc_slow on sample 2 against 8% and the 16 other rows are met. The planted faults of the

@@ -26,10 +26,12 @@ The controller turns the header on only on the first idle edge after a discharge
 falls. If PWRUP is already high then (after a reset, or after a PWRUP low of under about 75 cycles), the
 ramp starts there. A PWRUP rise later in the idle first wakes the periphery and runs a fresh discharge,
 so the ramp comes WAKE_CYCLES + DIS_CYCLES = 72 cycles (1.44 us) later. The header turns on while the
-periphery is still asleep: VDDP is off, the word lines, WEN and SAE are clamped low, and the footer (HOLD_EN low) ties VSSA to VSS. VDDA rises
-from 10 to 90% in 12.5 to 18 ns and the cells resolve with nothing else moving. SLEEP falls 87 cycles
-after the header turns on, so VDDP and precharge are up WAKE_CYCLES = 8 cycles before the first access,
-96 cycles after the header. The controller then reads each row, writes its inverse and reads it back
+periphery is still asleep: the sleep switch is off, the word lines, WEN, SAE and every Q are clamped
+low, and the footer (HOLD_EN low) ties VSSA to VSS. VDDA rises from 10 to 90% in 12.5 to 18 ns while the
+cells resolve. VDDP floats, with the bit lines through the precharge that is clamped on, and moves
+through the ramp by an amount set by the sense latches' data (second_powerup, under "What is not
+met"). SLEEP falls 87 cycles after the header turns on, so VDDP and precharge are up WAKE_CYCLES = 8
+cycles before the first access, 96 cycles after the header. The controller then reads each row, writes its inverse and reads it back
 (48 access cycles), and shifts the response out from the inverted copy, 17 cycles a row. DONE rises 416
 cycles after the header turns on. In the hold the controller raises SLEEP and HOLD_EN with DONE: the
 header stays on, VSSA rises behind the footer's long-channel diode (about 0.22 V cold and 0.64 V at
@@ -253,17 +255,22 @@ README.
   sample at the fast crossing gives 8.2%. The stretch target of 4% is missed on seven of ten runs.
 - Function and sequence: a whole use with the controller on transistors does not fit its bench's
   limit at the tolerances that carry the ramp, so function_typical, function_corners, readback_errors,
-  discharge_nodes, second_powerup and sequence_energy have no value. Run by hand without the limit on
-  the schematic before the hold, both tt samples gave stream_errors 0. On the macro with the extracted
-  core, a ramp after a wake and a fresh discharge repeats the ramp after the first discharge in every
-  cell (discharge_ramp_repeat).
+  discharge_nodes and sequence_energy have no value. Run by hand without the limit on the schematic
+  before the hold, both tt samples gave stream_errors 0.
+- Second power-up: second_powerup is failing. The built macro misses it at ff_hot when the sense
+  latches hold different data as the two ramps start (a use that PWRUP ends during the shift-out
+  against one that ends from the hold), because SLEEP clamps every Q low against the latches while
+  VDDP floats, and VDDP and the bit lines fall through the ramp by an amount that depends on the
+  latched data. On the macro with the extracted core, a ramp after a wake and a fresh discharge
+  repeats the ramp after the first discharge when the sense latches hold the same data at both ramps
+  (discharge_ramp_repeat).
 - Model agreement: the model matches the transistor ramp on 94.5% of the cells on sample 1 against 95%
   (96.5% on sample 2), and so the planted cell fault, which brings it to 83%, cannot be counted as
   caught.
 - Noise: 8.7 to 11.7% of the cells are noise-unstable against the stretch target of 5% (an estimate
   from .noise).
 - Open findings: the sense amplifier's kick-back on the bit lines, VDDP left floating after SLEEP
-  rises, the header's ramp outside
+  rises (the cause of second_powerup's miss), the header's ramp outside
   12 to 20 ns at three crossings, a 0.4% capacitance difference between BL and BLB of every column, and
   a core of 7,354 um2 against the 1,850 um2 planned.
 - The controller draws 15.65 uA in the hold at ff_hot, which the standby row does not cover, and most

@@ -305,7 +305,8 @@ within 1 ns, and after SLEEP and HDR_ON rose the bit lines fell with VDDP from 1
 cells resolved (195 to 210 ns). So after a discharge a bit line moves while the cells resolve, which
 the ramp from idle, with its bit lines at rest near 0 V, never shows. With the parked word lines, VDDP and the bit lines
 float up to 1.25 V through the ramp on the first idle edge, but fall from 1.02 to 0.39 V through the
-ramp after a wake and a second discharge, with the same cells (doc/runs.md).
+ramp after a wake and a second discharge (doc/runs.md). The sense latches' data sets which way they go,
+as the next note describes.
 
 ## Word lines kick the storage nodes below VSS
 At the end of a discharge the word lines fall in about 80 ps. In the macro (schematic, seed 1) the
@@ -509,3 +510,28 @@ that were not 0. ngspice's vector(n) holds 0 to n-1, not zeros, so the ramp mean
 another kind and a one-pair list was a scalar that could not be indexed. The measure test's stand-in
 caught both (same_25_bits of 155 to 159 and an indexing error) before any transistor run; every entry is
 now set.
+
+## The second power-up follows the sense latches (open)
+A case filed against the macro (extracted core, the other blocks as schematics, kit mismatch on, one
+sample, ff_hot, controls from sg13g2_buf_2 drivers at 50 MHz, each Q driving an sg13g2_buf_1) compared
+two legal uses with the array holding the inverse of its power-up state. In one, PWRUP falls during the
+shift-out after the read of a row and is high again before the discharge ends, so the controller
+discharges with the periphery awake and every sense latch still holds its bit of that row. In the other,
+PWRUP stays low for a few microseconds and the ramp follows a wake and a fresh discharge. The two
+power-up states differed in more cells than second_powerup allows. The case also reports that the cell
+nodes started the two ramps identical and parted in the first nanoseconds of the ramp, and that a
+tighter tolerance or a smaller time step changed no cell. We have not rerun it.
+
+Cause: SLEEP rises on the ramp edge, and puf_sleep then clamps every Q to VSS while VDDP floats. Each
+sense latch that holds a 1 drives its Q against the clamp from VDDP (read in circuits/puf_sa.sp and
+circuits/puf_sleep.sp: the latch's PMOS sit on VDDP and the Q clamp is a 0.15/0.13 um NMOS on SLEEP).
+VDDP falls in the first nanoseconds of the ramp by an amount that depends on how many latches hold a 1,
+and rises when none does, and the bit lines follow it through the precharge that is clamped on. They
+couple into the cells while they resolve, so a few marginal cells at ff_hot follow the latches. The
+latches hold the last row read when PWRUP ends a use with the periphery awake, and come up in whatever
+state they reach after a reset or a wake.
+
+discharge_ramp did not show it: the case reports that the two ramps it compares start with the latches
+in the same state (the latch outputs of its runs were not read here), and the sequence deck gives no
+value. No fix is built yet: second_powerup is written as failing in signoff/pending, and
+vddp_float_after_sleep carries the cause.

@@ -993,9 +993,10 @@ The same deck cut to run 3 (it printed start_mv -9.17 and split_mv 0.218, as in 
   rise to 1.2 V and the nodes go to 0 V. WL_PARK rises at 4590 ns, the word lines park at 0.38 V, DIS
   falls at 4630 ns, and the nodes sit at -9 to -12 mV at HDR_ON, as in run 0.
 - Unlike run 0, VDDP and the bit lines fall at the ramp, from 1.02 V at 4655 ns to 0.48 V at 4670 ns and
-  0.39 V at 4700 ns, while the cells resolve. r0c0 and r5c7 resolve to 0 as in run 0. We have not found
-  why the same edges lift VDDP in run 0 and let it fall in run 3; run 0 starts from an operating point and
-  run 3 from 4.6 us of transient.
+  0.39 V at 4700 ns, while the cells resolve. r0c0 and r5c7 resolve to 0 as in run 0. Run 0 starts from
+  an operating point and run 3 from 4.6 us of transient. The sense latches' data sets which way VDDP
+  goes (vddp_float_after_sleep in signoff/pending), but the latch outputs of these two runs were not
+  read.
 
 ## Two run sets for discharge_ramp, and the hold's step, 2026-12-25
 ### The ramp at -40 C after a discharge, at the print-step cap
