@@ -75,7 +75,7 @@ fed by the extracted core's draws and one bare cell's sensitivities.
 | noise_unstable (stretch, estimate from .noise) | at most 5% | 8.7 to 11.7% | all five corners | .noise estimate of one cell | stretch, unmet |
 | function_typical, serial response errors | 0 | no value: both runs reach the bench's 3 minutes; 0 and 0 on the schematic before the hold, run by hand in 82 CPU-minutes each | tt, both samples | | open |
 | function_corners, readback_errors, discharge_nodes | 0, 0, 50 mV | no value: seven sequence runs stop with "timestep too small" at 1.56 us, in their first use, and the other three end without a value (ff_hot sample 1, ss_cold) | all five corners | | open |
-| second_powerup, bits between two power-ups | at most 2 | failing: the built macro misses it at ff_hot when the sense latches hold different data as the two ramps start (a use that PWRUP ends during the shift-out against one that ends from the hold), because SLEEP clamps every Q low against the latches while VDDP floats, and VDDP and the bit lines fall through the ramp by an amount that depends on the latched data; no value from the sequence deck; a ramp after a wake and a fresh discharge repeats the ramp after the first discharge when the sense latches hold the same data at both ramps (discharge_ramp_repeat below) | all five corners | macro with the extracted core | failing |
+| second_powerup, bits between two power-ups | at most 2 | failing: the built macro misses it at ff_hot (a filed case on one mismatch sample, not rerun here) when the sense latches hold different data as the two ramps start (a use that PWRUP ends during the shift-out against one that ends from the hold), because SLEEP clamps every Q low against the latches while VDDP floats, and VDDP and the bit lines fall through the ramp by an amount that depends on the latched data; no value from the sequence deck; a ramp after a wake and a fresh discharge repeats the ramp after the first discharge when the sense latches hold the same data at both ramps (discharge_ramp_repeat below) | all five corners | macro with the extracted core | failing |
 | sequence_energy | at most 350 pJ | no value | tt | | open |
 | model_agreement | at least 95% | 94.53% (242 of 256) and 96.48% | tt, both samples | model against a ramp of the extracted core alone on a 20 ns source ramp | not met, open with ten recorded attempts |
 | aging_writeback_low, mid, high (change of intra-distance in ten years with write-back) | at most 0 | -0.24 to -0.03, -1.42 to -0.17, -4.86 to -0.66 points | all five corners, both samples | model | met |

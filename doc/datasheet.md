@@ -257,9 +257,10 @@ README.
   limit at the tolerances that carry the ramp, so function_typical, function_corners, readback_errors,
   discharge_nodes and sequence_energy have no value. Run by hand without the limit on the schematic
   before the hold, both tt samples gave stream_errors 0.
-- Second power-up: second_powerup is failing. The built macro misses it at ff_hot when the sense
-  latches hold different data as the two ramps start (a use that PWRUP ends during the shift-out
-  against one that ends from the hold), because SLEEP clamps every Q low against the latches while
+- Second power-up: second_powerup is failing. The built macro misses it at ff_hot (a filed case on
+  the macro with the extracted core and one mismatch sample, not rerun here) when the sense latches
+  hold different data as the two ramps start (a use that PWRUP ends during the shift-out against one
+  that ends from the hold), because SLEEP clamps every Q low against the latches while
   VDDP floats, and VDDP and the bit lines fall through the ramp by an amount that depends on the
   latched data. On the macro with the extracted core, a ramp after a wake and a fresh discharge
   repeats the ramp after the first discharge when the sense latches hold the same data at both ramps

@@ -306,7 +306,7 @@ cells resolved (195 to 210 ns). So after a discharge a bit line moves while the 
 the ramp from idle, with its bit lines at rest near 0 V, never shows. With the parked word lines, VDDP and the bit lines
 float up to 1.25 V through the ramp on the first idle edge, but fall from 1.02 to 0.39 V through the
 ramp after a wake and a second discharge (doc/runs.md). The sense latches' data sets which way they go,
-as the next note describes.
+as "The second power-up follows the sense latches" describes.
 
 ## Word lines kick the storage nodes below VSS
 At the end of a discharge the word lines fall in about 80 ps. In the macro (schematic, seed 1) the
